@@ -1,0 +1,25 @@
+* motlane driver, above the leaf cells
+.include rf_path.spice
+.include bias_network.spice
+.include trim_logic.spice
+
+.subckt motlane_core rf_in rf_out vcc vbias gnd iref en_in c0 c1 c2 c3 c4 cmp
+xcore col base rep_c rep_b gnd hbt_core
+xrf rf_in rf_out vcc feed col base gnd rf_path
+xbias vbias vcc gnd b0 b1 b2 b3 b4 en rep_c rep_b feed sense cmp_bias bias_network
+xcmp vbias vcc gnd en cmp_bias sense iref cmp_raw comparator
+
+* logic to analog, kit cells only
+xbuf0 b0 c0 vcc gnd sg13g2_buf_1
+xbuf1 b1 c1 vcc gnd sg13g2_buf_1
+xbuf2 b2 c2 vcc gnd sg13g2_buf_1
+xbuf3 b3 c3 vcc gnd sg13g2_buf_1
+xbuf4 b4 c4 vcc gnd sg13g2_buf_1
+xbufen en en_in vcc gnd sg13g2_buf_1
+xbufcmp cmp cmp_raw vcc gnd sg13g2_buf_1
+.ends motlane_core
+
+.subckt motlane rf_in rf_out vcc vbias gnd iref test_en clk rst_n ci0 ci1 ci2 ci3 ci4 load co0 co1 co2 co3 co4 done oor
+xanalog rf_in rf_out vcc vbias gnd iref test_en co0 co1 co2 co3 co4 cmp motlane_core
+xlogic vcc gnd clk rst_n test_en cmp load ci0 ci1 ci2 ci3 ci4 co0 co1 co2 co3 co4 done oor trim_logic
+.ends motlane
