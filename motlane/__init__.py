@@ -1,0 +1,1 @@
+"""Motlane measurement, trim and bench code."""

@@ -1,0 +1,113 @@
+"""Measurements that the benches call: tones, IMD3, two-port gain and stability, compression."""
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+TONE_PERIOD = 20e-9  # common period of 4.95 and 5.05 GHz
+
+
+class MeasurementError(Exception):
+    pass
+
+
+def read_columns(path, columns):
+    """A numeric table as written by ngspice's wrdata, one row per line."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such file")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        try:
+            row = [float(word) for word in line.split()]
+        except ValueError:
+            raise MeasurementError(f"{path}:{number}: not a number in {line.strip()!r}") from None
+        if len(row) != columns or not all(math.isfinite(value) for value in row):
+            raise MeasurementError(f"{path}:{number}: expected {columns} finite columns, got {line.strip()!r}")
+        rows.append(row)
+    if len(rows) < 2:
+        raise MeasurementError(f"{path}: holds {len(rows)} rows")
+    return np.array(rows)
+
+
+def phasor(time, value, frequency, start, stop):
+    """Complex amplitude of one tone over [start, stop], which must hold whole periods of it."""
+    periods = (stop - start) * frequency
+    if abs(periods - round(periods)) > 1e-6 * max(1.0, periods) or round(periods) < 1:
+        raise MeasurementError(f"window of {stop - start:.4g} s holds {periods:.4f} periods of {frequency:.6g} Hz")
+    if start < time[0] - 1e-15 or stop > time[-1] + 1e-15:
+        raise MeasurementError(f"window {start:.4g} to {stop:.4g} s lies outside the record")
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError("time does not increase")
+
+    # resample on a grid fine enough for the tone's third harmonic
+    count = max(4096, int(64 * periods))
+    grid = start + (stop - start) * np.arange(count) / count
+    samples = np.interp(grid, time, value)
+    return 2.0 * np.mean(samples * np.exp(-2j * math.pi * frequency * (grid - start)))
+
+
+def window_span(time, windows, period=TONE_PERIOD):
+    """The last `windows` whole periods of the record, as (start, stop)."""
+    stop = time[-1]
+    start = stop - windows * period
+    if start < time[0]:
+        raise MeasurementError(f"record of {time[-1] - time[0]:.4g} s is shorter than {windows} windows")
+    return start, stop
+
+
+def imd3_dbc(time, value, low, high, start, stop):
+    """The larger third-order product against the weaker tone, in dBc."""
+    if not 0 < low < high:
+        raise MeasurementError("tones must be given lower first")
+    tones = [abs(phasor(time, value, frequency, start, stop)) for frequency in (low, high)]
+    products = [abs(phasor(time, value, frequency, start, stop)) for frequency in (2 * low - high, 2 * high - low)]
+    if min(tones) <= 0:
+        raise MeasurementError("a tone is missing from the record")
+    return 20 * math.log10(max(max(products), 1e-30) / min(tones))
+
+
+def power_dbm(amplitude, load=50.0):
+    return 10 * math.log10(max(abs(amplitude) ** 2 / (2 * load), 1e-30) / 1e-3)
+
+
+def rollett(s11, s21, s12, s22):
+    """Rollett K and |Delta| of a two-port, elementwise."""
+    delta = s11 * s22 - s12 * s21
+    k = (1 - abs(s11) ** 2 - abs(s22) ** 2 + abs(delta) ** 2) / (2 * abs(s12 * s21))
+    return k, abs(delta)
+
+
+def two_port_figures(frequency, s11, s21, s12, s22, at=5.0e9, band=(0.5e9, 20e9)):
+    """Transducer gain at one frequency between matched ports, least K and largest |Delta| over a band."""
+    frequency = np.asarray(frequency)
+    inside = (frequency >= band[0] * (1 - 1e-9)) & (frequency <= band[1] * (1 + 1e-9))
+    if not inside.any() or frequency[inside][0] > band[0] * 1.01 or frequency[inside][-1] < band[1] * 0.99:
+        raise MeasurementError("the sweep does not cover the band")
+    if not frequency[0] <= at <= frequency[-1]:
+        raise MeasurementError(f"the sweep does not reach {at:g} Hz")
+    k, delta = rollett(*(np.asarray(part)[inside] for part in (s11, s21, s12, s22)))
+    gain = np.interp(at, frequency, 20 * np.log10(np.abs(s21)))
+    return {"gain_db": float(gain), "k_min": float(np.min(k)), "delta_max": float(np.max(delta))}
+
+
+def output_p1db(input_dbm, output_dbm):
+    """Output power at 1 dB gain compression, from a sweep whose lowest level is small-signal."""
+    input_dbm, output_dbm = np.asarray(input_dbm, float), np.asarray(output_dbm, float)
+    order = np.argsort(input_dbm)
+    input_dbm, output_dbm = input_dbm[order], output_dbm[order]
+    if len(input_dbm) < 3 or len(set(input_dbm)) != len(input_dbm):
+        raise MeasurementError("a compression sweep needs three or more distinct levels")
+    gain = output_dbm - input_dbm
+    drop = gain[0] - gain
+    beyond = np.nonzero(drop >= 1.0)[0]
+    if not len(beyond):
+        raise MeasurementError(f"the sweep compresses only {drop.max():.2f} dB")
+    upper = beyond[0]
+    lower = upper - 1
+    fraction = (1.0 - drop[lower]) / (drop[upper] - drop[lower])
+    level = input_dbm[lower] + fraction * (input_dbm[upper] - input_dbm[lower])
+    return float(level + gain[0] - 1.0), float(level)

@@ -1,0 +1,141 @@
+import math
+
+import numpy as np
+import pytest
+import skrf
+
+from motlane import measure, post
+from motlane.measure import MeasurementError
+
+LOW, HIGH = 4.95e9, 5.05e9
+
+
+def two_tone(first, second, linear=1.0, cubic=0.0, windows=2, step=2e-12):
+    time = np.arange(0, windows * measure.TONE_PERIOD + step / 2, step)
+    drive = first * np.cos(2 * math.pi * LOW * time) + second * np.cos(2 * math.pi * HIGH * time)
+    return time, linear * drive + cubic * drive ** 3
+
+
+def expected_imd3(first, second, cubic):
+    lower_product = 0.75 * abs(cubic) * first ** 2 * second
+    upper_product = 0.75 * abs(cubic) * first * second ** 2
+    tones = [abs(amplitude + cubic * (0.75 * amplitude ** 3 + 1.5 * amplitude * other ** 2))
+             for amplitude, other in ((first, second), (second, first))]
+    return 20 * math.log10(max(lower_product, upper_product) / min(tones))
+
+
+def test_imd3_of_a_cubic_matches_the_series_terms():
+    for first, second, cubic in ((0.10, 0.05, -2.0), (0.05, 0.10, -2.0), (0.10, 0.05, -4.0), (0.08, 0.08, 1.0)):
+        time, output = two_tone(first, second, cubic=cubic)
+        found = measure.imd3_dbc(time, output, LOW, HIGH, time[0], time[-1])
+        assert found == pytest.approx(expected_imd3(first, second, cubic), abs=0.05)
+
+
+def test_imd3_catches_swapped_tones_and_a_factor_of_two():
+    time, output = two_tone(0.10, 0.05, cubic=-2.0)
+    right = measure.imd3_dbc(time, output, LOW, HIGH, time[0], time[-1])
+    _, doubled = two_tone(0.10, 0.05, cubic=-4.0)
+    assert measure.imd3_dbc(time, doubled, LOW, HIGH, time[0], time[-1]) - right > 5.5
+    with pytest.raises(MeasurementError):
+        measure.imd3_dbc(time, output, HIGH, LOW, time[0], time[-1])
+
+    # the weaker tone is the reference, so an extractor that used the stronger one reads 6 dB low
+    stronger = 20 * math.log10(0.75 * 2.0 * 0.10 ** 2 * 0.05 / abs(0.10 - 2.0 * (0.75 * 0.10 ** 3 + 1.5 * 0.10 * 0.05 ** 2)))
+    assert right - stronger > 5.5
+
+
+def test_imd3_needs_whole_windows():
+    time, output = two_tone(0.1, 0.1, cubic=-1.0)
+    with pytest.raises(MeasurementError):
+        measure.imd3_dbc(time, output, LOW, HIGH, time[0], time[0] + 15e-9)
+
+
+def test_phasor_amplitude_and_power():
+    time = np.arange(0, 4e-9, 1e-12)
+    amplitude = measure.phasor(time, 0.3 * np.cos(2 * math.pi * 5e9 * time + 0.4), 5e9, 0, 4e-9)
+    assert abs(amplitude) == pytest.approx(0.3, rel=1e-3)
+    assert measure.power_dbm(0.3162) == pytest.approx(0.0, abs=0.01)
+
+
+def test_two_port_figures_agree_with_scikit_rf():
+    frequency = skrf.Frequency(0.5, 20, 40, unit="GHz")
+    line = skrf.media.DefinedGammaZ0(frequency, z0=50)
+    network = line.attenuator(-6, d=0) ** line.shunt_capacitor(0.2e-12) ** line.line(30, unit="deg", z0=70)
+    s = network.s
+    figures = measure.two_port_figures(frequency.f, s[:, 0, 0], s[:, 1, 0], s[:, 0, 1], s[:, 1, 1], at=5e9)
+    k = network.stability
+    delta = np.abs(s[:, 0, 0] * s[:, 1, 1] - s[:, 0, 1] * s[:, 1, 0])
+    assert figures["k_min"] == pytest.approx(k.min(), rel=1e-9)
+    assert figures["delta_max"] == pytest.approx(delta.max(), rel=1e-9)
+    assert figures["gain_db"] == pytest.approx(np.interp(5e9, frequency.f, 20 * np.log10(np.abs(s[:, 1, 0]))), abs=1e-9)
+
+
+def test_two_port_worst_is_found_at_either_end():
+    frequency = np.linspace(0.5e9, 20e9, 5)
+    s21 = np.full(5, 2.0 + 0j)
+    s12 = np.full(5, 0.1 + 0j)
+    rising = np.linspace(0.1, 0.5, 5) + 0j
+    for s11 in (rising, rising[::-1]):
+        figures = measure.two_port_figures(frequency, s11, s21, s12, np.full(5, 0.2 + 0j), at=5e9)
+        k, delta = measure.rollett(s11, s21, s12, np.full(5, 0.2 + 0j))
+        assert figures["k_min"] == pytest.approx(k.min())
+        assert figures["delta_max"] == pytest.approx(delta.max())
+        assert k.min() != k.max()
+
+
+def test_two_port_needs_the_whole_band():
+    frequency = np.linspace(1e9, 20e9, 5)
+    ones = np.full(5, 0.1 + 0j)
+    with pytest.raises(MeasurementError):
+        measure.two_port_figures(frequency, ones, ones * 20, ones, ones)
+
+
+def rapp(input_dbm, gain_db=12.0, saturation_dbm=8.0, smoothness=2.0):
+    linear = 10 ** ((np.asarray(input_dbm) + gain_db) / 20)
+    limit = 10 ** (saturation_dbm / 20)
+    return 20 * np.log10(linear / (1 + (linear / limit) ** (2 * smoothness)) ** (1 / (2 * smoothness)))
+
+
+def test_p1db_of_a_rapp_curve():
+    # 1 dB down where (1 + x^2p)^(1/2p) = 10^(1/20), x being the linear output over saturation
+    smoothness, saturation, gain = 2.0, 8.0, 12.0
+    ratio = (10 ** (2 * smoothness / 20) - 1) ** (1 / (2 * smoothness))
+    expected = saturation + 20 * math.log10(ratio) - 1.0
+    levels = np.linspace(-30, 0, 61)
+    found, input_level = measure.output_p1db(levels, rapp(levels, gain, saturation, smoothness))
+    assert found == pytest.approx(expected, abs=0.05)
+    assert input_level == pytest.approx(expected + 1.0 - gain, abs=0.05)
+    shuffled = np.random.default_rng(7).permutation(len(levels))
+    assert measure.output_p1db(levels[shuffled], rapp(levels, gain, saturation, smoothness)[shuffled])[0] == pytest.approx(found)
+
+
+def test_p1db_fails_without_compression():
+    levels = np.linspace(-30, -20, 6)
+    with pytest.raises(MeasurementError):
+        measure.output_p1db(levels, levels + 12)
+
+
+def test_missing_and_garbled_files_fail(tmp_path):
+    with pytest.raises(MeasurementError):
+        post.compression(tmp_path)
+    (tmp_path / "compression.txt").write_text("-20 -8\n-10 nan\n0 3\n")
+    with pytest.raises(MeasurementError):
+        post.compression(tmp_path)
+    (tmp_path / "compression.txt").write_text("-20 -8\n-10 x2\n0 3\n")
+    with pytest.raises(MeasurementError):
+        post.compression(tmp_path)
+    (tmp_path / "sparam.txt").write_text("1e9 0.1 0.2\n")
+    with pytest.raises(MeasurementError):
+        post.sparam(tmp_path)
+
+
+def test_sparam_post_reads_wrdata_columns(tmp_path):
+    frequency = np.linspace(0.5e9, 20e9, 8)
+    s = [np.full(8, value) for value in (0.2 + 0.1j, 3.0 - 1.0j, 0.05 + 0.02j, 0.3 - 0.2j)]
+    rows = np.column_stack(sum(([frequency, part.real, part.imag] for part in s), []))
+    (tmp_path / "sparam.txt").write_text("\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows) + "\n")
+    figures = post.sparam(tmp_path)
+    k, delta = measure.rollett(*s)
+    assert figures["k_min"] == pytest.approx(k.min())
+    assert figures["delta_max"] == pytest.approx(delta.max())
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(abs(3.0 - 1.0j)))
