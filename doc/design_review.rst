@@ -1,0 +1,84 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it and were given only the requirements and the plan. They worked concrete cases through it by hand from the kit's model cards and ran no simulation. A second reading of the plan and the specification, also without simulation, found six more cases (S1 to S6). Each finding that held is listed below with its failing case, its severity, the fix and the test or run that covers it. A finding whose cover is not built yet says so, and its row stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Without a resistive stabilizer the array's base-collector capacitance (about 0.12 pF) against the coil losses gives K near 0.05 at 5 GHz at every corner, and no lossless match can raise it.
+     - serious
+     - Shunt feedback (rppd with a MIM block) from collector to base, ballasts bypassed at 5 GHz, sized for K above 1.2 with about 12 dB of gain.
+     - Rows rollett_k, rollett_delta and gain at every corner (sparam bench).
+   * - R2
+     - A PTAT pair of 1 against 8 instances has 5 to 7% sigma in the untrimmed scale s, because the kit draws each HBT's area with 10% sigma, so most 8-sample sets fail the DAC range, LSB or trim rows at slow_cold and fast_hot.
+     - serious
+     - PTAT pair of many unit instances, DAC re-centred on s from 0.80 to 1.25 with an LSB of at most 1.81% and a carry DNL of at most 0.1 LSB.
+     - Rows dac_range, dac_lsb and pretrim_spread at five corners with eight samples each (dac bench).
+   * - R3
+     - Search and two tones in one transient would run 3 to 5 million timepoints at the 2 ps step, and a 10 ns window does not hold whole periods of 4.95 and 5.05 GHz.
+     - serious
+     - Two transients, the search at a step of at most 1 ns and the tones at 2 ps, with windows of whole multiples of 20 ns.
+     - The driver bench (rows imd3_typical, imd3 and driver_trim) and its CPU time in doc/design_notes.rst.
+   * - R4
+     - Peak Vce at P1dB reaches 1.56 to 1.63 V before harmonics at fast_cold into a 20 ohm load, because the array self-biases upward under drive.
+     - serious
+     - Collector load near 17 ohm, a 10 GHz short at the collector, and the headroom line taken with the smallest choke drop and the bcs ballast.
+     - Row vce_peak at every corner (compression bench), and one recorded run of the compression bench at fast_cold at P1dB + 3 dB in runs/.
+   * - R5
+     - With 16 cells against 4 replica instances the ratio's 3 sigma is 3.4 to 3.6%, so the trim error sum reaches 5.3 to 6.0% at fast_hot.
+     - moderate
+     - 8 replica instances of Nx = 1 at the current density of the Nx = 8 cells, and a comparator and sense budget of 0.5%.
+     - Row trim at five corners with eight samples each, and row driver_trim.
+   * - R6
+     - The envelope short at the bases does not act on IMD3 (the ballasts dominate the envelope impedance), and its 80 pF or more puts a pole near 10 MHz inside the bias loop.
+     - moderate
+     - The claim is withdrawn. The coil's cold end is decoupled for 5 GHz only, and the replica node's compensation is sized for 60 degrees at slow_cold.
+     - Row loop_stability at every corner (loops bench). Row model_imd3 is not built yet.
+   * - R7
+     - A fixed half-LSB threshold does not scale with s, so the error window reaches -1.1% at fast_hot.
+     - minor
+     - The half-LSB cell is derived from the reference and scales with s.
+     - Row trim, and the threshold offset that the dac bench prints.
+   * - R8
+     - With iref open every decision clears its bit, the search ends at code 0 with done high, and a die at s = 1.25 would pass a check of the final current alone.
+     - minor
+     - out_of_range rises when every decision went the same way, and the trim procedure fails on it.
+     - A test of the trim procedure with iref missing at transistor level (tests/test_trim.py). The logic bench case is not built yet.
+   * - S1
+     - The half-LSB cell was added to the sense copy, on the same side as the truncation of the search, so the result lands 0.5 to 1.5 LSB low (code 1 in place of 2 at fast_hot with s = 1.198).
+     - serious
+     - The half-LSB cell subtracts from the sense copy during comparisons, so the search rounds.
+     - Row trim, row driver_trim, and the dac bench's threshold offset.
+   * - S2
+     - Rows that the specification asks on the extracted layout (gain, K, Delta, P1dB) are judged on the schematic, so wiring parasitics of the array could take K below 1 unseen.
+     - serious
+     - The drawn hbt_core gets a configuration of kind analog, and the sparam and compression benches take its extracted netlist.
+     - Not built yet: the core is not drawn, and the item stands in signoff/pending.
+   * - S3
+     - The two-tone run starts from reset code 14 and leaves 10 ns of settling, while the bias loop needs up to 0.8 us, so IMD3 could be measured near 24 mA in place of the trimmed 20 mA.
+     - serious
+     - The stored code is loaded and settled in a coarse-step transient, and the two-tone run starts from its final node voltages. The bench fails if the core current before the tones differs from the trimmed value.
+     - The driver bench.
+   * - S4
+     - A user stops clk outside test mode, and a synchronous load would then ignore the stored code.
+     - moderate
+     - load is sampled on the rising clk edge (one edge with load high stores code_in, and clk may then stop), and while load is high code_in also passes straight to the DAC.
+     - The driver bench's two-tone run, with clk stopped. The logic bench case is not built yet.
+   * - S5
+     - A part at s above 1.239 whose correct code is 0 has every decision cleared, so out_of_range rises and a good part is rejected.
+     - moderate
+     - When the search ends at code 0 one more comparison is made there, and out_of_range rises only if the current still exceeds iref.
+     - trim_sar, and the iref-missing test of the trim procedure (tests/test_trim.py).
+   * - S6
+     - A PTAT reference stuck at zero current after power-up settles at once to its leakage, so a start-up bench that measures against the final value passes.
+     - moderate
+     - The start-up bench measures against the normal operating current of the same circuit, code and corner, from an operating point.
+     - Row startup at every corner (startup bench).

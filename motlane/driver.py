@@ -1,0 +1,182 @@
+"""Driver bench: the test-mode search, then two tones in mission mode with the code it found."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from motlane import measure, sim, trim
+from motlane.raw import read_raw
+
+LOW, HIGH = 4.95e9, 5.05e9
+TONE_DBM = -20.0
+SETTLE_US = 4.0
+TONE_SETTLE_NS = 10.0
+WINDOWS = 2
+STEP_PS = 2.0
+# a stored code must give the same core current in mission mode as at the end of the search
+SAME_CURRENT_PCT = 1.0
+
+PINS = ["co0", "co1", "co2", "co3", "co4", "done", "oor"]
+
+
+class DriverError(Exception):
+    pass
+
+
+def tone_volts(dbm, resistance=50.0):
+    """Open-circuit amplitude of a source that offers dbm into a matched load."""
+    return math.sqrt(8 * resistance * 1e-3 * 10 ** (dbm / 10))
+
+
+def mission_netlist(code, tones):
+    """Mission mode with load held high, so code_in reaches the DAC at once and clk may stay stopped."""
+    lines = ["* supplies"]
+    if tones:
+        lines += ["vvcc vcc 0 {vdd}", "vvbias vbias 0 {vbias}"]
+    else:
+        lines += ["vvcc vcc 0 pwl(0 0 0.2u {vdd})", "vvbias vbias 0 pwl(0 0 0.2u {vbias})"]
+    lines += [
+        "",
+        "* tester, clk stopped low",
+        "vclk clk_src 0 0",
+        "rclk clk_src clk 50",
+        "vrst rst_src 0 pwl(0 0 0.3n 0 0.5n {vdd})" if tones else "vrst rst_src 0 pwl(0 0 0.5u 0 0.502u {vdd})",
+        "rrst rst_src rst_n 50",
+        "vtest test_src 0 0",
+        "rtest test_src test_en 50",
+        "vload load_src 0 {vdd}",
+        "rload load_src load 50",
+    ]
+    for bit in range(5):
+        level = "{vdd}" if code >> bit & 1 else "0"
+        lines += [f"vci{bit} ci{bit}_src 0 {level}", f"rci{bit} ci{bit}_src ci{bit} 50"]
+    lines += ["iiref 0 iref 50u", "riref iref 0 1e9", "ciref iref 0 10p", ""]
+    if tones:
+        amplitude = tone_volts(TONE_DBM)
+        lines += [
+            "* two tones, each -20 dBm available from 50 ohm",
+            f"vlow src_low 0 sin(0 {amplitude:.6g} {LOW:g} 1n)",
+            f"vhigh src_high src_low sin(0 {amplitude:.6g} {HIGH:g} 1n)",
+            "rsource src_high rf_in 50",
+        ]
+    else:
+        lines += ["rsource rf_in 0 50"]
+    lines += [
+        "rrfout rf_out 0 50",
+        "",
+        "xdut rf_in rf_out vcc vbias 0 iref test_en clk rst_n ci0 ci1 ci2 ci3 ci4 load",
+        "+ co0 co1 co2 co3 co4 done oor motlane",
+    ]
+    lines += [f"c{pin} {pin} 0 0.5p" for pin in PINS]
+    return "\n".join(lines) + "\n"
+
+
+def settle_deck(folder, code):
+    """A coarse transient that loads the code and lets the bias loop settle, keeping its last points."""
+    stop = SETTLE_US
+    return "".join([
+        sim.bench_head("* motlane mission settle", folder),
+        mission_netlist(code, tones=False),
+        ".control\n",
+        "set num_threads=1\n",
+        "set filetype=ascii\n",
+        f"tran 1n {stop}u {stop - 0.02:.3f}u uic\n",
+        f"meas tran settle_icc avg i(vvcc) from={stop - 0.02:.3f}u to={stop}u\n",
+        "write settle.raw\n",
+        ".endc\n.end\n",
+    ])
+
+
+def initial_conditions(raw):
+    """.ic lines for every node voltage at the end of the settle run."""
+    lines = []
+    for name, values in raw.items():
+        lowered = name.lower()
+        if not (lowered.startswith("v(") or "(" not in lowered) or "#" in lowered or lowered == "time":
+            continue
+        node = lowered[2:-1] if lowered.startswith("v(") else lowered
+        if node in ("0", "gnd") or ":" in node:
+            continue
+        lines.append(f".ic v({node})={values[-1]:.9g}")
+    if not lines:
+        raise DriverError("the settle run left no node voltages")
+    return "\n".join(lines) + "\n"
+
+
+def tone_deck(folder, code, conditions):
+    stop = TONE_SETTLE_NS + WINDOWS * measure.TONE_PERIOD * 1e9
+    return "".join([
+        sim.bench_head("* motlane two tones", folder),
+        mission_netlist(code, tones=True),
+        conditions,
+        ".control\n",
+        "set num_threads=1\n",
+        "set filetype=ascii\n",
+        "save v(rf_out) i(vvcc)\n",
+        f"tran {STEP_PS}p {stop:g}n 0 {STEP_PS}p\n",
+        "meas tran before_icc avg i(vvcc) from=0.6n to=1n\n",
+        "write tones.raw\n",
+        ".endc\n.end\n",
+    ])
+
+
+def two_tone_imd3(raw):
+    time, output = raw["time"], raw["v(rf_out)"]
+    worst = None
+    for window in range(WINDOWS):
+        stop = time[-1] - window * measure.TONE_PERIOD
+        value = measure.imd3_dbc(time, output, LOW, HIGH, stop - measure.TONE_PERIOD, stop)
+        worst = value if worst is None else max(worst, value)
+    start, stop = measure.window_span(time, WINDOWS)
+    tones = [measure.power_dbm(measure.phasor(time, output, frequency, start, stop)) for frequency in (LOW, HIGH)]
+    return worst, tones
+
+
+def reading(values, name):
+    if name not in values or not math.isfinite(values[name]):
+        raise DriverError(f"no reading of {name}")
+    return values[name]
+
+
+def run(folder):
+    folder = Path(folder)
+    search = trim.run_search(folder)
+    trim.check(search)
+    code = search["code"]
+
+    settle = sim.run(settle_deck(folder, code), folder, "settle")
+    settled_ma = -reading(sim.parse(settle), "settle_icc") * 1e3
+    conditions = initial_conditions(read_raw(folder / "settle.raw"))
+
+    tones = sim.run(tone_deck(folder, code, conditions), folder, "tones")
+    before_ma = -reading(sim.parse(tones), "before_icc") * 1e3
+    for label, value in (("settled", settled_ma), ("before the tones", before_ma)):
+        if abs(value - search["core_ma"]) > SAME_CURRENT_PCT / 100 * trim.TARGET_MA:
+            raise DriverError(f"core current {label} is {value:.3f} mA, the search ended at {search['core_ma']:.3f} mA")
+    imd3, tone_dbm = two_tone_imd3(read_raw(folder / "tones.raw"))
+    return {
+        "imd3_dbc": imd3,
+        "core_error_pct": 100 * (settled_ma / trim.TARGET_MA - 1),
+        "search_error_pct": search["core_error_pct"],
+        "code": code,
+        "tone_out_dbm": min(tone_dbm),
+    }
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "build/driver"))
+    try:
+        figures = run(folder)
+    except (DriverError, trim.TrimError, sim.SimulationError, measure.MeasurementError) as error:
+        print(f"driver failed: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
