@@ -1,0 +1,115 @@
+motlane bias network loop gains
+.include ../spice/driver.spice
+
+* motlane_core and bias_network as in the driver, with the replica loop
+* opened at rep_b and the reference loop opened between pd and pg
+.subckt bias_network_open vbias vcc gnd b0 b1 b2 b3 b4 en rep_c rep_b feed sense cmp_bias pd pg
+xref vbias gnd pd pg ng cmp_bias reference
+xdac vbias gnd ng b0 b1 b2 b3 b4 en rep sense dac
+xbias vbias vcc gnd pg ng rep_c rep_b feed rep sense bias
+.ends bias_network_open
+
+.subckt motlane_core_open rf_in rf_out vcc vbias gnd iref en_in c0 c1 c2 c3 c4 cmp rep_by rep_bx pd pg
+xcore col base rep_c rep_bx gnd hbt_core
+xrf rf_in rf_out vcc feed col base gnd rf_path
+xbias vbias vcc gnd b0 b1 b2 b3 b4 en rep_c rep_by feed sense cmp_bias pd pg bias_network_open
+xcmp vbias vcc gnd en cmp_bias sense iref cmp_raw comparator
+xbuf0 b0 c0 vcc gnd sg13g2_buf_1
+xbuf1 b1 c1 vcc gnd sg13g2_buf_1
+xbuf2 b2 c2 vcc gnd sg13g2_buf_1
+xbuf3 b3 c3 vcc gnd sg13g2_buf_1
+xbuf4 b4 c4 vcc gnd sg13g2_buf_1
+xbufen en en_in vcc gnd sg13g2_buf_1
+xbufcmp cmp cmp_raw vcc gnd sg13g2_buf_1
+.ends motlane_core_open
+
+vvcc vcc 0 {vdd}
+vvbias vbias 0 {vbias}
+
+iiref 0 irefs 50u
+riref irefs 0 1meg
+rir irefs iref 1k
+
+* reset code 14, test mode
+vc0 c0s 0 0
+vc1 c1s 0 {vdd}
+vc2 c2s 0 {vdd}
+vc3 c3s 0 {vdd}
+vc4 c4s 0 0
+ven ens 0 {vdd}
+rc0 c0s c0 1k
+rc1 c1s c1 1k
+rc2 c2s c2 1k
+rc3 c3s c3 1k
+rc4 c4s c4 1k
+ren ens en_in 1k
+
+xdut rf_in rf_out vcc vbias 0 iref en_in c0 c1 c2 c3 c4 cmp rep_by rep_bx pd pg motlane_core_open
+rsrc rf_in 0 50
+rload rf_out 0 50
+
+* probes: series voltage and shunt current injection at each break
+vrep rep_by rep_bx dc 0 ac 1
+irep 0 rep_bx dc 0 ac 0
+vref pd pg dc 0 ac 0
+iref_probe 0 pg dc 0 ac 0
+
+.control
+set num_threads=1
+let rep_dc = 0
+let rep_f = 0
+let rep_pm = 0
+let ref_dc = 0
+let ref_peak = 0
+let ref_pm = 0
+let phase_margin_deg = 0
+
+* replica loop, voltage then current injection
+* the two return ratios combine as T = (Tv Ti - 1)/(Tv + Ti + 2)
+ac dec 10 1k 10g
+let tv = -v(rep_by)/v(rep_bx)
+alter @vrep[acmag] = 0
+alter @irep[acmag] = 1
+ac dec 10 1k 10g
+let ti = -i(vrep)/(i(vrep) + 1)
+let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+let tmag = mag(t)
+let tdeg = cph(t)*180/pi
+meas ac rep_fc when tmag=1 fall=1
+meas ac rep_phase find tdeg at=rep_fc
+let rep_pm = 180 + rep_phase
+let rep_f = rep_fc
+let rep_dc = tmag[0]
+
+* reference loop, which also opens the diode connection of its pmos
+alter @irep[acmag] = 0
+alter @vref[acmag] = 1
+ac dec 10 1k 10g
+let tv = -v(pd)/v(pg)
+alter @vref[acmag] = 0
+alter @iref_probe[acmag] = 1
+ac dec 10 1k 10g
+let ti = -i(vref)/(i(vref) + 1)
+let t = (ac3.tv*ti - 1)/(ac3.tv + ti + 2)
+let tmag = mag(t)
+let ref_peak = vecmax(tmag)
+let ref_dc = real(t[0])
+
+echo replica loop: dc gain $&rep_dc, crossover $&rep_f Hz, margin $&rep_pm deg
+echo reference loop: dc return ratio $&ref_dc, largest magnitude $&ref_peak
+let phase_margin_deg = rep_pm
+* a reference loop whose magnitude stays below unity has no crossover
+if ref_peak ge 1
+  setplot ac4
+  meas ac ref_fc when tmag=1 fall=1
+  let tdeg = cph(t)*180/pi
+  meas ac ref_phase find tdeg at=ref_fc
+  let ref_pm = 180 + ref_phase
+  echo reference loop margin $&ref_pm deg
+  if ref_pm lt phase_margin_deg
+    let phase_margin_deg = ref_pm
+  end
+end
+echo phase_margin_deg = $&phase_margin_deg
+.endc
+.end

@@ -1,0 +1,94 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {replica loop: fixed source, cascode, follower, base filter, sense copy} -400 -400 0 0 0.4 0.4 {}
+T {1.0 mA, 20 x the reference, 160 fingers} 0 -200 0 0 0.25 0.25 {}
+T {sense copy 40 uA, 1/25 of the fixed share} 300 -200 0 0 0.25 0.25 {}
+T {cascode at 125 x the gate diode density, source sits at vcc} 600 -200 0 0 0.25 0.25 {}
+T {gate diode on vcc, 10 uA} 900 400 0 0 0.25 0.25 {}
+T {follower, wide for a low vgs at slow_cold} 1200 -200 0 0 0.25 0.25 {}
+T {0.5 mA sink, 20 x the nmos diode} 1200 240 0 0 0.25 0.25 {}
+T {dominant pole of the replica loop} 1500 -200 0 0 0.25 0.25 {}
+T {base filter, under 0.5 mV of base current drop} 1800 -200 0 0 0.25 0.25 {}
+T {estimated wire loads} 2400 -200 0 0 0.25 0.25 {}
+C {devices/iopin.sym} -400 -2060 0 0 {name=p1 lab=vbias}
+C {devices/iopin.sym} -400 -2030 0 0 {name=p2 lab=vcc}
+C {devices/iopin.sym} -400 -2000 0 0 {name=p3 lab=gnd}
+C {devices/iopin.sym} -400 -1970 0 0 {name=p4 lab=pg}
+C {devices/iopin.sym} -400 -1940 0 0 {name=p5 lab=ng}
+C {devices/iopin.sym} -400 -1910 0 0 {name=p6 lab=rep_c}
+C {devices/iopin.sym} -400 -1880 0 0 {name=p7 lab=rep_b}
+C {devices/iopin.sym} -400 -1850 0 0 {name=p8 lab=feed}
+C {devices/iopin.sym} -400 -1820 0 0 {name=p9 lab=out}
+C {devices/iopin.sym} -400 -1790 0 0 {name=p10 lab=sense}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MF format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" w=1600u l=4u ng=160 m=1 as=305.5p ad=305.5p ps=1671u pd=1671u model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=vbias}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=pg}
+C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=out}
+C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vbias}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 0 0 0 {name=MSN format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" w=64u l=4u ng=8 m=1 as=13.36p ad=13.36p ps=75.34u pd=75.34u model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 320 -30 0 1 {name=l5 lab=vbias}
+C {devices/lab_pin.sym} 280 0 0 0 {name=l6 lab=pg}
+C {devices/lab_pin.sym} 320 30 0 1 {name=l7 lab=sense}
+C {devices/lab_pin.sym} 320 0 0 1 {name=l8 lab=vbias}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 200 0 0 {name=MC format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" w=250u l=0.5u ng=25 m=1 as=49p ad=49p ps=269.8u pd=269.8u model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 170 0 1 {name=l9 lab=out}
+C {devices/lab_pin.sym} 580 200 0 0 {name=l10 lab=cgate}
+C {devices/lab_pin.sym} 620 230 0 1 {name=l11 lab=rep_c}
+C {devices/lab_pin.sym} 620 200 0 1 {name=l12 lab=gnd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 0 0 0 {name=MG format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" w=16u l=4u ng=2 m=1 as=4.24p ad=4.24p ps=25.06u pd=25.06u model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 920 -30 0 1 {name=l13 lab=vbias}
+C {devices/lab_pin.sym} 880 0 0 0 {name=l14 lab=pg}
+C {devices/lab_pin.sym} 920 30 0 1 {name=l15 lab=cgate}
+C {devices/lab_pin.sym} 920 0 0 1 {name=l16 lab=vbias}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 200 0 0 {name=MGD format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" w=2u l=0.5u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 920 170 0 1 {name=l17 lab=cgate}
+C {devices/lab_pin.sym} 880 200 0 0 {name=l18 lab=cgate}
+C {devices/lab_pin.sym} 920 230 0 1 {name=l19 lab=vcc}
+C {devices/lab_pin.sym} 920 200 0 1 {name=l20 lab=gnd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 0 0 0 {name=MFO format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" w=100u l=0.5u ng=10 m=1 as=20.5p ad=20.5p ps=114.1u pd=114.1u model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 -30 0 1 {name=l21 lab=vbias}
+C {devices/lab_pin.sym} 1180 0 0 0 {name=l22 lab=out}
+C {devices/lab_pin.sym} 1220 30 0 1 {name=l23 lab=feed}
+C {devices/lab_pin.sym} 1220 0 0 1 {name=l24 lab=gnd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 400 0 0 {name=MFS format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" w=200u l=2u ng=20 m=1 as=39.5p ad=39.5p ps=217.9u pd=217.9u model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 370 0 1 {name=l25 lab=feed}
+C {devices/lab_pin.sym} 1180 400 0 0 {name=l26 lab=ng}
+C {devices/lab_pin.sym} 1220 430 0 1 {name=l27 lab=gnd}
+C {devices/lab_pin.sym} 1220 400 0 1 {name=l28 lab=gnd}
+C {sg13g2_pr/cap_cmim.sym} 1500 0 0 0 {name=CC model=cap_cmim w=200e-6 l=200e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1500 -30 0 1 {name=l29 lab=out}
+C {devices/lab_pin.sym} 1500 30 0 1 {name=l30 lab=gnd}
+C {sg13g2_pr/rsil.sym} 1800 0 0 0 {name=RB w=1e-6 l=28e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1800 -30 0 1 {name=l31 lab=feed}
+C {devices/lab_pin.sym} 1800 30 0 1 {name=l32 lab=rep_b}
+C {sg13g2_pr/cap_cmim.sym} 1800 200 0 0 {name=CB model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1800 170 0 1 {name=l33 lab=rep_b}
+C {devices/lab_pin.sym} 1800 230 0 1 {name=l34 lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} 2400 0 0 0 {name=CW0 model=cparasitic C=50f spiceprefix=X}
+C {devices/lab_pin.sym} 2400 -30 0 1 {name=l35 lab=out}
+C {devices/lab_pin.sym} 2400 30 0 1 {name=l36 lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} 2520 0 0 0 {name=CW1 model=cparasitic C=40f spiceprefix=X}
+C {devices/lab_pin.sym} 2520 -30 0 1 {name=l37 lab=sense}
+C {devices/lab_pin.sym} 2520 30 0 1 {name=l38 lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} 2640 0 0 0 {name=CW2 model=cparasitic C=80f spiceprefix=X}
+C {devices/lab_pin.sym} 2640 -30 0 1 {name=l39 lab=pg}
+C {devices/lab_pin.sym} 2640 30 0 1 {name=l40 lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} 2760 0 0 0 {name=CW3 model=cparasitic C=40f spiceprefix=X}
+C {devices/lab_pin.sym} 2760 -30 0 1 {name=l41 lab=ng}
+C {devices/lab_pin.sym} 2760 30 0 1 {name=l42 lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} 2880 0 0 0 {name=CW4 model=cparasitic C=20f spiceprefix=X}
+C {devices/lab_pin.sym} 2880 -30 0 1 {name=l43 lab=cgate}
+C {devices/lab_pin.sym} 2880 30 0 1 {name=l44 lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} 3000 0 0 0 {name=CW5 model=cparasitic C=20f spiceprefix=X}
+C {devices/lab_pin.sym} 3000 -30 0 1 {name=l45 lab=rep_c}
+C {devices/lab_pin.sym} 3000 30 0 1 {name=l46 lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} 3120 0 0 0 {name=CW6 model=cparasitic C=20f spiceprefix=X}
+C {devices/lab_pin.sym} 3120 -30 0 1 {name=l47 lab=rep_b}
+C {devices/lab_pin.sym} 3120 30 0 1 {name=l48 lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} 3240 0 0 0 {name=CW7 model=cparasitic C=60f spiceprefix=X}
+C {devices/lab_pin.sym} 3240 -30 0 1 {name=l49 lab=feed}
+C {devices/lab_pin.sym} 3240 30 0 1 {name=l50 lab=gnd}
