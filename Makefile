@@ -16,5 +16,11 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	cd xschem && xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory' -o $(CURDIR)/build/xschem -N $*.spice $*.sch >/dev/null
 	@test -s $@
 
+rtl: build/rtl/trim_sar.vvp
+
+build/rtl/trim_sar.vvp: rtl/trim_sar.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
 clean:
 	rm -rf build

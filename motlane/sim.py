@@ -1,0 +1,82 @@
+"""Running ngspice for the command benches and reading what it prints."""
+
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+ASSIGNMENT = re.compile(rf"^\s*([A-Za-z_][\w.]*)\s*=\s*({NUMBER})(?=\s|$)")
+
+# ngspice reports most failures on stdout and still exits 0
+FAILURE = re.compile(
+    r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector|"
+    r"measure\b.*\bfailed|could not find|unable to open|is not available|unknown (subckt|model|device)",
+    re.IGNORECASE)
+
+
+class SimulationError(Exception):
+    pass
+
+
+def run(deck, folder, name="deck"):
+    """Write the deck into folder, run it in batch mode and return its output."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.cir"
+    path.write_text(deck)
+
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment,
+                            capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(output)
+
+    if result.returncode != 0:
+        raise SimulationError(f"{path}: ngspice exited with {result.returncode}")
+    failures = [line.strip() for line in output.splitlines() if FAILURE.search(line)]
+    if failures:
+        raise SimulationError(f"{path}: {failures[0]}")
+    return output
+
+
+def parse(output):
+    """Every `name = number` line, the last value of each name winning."""
+    values = {}
+    for line in output.splitlines():
+        match = ASSIGNMENT.match(line)
+        if match:
+            value = float(match.group(2))
+            if math.isfinite(value):
+                values[match.group(1).lower()] = value
+    return values
+
+
+def project_spice(folder):
+    """Copies of spice/*.spice in folder with $ROOT filled in, returning the driver's path."""
+    target = Path(folder) / "spice"
+    target.mkdir(parents=True, exist_ok=True)
+    for source in sorted((ROOT / "spice").glob("*.spice")):
+        (target / source.name).write_text(source.read_text().replace("$ROOT", str(ROOT)))
+    driver = target / "driver.spice"
+    if not driver.is_file():
+        raise SimulationError(f"{ROOT / 'spice' / 'driver.spice'}: missing")
+    return driver
+
+
+def bench_head(title, folder):
+    """Title, the sign-off header and cells, then the driver, for a deck of a command bench."""
+    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST") if not os.environ.get(name)]
+    if missing:
+        raise SimulationError(f"{' and '.join(missing)} not set; run the bench through signoff")
+    driver = project_spice(folder)
+    return "\n".join([
+        title,
+        f".include {os.environ['SIGNOFF_HEADER']}",
+        f".include {os.environ['SIGNOFF_NETLIST']}",
+        f".include {driver}",
+        "",
+    ])

@@ -1,0 +1,151 @@
+"""Trim procedure: the test-mode search of the whole driver at transistor level."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+from motlane import sim
+
+TARGET_MA = 20.0
+IREF_UA = 50.0
+CLOCK_US = 1.0
+START_US = 1.25
+
+
+class TrimError(Exception):
+    pass
+
+
+def search_timing():
+    """The last edge that can change the result, and a reading window between later clock edges."""
+    final_edge = START_US + 6 * CLOCK_US
+    window = (final_edge + 0.55 * CLOCK_US, final_edge + 0.95 * CLOCK_US)
+    return final_edge, window
+
+
+def search_netlist(iref_ua=IREF_UA):
+    """Sources and the driver for the test-mode search, without analysis."""
+    final_edge, window = search_timing()
+    edge = "2n"
+    lines = [
+        "* supplies ramped, so the HBTs start warm and the logic resets on a clock edge",
+        "vvcc vcc 0 pwl(0 0 0.2u {vdd})",
+        "vvbias vbias 0 pwl(0 0 0.2u {vbias})",
+        "",
+        "* tester",
+        f"vclk clk_src 0 pulse(0 {{vdd}} {START_US - CLOCK_US}u {edge} {edge} {0.5 * CLOCK_US - 0.002}u {CLOCK_US}u)",
+        "rclk clk_src clk 50",
+        "vrst rst_src 0 pwl(0 0 0.5u 0 0.502u {vdd})",
+        "rrst rst_src rst_n 50",
+        "vtest test_src 0 pwl(0 0 0.7u 0 0.702u {vdd})",
+        "rtest test_src test_en 50",
+        "vload load_src 0 0",
+        "rload load_src load 50",
+    ]
+    for bit in range(5):
+        lines += [f"rci{bit} ci{bit} 0 50"]
+    if iref_ua is None:
+        lines += ["* iref left open", "riref iref 0 1e9", "ciref iref 0 10p"]
+    else:
+        lines += [f"iiref 0 iref {iref_ua}u", "riref iref 0 1e9", "ciref iref 0 10p"]
+    lines += [
+        "rrfin rf_in 0 50",
+        "rrfout rf_out 0 50",
+        "",
+        "xdut rf_in rf_out vcc vbias 0 iref test_en clk rst_n ci0 ci1 ci2 ci3 ci4 load",
+        "+ co0 co1 co2 co3 co4 done oor motlane",
+    ]
+    for pin in ["co0", "co1", "co2", "co3", "co4", "done", "oor"]:
+        lines += [f"c{pin} {pin} 0 0.5p"]
+    return "\n".join(lines) + "\n"
+
+
+def search_measures():
+    """Control lines that print the readings of the search after the final edge."""
+    _, (start, stop) = search_timing()
+    lines = [
+        f"meas tran trim_vcc avg v(vcc) from={start}u to={stop}u",
+        f"meas tran trim_icc avg i(vvcc) from={start}u to={stop}u",
+    ]
+    for pin in ["co0", "co1", "co2", "co3", "co4", "done", "oor"]:
+        lines += [f"meas tran trim_{pin} avg v({pin}) from={start}u to={stop}u"]
+    return "\n".join(lines) + "\n"
+
+
+def search_deck(folder, iref_ua=IREF_UA):
+    _, (_, stop) = search_timing()
+    return "".join([
+        sim.bench_head("* motlane trim search", folder),
+        search_netlist(iref_ua),
+        ".control\n",
+        "set num_threads=1\n",
+        "save v(vcc) i(vvcc) v(co0) v(co1) v(co2) v(co3) v(co4) v(done) v(oor)\n",
+        f"tran 1n {stop + 0.05:.3f}u uic\n",
+        search_measures(),
+        ".endc\n.end\n",
+    ])
+
+
+def logic_level(values, pin, vcc):
+    name = f"trim_{pin}"
+    if name not in values:
+        raise TrimError(f"no reading of {pin}")
+    level = values[name] / vcc
+    if 0.1 < level < 0.9:
+        raise TrimError(f"{pin} sits at {values[name]:.3f} V, neither low nor high")
+    return level >= 0.9
+
+
+def evaluate(values):
+    """Code, flags and core current from the readings, refusing anything missing or garbled."""
+    for name in ("trim_vcc", "trim_icc"):
+        if name not in values:
+            raise TrimError(f"no reading of {name}")
+        if not math.isfinite(values[name]):
+            raise TrimError(f"{name} is {values[name]}")
+    vcc = values["trim_vcc"]
+    if not 0.9 < vcc < 1.5:
+        raise TrimError(f"vcc reads {vcc:.4g} V")
+    core_ma = -values["trim_icc"] * 1e3
+    if not 0.25 * TARGET_MA < core_ma < 4 * TARGET_MA:
+        raise TrimError(f"core current reads {core_ma:.4g} mA")
+
+    bits = [logic_level(values, f"co{bit}", vcc) for bit in range(5)]
+    result = {
+        "code": sum(bit << index for index, bit in enumerate(bits)),
+        "done": logic_level(values, "done", vcc),
+        "out_of_range": logic_level(values, "oor", vcc),
+        "core_ma": core_ma,
+        "core_error_pct": 100.0 * (core_ma / TARGET_MA - 1.0),
+    }
+    return result
+
+
+def check(result):
+    if not result["done"]:
+        raise TrimError("done is low after the search")
+    if result["out_of_range"]:
+        raise TrimError("out_of_range is high")
+
+
+def run_search(folder, iref_ua=IREF_UA):
+    output = sim.run(search_deck(folder, iref_ua), folder, "trim")
+    return evaluate(sim.parse(output))
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "build/trim"))
+    try:
+        result = run_search(folder)
+        print(f"core_error_pct = {result['core_error_pct']:.4f}")
+        print(f"code = {result['code']}")
+        check(result)
+    except (TrimError, sim.SimulationError) as error:
+        print(f"trim failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

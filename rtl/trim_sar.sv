@@ -1,0 +1,89 @@
+`timescale 1ns / 1ps
+
+module trim_sar (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       test_en,
+    input  logic       cmp,
+    input  logic       load,
+    input  logic [4:0] code_in,
+    output logic [4:0] code,
+    output logic       done,
+    output logic       out_of_range
+);
+
+    localparam logic [4:0] RESET_CODE = 5'd14;
+
+    logic [4:0] code_q;
+    logic [4:0] trial_bit;
+    logic       test_en_q;
+    logic       searching;
+    logic       floor_check;
+    logic       any_set;
+    logic       any_cleared;
+
+    wire start = test_en && !test_en_q;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            code_q       <= RESET_CODE;
+            trial_bit    <= 5'b0;
+            test_en_q    <= 1'b0;
+            searching    <= 1'b0;
+            floor_check  <= 1'b0;
+            any_set      <= 1'b0;
+            any_cleared  <= 1'b0;
+            done         <= 1'b0;
+            out_of_range <= 1'b0;
+        end else begin
+            test_en_q <= test_en;
+
+            if (start) begin
+                code_q       <= 5'b10000;
+                trial_bit    <= 5'b10000;
+                searching    <= 1'b1;
+                floor_check  <= 1'b0;
+                any_set      <= 1'b0;
+                any_cleared  <= 1'b0;
+                done         <= 1'b0;
+                out_of_range <= 1'b0;
+            end else if (searching && !test_en) begin
+                searching   <= 1'b0;
+                floor_check <= 1'b0;
+            end else if (floor_check) begin
+                // the half-LSB subtraction still applies at code 0, so only
+                // a sense current above iref there means the range is short
+                floor_check  <= 1'b0;
+                searching    <= 1'b0;
+                done         <= 1'b1;
+                out_of_range <= cmp;
+            end else if (searching) begin
+                if (cmp) begin
+                    code_q      <= (code_q & ~trial_bit) | (trial_bit >> 1);
+                    any_cleared <= 1'b1;
+                end else begin
+                    code_q  <= code_q | (trial_bit >> 1);
+                    any_set <= 1'b1;
+                end
+                trial_bit <= trial_bit >> 1;
+
+                if (trial_bit[0]) begin
+                    if (cmp && !any_set) begin
+                        floor_check <= 1'b1;
+                    end else begin
+                        searching    <= 1'b0;
+                        done         <= 1'b1;
+                        out_of_range <= !cmp && !any_cleared;
+                    end
+                end
+            end else if (!test_en && load) begin
+                code_q <= code_in;
+            end
+        end
+    end
+
+    // load passes code_in straight through, so the DAC sees the stored code
+    // before the edge that stores it
+    assign code = (!test_en && load) ? code_in : code_q;
+
+endmodule
