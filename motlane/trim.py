@@ -26,10 +26,10 @@ def search_timing():
 
 def search_netlist(iref_ua=IREF_UA):
     """Sources and the driver for the test-mode search, without analysis."""
-    final_edge, window = search_timing()
     edge = "2n"
     lines = [
-        "* supplies ramped, so the HBTs start warm and the logic resets on a clock edge",
+        "* supplies ramp from zero because the HBT model can stall at zero current,",
+        "* and the clock runs during reset because Icarus sees no falling rst_n at time zero",
         "vvcc vcc 0 pwl(0 0 0.2u {vdd})",
         "vvbias vbias 0 pwl(0 0 0.2u {vbias})",
         "",

@@ -19,7 +19,9 @@ aadc [clk_a rst_a test_a cmp_a load_a ci4_a ci3_a ci2_a ci1_a ci0_a]
 + [clk_d rst_d test_d cmp_d load_d ci4_d ci3_d ci2_d ci1_d ci0_d] logic_adc
 .model logic_adc adc_bridge(in_low=0.6 in_high=0.6 rise_delay=20p fall_delay=20p)
 
-* trim_sar, ports in declaration order, buses msb first
+* trim_sar, ports in declaration order, buses msb first. A rst_n that is low
+* from time zero gives Icarus no falling edge, so the reset only takes effect
+* at the first clk edge: clock the logic while rst_n is low.
 asar [clk_d rst_d test_d cmp_d load_d ci4_d ci3_d ci2_d ci1_d ci0_d]
 + [co4_d co3_d co2_d co1_d co0_d done_d oor_d] logic_sar
 .model logic_sar d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/trim_sar.vvp"] delay=100p
