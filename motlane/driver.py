@@ -19,6 +19,8 @@ STEP_PS = 2.0
 # a stored code must give the same core current in mission mode as at the end of the search
 SAME_CURRENT_PCT = 1.0
 
+HELD = ("xdut.xanalog.xbias.", "xdut.xanalog.xcore.", "xdut.xanalog.xcmp.")
+TONE_START_NS = 5.0
 PINS = ["co0", "co1", "co2", "co3", "co4", "done", "oor"]
 
 
@@ -43,7 +45,7 @@ def mission_netlist(code, tones):
         "* tester, clk stopped low",
         "vclk clk_src 0 0",
         "rclk clk_src clk 50",
-        "vrst rst_src 0 pwl(0 0 0.3n 0 0.5n {vdd})" if tones else "vrst rst_src 0 pwl(0 0 0.5u 0 0.502u {vdd})",
+        "vrst rst_src 0 pwl(0 0 0.1n 0 0.2n {vdd})" if tones else "vrst rst_src 0 pwl(0 0 0.5u 0 0.502u {vdd})",
         "rrst rst_src rst_n 50",
         "vtest test_src 0 0",
         "rtest test_src test_en 50",
@@ -58,8 +60,8 @@ def mission_netlist(code, tones):
         amplitude = tone_volts(TONE_DBM)
         lines += [
             "* two tones, each -20 dBm available from 50 ohm",
-            f"vlow src_low 0 sin(0 {amplitude:.6g} {LOW:g} 1n)",
-            f"vhigh src_high src_low sin(0 {amplitude:.6g} {HIGH:g} 1n)",
+            f"vlow src_low 0 sin(0 {amplitude:.6g} {LOW:g} {TONE_START_NS:g}n)",
+            f"vhigh src_high src_low sin(0 {amplitude:.6g} {HIGH:g} {TONE_START_NS:g}n)",
             "rsource src_high rf_in 50",
         ]
     else:
@@ -84,21 +86,26 @@ def settle_deck(folder, code):
         "set num_threads=1\n",
         "set filetype=ascii\n",
         f"tran 1n {stop}u {stop - 0.02:.3f}u uic\n",
-        f"meas tran settle_icc avg i(vvcc) from={stop - 0.02:.3f}u to={stop}u\n",
         "write settle.raw\n",
+        f"meas tran settle_icc avg i(vvcc) from={stop - 0.02:.3f}u to={stop}u\n",
         ".endc\n.end\n",
     ])
 
 
 def initial_conditions(raw):
-    """.ic lines for every node voltage at the end of the settle run."""
+    """.ic lines for the inner nodes of the bias network, the core and the comparator at the end of the settle run.
+
+    The slow states (compensation, reference, replica) are held this way. The base feed, the RF path, the
+    pins and the logic are left to the operating point, because ngspice's .ic operating point diverged
+    (NaN in the HBTs' thermal limiting) when the nodes tied to feed through the shunt coil were held too.
+    Thermal and model-internal nodes settle within nanoseconds and are left out as well.
+    """
     lines = []
     for name, values in raw.items():
-        lowered = name.lower()
-        if not (lowered.startswith("v(") or "(" not in lowered) or "#" in lowered or lowered == "time":
-            continue
-        node = lowered[2:-1] if lowered.startswith("v(") else lowered
-        if node in ("0", "gnd") or ":" in node:
+        node = name.lower()
+        if node.startswith("v(") and node.endswith(")"):
+            node = node[2:-1]
+        if not node.startswith(HELD) or "#" in node or node.endswith(".t"):
             continue
         lines.append(f".ic v({node})={values[-1]:.9g}")
     if not lines:
@@ -107,7 +114,7 @@ def initial_conditions(raw):
 
 
 def tone_deck(folder, code, conditions):
-    stop = TONE_SETTLE_NS + WINDOWS * measure.TONE_PERIOD * 1e9
+    stop = TONE_START_NS + TONE_SETTLE_NS + WINDOWS * measure.TONE_PERIOD * 1e9
     return "".join([
         sim.bench_head("* motlane two tones", folder),
         mission_netlist(code, tones=True),
@@ -117,7 +124,7 @@ def tone_deck(folder, code, conditions):
         "set filetype=ascii\n",
         "save v(rf_out) i(vvcc)\n",
         f"tran {STEP_PS}p {stop:g}n 0 {STEP_PS}p\n",
-        "meas tran before_icc avg i(vvcc) from=0.6n to=1n\n",
+        f"meas tran before_icc avg i(vvcc) from={TONE_START_NS - 1.5:g}n to={TONE_START_NS:g}n\n",
         "write tones.raw\n",
         ".endc\n.end\n",
     ])
