@@ -27,6 +27,10 @@ xdut rf_in rf_out vcc vbias 0 iref en_in c0 c1 c2 c3 c4 cmp motlane_core
 rsrc rf_in 0 50
 rload rf_out 0 50
 
+* starting guesses for the bias loop, without which an operating point
+* can fail to converge at slow_hot with some mismatch samples
+.nodeset v(xdut.feed)=0.9 v(xdut.xbias.rep)=2.0 v(xdut.xbias.pg)=2.1 v(xdut.rep_c)=1.1 v(xdut.rep_b)=0.9 v(xdut.base)=0.9
+
 .control
 set num_threads=1
 let target = 20m

@@ -48,6 +48,10 @@ xdut rf_in rf_out vcc vbias 0 iref en_in c0 c1 c2 c3 c4 cmp rep_by rep_bx pd pg 
 rsrc rf_in 0 50
 rload rf_out 0 50
 
+* starting guesses for the bias loop, without which an operating point
+* can fail to converge at slow_hot with some mismatch samples
+.nodeset v(xdut.feed)=0.9 v(xdut.xbias.rep)=2.0 v(pg)=2.1 v(pd)=2.1 v(xdut.rep_c)=1.1 v(rep_by)=0.9 v(rep_bx)=0.9 v(xdut.base)=0.9
+
 * probes: series voltage and shunt current injection at each break
 vrep rep_by rep_bx dc 0 ac 1
 irep 0 rep_bx dc 0 ac 0
