@@ -39,6 +39,4 @@ xout_co0 co0 co0_a vcc gnd sg13g2_buf_1
 xout_done done done_a vcc gnd sg13g2_buf_1
 xout_oor oor oor_a vcc gnd sg13g2_buf_1
 
-* wire loads
-xcw_clk clk_a gnd cparasitic C=5f
 .ends trim_logic
