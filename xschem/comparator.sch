@@ -35,7 +35,7 @@ C {devices/lab_pin.sym} 620 -30 0 0 {name=l13 lab=iref}
 C {devices/lab_pin.sym} 620 30 0 0 {name=l14 lab=gnd}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l15 lab=iref}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l16 lab=gnd}
-T {matched diodes, 1570 um2 each for 0.05% sigma} 540 45 0 0 0.2 0.2 {}
+T {matched diodes, 1570 um2 each for 0.06% sigma} 540 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 0 0 0 {name=MPS format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" w=2u l=50u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 -30 0 0 {name=l17 lab=sense}
 C {devices/lab_pin.sym} 820 30 0 0 {name=l18 lab=gnd}
@@ -74,11 +74,11 @@ C {devices/lab_pin.sym} 820 330 0 0 {name=l41 lab=o1}
 C {devices/lab_pin.sym} 820 270 0 0 {name=l42 lab=vbias}
 C {devices/lab_pin.sym} 780 300 0 0 {name=l43 lab=d1}
 C {devices/lab_pin.sym} 820 300 0 0 {name=l44 lab=vbias}
-T {long mirror load for matching} 740 345 0 0 0.2 0.2 {}
+T {mirror load, 100 um2 each} 740 345 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1000 300 0 0 {name=R1 w=1e-6 l=70e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1000 270 0 0 {name=l45 lab=d1}
 C {devices/lab_pin.sym} 1000 330 0 0 {name=l46 lab=o1}
-T {100k across the load limits the swing of o1, so it recovers in tens of ns} 940 375 0 0 0.2 0.2 {}
+T {100k across the load limits the swing of o1 for fast recovery} 940 375 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 600 0 0 {name=M5 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" w=20u l=5u ng=2 m=1 as=6.8p ad=3.4p ps=41.36u pd=20.68u model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 630 0 0 {name=l47 lab=o2}
 C {devices/lab_pin.sym} 20 570 0 0 {name=l48 lab=vbias}
