@@ -10,7 +10,9 @@ from motlane import sim
 TARGET_MA = 20.0
 IREF_UA = 50.0
 CLOCK_US = 1.0
-START_US = 1.25
+FIRST_EDGE_US = 0.25
+# the bias network needs about 4 us from the supply ramp to settle within 0.5 %
+START_US = FIRST_EDGE_US + 4 * CLOCK_US
 
 
 class TrimError(Exception):
@@ -18,10 +20,12 @@ class TrimError(Exception):
 
 
 def search_timing():
-    """The last edge that can change the result, and a reading window between later clock edges."""
-    final_edge = START_US + 6 * CLOCK_US
-    window = (final_edge + 0.55 * CLOCK_US, final_edge + 0.95 * CLOCK_US)
-    return final_edge, window
+    """Reading windows between clock edges: the code and core current after the fifth
+    decision, and the flags after the comparison at code 0 that may follow it."""
+    last_decision = START_US + 5 * CLOCK_US
+    current = (last_decision + 0.55 * CLOCK_US, last_decision + 0.95 * CLOCK_US)
+    flags = (last_decision + 1.05 * CLOCK_US, last_decision + 1.2 * CLOCK_US)
+    return current, flags
 
 
 def search_netlist(iref_ua=IREF_UA):
@@ -34,11 +38,11 @@ def search_netlist(iref_ua=IREF_UA):
         "vvbias vbias 0 pwl(0 0 0.2u {vbias})",
         "",
         "* tester",
-        f"vclk clk_src 0 pulse(0 {{vdd}} {START_US - CLOCK_US}u {edge} {edge} {0.5 * CLOCK_US - 0.002}u {CLOCK_US}u)",
+        f"vclk clk_src 0 pulse(0 {{vdd}} {FIRST_EDGE_US:g}u {edge} {edge} {0.5 * CLOCK_US - 0.002:g}u {CLOCK_US:g}u)",
         "rclk clk_src clk 50",
-        "vrst rst_src 0 pwl(0 0 0.5u 0 0.502u {vdd})",
+        f"vrst rst_src 0 pwl(0 0 {FIRST_EDGE_US + 0.25:g}u 0 {FIRST_EDGE_US + 0.252:g}u {{vdd}})",
         "rrst rst_src rst_n 50",
-        "vtest test_src 0 pwl(0 0 0.7u 0 0.702u {vdd})",
+        f"vtest test_src 0 pwl(0 0 {START_US - 0.55:g}u 0 {START_US - 0.548:g}u {{vdd}})",
         "rtest test_src test_en 50",
         "vload load_src 0 0",
         "rload load_src load 50",
@@ -62,14 +66,16 @@ def search_netlist(iref_ua=IREF_UA):
 
 
 def search_measures():
-    """Control lines that print the readings of the search after the final edge."""
-    _, (start, stop) = search_timing()
+    """Control lines that print the readings of the search."""
+    (start, stop), (flags_start, flags_stop) = search_timing()
     lines = [
-        f"meas tran trim_vcc avg v(vcc) from={start}u to={stop}u",
-        f"meas tran trim_icc avg i(vvcc) from={start}u to={stop}u",
+        f"meas tran trim_vcc avg v(vcc) from={start:g}u to={stop:g}u",
+        f"meas tran trim_icc avg i(vvcc) from={start:g}u to={stop:g}u",
     ]
-    for pin in ["co0", "co1", "co2", "co3", "co4", "done", "oor"]:
-        lines += [f"meas tran trim_{pin} avg v({pin}) from={start}u to={stop}u"]
+    for pin in ["co0", "co1", "co2", "co3", "co4"]:
+        lines += [f"meas tran trim_{pin} avg v({pin}) from={start:g}u to={stop:g}u"]
+    for pin in ["done", "oor"]:
+        lines += [f"meas tran trim_{pin} avg v({pin}) from={flags_start:g}u to={flags_stop:g}u"]
     return "\n".join(lines) + "\n"
 
 
