@@ -12,7 +12,7 @@ from motlane.raw import read_raw
 
 LOW, HIGH = 4.95e9, 5.05e9
 TONE_DBM = -20.0
-SETTLE_US = 4.0
+SETTLE_US = 7.0
 TONE_SETTLE_NS = 10.0
 WINDOWS = 2
 STEP_PS = 2.0
@@ -87,6 +87,8 @@ def settle_deck(folder, code):
         "set filetype=ascii\n",
         f"tran 1n {stop}u {stop - 0.02:.3f}u uic\n",
         "write settle.raw\n",
+        "let timepoints = length(time)\n",
+        "echo timepoints: $&timepoints\n",
         f"meas tran settle_icc avg i(vvcc) from={stop - 0.02:.3f}u to={stop}u\n",
         ".endc\n.end\n",
     ])
@@ -126,6 +128,8 @@ def tone_deck(folder, code, conditions):
         f"tran {STEP_PS}p {stop:g}n 0 {STEP_PS}p\n",
         f"meas tran before_icc avg i(vvcc) from={TONE_START_NS - 1.5:g}n to={TONE_START_NS:g}n\n",
         "write tones.raw\n",
+        "let timepoints = length(time)\n",
+        "echo timepoints: $&timepoints\n",
         ".endc\n.end\n",
     ])
 

@@ -30,10 +30,13 @@ def run(deck, folder, name="deck"):
     path.write_text(deck)
 
     environment = dict(os.environ, OMP_NUM_THREADS="1")
+    before = os.times()
     result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment,
                             capture_output=True, text=True)
+    after = os.times()
     output = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(output)
+    cpu = after.children_user + after.children_system - before.children_user - before.children_system
+    (folder / f"{name}.log").write_text(output + f"\ncpu seconds: {cpu:.1f}\n")
 
     if result.returncode != 0:
         raise SimulationError(f"{path}: ngspice exited with {result.returncode}")

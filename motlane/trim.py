@@ -89,6 +89,8 @@ def search_deck(folder, iref_ua=IREF_UA):
         "save v(vcc) i(vvcc) v(co0) v(co1) v(co2) v(co3) v(co4) v(done) v(oor)\n",
         f"tran 1n {stop + 0.05:.3f}u 0 1n uic\n",
         search_measures(),
+        "let timepoints = length(time)\n",
+        "echo timepoints: $&timepoints\n",
         ".endc\n.end\n",
     ])
 
