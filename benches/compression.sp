@@ -1,0 +1,165 @@
+motlane single-tone compression at 5.0 GHz after bias trim
+
+.include ../spice/driver.spice
+
+.param code=14 pav=-30
+.param vamp={sqrt(8*50*1e-3*10**(pav/10))}
+.param bit0={floor(code/1)-2*floor(code/2)}
+.param bit1={floor(code/2)-2*floor(code/4)}
+.param bit2={floor(code/4)-2*floor(code/8)}
+.param bit3={floor(code/8)-2*floor(code/16)}
+.param bit4={floor(code/16)-2*floor(code/32)}
+
+xdut rf_in rf_out vcc vbias 0 iref en_in c0 c1 c2 c3 c4 cmp motlane_core
+
+* supplies
+vvcc vcc 0 {vdd}
+vvbias vbias 0 {vbias}
+
+* tester reference and mode
+iiref 0 iref 50u
+riref iref 0 1meg
+ven en_src 0 0
+ren en_src en_in 1k
+
+* code pins
+vc0 c0_src 0 {vdd*bit0}
+vc1 c1_src 0 {vdd*bit1}
+vc2 c2_src 0 {vdd*bit2}
+vc3 c3_src 0 {vdd*bit3}
+vc4 c4_src 0 {vdd*bit4}
+rc0 c0_src c0 1k
+rc1 c1_src c1 1k
+rc2 c2_src c2 1k
+rc3 c3_src c3 1k
+rc4 c4_src c4 1k
+
+* 50 ohm source and load
+vsrc src 0 dc 0 sin(0 {vamp} 5e9)
+rsrc src rf_in 50
+rload rf_out 0 50
+
+.control
+set num_threads=1
+
+* trim: the code whose vcc current is nearest 20 mA
+let best=14
+let besterr=1
+let n=0
+while n < 32
+  alterparam code=$&n
+  reset
+  op
+  let err=abs(-i(vvcc)-20m)
+  if err < besterr
+    let besterr=err
+    let best=n
+  end
+  destroy
+  let n=n+1
+end
+alterparam code=$&best
+echo "code = $&best"
+
+* power sweep, 20 ns to settle and a 2 ns window of ten periods
+* results live in the const plot, which every tran plot can read
+setplot const
+let levels=vector(13)
+let levels[0]=-30
+let levels[1]=-20
+let levels[2]=-15
+let levels[3]=-12
+let levels[4]=-10
+let levels[5]=-8
+let levels[6]=-6
+let levels[7]=-4
+let levels[8]=-2
+let levels[9]=0
+let levels[10]=2
+let levels[11]=4
+let levels[12]=6
+let gains=vector(13)
+let pouts=vector(13)
+let twopi=2*3.14159265358979
+let j=0
+while j < 13
+  let level=levels[j]
+  alterparam pav=$&level
+  reset
+  save v(rf_out)
+  tran 2p 22n 20n 2p
+  linearize v(rf_out)
+  let vc=mean(v(rf_out)*cos(twopi*5e9*time))
+  let vs=mean(v(rf_out)*sin(twopi*5e9*time))
+  let amp=2*sqrt(vc^2+vs^2)
+  let pouts[j]=10*log10(amp^2/100/1e-3)
+  let gains[j]=pouts[j]-levels[j]
+  destroy
+  let j=j+1
+end
+print levels gains pouts
+
+* first crossing of 1 dB below the small-signal gain
+setplot const
+let glin=gains[0]
+let found=0
+let pin1=0
+let pout1=0
+let j=1
+while j < 13
+  if found = 0
+    if gains[j] < glin-1
+      let frac=(gains[j-1]-(glin-1))/(gains[j-1]-gains[j])
+      let pin1=levels[j-1]+frac*(levels[j]-levels[j-1])
+      let pout1=pin1+glin-1
+      let found=1
+    end
+  end
+  let j=j+1
+end
+
+* rerun at the p1db drive for vce and pae
+if found = 1
+  alterparam pav=$&pin1
+  reset
+  save v(rf_out) vvcc#branch v(vcc) v(xdut.col) v(xdut.rep_c)
+  save v(xdut.xcore.ea0) v(xdut.xcore.ea1) v(xdut.xcore.ea2) v(xdut.xcore.ea3)
+  save v(xdut.xcore.ea4) v(xdut.xcore.ea5) v(xdut.xcore.ea6) v(xdut.xcore.ea7)
+  save v(xdut.xcore.ea8) v(xdut.xcore.ea9) v(xdut.xcore.ea10) v(xdut.xcore.ea11)
+  save v(xdut.xcore.ea12) v(xdut.xcore.ea13) v(xdut.xcore.ea14) v(xdut.xcore.ea15)
+  save v(xdut.xcore.er0) v(xdut.xcore.er1) v(xdut.xcore.er2) v(xdut.xcore.er3)
+  save v(xdut.xcore.er4) v(xdut.xcore.er5) v(xdut.xcore.er6) v(xdut.xcore.er7)
+  tran 2p 22n 20n 2p
+  let vcepk=0
+  let k=0
+  while k < 16
+    let vce=v(xdut.col)-v(xdut.xcore.ea{$&k})
+    let pk=vecmax(vce)
+    if pk > vcepk
+      let vcepk=pk
+    end
+    let k=k+1
+  end
+  let k=0
+  while k < 8
+    let vce=v(xdut.rep_c)-v(xdut.xcore.er{$&k})
+    let pk=vecmax(vce)
+    if pk > vcepk
+      let vcepk=pk
+    end
+    let k=k+1
+  end
+  echo "vce_peak_v = $&vcepk"
+  linearize v(rf_out) vvcc#branch v(vcc)
+  let vc=mean(v(rf_out)*cos(twopi*5e9*time))
+  let vs=mean(v(rf_out)*sin(twopi*5e9*time))
+  let amp=2*sqrt(vc^2+vs^2)
+  let pout=amp^2/100
+  let pin=1e-3*10^(pin1/10)
+  let pdc=mean(-vvcc#branch*v(vcc))
+  let pae=100*(pout-pin)/pdc
+  echo "op1db_dbm = $&pout1"
+  echo "pae_pct = $&pae"
+end
+.endc
+.end

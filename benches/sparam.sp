@@ -1,0 +1,80 @@
+motlane s-parameters after bias trim
+
+.include ../spice/driver.spice
+
+.param code=14
+.param bit0={floor(code/1)-2*floor(code/2)}
+.param bit1={floor(code/2)-2*floor(code/4)}
+.param bit2={floor(code/4)-2*floor(code/8)}
+.param bit3={floor(code/8)-2*floor(code/16)}
+.param bit4={floor(code/16)-2*floor(code/32)}
+
+xdut rf_in rf_out vcc vbias 0 iref en_in c0 c1 c2 c3 c4 cmp motlane_core
+
+* supplies
+vvcc vcc 0 {vdd}
+vvbias vbias 0 {vbias}
+
+* tester reference and mode
+iiref 0 iref 50u
+riref iref 0 1meg
+ven en_src 0 0
+ren en_src en_in 1k
+
+* code pins
+vc0 c0_src 0 {vdd*bit0}
+vc1 c1_src 0 {vdd*bit1}
+vc2 c2_src 0 {vdd*bit2}
+vc3 c3_src 0 {vdd*bit3}
+vc4 c4_src 0 {vdd*bit4}
+rc0 c0_src c0 1k
+rc1 c1_src c1 1k
+rc2 c2_src c2 1k
+rc3 c3_src c3 1k
+rc4 c4_src c4 1k
+
+* 50 ohm ports
+vport1 rf_in 0 dc 0 ac 1 portnum 1 z0=50
+vport2 rf_out 0 dc 0 ac 1 portnum 2 z0=50
+
+.control
+set num_threads=1
+
+* trim: the code whose vcc current is nearest 20 mA
+let best=14
+let besterr=1
+let n=0
+while n < 32
+  alterparam code=$&n
+  reset
+  op
+  let err=abs(-i(vvcc)-20m)
+  if err < besterr
+    let besterr=err
+    let best=n
+  end
+  destroy
+  let n=n+1
+end
+alterparam code=$&best
+reset
+
+op
+let icore=-i(vvcc)*1e3
+echo "code = $&best"
+echo "icore_ma = $&icore"
+
+* 25 MHz steps, so the point 180 is 5.0 GHz
+sp lin 781 0.5e9 20e9
+let d=s_1_1*s_2_2-s_1_2*s_2_1
+let dmag=mag(d)
+let k=(1-mag(s_1_1)^2-mag(s_2_2)^2+dmag^2)/(2*mag(s_1_2*s_2_1))
+let s21db=db(s_2_1)
+let g5=s21db[180]
+let kmin=vecmin(k)
+let dmax=vecmax(dmag)
+echo "gain_db = $&g5"
+echo "k_min = $&kmin"
+echo "delta_max = $&dmax"
+.endc
+.end
