@@ -30,8 +30,8 @@ xlch vcc col rf_coil l=0.6n
 * 0.4 nH with 0.63 pF shorts the second harmonic at the collector (1 ohm at 10 GHz)
 xlt col trap rf_coil l=0.4n
 xct trap gnd cap_cmim w=20.5u l=20.5u m=1
-* series 1.16 pF and shunt 0.92 nH step 50 ohm down to about 16 ohm at the collector
-xcout col rf_out cap_cmim w=27.7u l=27.7u m=1
-xlsh rf_out gnd rf_coil l=0.92n
+* series 1.4 pF and shunt 1.0 nH step 50 ohm down to about 15 ohm at the collector
+xcout col rf_out cap_cmim w=30.5u l=30.5u m=1
+xlsh rf_out gnd rf_coil l=1.0n
 
 .ends rf_path
