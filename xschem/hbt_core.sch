@@ -7,11 +7,11 @@ E {}
 T {ballasted npn13G2 array and its replica} -200 -260 0 0 0.4 0.4 {}
 T {array cell: Nx = 8 runs 1.25 mA at the fT plateau, 16 cells give 20 mA} -200 -200 0 0 0.25 0.25 {}
 T {ballast rsil w = 2u l = 33.2u is 120 ohm, a 150 mV drop at 1.25 mA} -200 -170 0 0 0.25 0.25 {}
-T {bypass cmim 100u x 100u, about 15 pF, 2 ohm at 5 GHz, so the capacitive emitter leaves no negative input conductance} -200 -140 0 0 0.25 0.25 {}
-T {base rppd w = 1u l = 1.08u is 350 ohm, 22 ohm for the array, damps the gain above the band for K; 0.6 mV of dc drop} -200 -110 0 0 0.25 0.25 {}
+T {bypass cmim 100u x 100u, 15 pF, keeps the input conductance positive near the band} -200 -140 0 0 0.25 0.25 {}
+T {base rppd w = 1u l = 1.08u, 350 ohm (22 ohm for the array), holds K above 1.2 to 20 GHz} -200 -110 0 0 0.25 0.25 {}
 T {replica: 8 instances of Nx = 1 at 0.156 mA, the array's current density, 1/16 of its current} -200 340 0 0 0.25 0.25 {}
 T {replica ballast rsil w = 2u l = 275.7u is 960 ohm, eight times the cell's, for the same 150 mV} -200 370 0 0 0.25 0.25 {}
-T {replica base rppd w = 1u l = 10.56u is 2.8 kohm, eight times the cell's, for the same base drop} -200 400 0 0 0.25 0.25 {}
+T {replica base rppd w = 1u l = 10.56u, 2.8 kohm, eight times the cell's for the same base drop} -200 400 0 0 0.25 0.25 {}
 T {estimated wire loads, 3 fF on each inner base} 3400 -200 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -180 -60 0 0 {name=p1 lab=col}
 C {devices/iopin.sym} -180 -30 0 0 {name=p2 lab=base}
