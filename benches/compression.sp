@@ -94,6 +94,8 @@ while j < 13
   let amp=2*sqrt(vc^2+vs^2)
   let pouts[j]=10*log10(amp^2/100/1e-3)
   let gains[j]=pouts[j]-levels[j]
+  let pout=pouts[j]
+  echo $&level $&pout >> compression.txt
   destroy
   let j=j+1
 end
@@ -129,6 +131,7 @@ if found = 1
   save v(xdut.xcore.ea12) v(xdut.xcore.ea13) v(xdut.xcore.ea14) v(xdut.xcore.ea15)
   save v(xdut.xcore.er0) v(xdut.xcore.er1) v(xdut.xcore.er2) v(xdut.xcore.er3)
   save v(xdut.xcore.er4) v(xdut.xcore.er5) v(xdut.xcore.er6) v(xdut.xcore.er7)
+  save v(xdut.xbias.xref.cb) v(xdut.xbias.xref.ve) v(xdut.xbias.xref.vb)
   tran 2p 22n 20n 2p
   let vcepk=0
   let k=0
@@ -149,6 +152,16 @@ if found = 1
     end
     let k=k+1
   end
+
+  * the reference's cascoded group and its diodes
+  let pk=vecmax(v(xdut.xbias.xref.cb)-v(xdut.xbias.xref.ve))
+  if pk > vcepk
+    let vcepk=pk
+  end
+  let pk=vecmax(v(xdut.xbias.xref.vb))
+  if pk > vcepk
+    let vcepk=pk
+  end
   echo "vce_peak_v = $&vcepk"
   linearize v(rf_out) vvcc#branch v(vcc)
   let vc=mean(v(rf_out)*cos(twopi*5e9*time))
@@ -158,7 +171,7 @@ if found = 1
   let pin=1e-3*10^(pin1/10)
   let pdc=mean(-vvcc#branch*v(vcc))
   let pae=100*(pout-pin)/pdc
-  echo "op1db_dbm = $&pout1"
+  echo "p1db drive $&pin1 dBm"
   echo "pae_pct = $&pae"
 end
 .endc

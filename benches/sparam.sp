@@ -64,17 +64,8 @@ let icore=-i(vvcc)*1e3
 echo "code = $&best"
 echo "icore_ma = $&icore"
 
-* 25 MHz steps, so the point 180 is 5.0 GHz
+* 25 MHz steps, written for motlane.post, which takes gain, K and Delta from them
 sp lin 781 0.5e9 20e9
-let d=s_1_1*s_2_2-s_1_2*s_2_1
-let dmag=mag(d)
-let k=(1-mag(s_1_1)^2-mag(s_2_2)^2+dmag^2)/(2*mag(s_1_2*s_2_1))
-let s21db=db(s_2_1)
-let g5=s21db[180]
-let kmin=vecmin(k)
-let dmax=vecmax(dmag)
-echo "gain_db = $&g5"
-echo "k_min = $&kmin"
-echo "delta_max = $&dmax"
+wrdata sparam.txt s_1_1 s_2_1 s_1_2 s_2_2
 .endc
 .end
