@@ -64,25 +64,21 @@ echo "code = $&best"
 * power sweep, 20 ns to settle and a 2 ns window of ten periods
 * results live in the const plot, which every tran plot can read
 setplot const
-let levels=vector(13)
+let levels=vector(9)
 let levels[0]=-30
-let levels[1]=-20
-let levels[2]=-15
-let levels[3]=-12
-let levels[4]=-10
-let levels[5]=-8
-let levels[6]=-6
-let levels[7]=-4
-let levels[8]=-2
-let levels[9]=0
-let levels[10]=2
-let levels[11]=4
-let levels[12]=6
-let gains=vector(13)
-let pouts=vector(13)
+let levels[1]=-15
+let levels[2]=-10
+let levels[3]=-6
+let levels[4]=-3
+let levels[5]=0
+let levels[6]=2
+let levels[7]=4
+let levels[8]=6
+let gains=vector(9)
+let pouts=vector(9)
 let twopi=2*3.14159265358979
 let j=0
-while j < 13
+while j < 9
   let level=levels[j]
   alterparam pav=$&level
   reset
@@ -108,7 +104,7 @@ let found=0
 let pin1=0
 let pout1=0
 let j=1
-while j < 13
+while j < 9
   if found = 0
     if gains[j] < glin-1
       let frac=(gains[j-1]-(glin-1))/(gains[j-1]-gains[j])
@@ -120,9 +116,11 @@ while j < 13
   let j=j+1
 end
 
-* rerun at the p1db drive for vce and pae
+* rerun at the p1db drive for vce and pae, and 3 dB above it for the headroom record
 if found = 1
-  alterparam pav=$&pin1
+foreach extra 0 3
+  let drive=pin1+$extra
+  alterparam pav=$&drive
   reset
   save v(rf_out) vvcc#branch v(vcc) v(xdut.col) v(xdut.rep_c)
   save v(xdut.xcore.ea0) v(xdut.xcore.ea1) v(xdut.xcore.ea2) v(xdut.xcore.ea3)
@@ -162,17 +160,24 @@ if found = 1
   if pk > vcepk
     let vcepk=pk
   end
-  echo "vce_peak_v = $&vcepk"
-  linearize v(rf_out) vvcc#branch v(vcc)
-  let vc=mean(v(rf_out)*cos(twopi*5e9*time))
-  let vs=mean(v(rf_out)*sin(twopi*5e9*time))
-  let amp=2*sqrt(vc^2+vs^2)
-  let pout=amp^2/100
-  let pin=1e-3*10^(pin1/10)
-  let pdc=mean(-vvcc#branch*v(vcc))
-  let pae=100*(pout-pin)/pdc
-  echo "p1db drive $&pin1 dBm"
-  echo "pae_pct = $&pae"
+
+  if $extra = 0
+    echo "vce_peak_v = $&vcepk"
+    linearize v(rf_out) vvcc#branch v(vcc)
+    let vc=mean(v(rf_out)*cos(twopi*5e9*time))
+    let vs=mean(v(rf_out)*sin(twopi*5e9*time))
+    let amp=2*sqrt(vc^2+vs^2)
+    let pout=amp^2/100
+    let pin=1e-3*10^(pin1/10)
+    let pdc=mean(-vvcc#branch*v(vcc))
+    let pae=100*(pout-pin)/pdc
+    echo "p1db drive $&pin1 dBm"
+    echo "pae_pct = $&pae"
+  else
+    echo "vce_peak_3db_v = $&vcepk"
+  end
+  destroy
+end
 end
 .endc
 .end
