@@ -3,6 +3,7 @@
 import math
 import os
 import re
+import shutil
 import subprocess
 from pathlib import Path
 
@@ -59,15 +60,20 @@ def parse(output):
 
 
 def project_spice(folder):
-    """Copies of spice/*.spice in folder with $ROOT filled in, returning the driver's path."""
-    target = Path(folder) / "spice"
+    """Copies of spice/*.spice and of the compiled logic in folder, returning the path of the top level."""
+    folder = Path(folder)
+    target = folder / "spice"
     target.mkdir(parents=True, exist_ok=True)
     for source in sorted((ROOT / "spice").glob("*.spice")):
-        (target / source.name).write_text(source.read_text().replace("$ROOT", str(ROOT)))
-    driver = target / "driver.spice"
-    if not driver.is_file():
-        raise SimulationError(f"{ROOT / 'spice' / 'driver.spice'}: missing")
-    return driver
+        (target / source.name).write_text(source.read_text())
+    logic = ROOT / "build" / "rtl" / "trim_sar.vvp"
+    if not logic.is_file():
+        raise SimulationError(f"{logic}: missing, run make rtl")
+    shutil.copyfile(logic, folder / logic.name)
+    top = target / "motlane.spice"
+    if not top.is_file():
+        raise SimulationError(f"{ROOT / 'spice' / 'motlane.spice'}: missing")
+    return top
 
 
 def bench_head(title, folder):

@@ -1,7 +1,6 @@
 * motlane driver, above the leaf cells
 .include rf_path.spice
 .include bias_network.spice
-.include trim_logic.spice
 
 .subckt motlane_core rf_in rf_out vcc vbias gnd iref en_in c0 c1 c2 c3 c4 cmp
 xcore col base rep_c rep_b gnd hbt_core
@@ -18,8 +17,3 @@ xbuf4 b4 c4 vcc gnd sg13g2_buf_1
 xbufen en en_in vcc gnd sg13g2_buf_1
 xbufcmp cmp cmp_raw vcc gnd sg13g2_buf_1
 .ends motlane_core
-
-.subckt motlane rf_in rf_out vcc vbias gnd iref test_en clk rst_n ci0 ci1 ci2 ci3 ci4 load co0 co1 co2 co3 co4 done oor
-xanalog rf_in rf_out vcc vbias gnd iref test_en co0 co1 co2 co3 co4 cmp motlane_core
-xlogic vcc gnd clk rst_n test_en cmp load ci0 ci1 ci2 ci3 ci4 co0 co1 co2 co3 co4 done oor trim_logic
-.ends motlane

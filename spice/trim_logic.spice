@@ -24,7 +24,9 @@ aadc [clk_a rst_a test_a cmp_a load_a ci4_a ci3_a ci2_a ci1_a ci0_a]
 * at the first clk edge: clock the logic while rst_n is low.
 asar [clk_d rst_d test_d cmp_d load_d ci4_d ci3_d ci2_d ci1_d ci0_d]
 + [co4_d co3_d co2_d co1_d co0_d done_d oor_d] logic_sar
-.model logic_sar d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/trim_sar.vvp"] delay=100p
+* the vvp is named relative to the simulation folder, which must hold a copy,
+* because ngspice folds the case of model parameters and so breaks absolute paths
+.model logic_sar d_cosim simulation="ivlng" sim_args=["trim_sar.vvp"] delay=100p
 
 adac [co4_d co3_d co2_d co1_d co0_d done_d oor_d]
 + [co4_a co3_a co2_a co1_a co0_a done_a oor_a] logic_dac

@@ -1,0 +1,73 @@
+# Motlane
+
+Motlane is a 5 GHz SiGe HBT transmit driver macro for a radar motion sensor, on IHP SG13G2 (npn13G2 with the kit's compact model). A single common-emitter stage of 16 ballasted npn13G2 cells drives a 50 ohm load through lumped matching networks. Its quiescent bias comes from a replica of the array, and the replica current is trimmed in production by a 5-bit current DAC whose code is found by an on-chip binary search against a reference current from the tester. The trimmed bias keeps the array on its designed load line at every corner, which holds its third-order intermodulation margin over process.
+
+```
+ vbias 3.0-3.6 V                                      vcc 1.14-1.26 V
+   |                                                        |
+ reference --> dac --> bias (replica mirror, cascode, follower)   choke
+   |            ^          |                 | feed            |
+   |        code[4:0]      | rep_c, rep_b    v shunt coil      |
+   |            |       +--+-----------------------------+     |
+   |       trim_sar     | hbt_core: 16 array cells,      +-----+-- output match -- rf_out
+   |            ^       | 8 replica instances            |
+ iref --> comparator    +---------------^----------------+
+            ^ sense copy                | shunt feedback, collector to base
+            +-- bias        rf_in -- input match
+```
+
+## Results
+
+Figures of the sign-off run `signoff run signoff/motlane.toml` made by `.ci/run` on a clean clone of this repository on 2026-12-23. Every figure comes from the schematics (no block is drawn yet), taken as the worst value over the corners and mismatch samples that the row names.
+
+@RESULTS@
+
+Rows that are not met or not built yet are listed, with their reasons, in signoff/pending, which CI prints.
+
+## Setting up and running
+
+The project needs the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), ngspice 45 with its XSPICE code models and d_cosim, Icarus Verilog 13, xschem, Python 3.11, and signoff, the project's sign-off tool. Only a SIGNOFF PASS on the last line of a `signoff run` is signed off. An OPEN verdict means that everything that failed is on the pending list.
+
+| Command | What it does |
+|---|---|
+| `make driver` | installs the Python packages, netlists the schematics, compiles the logic and runs the whole driver at typical (test-mode search, then two tones with the stored code), printing imd3_dbc and core_error_pct |
+| `make test` | the same set-up, then the pytest tests and `signoff run` on each configuration in signoff/ |
+
+The Python packages are numpy, scipy, scikit-rf, pytest and matplotlib from PyPI.
+
+## Ports
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| rf_in | input | RF | 50 ohm input, AC coupled |
+| rf_out | output | RF | 50 ohm output, AC coupled |
+| vcc | supply | 1.14 to 1.26 V | collector supply and logic supply |
+| vbias | supply | 3.0 to 3.6 V | bias rail |
+| gnd | supply | 0 V | ground and substrate |
+| iref | input | analog | 50 uA reference current from the tester, sunk by the pin, used in test mode |
+| test_en | input | vcc logic | test mode, the search starts on its rising edge |
+| clk | input | vcc logic | test clock, 1 MHz |
+| rst_n | input | vcc logic | asynchronous reset, active low, sets code 14 |
+| code_in[4:0] | input | vcc logic | stored code |
+| load | input | vcc logic | in mission mode, passes code_in to the DAC while high and stores it on a rising clk edge, after which clk may stop |
+| code[4:0] | output | vcc logic | trim code, held after the search and outside test mode |
+| done | output | vcc logic | search finished |
+| out_of_range | output | vcc logic | every decision went the same way and the search ended at code 31, or at code 0 with the sensed current still above iref at code 0 |
+
+## Trim
+
+The core current is I(code) = s x 20 mA x (0.80 + 0.0145 x code), where s is the untrimmed scale of the reference, its mirrors and the DAC. The search runs MSB first at one decision per clock period. A bit is cleared when the sensed replica current, less half an LSB, exceeds iref, so the search rounds to the nearest code. The half-LSB is derived from the reference and scales with s. After five decisions done rises and the code is held. Where the search ends at code 0, one more comparison is made there before out_of_range is decided.
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| xschem | leaf schematics (hbt_core, bias, reference, dac, comparator) and the xschemrc that points at the kit |
+| spice | the driver above the leaf cells, the RF path and the trim logic's co-simulation wrapper |
+| rtl | trim_sar |
+| benches | ngspice decks, one a bench |
+| motlane | Python package: measurements, trim procedure, driver bench |
+| tests | pytest tests, with cases/, fixtures/ and faults/ (planted faults as patches) |
+| signoff | the sign-off configuration, the locked limits copied unchanged, and the pending list |
+| doc | design review table and design notes |
+| runs | recorded runs |
