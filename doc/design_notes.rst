@@ -60,6 +60,9 @@ Driver bench
 Operating point with every node held diverged
    The two-tone run starts from the final node voltages of the coarse settle run through .ic. With the base feed and the nodes tied to it through the shunt coil held, ngspice's operating point went to NaN in the HBTs' thermal limiting. Only the inner nodes of the bias network, the core and the comparator are held, which are the slow states. The bench fails when the core current before the tones differs by more than 1% of target from the current at the end of the search.
 
+Logic not found from a folder with capitals in its path
+   The first clean-clone run failed because ngspice folds the case of model parameters, so the absolute path of the vvp in the d_cosim model no longer named a file. The model names trim_sar.vvp relative to the simulation folder, and the command benches copy it there. The decks that use only motlane_core no longer load the logic.
+
 Settle run too short
    A 4 us settle run ended inside the bias network's start-up. It runs 7 us.
 

@@ -56,7 +56,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - The half-LSB cell was added to the sense copy, on the same side as the truncation of the search, so the result lands 0.5 to 1.5 LSB low (code 1 in place of 2 at fast_hot with s = 1.198).
      - serious
      - The half-LSB cell subtracts from the sense copy during comparisons, so the search rounds.
-     - Row trim, row driver_trim, and the dac bench's threshold offset.
+     - Rows trim and driver_trim, and the threshold offset that the dac bench prints (0.70% of target at tt, the half-LSB below it). A check in the trim bench that the replica current ends within half an LSB of iref plus the comparator budget is not built yet.
    * - S2
      - Rows that the specification asks on the extracted layout (gain, K, Delta, P1dB) are judged on the schematic, so wiring parasitics of the array could take K below 1 unseen.
      - serious
@@ -71,7 +71,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - A user stops clk outside test mode, and a synchronous load would then ignore the stored code.
      - moderate
      - load is sampled on the rising clk edge (one edge with load high stores code_in, and clk may then stop), and while load is high code_in also passes straight to the DAC.
-     - The driver bench's two-tone run, with clk stopped. The logic bench case is not built yet.
+     - The driver bench's settle and two-tone runs apply the code with clk stopped and load high. Storing on one edge and then stopping clk was run in Icarus while the logic was written, but the logic bench that would keep that case is not built yet.
    * - S5
      - A part at s above 1.239 whose correct code is 0 has every decision cleared, so out_of_range rises and a good part is rejected.
      - moderate
