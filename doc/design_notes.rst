@@ -69,7 +69,7 @@ Settle run too short
 CPU time per run at tt
 ----------------------
 
-Measured on this machine from the benches' own runs (schematic, one thread each). The budget is the architecture's.
+Measured on this machine (8 cores, schematic, one thread per ngspice run). The driver, trim and compression figures come from the sign-off run of commit a82c340, in which all eight cores were busy, and the others from single runs of each bench at tt. The budget is the architecture's.
 
 .. list-table::
    :header-rows: 1
@@ -83,16 +83,16 @@ Measured on this machine from the benches' own runs (schematic, one thread each)
      - 3 s
      - 30 s
    * - driver
-     - search 14,200 at 1 ns, settle run at 1 ns, tones 27,500 at 2 ps
-     - 3 to 4 min
+     - search 13,345 at 1 ns (67 s), settle run of 7 us at 1 ns (73 s), tones 28,210 at 2 ps (117 s)
+     - 4.3 min
      - 3 min
    * - compression
      - 11 transients of at least 11,000 points at 2 ps
-     - see below
+     - 6.7 min (wall time of the run)
      - 4 min
    * - trim
-     - 14,200 at a 1 ns step over 10.5 us
-     - 45 to 53 s
+     - 13,350 at a 1 ns step over 10.5 us
+     - 65 s (45 to 53 s on a quiet machine)
      - 30 s
    * - dac
      - 34 operating points
@@ -111,4 +111,4 @@ Measured on this machine from the benches' own runs (schematic, one thread each)
      - 10 s
      - 60 s
 
-The trim bench is over its budget because 4 us of its 10.5 us go to the bias network's start-up before the search can begin.
+The trim and driver benches are over their budgets because 4 us of each search go to the bias network's start-up before the first decision, and the driver adds its 7 us settle run. The compression bench is over its budget because each of its transients costs about 35 s with the whole bias network in the circuit. The whole sign-off run took 18 minutes of wall time on 8 cores, inside the 30 minutes that CI aims at.
