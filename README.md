@@ -18,7 +18,7 @@ Motlane is a 5 GHz SiGe HBT transmit driver macro for a radar motion sensor, on 
 
 ## Results
 
-Figures of the sign-off run `signoff run signoff/motlane.toml` made by `.ci/run` on a clean clone of commit a82c340 on 2026-12-23. Every figure comes from the schematics (no block is drawn yet), taken as the worst value over the corners and mismatch samples that the row names.
+Figures of the sign-off run `signoff run signoff/motlane.toml` made by `.ci/run` on a clean clone of commit 24289b9 on 2026-12-23, which ended in SIGNOFF OPEN with every open item on the pending list. Every figure comes from the schematics (no block is drawn yet), taken as the worst value over the corners and mismatch samples that the row names.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -45,8 +45,6 @@ Figures of the sign-off run `signoff run signoff/motlane.toml` made by `.ci/run`
 | Worst setup slack of the routed logic, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack of the routed logic, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Violations left after detailed routing of the logic | at most 0 |  |  |  |  |  | not measured |
-
-That run ended in SIGNOFF FAIL on a single item, a pending row for the stretch row oip3 under which nothing failed. The row has since been moved to a key of the project's own, and nothing else changed in the circuits or benches.
 
 Rows that are not met or not built yet are listed, with their reasons, in signoff/pending, which CI prints.
 
