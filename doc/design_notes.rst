@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry records a failure met while the first transistor-level cut was brought up, with its cause and its fix. Figures come from schematic simulations unless an entry says otherwise.
+Each entry records a failure met while the first transistor-level cut was brought up, with its cause and its fix. The figures in the entries come from schematic runs of the block's own bench made while it was brought up, some with simple stand-ins for blocks that did not exist yet, and were not kept. Figures that come from the sign-off run name it.
 
 Core and RF path
 ----------------
