@@ -21,7 +21,6 @@ SAME_CURRENT_PCT = 1.0
 
 HELD = ("xdut.xanalog.xbias.", "xdut.xanalog.xcore.", "xdut.xanalog.xcmp.")
 TONE_START_NS = 5.0
-PINS = ["co0", "co1", "co2", "co3", "co4", "done", "oor"]
 
 
 class DriverError(Exception):
@@ -66,13 +65,7 @@ def mission_netlist(code, tones):
         ]
     else:
         lines += ["rsource rf_in 0 50"]
-    lines += [
-        "rrfout rf_out 0 50",
-        "",
-        "xdut rf_in rf_out vcc vbias 0 iref test_en clk rst_n ci0 ci1 ci2 ci3 ci4 load",
-        "+ co0 co1 co2 co3 co4 done oor motlane",
-    ]
-    lines += [f"c{pin} {pin} 0 0.5p" for pin in PINS]
+    lines += ["rrfout rf_out 0 50", ""] + trim.dut_lines()
     return "\n".join(lines) + "\n"
 
 

@@ -15,8 +15,20 @@ FIRST_EDGE_US = 0.25
 START_US = FIRST_EDGE_US + 4 * CLOCK_US
 
 
+PINS = ["co0", "co1", "co2", "co3", "co4", "done", "oor"]
+
+
 class TrimError(Exception):
     pass
+
+
+def dut_lines():
+    """The driver with its logic between the bench's nets, and a load on each logic output."""
+    lines = [
+        "xdut rf_in rf_out vcc vbias 0 iref test_en clk rst_n ci0 ci1 ci2 ci3 ci4 load",
+        "+ co0 co1 co2 co3 co4 done oor motlane",
+    ]
+    return lines + [f"c{pin} {pin} 0 0.5p" for pin in PINS]
 
 
 def search_timing():
@@ -53,15 +65,7 @@ def search_netlist(iref_ua=IREF_UA):
         lines += ["* iref left open", "riref iref 0 1e9", "ciref iref 0 10p"]
     else:
         lines += [f"iiref 0 iref {iref_ua}u", "riref iref 0 1e9", "ciref iref 0 10p"]
-    lines += [
-        "rrfin rf_in 0 50",
-        "rrfout rf_out 0 50",
-        "",
-        "xdut rf_in rf_out vcc vbias 0 iref test_en clk rst_n ci0 ci1 ci2 ci3 ci4 load",
-        "+ co0 co1 co2 co3 co4 done oor motlane",
-    ]
-    for pin in ["co0", "co1", "co2", "co3", "co4", "done", "oor"]:
-        lines += [f"c{pin} {pin} 0 0.5p"]
+    lines += ["rrfin rf_in 0 50", "rrfout rf_out 0 50", ""] + dut_lines()
     return "\n".join(lines) + "\n"
 
 
