@@ -6,7 +6,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists rtl driver test clean
+.PHONY: all netlists rtl driver test clean long-window mismatch-driver crossings
 
 all: netlists rtl
 
@@ -34,6 +34,33 @@ driver: build/.deps all
 test: build/.deps all
 	$(PYTHON) -m pytest -q tests
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+
+# records outside CI, failures too; JOBS bounds the cores of each run
+JOBS ?= 2
+CROSSINGS := slow_cold_high_bias,fast_hot_low_supply,typical_hot,slow_devices_fast_passives,fast_devices_slow_passives
+
+long-window: build/.deps all
+	@mkdir -p runs
+	{ echo "Made by make long-window: signoff sim signoff/motlane.toml compression --corner fast_cold --at long=1"; \
+	  signoff sim signoff/motlane.toml compression --corner fast_cold --at long=1 -j 1 --out build/records/long 2>&1 \
+	  | grep -E '^(compression|row|long)|= ' ; } > runs/long_window_fast_cold.txt
+	grep -h '^long' build/records/long/spec/compression/*/run.log >> runs/long_window_fast_cold.txt
+
+mismatch-driver: build/.deps all
+	@mkdir -p runs
+	{ echo "Made by make mismatch-driver: signoff sim signoff/records/mismatch_driver.toml driver --corner tt,fast_hot --samples 4"; \
+	  signoff sim signoff/records/mismatch_driver.toml driver --corner tt,fast_hot --samples 4 -j $(JOBS) \
+	  --out build/records/mismatch 2>&1 | grep -E '^(driver|row)' ; } > runs/mismatch_driver.txt
+
+crossings: build/.deps all
+	@mkdir -p runs
+	{ echo "Made by make crossings: signoff sim signoff/records/crossings.toml BENCH --corner CROSSINGS, one bench at a time"; \
+	  for bench in sparam loops power startup; do \
+	    signoff sim signoff/records/crossings.toml $$bench --corner $(CROSSINGS) -j $(JOBS) --out build/records/crossings 2>&1 \
+	    | grep -E "^($$bench|row)" ; done; \
+	  for bench in dac trim; do \
+	    signoff sim signoff/records/crossings.toml $$bench --corner $(CROSSINGS) --samples 1 -j $(JOBS) --out build/records/crossings 2>&1 \
+	    | grep -E "^($$bench|row)" ; done; } > runs/crossings.txt
 
 clean:
 	rm -rf build

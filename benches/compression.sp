@@ -3,6 +3,9 @@ motlane single-tone compression at 5.0 GHz after bias trim
 .include ../spice/driver.spice
 
 .param code=14 pav=-30
+* long=1 adds a 2 us run at the p1db drive, outside sign-off
+.param long=0
+.csparam long={long}
 .param vamp={sqrt(8*50*1e-3*10**(pav/10))}
 .param bit0={floor(code/1)-2*floor(code/2)}
 .param bit1={floor(code/2)-2*floor(code/4)}
@@ -123,6 +126,7 @@ foreach extra 0 3
   alterparam pav=$&drive
   reset
   save v(rf_out) vvcc#branch v(vcc) v(xdut.col) v(xdut.rep_c)
+  save v(xdut.xbias.rep) v(xdut.xbias.pg) v(xdut.feed) v(xdut.rep_b)
   save v(xdut.xcore.ea0) v(xdut.xcore.ea1) v(xdut.xcore.ea2) v(xdut.xcore.ea3)
   save v(xdut.xcore.ea4) v(xdut.xcore.ea5) v(xdut.xcore.ea6) v(xdut.xcore.ea7)
   save v(xdut.xcore.ea8) v(xdut.xcore.ea9) v(xdut.xcore.ea10) v(xdut.xcore.ea11)
@@ -130,7 +134,7 @@ foreach extra 0 3
   save v(xdut.xcore.er0) v(xdut.xcore.er1) v(xdut.xcore.er2) v(xdut.xcore.er3)
   save v(xdut.xcore.er4) v(xdut.xcore.er5) v(xdut.xcore.er6) v(xdut.xcore.er7)
   save v(xdut.xbias.xref.cb) v(xdut.xbias.xref.ve) v(xdut.xbias.xref.vb)
-  tran 2p 22n 20n 2p
+  tran 2p 22n 18n 2p
   let vcepk=0
   let k=0
   while k < 16
@@ -163,13 +167,27 @@ foreach extra 0 3
 
   if $extra = 0
     echo "vce_peak_v = $&vcepk"
+
+    * core current and slow bias nodes, 18 to 20 ns against 20 to 22 ns
+    let drift=0
+    foreach node vvcc#branch v(xdut.xbias.rep) v(xdut.xbias.pg) v(xdut.feed) v(xdut.rep_b) v(xdut.rep_c)
+      meas tran early avg $node from=18n to=20n
+      meas tran late avg $node from=20n to=22n
+      let change=100*abs(late-early)/abs(late)
+      if change > drift
+        let drift=change
+      end
+    end
+    echo "settle_drift_pct = $&drift"
+
     linearize v(rf_out) vvcc#branch v(vcc)
-    let vc=mean(v(rf_out)*cos(twopi*5e9*time))
-    let vs=mean(v(rf_out)*sin(twopi*5e9*time))
+    let win=time ge 19.999n
+    let vc=mean(v(rf_out)*cos(twopi*5e9*time)*win)/mean(win)
+    let vs=mean(v(rf_out)*sin(twopi*5e9*time)*win)/mean(win)
     let amp=2*sqrt(vc^2+vs^2)
     let pout=amp^2/100
     let pin=1e-3*10^(pin1/10)
-    let pdc=mean(-vvcc#branch*v(vcc))
+    let pdc=mean(-vvcc#branch*v(vcc)*win)/mean(win)
     let pae=100*(pout-pin)/pdc
     echo "p1db drive $&pin1 dBm"
     echo "pae_pct = $&pae"
@@ -177,6 +195,31 @@ foreach extra 0 3
     echo "vce_peak_3db_v = $&vcepk"
   end
   destroy
+end
+
+* short window against the settled state, one long run at the p1db drive
+if long > 0
+  alterparam pav=$&pin1
+  reset
+  save v(rf_out) vvcc#branch v(xdut.xbias.rep) v(xdut.xbias.pg) v(xdut.feed) v(xdut.rep_b) v(xdut.rep_c)
+  tran 2p 2u 0 2p
+  let timepoints=length(time)
+  echo "long run timepoints $&timepoints"
+  foreach node vvcc#branch v(xdut.xbias.rep) v(xdut.xbias.pg) v(xdut.feed) v(xdut.rep_b) v(xdut.rep_c)
+    meas tran short avg $node from=20n to=22n
+    meas tran half avg $node from=998n to=1000n
+    meas tran settled avg $node from=1998n to=2000n
+    let change=100*(short-settled)/abs(settled)
+    echo "long $node short $&short at 1 us $&half at 2 us $&settled short against settled $&change %"
+  end
+  linearize v(rf_out)
+  foreach window 20n 998n 1998n
+    let win=(time ge $window) * (time le $window + 2n)
+    let vc=mean(v(rf_out)*cos(twopi*5e9*time)*win)/mean(win)
+    let vs=mean(v(rf_out)*sin(twopi*5e9*time)*win)/mean(win)
+    let pout=10*log10((4*(vc^2+vs^2))/100/1e-3)
+    echo "long output power from $window: $&pout dBm"
+  end
 end
 end
 .endc

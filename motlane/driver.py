@@ -21,6 +21,8 @@ SAME_CURRENT_PCT = 1.0
 
 HELD = ("xdut.xanalog.xbias.", "xdut.xanalog.xcore.", "xdut.xanalog.xcmp.")
 TONE_START_NS = 5.0
+SLOW_NODES = ("i(vvcc)", "v(xdut.xanalog.xbias.rep)", "v(xdut.xanalog.xbias.pg)", "v(xdut.xanalog.feed)",
+              "v(xdut.xanalog.rep_b)", "v(xdut.xanalog.rep_c)")
 
 
 class DriverError(Exception):
@@ -117,7 +119,7 @@ def tone_deck(folder, code, conditions):
         ".control\n",
         "set num_threads=1\n",
         "set filetype=ascii\n",
-        "save v(rf_out) i(vvcc)\n",
+        f"save v(rf_out) {' '.join(SLOW_NODES)}\n",
         f"tran {STEP_PS}p {stop:g}n 0 {STEP_PS}p\n",
         f"meas tran before_icc avg i(vvcc) from={TONE_START_NS - 1.5:g}n to={TONE_START_NS:g}n\n",
         "write tones.raw\n",
@@ -137,6 +139,21 @@ def two_tone_imd3(raw):
     start, stop = measure.window_span(time, WINDOWS)
     tones = [measure.power_dbm(measure.phasor(time, output, frequency, start, stop)) for frequency in (LOW, HIGH)]
     return worst, tones
+
+
+def settle_drift_pct(raw):
+    """Largest change of the core current and the slow bias nodes between the two last windows."""
+    time = raw["time"]
+    drift = 0.0
+    for node in SLOW_NODES:
+        if node not in raw:
+            raise DriverError(f"the two-tone run saved no {node}")
+        means = []
+        for window in (1, 0):
+            stop = time[-1] - window * measure.TONE_PERIOD
+            means.append(measure.window_mean(time, raw[node], stop - measure.TONE_PERIOD, stop))
+        drift = max(drift, 100 * abs(means[1] - means[0]) / abs(means[1]))
+    return drift
 
 
 def reading(values, name):
@@ -160,9 +177,11 @@ def run(folder):
     for label, value in (("settled", settled_ma), ("before the tones", before_ma)):
         if abs(value - search["core_ma"]) > SAME_CURRENT_PCT / 100 * trim.TARGET_MA:
             raise DriverError(f"core current {label} is {value:.3f} mA, the search ended at {search['core_ma']:.3f} mA")
-    imd3, tone_dbm = two_tone_imd3(read_raw(folder / "tones.raw"))
+    tone_raw = read_raw(folder / "tones.raw")
+    imd3, tone_dbm = two_tone_imd3(tone_raw)
     return {
         "imd3_dbc": imd3,
+        "settle_drift_pct": settle_drift_pct(tone_raw),
         "core_error_pct": 100 * (settled_ma / trim.TARGET_MA - 1),
         "search_error_pct": search["core_error_pct"],
         "code": code,

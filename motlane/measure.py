@@ -50,6 +50,15 @@ def phasor(time, value, frequency, start, stop):
     return 2.0 * np.mean(samples * np.exp(-2j * math.pi * frequency * (grid - start)))
 
 
+def window_mean(time, value, start, stop):
+    """Time average over [start, stop] of a record with uneven steps."""
+    if start < time[0] - 1e-15 or stop > time[-1] + 1e-15 or stop <= start:
+        raise MeasurementError(f"window {start:.4g} to {stop:.4g} s lies outside the record")
+    count = 4096
+    grid = start + (stop - start) * (np.arange(count) + 0.5) / count
+    return float(np.mean(np.interp(grid, time, value)))
+
+
 def window_span(time, windows, period=TONE_PERIOD):
     """The last `windows` whole periods of the record, as (start, stop)."""
     stop = time[-1]
@@ -82,7 +91,8 @@ def rollett(s11, s21, s12, s22):
 
 
 def two_port_figures(frequency, s11, s21, s12, s22, at=5.0e9, band=(0.5e9, 20e9)):
-    """Transducer gain at one frequency between matched ports, least K and largest |Delta| over a band."""
+    """Transducer gain and match at one frequency between 50 ohm ports, the frequency of peak |S21|,
+    and least K and largest |Delta| over a band."""
     frequency = np.asarray(frequency)
     inside = (frequency >= band[0] * (1 - 1e-9)) & (frequency <= band[1] * (1 + 1e-9))
     if not inside.any() or frequency[inside][0] > band[0] * 1.01 or frequency[inside][-1] < band[1] * 0.99:
@@ -90,8 +100,15 @@ def two_port_figures(frequency, s11, s21, s12, s22, at=5.0e9, band=(0.5e9, 20e9)
     if not frequency[0] <= at <= frequency[-1]:
         raise MeasurementError(f"the sweep does not reach {at:g} Hz")
     k, delta = rollett(*(np.asarray(part)[inside] for part in (s11, s21, s12, s22)))
-    gain = np.interp(at, frequency, 20 * np.log10(np.abs(s21)))
-    return {"gain_db": float(gain), "k_min": float(np.min(k)), "delta_max": float(np.max(delta))}
+    decibels = {name: 20 * np.log10(np.abs(part)) for name, part in (("s11", s11), ("s21", s21), ("s22", s22))}
+    return {
+        "gain_db": float(np.interp(at, frequency, decibels["s21"])),
+        "k_min": float(np.min(k)),
+        "delta_max": float(np.max(delta)),
+        "s11_db": float(np.interp(at, frequency, decibels["s11"])),
+        "s22_db": float(np.interp(at, frequency, decibels["s22"])),
+        "peak_ghz": float(frequency[np.argmax(decibels["s21"])] / 1e9),
+    }
 
 
 def output_p1db(input_dbm, output_dbm):

@@ -9,29 +9,29 @@ rloss mid b {2*3.14159265*5e9*l/15}
 .subckt rf_path rf_in rf_out vcc feed col base gnd
 
 * input match
-* series 7.4 pF tunes out the base reactance left by the coil
-xcin rf_in base cap_cmim w=70.0u l=70.0u m=1
-* 3 nH carries the base bias and, through the damped cold end, loads the base
-* near 2 GHz, where the emitter bypass leaves a negative input conductance
-xlin base feed rf_coil l=3n
-* 20 pF with 22 ohm in series terminates the cold end at 1 to 5 GHz. The
-* capacitor is kept small because the bias loop sees it as its second pole.
-xcdec feed decmid cap_cmim w=115u l=115u m=1
-xrdec decmid gnd gnd rppd w=12u l=0.75u m=1 b=0
+* 16.6 pF only blocks dc (1.9 ohm at 5 GHz)
+xcin rf_in base cap_cmim w=105u l=105u m=1
+* 2.4 nH resonates the base capacitance at 5.0 GHz and carries the base bias
+xlin base feed rf_coil l=2.4n
+* 1.8 pF with 17 ohm in series damps the coil's cold end near 2 GHz, where the
+* emitter bypass leaves a negative input conductance. K at fast_cold falls fast
+* with a larger capacitor, and the bias loop sees it as its second pole.
+xcdec feed decmid cap_cmim w=35u l=35u m=1
+xrdec decmid gnd gnd rppd w=12u l=0.5u m=1 b=0
 
 * shunt feedback
-* 233 ohm sets K with the base resistors of the array, 20 pF only blocks dc
-xrfb col fbmid gnd rppd w=4u l=3.32u m=1 b=0
-xcfb fbmid base cap_cmim w=115u l=115u m=1
+* 385 ohm sets K with the base resistors of the array, 25 pF only blocks dc
+xrfb col fbmid gnd rppd w=4u l=5.65u m=1 b=0
+xcfb fbmid base cap_cmim w=130u l=130u m=1
 
 * output match
-* 0.6 nH choke drops 25 mV at 20 mA and resonates the collector capacitance
-xlch vcc col rf_coil l=0.6n
-* 0.4 nH with 0.63 pF shorts the second harmonic at the collector (1 ohm at 10 GHz)
-xlt col trap rf_coil l=0.4n
-xct trap gnd cap_cmim w=20.5u l=20.5u m=1
-* series 1.4 pF and shunt 1.0 nH step 50 ohm down to about 15 ohm at the collector
+* 0.65 nH choke drops 27 mV at 20 mA and resonates the collector capacitance
+xlch vcc col rf_coil l=0.65n
+* 0.97 nH with 0.26 pF shorts the second harmonic at the collector
+xlt col trap rf_coil l=0.97n
+xct trap gnd cap_cmim w=13.2u l=13.2u m=1
+* series 1.4 pF and shunt 0.77 nH step 50 ohm down to 12 to 14 ohm at the collector
 xcout col rf_out cap_cmim w=30.5u l=30.5u m=1
-xlsh rf_out gnd rf_coil l=1.0n
+xlsh rf_out gnd rf_coil l=0.77n
 
 .ends rf_path

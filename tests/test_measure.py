@@ -68,6 +68,19 @@ def test_two_port_figures_agree_with_scikit_rf():
     assert figures["k_min"] == pytest.approx(k.min(), rel=1e-9)
     assert figures["delta_max"] == pytest.approx(delta.max(), rel=1e-9)
     assert figures["gain_db"] == pytest.approx(np.interp(5e9, frequency.f, 20 * np.log10(np.abs(s[:, 1, 0]))), abs=1e-9)
+    assert figures["s11_db"] == pytest.approx(np.interp(5e9, frequency.f, network.s_db[:, 0, 0]), abs=1e-9)
+    assert figures["s22_db"] == pytest.approx(np.interp(5e9, frequency.f, network.s_db[:, 1, 1]), abs=1e-9)
+
+
+def test_peak_of_s21_and_the_ports_kept_apart():
+    frequency = np.linspace(0.5e9, 20e9, 391)
+    s21 = 4.0 / (1 + 1j * (frequency / 5.2e9 - 5.2e9 / frequency) * 3)
+    s11 = np.full(391, 0.1 + 0j)
+    s22 = np.full(391, 0.4 + 0j)
+    figures = measure.two_port_figures(frequency, s11, s21, np.full(391, 0.01 + 0j), s22)
+    assert figures["peak_ghz"] == pytest.approx(5.2, abs=0.03)
+    assert figures["s11_db"] == pytest.approx(-20.0, abs=1e-6)
+    assert figures["s22_db"] == pytest.approx(20 * math.log10(0.4), abs=1e-6)
 
 
 def test_two_port_worst_is_found_at_either_end():
@@ -139,3 +152,30 @@ def test_sparam_post_reads_wrdata_columns(tmp_path):
     assert figures["k_min"] == pytest.approx(k.min())
     assert figures["delta_max"] == pytest.approx(delta.max())
     assert figures["gain_db"] == pytest.approx(20 * math.log10(abs(3.0 - 1.0j)))
+
+
+def test_window_mean_of_a_ramp_and_a_tone():
+    time = np.linspace(0, 40e-9, 20001)
+    ramp = 1.0 + 1e7 * time
+    assert measure.window_mean(time, ramp, 20e-9, 40e-9) == pytest.approx(1.3, rel=1e-6)
+    tone = 0.5 + 0.2 * np.sin(2 * math.pi * 5e9 * time)
+    assert measure.window_mean(time, tone, 10e-9, 30e-9) == pytest.approx(0.5, abs=1e-6)
+    with pytest.raises(MeasurementError):
+        measure.window_mean(time, ramp, 30e-9, 50e-9)
+
+
+def test_settle_drift_of_the_driver_windows():
+    from motlane import driver
+
+    time = np.linspace(0, 45e-9, 45001)
+    raw = {"time": time}
+    for node in driver.SLOW_NODES:
+        raw[node] = np.full_like(time, 1.0)
+    # a step of 0.3% into the last window, up and then down, on a node in the middle of the list
+    node = driver.SLOW_NODES[2]
+    for late in (1.003, 0.997):
+        raw[node] = np.where(time > 25e-9, late, 1.0)
+        assert driver.settle_drift_pct(raw) == pytest.approx(100 * abs(late - 1.0) / late, rel=1e-3)
+    del raw[node]
+    with pytest.raises(driver.DriverError):
+        driver.settle_drift_pct(raw)
