@@ -6,9 +6,9 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists rtl driver test clean
+.PHONY: all netlists rtl layout driver test clean
 
-all: netlists rtl
+all: netlists rtl layout
 
 netlists: $(NETLISTS)
 
@@ -22,6 +22,19 @@ rtl: build/rtl/trim_sar.vvp
 build/rtl/trim_sar.vvp: rtl/trim_sar.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
+
+KIT_KLAYOUT := $(PDK_ROOT)/$(PDK)/libs.tech/klayout
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/hbt_core.gds
+
+build/layout/kit_cells.gds: layout/kit_cells.py
+	@mkdir -p $(@D)
+	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r layout/kit_cells.py -rd out=$(@D)
+
+build/layout/hbt_core.gds build/layout/hbt_cell.gds &: layout/hbt_core.tcl build/layout/kit_cells.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/hbt_core.tcl </dev/null >build/layout/magic.log 2>&1 || (tail -20 build/layout/magic.log; exit 1)
+	@test -s build/layout/hbt_core.gds && test -s build/layout/hbt_cell.gds
 
 build/.deps:
 	@mkdir -p build
