@@ -58,6 +58,10 @@ proc array_cell {} {
     rect metal5 0 0 112 156
     box 32.2um 8.3um 37.3um 11.7um
     erase metal5
+    foreach {x1 x2} {1 24 30 54 60 84 90 111} {
+        box ${x1}um 24um ${x2}um 27um
+        erase metal5
+    }
 
     place npn13G2_nx8 8 10
     ring_ties 8 10 15.4
@@ -96,14 +100,157 @@ proc array_cell {} {
     stack via4 28.1 43.5 29.9 44.25
 }
 
-# replica instance: npn13G2 Nx=1, rppd base resistor, rsil ballast; up = 1 runs the ballast upward
-proc replica_cell {name up} {
-    load $name -silent
-    place npn13G2_nx1 0 0
-    ring_ties 0 0 2.45
+# dummy hbt with every terminal on its own substrate ring; inner is the ring's inner right edge
+proc dummy {cell x y inner} {
+    place $cell $x $y
+    ring_ties $x $y $inner
+    set end [expr {$x + $inner - 1.8}]
+    rect metal1 $end [expr {$y - 1.26}] [expr {$end + 0.7}] [expr {$y + 1.46}]
+    rect metal1 [expr {$end + 0.7}] [expr {$y - 0.3}] [expr {$x + $inner + 0.65}] [expr {$y + 0.3}]
+    rect metal2 [expr {$x - 0.5}] [expr {$y - 0.785}] [expr {$end + 0.7}] [expr {$y + 0.77}]
+    rect via1 [expr {$end + 0.05}] [expr {$y - 0.6}] [expr {$end + 0.65}] [expr {$y + 0.6}]
+}
+
+# replica instance: npn13G2 Nx=1 at x y, rppd base resistor to rep_b at yb, rsil ballast up or down
+proc replica {x y up yb} {
+    place npn13G2_nx1 $x $y
+    ring_ties $x $y 2.45
+
+    # emitter to the ballast
+    rect metal2 [expr {$x - 0.925}] [expr {$y - 0.785}] [expr {$x + 7.0}] [expr {$y + 0.77}]
+    if {$up} {
+        place rsil_replica [expr {$x + 5}] [expr {$y + 0.3}]
+        rect metal1 [expr {$x + 5.02}] [expr {$y - 0.6}] [expr {$x + 6.98}] [expr {$y + 0.23}]
+        rect via1 [expr {$x + 5.1}] [expr {$y - 0.55}] [expr {$x + 6.9}] [expr {$y + 0.18}]
+        set far [expr {$y + 0.3 + 275.7 + 0.07}]
+        rect metal1 [expr {$x + 5.02}] $far [expr {$x + 6.98}] [expr {$far + 1.2}]
+        stack via4 [expr {$x + 5.1}] [expr {$far + 0.05}] [expr {$x + 6.9}] [expr {$far + 1.15}]
+        rect metal5 [expr {$x + 3.5}] $far [expr {$x + 8.5}] [expr {$far + 4.5}]
+        stack_between metal5 via6 [expr {$x + 4}] [expr {$far + 0.5}] [expr {$x + 8}] [expr {$far + 4}]
+    } else {
+        place rsil_replica [expr {$x + 5}] [expr {$y - 275.9}]
+        rect metal1 [expr {$x + 5.02}] [expr {$y - 0.13}] [expr {$x + 6.98}] [expr {$y + 0.6}]
+        rect via1 [expr {$x + 5.1}] [expr {$y - 0.08}] [expr {$x + 6.9}] [expr {$y + 0.55}]
+        set far [expr {$y - 275.9 - 0.07}]
+        rect metal1 [expr {$x + 5.02}] [expr {$far - 1.2}] [expr {$x + 6.98}] $far
+        stack via4 [expr {$x + 5.1}] [expr {$far - 1.15}] [expr {$x + 6.9}] [expr {$far - 0.05}]
+        rect metal5 [expr {$x + 3.5}] [expr {$far - 4.5}] [expr {$x + 8.5}] $far
+        stack_between metal5 via6 [expr {$x + 4}] [expr {$far - 4}] [expr {$x + 8}] [expr {$far - 0.5}]
+    }
+
+    # collector up to metal3
+    rect metal1 [expr {$x - 0.8}] [expr {$y + 1.01}] [expr {$x + 0.8}] [expr {$y + 1.65}]
+    stack via2 [expr {$x - 0.7}] [expr {$y + 1.06}] [expr {$x + 0.7}] [expr {$y + 1.6}]
+
+    # base resistor, placed so that its lower end meets the base strip
+    rect metal1 [expr {$x - 5.98}] [expr {$y - 1.26}] [expr {$x - 0.9}] [expr {$y - 1.02}]
+    if {$up} {
+        place rppd_replica [expr {$x - 6}] [expr {$y - 12}]
+        rect metal1 [expr {$x - 5.98}] [expr {$y - 1.31}] [expr {$x - 5.02}] [expr {$y - 1.02}]
+        rect metal1 [expr {$x - 5.98}] $yb [expr {$x - 5.02}] [expr {$y - 12.13}]
+    } else {
+        place rppd_replica [expr {$x - 6}] [expr {$y - 0.5}]
+        rect metal1 [expr {$x - 5.98}] [expr {$y - 1.26}] [expr {$x - 5.02}] [expr {$y - 0.63}]
+        rect metal1 [expr {$x - 5.98}] [expr {$y + 10.27}] [expr {$x - 5.02}] [expr {$yb + 0.4}]
+    }
+    stack via1 [expr {$x - 5.93}] [expr {$yb - 0.35}] [expr {$x - 5.07}] [expr {$yb + 0.35}]
 }
 
 array_cell
+
+# top cell
+load hbt_core -silent
+set pitch_x 112
+set pitch_y 156
+set channel 80
+set width [expr {4 * $pitch_x + $channel}]
+set height [expr {4 * $pitch_y}]
+set xc [expr {$width / 2.0}]
+set yc [expr {$height / 2.0}]
+
+# array cells, two columns either side of the replica channel
+set columns [list 0 $pitch_x [expr {2 * $pitch_x + $channel}] [expr {3 * $pitch_x + $channel}]]
+foreach column $columns {
+    for {set row 0} {$row < 4} {incr row} {
+        place array_cell $column [expr {$row * $pitch_y}]
+    }
+}
+
+# dummies closing the rows on both sides and the grid at top and bottom
+for {set row 0} {$row < 4} {incr row} {
+    set y [expr {$row * $pitch_y + 10}]
+    dummy npn13G2_nx8 -27 $y 15.4
+    dummy npn13G2_nx8 [expr {$width + 11}] $y 15.4
+}
+foreach column $columns {
+    dummy npn13G2_nx8 [expr {$column + 8}] -14 15.4
+    dummy npn13G2_nx8 [expr {$column + 8}] [expr {$height + 10}] 15.4
+}
+
+# replica group at the centroid: two rows of four, ballasts running away from the centre
+set upper [expr {$yc + 16}]
+set lower [expr {$yc - 16}]
+for {set k 0} {$k < 4} {incr k} {
+    set x [expr {$xc + ($k - 1.5) * 14 - 6}]
+    replica $x $upper 1 $yc
+    replica $x $lower 0 $yc
+}
+foreach y [list $upper $lower] {
+    dummy npn13G2_nx1 [expr {$xc - 2.5 * 14 - 6}] $y 2.45
+    dummy npn13G2_nx1 [expr {$xc + 2.5 * 14 - 6}] $y 2.45
+}
+
+# replica straps: rep_b between the rows, rep_c above each row and joined at the sides
+set left [expr {$xc - 1.5 * 14 - 12.5}]
+set right [expr {$xc + 1.5 * 14 + 1.5}]
+rect metal2 $left [expr {$yc - 0.5}] $right [expr {$yc + 0.5}]
+foreach y [list $upper $lower] {
+    for {set k 0} {$k < 4} {incr k} {
+        set x [expr {$xc + ($k - 1.5) * 14 - 6}]
+        rect metal3 [expr {$x - 0.8}] [expr {$y + 1.06}] [expr {$x + 0.8}] [expr {$y + 6}]
+    }
+    rect metal3 $left [expr {$y + 5}] $right [expr {$y + 7}]
+}
+rect metal3 [expr {$left - 3}] [expr {$lower + 5}] $left [expr {$upper + 7}]
+pin rep_b metal2 $left [expr {$yc - 0.5}] [expr {$left + 2}] [expr {$yc + 0.5}]
+pin rep_c metal3 [expr {$left - 3}] [expr {$yc - 1}] $left [expr {$yc + 1}]
+
+# replica ground returns on topmetal2 to the array's current centroid
+set far_up [expr {$upper + 276.07}]
+set far_down [expr {$lower - 275.97}]
+rect metal7 [expr {$xc - 27}] [expr {$far_up - 4}] [expr {$xc + 27}] [expr {$far_up + 6}]
+rect metal7 [expr {$xc - 27}] [expr {$far_down - 6}] [expr {$xc + 27}] [expr {$far_down + 4}]
+rect metal7 [expr {$xc - 14}] [expr {$far_down - 6}] [expr {$xc + 14}] [expr {$far_up + 6}]
+rect metal5 [expr {$xc - 46}] [expr {$yc - 8}] [expr {$xc + 46}] [expr {$yc + 8}]
+stack_between metal5 via6 [expr {$xc - 10}] [expr {$yc - 6}] [expr {$xc + 10}] [expr {$yc + 6}]
+
+# collector trunks on metal4, joined below the grid
+set trunk 12
+foreach {x1 x2} [list -50 [expr {-50 + $trunk}] [expr {$width + 38}] [expr {$width + 50}]] {
+    rect metal4 $x1 -44 $x2 [expr {3 * $pitch_y + 18.5}]
+}
+rect metal4 -50 -44 [expr {$width + 50}] [expr {-44 + $trunk}]
+for {set row 0} {$row < 4} {incr row} {
+    set y [expr {$row * $pitch_y}]
+    rect metal4 -50 [expr {$y + 14.5}] 0 [expr {$y + 18.5}]
+    rect metal4 $width [expr {$y + 14.5}] [expr {$width + 50}] [expr {$y + 18.5}]
+}
+pin col metal4 -50 -44 [expr {-50 + $trunk}] [expr {-44 + $trunk}]
+
+# base trunks on metal2, joined above the grid
+foreach {x1 x2} [list -60 -56 [expr {$width + 56}] [expr {$width + 60}]] {
+    rect metal2 $x1 3 $x2 [expr {$height + 40}]
+}
+rect metal2 -60 [expr {$height + 36}] [expr {$width + 60}] [expr {$height + 40}]
+for {set row 0} {$row < 4} {incr row} {
+    set y [expr {$row * $pitch_y}]
+    rect metal2 -60 [expr {$y + 3}] 0 [expr {$y + 4}]
+    rect metal2 $width [expr {$y + 3}] [expr {$width + 60}] [expr {$y + 4}]
+}
+pin base metal2 -60 [expr {$height + 36}] -56 [expr {$height + 40}]
+
+pin gnd metal5 0 120 4 150
+gds write $out/hbt_core.gds
 
 # single array cell with its own ports, extracted alone
 load hbt_cell -silent
