@@ -26,12 +26,12 @@ while step < 30
   end
   let step = step + 1
 end
-let ic = -i(vcol)
-ac lin 1 5e9 5e9
-let ccb = -imag(i(vbase)) / (2 * pi * 5e9)
-let ccb_ff = ccb[0] * 1e15
-echo "ccb_ff = $&ccb_ff"
-let ic_ma = ic * 1e3
+let ic_ma = -i(vcol) * 1e3
 echo "ic_ma = $&ic_ma"
+
+* base on an ac ground, so the base current is y12 times the collector swing
+ac lin 1 5e9 5e9
+let ccb_ff = imag(i(vbase)) / (2 * pi * 5e9) * 1e15
+echo "ccb_ff = $&ccb_ff"
 .endc
 .end

@@ -82,22 +82,22 @@ proc array_cell {} {
     stack via2 7.5 11.07 21.5 11.41
     rect metal3 7.075 11.07 21.875 18.5
     stack_between metal3 via3 7.5 14.6 21.5 18.4
-    rect metal4 0 14.5 112 18.5
+    rect metal4 0 13.5 112 21.5
 
     # emitter to the ballast and to the bypass
     rect metal2 21.8 9.215 36.5 10.77
     place rsil_ballast 28 10.2
-    rect metal1 28.02 9.4 29.98 10.13
-    rect via1 28.1 9.45 29.9 10.08
+    rect metal1 28.02 8.9 29.98 10.13
+    rect via1 28.1 8.95 29.9 10.08
     stack_between metal2 via5 33.2 9.3 36.3 10.7
-    rect metal6 32.5 9.0 37.0 52.0
+    rect metal6 32.5 8.5 37.0 52.0
     place cmim_half 6 50
     place cmim_half 6 101.2
     rect metal6 32.5 99.0 37.0 102.0
 
     # ballast into the ground plane
-    rect metal1 28.02 43.4 29.98 44.3
-    stack via4 28.1 43.5 29.9 44.25
+    rect metal1 28.02 43.4 29.98 45.5
+    stack via4 28.1 43.5 29.9 45.4
 }
 
 # dummy hbt with every terminal on its own substrate ring; inner is the ring's inner right edge
@@ -126,6 +126,7 @@ proc replica {x y up yb} {
         rect metal1 [expr {$x + 5.02}] $far [expr {$x + 6.98}] [expr {$far + 1.2}]
         stack via4 [expr {$x + 5.1}] [expr {$far + 0.05}] [expr {$x + 6.9}] [expr {$far + 1.15}]
         rect metal5 [expr {$x + 3.5}] $far [expr {$x + 8.5}] [expr {$far + 4.5}]
+        rect metal6 [expr {$x + 3}] [expr {$far - 0.5}] [expr {$x + 9}] [expr {$far + 5}]
         stack_between metal5 via6 [expr {$x + 4}] [expr {$far + 0.5}] [expr {$x + 8}] [expr {$far + 4}]
     } else {
         place rsil_replica [expr {$x + 5}] [expr {$y - 275.9}]
@@ -135,6 +136,7 @@ proc replica {x y up yb} {
         rect metal1 [expr {$x + 5.02}] [expr {$far - 1.2}] [expr {$x + 6.98}] $far
         stack via4 [expr {$x + 5.1}] [expr {$far - 1.15}] [expr {$x + 6.9}] [expr {$far - 0.05}]
         rect metal5 [expr {$x + 3.5}] [expr {$far - 4.5}] [expr {$x + 8.5}] $far
+        rect metal6 [expr {$x + 3}] [expr {$far - 5}] [expr {$x + 9}] [expr {$far + 0.5}]
         stack_between metal5 via6 [expr {$x + 4}] [expr {$far - 4}] [expr {$x + 8}] [expr {$far - 0.5}]
     }
 
@@ -177,14 +179,16 @@ foreach column $columns {
 }
 
 # dummies closing the rows on both sides and the grid at top and bottom
+# These are Nx = 1, because an Nx = 8 dummy extracts as eight shorted devices that every bench
+# would then simulate.
 for {set row 0} {$row < 4} {incr row} {
     set y [expr {$row * $pitch_y + 10}]
-    dummy npn13G2_nx8 -27 $y 15.4
-    dummy npn13G2_nx8 [expr {$width + 11}] $y 15.4
+    dummy npn13G2_nx1 -14 $y 2.45
+    dummy npn13G2_nx1 [expr {$width + 11}] $y 2.45
 }
 foreach column $columns {
-    dummy npn13G2_nx8 [expr {$column + 8}] -14 15.4
-    dummy npn13G2_nx8 [expr {$column + 8}] [expr {$height + 10}] 15.4
+    dummy npn13G2_nx1 [expr {$column + 14.5}] -14 2.45
+    dummy npn13G2_nx1 [expr {$column + 14.5}] [expr {$height + 10}] 2.45
 }
 
 # replica group at the centroid: two rows of four, ballasts running away from the centre
@@ -222,18 +226,20 @@ rect metal7 [expr {$xc - 27}] [expr {$far_up - 4}] [expr {$xc + 27}] [expr {$far
 rect metal7 [expr {$xc - 27}] [expr {$far_down - 6}] [expr {$xc + 27}] [expr {$far_down + 4}]
 rect metal7 [expr {$xc - 14}] [expr {$far_down - 6}] [expr {$xc + 14}] [expr {$far_up + 6}]
 rect metal5 [expr {$xc - 46}] [expr {$yc - 8}] [expr {$xc + 46}] [expr {$yc + 8}]
+rect metal6 [expr {$xc - 11}] [expr {$yc - 7}] [expr {$xc + 11}] [expr {$yc + 7}]
 stack_between metal5 via6 [expr {$xc - 10}] [expr {$yc - 6}] [expr {$xc + 10}] [expr {$yc + 6}]
 
 # collector trunks on metal4, joined below the grid
-set trunk 12
-foreach {x1 x2} [list -50 [expr {-50 + $trunk}] [expr {$width + 38}] [expr {$width + 50}]] {
-    rect metal4 $x1 -44 $x2 [expr {3 * $pitch_y + 18.5}]
+# Metal4 carries 2 mA/um at 105 C in the kit's tables, so 20 um for 10 mA leaves room for 125 C.
+set trunk 20
+foreach {x1 x2} [list -50 [expr {-50 + $trunk}] [expr {$width + 50 - $trunk}] [expr {$width + 50}]] {
+    rect metal4 $x1 -44 $x2 [expr {3 * $pitch_y + 21.5}]
 }
 rect metal4 -50 -44 [expr {$width + 50}] [expr {-44 + $trunk}]
 for {set row 0} {$row < 4} {incr row} {
     set y [expr {$row * $pitch_y}]
-    rect metal4 -50 [expr {$y + 14.5}] 0 [expr {$y + 18.5}]
-    rect metal4 $width [expr {$y + 14.5}] [expr {$width + 50}] [expr {$y + 18.5}]
+    rect metal4 -50 [expr {$y + 13.5}] 0 [expr {$y + 21.5}]
+    rect metal4 $width [expr {$y + 13.5}] [expr {$width + 50}] [expr {$y + 21.5}]
 }
 pin col metal4 -50 -44 [expr {-50 + $trunk}] [expr {-44 + $trunk}]
 
@@ -255,7 +261,7 @@ gds write $out/hbt_core.gds
 # single array cell with its own ports, extracted alone
 load hbt_cell -silent
 place array_cell 0 0
-pin col metal4 0 14.5 112 18.5
+pin col metal4 0 13.5 112 21.5
 pin base metal2 0 3.0 112 4.0
 pin gnd metal5 0 120 10 156
 gds write $out/hbt_cell.gds

@@ -12,7 +12,6 @@ T {base rppd w = 1u l = 1.08u, 350 ohm (22 ohm for the array), holds K above 1.2
 T {replica: 8 instances of Nx = 1 at 0.156 mA, the array's current density, 1/16 of its current} -200 340 0 0 0.25 0.25 {}
 T {replica ballast rsil w = 2u l = 275.7u is 960 ohm, eight times the cell's, for the same 150 mV} -200 370 0 0 0.25 0.25 {}
 T {replica base rppd w = 1u l = 10.56u, 2.8 kohm, eight times the cell's for the same base drop} -200 400 0 0 0.25 0.25 {}
-T {estimated wire loads, 3 fF on each inner base} 3400 -200 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -180 -60 0 0 {name=p1 lab=col}
 C {devices/iopin.sym} -180 -30 0 0 {name=p2 lab=base}
 C {devices/iopin.sym} -180 0 0 0 {name=p3 lab=rep_c}
@@ -330,87 +329,3 @@ C {devices/lab_pin.sym} 1420 440 0 1 {name=p244 lab=gnd}
 C {sg13g2_pr/rsil.sym} 1420 560 0 0 {name=RR7 w=2e-6 l=275.7e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1420 530 0 1 {name=p245 lab=er7}
 C {devices/lab_pin.sym} 1420 590 0 1 {name=p246 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 3400 -120 0 0 {name=CW0 model=cparasitic C=60f spiceprefix=X}
-C {devices/lab_pin.sym} 3400 -150 0 1 {name=p251 lab=col}
-C {devices/lab_pin.sym} 3400 -90 0 1 {name=p252 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 3520 -120 0 0 {name=CW1 model=cparasitic C=60f spiceprefix=X}
-C {devices/lab_pin.sym} 3520 -150 0 1 {name=p253 lab=base}
-C {devices/lab_pin.sym} 3520 -90 0 1 {name=p254 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 3640 -120 0 0 {name=CW2 model=cparasitic C=15f spiceprefix=X}
-C {devices/lab_pin.sym} 3640 -150 0 1 {name=p255 lab=rep_c}
-C {devices/lab_pin.sym} 3640 -90 0 1 {name=p256 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 3760 -120 0 0 {name=CW3 model=cparasitic C=15f spiceprefix=X}
-C {devices/lab_pin.sym} 3760 -150 0 1 {name=p257 lab=rep_b}
-C {devices/lab_pin.sym} 3760 -90 0 1 {name=p258 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 3400 40 0 0 {name=CWB0 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 3400 10 0 1 {name=p348 lab=bi0}
-C {devices/lab_pin.sym} 3400 70 0 1 {name=p349 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 3520 40 0 0 {name=CWB1 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 3520 10 0 1 {name=p350 lab=bi1}
-C {devices/lab_pin.sym} 3520 70 0 1 {name=p351 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 3640 40 0 0 {name=CWB2 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 3640 10 0 1 {name=p352 lab=bi2}
-C {devices/lab_pin.sym} 3640 70 0 1 {name=p353 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 3760 40 0 0 {name=CWB3 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 3760 10 0 1 {name=p354 lab=bi3}
-C {devices/lab_pin.sym} 3760 70 0 1 {name=p355 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 3880 40 0 0 {name=CWB4 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 3880 10 0 1 {name=p356 lab=bi4}
-C {devices/lab_pin.sym} 3880 70 0 1 {name=p357 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 4000 40 0 0 {name=CWB5 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 4000 10 0 1 {name=p358 lab=bi5}
-C {devices/lab_pin.sym} 4000 70 0 1 {name=p359 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 4120 40 0 0 {name=CWB6 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 4120 10 0 1 {name=p360 lab=bi6}
-C {devices/lab_pin.sym} 4120 70 0 1 {name=p361 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 4240 40 0 0 {name=CWB7 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 4240 10 0 1 {name=p362 lab=bi7}
-C {devices/lab_pin.sym} 4240 70 0 1 {name=p363 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 3400 200 0 0 {name=CWB8 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 3400 170 0 1 {name=p364 lab=bi8}
-C {devices/lab_pin.sym} 3400 230 0 1 {name=p365 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 3520 200 0 0 {name=CWB9 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 3520 170 0 1 {name=p366 lab=bi9}
-C {devices/lab_pin.sym} 3520 230 0 1 {name=p367 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 3640 200 0 0 {name=CWB10 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 3640 170 0 1 {name=p368 lab=bi10}
-C {devices/lab_pin.sym} 3640 230 0 1 {name=p369 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 3760 200 0 0 {name=CWB11 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 3760 170 0 1 {name=p370 lab=bi11}
-C {devices/lab_pin.sym} 3760 230 0 1 {name=p371 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 3880 200 0 0 {name=CWB12 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 3880 170 0 1 {name=p372 lab=bi12}
-C {devices/lab_pin.sym} 3880 230 0 1 {name=p373 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 4000 200 0 0 {name=CWB13 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 4000 170 0 1 {name=p374 lab=bi13}
-C {devices/lab_pin.sym} 4000 230 0 1 {name=p375 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 4120 200 0 0 {name=CWB14 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 4120 170 0 1 {name=p376 lab=bi14}
-C {devices/lab_pin.sym} 4120 230 0 1 {name=p377 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 4240 200 0 0 {name=CWB15 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 4240 170 0 1 {name=p378 lab=bi15}
-C {devices/lab_pin.sym} 4240 230 0 1 {name=p379 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 3400 360 0 0 {name=CWR0 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 3400 330 0 1 {name=p380 lab=br0}
-C {devices/lab_pin.sym} 3400 390 0 1 {name=p381 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 3520 360 0 0 {name=CWR1 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 3520 330 0 1 {name=p382 lab=br1}
-C {devices/lab_pin.sym} 3520 390 0 1 {name=p383 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 3640 360 0 0 {name=CWR2 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 3640 330 0 1 {name=p384 lab=br2}
-C {devices/lab_pin.sym} 3640 390 0 1 {name=p385 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 3760 360 0 0 {name=CWR3 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 3760 330 0 1 {name=p386 lab=br3}
-C {devices/lab_pin.sym} 3760 390 0 1 {name=p387 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 3880 360 0 0 {name=CWR4 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 3880 330 0 1 {name=p388 lab=br4}
-C {devices/lab_pin.sym} 3880 390 0 1 {name=p389 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 4000 360 0 0 {name=CWR5 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 4000 330 0 1 {name=p390 lab=br5}
-C {devices/lab_pin.sym} 4000 390 0 1 {name=p391 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 4120 360 0 0 {name=CWR6 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 4120 330 0 1 {name=p392 lab=br6}
-C {devices/lab_pin.sym} 4120 390 0 1 {name=p393 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 4240 360 0 0 {name=CWR7 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 4240 330 0 1 {name=p394 lab=br7}
-C {devices/lab_pin.sym} 4240 390 0 1 {name=p395 lab=gnd}
