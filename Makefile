@@ -6,7 +6,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists rtl layout driver test clean
+.PHONY: all netlists rtl layout kit-rules driver test clean
 
 all: netlists rtl layout
 
@@ -36,6 +36,9 @@ build/layout/hbt_core.gds build/layout/hbt_cell.gds &: layout/hbt_core.tcl build
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/hbt_core.tcl </dev/null >build/layout/magic.log 2>&1 || (tail -20 build/layout/magic.log; exit 1)
 	@test -s build/layout/hbt_core.gds && test -s build/layout/hbt_cell.gds
 
+kit-rules: build/layout/hbt_core.gds
+	$(PYTHON) -m motlane.kit_rules $<
+
 build/.deps:
 	@mkdir -p build
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy scikit-rf pytest matplotlib
@@ -44,7 +47,7 @@ build/.deps:
 driver: build/.deps all
 	signoff sim signoff/motlane.toml driver --corner tt
 
-test: build/.deps all
+test: build/.deps all kit-rules
 	$(PYTHON) -m pytest -q tests
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
