@@ -58,6 +58,12 @@ proc array_cell {} {
     rect metal5 0 0 112 156
     box 32.2um 8.3um 37.3um 11.7um
     erase metal5
+
+    # no plane over the collector and base straps, whose capacitance to ground would cost gain
+    box 1um 12.5um 111um 22.5um
+    erase metal5
+    box 1um 2um 111um 5um
+    erase metal5
     foreach {x1 x2} {1 24 30 54 60 84 90 111} {
         box ${x1}um 24um ${x2}um 27um
         erase metal5
@@ -229,31 +235,40 @@ rect metal5 [expr {$xc - 46}] [expr {$yc - 8}] [expr {$xc + 46}] [expr {$yc + 8}
 rect metal6 [expr {$xc - 11}] [expr {$yc - 7}] [expr {$xc + 11}] [expr {$yc + 7}]
 stack_between metal5 via6 [expr {$xc - 10}] [expr {$yc - 6}] [expr {$xc + 10}] [expr {$yc + 6}]
 
-# collector trunks on metal4, joined below the grid
-# Metal4 carries 2 mA/um at 105 C in the kit's tables, so 20 um for 10 mA leaves room for 125 C.
-set trunk 20
-foreach {x1 x2} [list -50 [expr {-50 + $trunk}] [expr {$width + 50 - $trunk}] [expr {$width + 50}]] {
-    rect metal4 $x1 -44 $x2 [expr {3 * $pitch_y + 21.5}]
+# collector and base trunks on topmetal2, far above the substrate
+# TopMetal2 carries 16 mA/um at 105 C in the kit's tables, so 6 um is ample for 10 mA at 125 C.
+proc trunk_stack {bottom x1 y1 x2 y2} {
+    rect metal5 $x1 $y1 $x2 $y2
+    rect metal6 $x1 $y1 $x2 $y2
+    rect metal7 $x1 $y1 $x2 $y2
+    set inner [list [expr {$x1 + 0.6}] [expr {$y1 + 0.6}] [expr {$x2 - 0.6}] [expr {$y2 - 0.6}]]
+    stack_between $bottom via6 {*}$inner
 }
-rect metal4 -50 -44 [expr {$width + 50}] [expr {-44 + $trunk}]
-for {set row 0} {$row < 4} {incr row} {
-    set y [expr {$row * $pitch_y}]
-    rect metal4 -50 [expr {$y + 13.5}] 0 [expr {$y + 21.5}]
-    rect metal4 $width [expr {$y + 13.5}] [expr {$width + 50}] [expr {$y + 21.5}]
-}
-pin col metal4 -50 -44 [expr {-50 + $trunk}] [expr {-44 + $trunk}]
 
-# base trunks on metal2, joined above the grid
-foreach {x1 x2} [list -60 -56 [expr {$width + 56}] [expr {$width + 60}]] {
-    rect metal2 $x1 3 $x2 [expr {$height + 40}]
-}
-rect metal2 -60 [expr {$height + 36}] [expr {$width + 60}] [expr {$height + 40}]
 for {set row 0} {$row < 4} {incr row} {
     set y [expr {$row * $pitch_y}]
-    rect metal2 -60 [expr {$y + 3}] 0 [expr {$y + 4}]
-    rect metal2 $width [expr {$y + 3}] [expr {$width + 60}] [expr {$y + 4}]
+    rect metal4 -48 [expr {$y + 13.5}] 0 [expr {$y + 21.5}]
+    rect metal4 $width [expr {$y + 13.5}] [expr {$width + 48}] [expr {$y + 21.5}]
+    trunk_stack metal4 -47 [expr {$y + 13.5}] -39 [expr {$y + 21.5}]
+    trunk_stack metal4 [expr {$width + 39}] [expr {$y + 13.5}] [expr {$width + 47}] [expr {$y + 21.5}]
+
+    rect metal2 -62 [expr {$y + 3}] 0 [expr {$y + 4}]
+    rect metal2 $width [expr {$y + 3}] [expr {$width + 62}] [expr {$y + 4}]
+    rect metal2 -62 [expr {$y + 1}] -54 [expr {$y + 6}]
+    rect metal2 [expr {$width + 54}] [expr {$y + 1}] [expr {$width + 62}] [expr {$y + 6}]
+    trunk_stack metal2 -62 [expr {$y + 1}] -54 [expr {$y + 6}]
+    trunk_stack metal2 [expr {$width + 54}] [expr {$y + 1}] [expr {$width + 62}] [expr {$y + 6}]
 }
-pin base metal2 -60 [expr {$height + 36}] -56 [expr {$height + 40}]
+foreach x [list -46 [expr {$width + 40}]] {
+    rect metal7 $x -44 [expr {$x + 6}] [expr {3 * $pitch_y + 21.5}]
+}
+rect metal7 -46 -44 [expr {$width + 46}] -38
+foreach x [list -60 [expr {$width + 56}]] {
+    rect metal7 $x 1 [expr {$x + 4}] [expr {$height + 40}]
+}
+rect metal7 -60 [expr {$height + 36}] [expr {$width + 60}] [expr {$height + 40}]
+pin col metal7 -46 -44 -40 -38
+pin base metal7 -60 [expr {$height + 36}] -56 [expr {$height + 40}]
 
 pin gnd metal5 0 120 4 150
 gds write $out/hbt_core.gds
