@@ -24,6 +24,120 @@ Peak Vce 1.623 V at fast_cold
 ngspice FFT read IMD3 wrong
    The fft command gave -16 dBc scaling one to one with drive, an artefact of its window. The tone amplitudes are taken by a single-bin DFT over whole periods (motlane.measure).
 
+Drawn core
+----------
+
+hbt_core is drawn by layout/hbt_core.tcl (Magic) from the kit's KLayout PCells, which layout/kit_cells.py writes into build/layout/kit_cells.gds and Magic reads after ``gds readonly true``. ``make layout`` builds build/layout/hbt_core.gds and the single cell build/layout/hbt_cell.gds. The 16 array cells stand in a 4 x 4 grid at a pitch of 112 um x 156 um, split into two columns either side of an 80 um channel that holds the replica group at the grid's centre. Each cell has its npn13G2 (Nx = 8), rppd base resistor, rsil ballast and the two halves of its bypass in the same place and orientation. The replica group is two rows of four npn13G2 (Nx = 1), each row closed by an Nx = 1 dummy, with the ballasts of the upper row running up and those of the lower row running down, so the replica's ballasts share the array's centroid. Every row of the grid, and every column at its top and bottom, ends in an Nx = 1 dummy whose terminals sit on its own contacted substrate ring. The layout is shown in doc/plots/hbt_core.png.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Drawn as
+     - Current
+     - Width and layer
+   * - col
+     - collector plate per cell on Metal3, row strap on Metal4, trunks and bottom join on TopMetal2
+     - 5 mA per row strap, 10 mA per trunk
+     - 8 um Metal4 (16 mA at 105 C), 6 um TopMetal2 (96 mA at 105 C)
+   * - gnd
+     - Metal5 plane under every cell and a 16 um bar across the channel at the centroid, slotted as Slt.c asks, with each MIM's bottom plate part of it
+     - 1.25 mA per ballast, 20 mA in all
+     - 16 Via4 at each ballast end (6.4 mA at 105 C)
+   * - base
+     - row strap on Metal2, trunks and top join on TopMetal2
+     - base current only
+     - 1 um Metal2, 4 um TopMetal2
+   * - rep_c, rep_b
+     - Metal3 and Metal2 straps inside the replica group
+     - 1.25 mA and its base current
+     - 2 um Metal3, 1 um Metal2
+   * - replica return
+     - TopMetal2 strap from the ballast ends to a TopVia2, TopVia1 and Via4 stack into the plane at the centroid
+     - 0.625 mA per half
+     - 28 um TopMetal2
+
+The kit gives its current densities for 11 years at 105 C (SG13G2 Process Specification, section 2.15). The straps that carry the collector and ground currents are sized at least 3 times over those figures to leave room for 125 C.
+
+The single cell was drawn and extracted alone first (runs/hbt_cell_nx.txt). It comes out as one ``npn13g2 nx=8``, and the full core as 16 devices with nx=8 and 8 with nx=1 besides the shorted dummies, so the sign-off extraction carries Nx.
+
+The sign-off of the drawn core (``signoff run signoff/hbt_core.toml -j 2``) passes DRC (the kit's KLayout deck, one thread) and LVS, and its planted fault (a Metal2 strap over one cell's ballast, tests/faults/ballast_strap_short.patch) is caught by LVS. Its one row, the array's collector-base capacitance at 5.0 GHz and 20 mA (benches/hbt_core_ccb.sp), is 181.2 to 184.8 fF on the extracted core against 181.6 to 187.3 fF on the schematic at tt, slow_hot and fast_cold. The extracted core reads about 1.5% lower than the schematic, so the wiring's own share is below what this bench resolves.
+
+The sparam bench of the driver at three corners, with the extracted hbt_core (``signoff sim signoff/motlane.toml sparam --corner tt,slow_hot,fast_cold -j 2``) and with the schematic of hbt_core without wire loads (``--schematic``), gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain, extracted (dB)
+     - Gain, schematic (dB)
+     - K min, extracted
+     - K min, schematic
+     - Delta max, extracted
+     - Delta max, schematic
+   * - tt
+     - 11.40
+     - 11.87
+     - 1.595
+     - 1.499
+     - 0.737
+     - 0.732
+   * - slow_hot
+     - 9.51
+     - 10.09
+     - 1.782
+     - 1.667
+     - 0.624
+     - 0.605
+   * - fast_cold
+     - 12.76
+     - 13.10
+     - 1.282
+     - 1.045
+     - 0.847
+     - 0.859
+
+The extraction is capacitance only. It sees neither the ground plane's resistance nor the inductance of the shared emitter return, so both are bounded by the calculations below.
+
+Ground difference between array and replica
+   Each array ballast returns into the Metal5 plane at its own cell, and the replica's ballasts return through the TopMetal2 strap into the plane at the array's current centroid. The core's ground is taken to be tied to the driver's ground along the plane's outer edges. The plane is treated as a sheet of 528 um x 624 um with the 20 mA spread evenly over it, because the 16 ballast ends sit on a regular grid. For such a sheet held at zero on its edges, the centre lies 0.0737 Rs I above the edge and the mean over the sheet 0.0351 Rs I, so the centroid stands 0.0386 Rs I above the mean of the array's ground points. Metal5 has 88 mohm per square typical and 103 mohm at most, with 3500 ppm/K (SG13G2 Process Specification, section 2.13). The slots, the holes over the straps and the holes for the emitter stacks remove up to 30% of the plane's width along a current path, which is taken as a factor of 1.3. The replica's current adds the drop of its own strap, 292 um of TopMetal2 at 28 um (10.4 squares) carrying 0.625 mA from each half, at 11 mohm per square typical, 14.5 mohm at most and 3800 ppm/K.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Case
+        - Plane (mV)
+        - Replica strap (mV)
+        - Ground difference (mV)
+      * - typical sheet resistance, 27 C
+        - 0.088
+        - 0.072
+        - 0.16
+      * - greatest sheet resistance, 125 C
+        - 0.139
+        - 0.129
+        - 0.27
+
+   The difference stays below the 0.2 mV of the trim budget at typical sheet resistance, but reaches 0.27 mV at the greatest sheet resistance and 125 C, which is 0.15% of the array current against the 0.1% budgeted. The fix is to halve the replica strap's resistance with a second 28 um TopMetal2 strap 5 um beside the first and TopMetal1 under both, which brings the worst case to about 0.20 mV. The calculation also assumes that the driver ties the core's ground on all four sides. A tie at the centroid alone would put the array's mean near 1 mV above the replica.
+
+Inductance of the shared emitter return
+   The cells' bypass currents meet only in the Metal5 plane, whose parts under the MIMs are their bottom plates, so the shared return runs from the array's centroid to the plane's edges. Taken as four quarter strips of about 290 um length and width in parallel, each has a partial self-inductance of (mu0 l / 2 pi)(ln(2 l / w) + 0.5 + 0.2235 w / l), about 82 pH, which gives about 21 pH for the four, half of the 40 pH that costs 1.9 dB at 5 GHz. Mutual inductance between the quarters raises this somewhat, so about 1 dB of gain is at risk against the 0.51 dB of margin that the extracted core keeps at slow_hot. No row measures it.
+
+Kit rules measured by the project
+   motlane/kit_rules.py (``make kit-rules``) measures LU.b and the wide-line spacing rules on build/layout/hbt_core.gds, with the layer numbers of the SG13G2 Layout Rules, section 2. It counts a substrate tie only where P+ Activ outside a well holds a contact, which is stricter than the kit's deck, which also counts an uncontacted P+ ring. On the drawn core the greatest distance from N+ Activ to a contacted tie is 1.95 um, the least space beside a wide line is 0.300 um on Metal1, 0.290 um on Metal2 and 1.000 um on Metal5, and no pair lies within reach of the 10 um rules or of the TopMetal2 rule. There is no violation. The sign-off DRC run covers the same rules in the kit's own form, as its logs under build/signoff/hbt_core/drc show: LU.b in front.log, and M1.e, M1.f, M2.e to M5.f and TM2.bR in back.log.
+
+Bypass larger than one MIM device
+   The 100 um x 100 um bypass breaks the kit's largest area per MIM device (MIM.g, 5625 um2). Each bypass is drawn as two 100 um x 50 um plates in parallel. LVS merges them into the schematic's one device, and the extracted netlist carries both.
+
+Metal5 ground plane wider than 30 um
+   A solid plane failed Slt.c.M5. Each cell's plane has a slotted row of 3 um gaps with 6 um bridges, and the channel holds only the 16 um bar of Metal5 at the centroid.
+
+Ground plane over the straps cost gain
+   With the Metal5 plane over the Metal4 collector straps, and the trunks on Metal4, the extracted core had 1179 fF from col to gnd and 548 fF from base to gnd, and the extracted gain at slow_hot fell to 8.77 dB, under the specification's 9 dB. The plane is now cut over the collector and base straps and the trunks are on TopMetal2, which brings col to gnd to 646 fF, base to gnd to 435 fF and the gain at slow_hot to 9.51 dB. Of the 1.5 dB that the gain budget allows for the drawn core's wiring, 0.58 dB is used at slow_hot.
+
+Dummies of Nx = 8 extract as eight devices
+   An Nx = 8 dummy with its terminals shorted extracts as eight npn13g2 of nx=1, which every bench of the driver would simulate. The dummies at the grid's edges are Nx = 1, so the extracted core holds 20 dummy devices in place of 132.
+
 Bias network
 ------------
 
