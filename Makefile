@@ -6,9 +6,9 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists rtl driver test clean long-window mismatch-driver crossings
+.PHONY: all netlists rtl layout kit-rules driver test clean long-window mismatch-driver crossings
 
-all: netlists rtl
+all: netlists rtl layout
 
 netlists: $(NETLISTS)
 
@@ -23,6 +23,22 @@ build/rtl/trim_sar.vvp: rtl/trim_sar.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
 
+KIT_KLAYOUT := $(PDK_ROOT)/$(PDK)/libs.tech/klayout
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/hbt_core.gds
+
+build/layout/kit_cells.gds: layout/kit_cells.py
+	@mkdir -p $(@D)
+	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r layout/kit_cells.py -rd out=$(@D)
+
+build/layout/hbt_core.gds build/layout/hbt_cell.gds &: layout/hbt_core.tcl build/layout/kit_cells.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/hbt_core.tcl </dev/null >build/layout/magic.log 2>&1 || (tail -20 build/layout/magic.log; exit 1)
+	@test -s build/layout/hbt_core.gds && test -s build/layout/hbt_cell.gds
+
+kit-rules: build/layout/hbt_core.gds
+	$(PYTHON) -m motlane.kit_rules $<
+
 build/.deps:
 	@mkdir -p build
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy scikit-rf pytest matplotlib
@@ -31,7 +47,7 @@ build/.deps:
 driver: build/.deps all
 	signoff sim signoff/motlane.toml driver --corner tt
 
-test: build/.deps all
+test: build/.deps all kit-rules
 	$(PYTHON) -m pytest -q tests
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
