@@ -169,10 +169,12 @@ foreach extra 0 3
     echo "vce_peak_v = $&vcepk"
 
     * core current and slow bias nodes, 18 to 20 ns against 20 to 22 ns
+    linearize v(rf_out) vvcc#branch v(vcc) v(xdut.xbias.rep) v(xdut.xbias.pg) v(xdut.feed) v(xdut.rep_b) v(xdut.rep_c)
+    let win=time ge 19.999n
     let drift=0
     foreach node vvcc#branch v(xdut.xbias.rep) v(xdut.xbias.pg) v(xdut.feed) v(xdut.rep_b) v(xdut.rep_c)
-      meas tran early avg $node from=18n to=20n
-      meas tran late avg $node from=20n to=22n
+      let early=mean($node*(1-win))/mean(1-win)
+      let late=mean($node*win)/mean(win)
       let change=100*abs(late-early)/abs(late)
       if change > drift
         let drift=change
@@ -180,8 +182,6 @@ foreach extra 0 3
     end
     echo "settle_drift_pct = $&drift"
 
-    linearize v(rf_out) vvcc#branch v(vcc)
-    let win=time ge 19.999n
     let vc=mean(v(rf_out)*cos(twopi*5e9*time)*win)/mean(win)
     let vs=mean(v(rf_out)*sin(twopi*5e9*time)*win)/mean(win)
     let amp=2*sqrt(vc^2+vs^2)
