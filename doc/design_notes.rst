@@ -53,9 +53,9 @@ hbt_core is drawn by layout/hbt_core.tcl (Magic) from the kit's KLayout PCells, 
      - 1.25 mA and its base current
      - 2 um Metal3, 1 um Metal2
    * - replica return
-     - TopMetal2 strap from the ballast ends to a TopVia2, TopVia1 and Via4 stack into the plane at the centroid
+     - two straps of TopMetal2 over TopMetal1, tied by rows of TopVia2, from the ballast ends to TopVia1 into the plane's bar at the centroid
      - 0.625 mA per half
-     - 28 um TopMetal2
+     - 2 x 28 um TopMetal2 and 2 x 28 um TopMetal1, 5 um apart
 
 The kit gives its current densities for 11 years at 105 C (SG13G2 Process Specification, section 2.15). The straps that carry the collector and ground currents are sized at least 3 times over those figures to leave room for 125 C.
 
@@ -100,31 +100,31 @@ The sparam bench of the driver at three corners, with the extracted hbt_core (``
 The extraction is capacitance only. It sees neither the ground plane's resistance nor the inductance of the shared emitter return, so both are bounded by the calculations below.
 
 Ground difference between array and replica
-   Each array ballast returns into the Metal5 plane at its own cell, and the replica's ballasts return through the TopMetal2 strap into the plane at the array's current centroid. The core's ground is taken to be tied to the driver's ground along the plane's outer edges. The plane is treated as a sheet of 528 um x 624 um with the 20 mA spread evenly over it, because the 16 ballast ends sit on a regular grid. For such a sheet held at zero on its edges, the centre lies 0.0737 Rs I above the edge and the mean over the sheet 0.0351 Rs I, so the centroid stands 0.0386 Rs I above the mean of the array's ground points. Metal5 has 88 mohm per square typical and 103 mohm at most, with 3500 ppm/K (SG13G2 Process Specification, section 2.13). The slots, the holes over the straps and the holes for the emitter stacks remove up to 30% of the plane's width along a current path, which is taken as a factor of 1.3. The replica's current adds the drop of its own strap, 292 um of TopMetal2 at 28 um (10.4 squares) carrying 0.625 mA from each half, at 11 mohm per square typical, 14.5 mohm at most and 3800 ppm/K.
+   Each array ballast returns into the Metal5 plane at its own cell, and the replica's ballasts return through two straps of TopMetal2 over TopMetal1 into the plane at the array's current centroid. The core's ground is taken to be tied to the driver's ground along the plane's outer edges. The plane is treated as a sheet of 528 um x 624 um with the 20 mA spread evenly over it, because the 16 ballast ends sit on a regular grid. For such a sheet held at zero on its edges, the centre lies 0.0737 Rs I above the edge and the mean over the sheet 0.0351 Rs I, so the centroid stands 0.0386 Rs I above the mean of the array's ground points. Metal5 has 88 mohm per square typical and 103 mohm at most, with 3500 ppm/K (SG13G2 Process Specification, section 2.13). The slots, the holes over the straps and the holes for the emitter stacks remove up to 30% of the plane's width along a current path, which is taken as a factor of 1.3. The replica's current adds the drop of its own return, 292 um from the ballast ends to the centroid, carrying 0.625 mA from each half. The return is two 28 um straps side by side, each of TopMetal2 over TopMetal1 of the same width, tied by a row of TopVia2 every 24 um, so it is 5.2 squares of the two metals in parallel. TopMetal2 has 11 mohm per square typical, 14.5 mohm at most and 3800 ppm/K, and TopMetal1 18 mohm typical, 21 mohm at most and 3700 ppm/K (same section), which gives 6.8 mohm per square typical and 11.7 mohm at the greatest sheet resistance and 125 C. The figures below are calculated by hand from the drawn widths and lengths of build/layout/hbt_core.gds as ``make layout`` builds it, because the extraction carries no resistance.
 
    .. list-table::
       :header-rows: 1
 
       * - Case
         - Plane (mV)
-        - Replica strap (mV)
+        - Replica return (mV)
         - Ground difference (mV)
       * - typical sheet resistance, 27 C
         - 0.088
-        - 0.072
-        - 0.16
+        - 0.022
+        - 0.11
       * - greatest sheet resistance, 125 C
         - 0.139
-        - 0.129
-        - 0.27
+        - 0.038
+        - 0.18
 
-   The difference stays below the 0.2 mV of the trim budget at typical sheet resistance, but reaches 0.27 mV at the greatest sheet resistance and 125 C, which is 0.15% of the array current against the 0.1% budgeted. The fix is to halve the replica strap's resistance with a second 28 um TopMetal2 strap 5 um beside the first and TopMetal1 under both, which brings the worst case to about 0.20 mV. The calculation also assumes that the driver ties the core's ground on all four sides. A tie at the centroid alone would put the array's mean near 1 mV above the replica.
+   The worst case is 0.18 mV, inside the 0.2 mV of the trim budget, and moves the array current by 0.10% against the replica. The first drawn return, a single 28 um TopMetal2 strap, gave 0.27 mV. Two TopMetal2 straps without the TopMetal1 would still give 0.204 mV, so the TopMetal1 under them is needed. The straps stand symmetric about the centroid, 5 um apart, which is the space that TM2.bR asks beside a wide TopMetal2 line (SG13G2 Layout Rules, section 5.25), and each stays below the 30 um above which metal must be slotted (section 7.3). The 868 TopVia1 cuts from the straps into the bar add less than 0.01 mV at the kit's greatest via resistance of 4 ohm (SG13G2 Process Specification, section 2.14), which the table leaves out. The calculation also assumes that the driver ties the core's ground on all four sides. A tie at the centroid alone would put the array's mean near 1 mV above the replica.
 
 Inductance of the shared emitter return
    The cells' bypass currents meet only in the Metal5 plane, whose parts under the MIMs are their bottom plates, so the shared return runs from the array's centroid to the plane's edges. Taken as four quarter strips of about 290 um length and width in parallel, each has a partial self-inductance of (mu0 l / 2 pi)(ln(2 l / w) + 0.5 + 0.2235 w / l), about 82 pH, which gives about 21 pH for the four, half of the 40 pH that costs 1.9 dB at 5 GHz. Mutual inductance between the quarters raises this somewhat, so about 1 dB of gain is at risk against the 0.51 dB of margin that the extracted core keeps at slow_hot. No row measures it.
 
 Kit rules measured by the project
-   motlane/kit_rules.py (``make kit-rules``) measures LU.b and the wide-line spacing rules on build/layout/hbt_core.gds, with the layer numbers of the SG13G2 Layout Rules, section 2. It counts a substrate tie only where P+ Activ outside a well holds a contact, which is stricter than the kit's deck, which also counts an uncontacted P+ ring. On the drawn core the greatest distance from N+ Activ to a contacted tie is 1.95 um, the least space beside a wide line is 0.300 um on Metal1, 0.290 um on Metal2 and 1.000 um on Metal5, and no pair lies within reach of the 10 um rules or of the TopMetal2 rule. There is no violation. The sign-off DRC run covers the same rules in the kit's own form, as its logs under build/signoff/hbt_core/drc show: LU.b in front.log, and M1.e, M1.f, M2.e to M5.f and TM2.bR in back.log.
+   motlane/kit_rules.py (``make kit-rules``) measures LU.b and the wide-line spacing rules on build/layout/hbt_core.gds, with the layer numbers of the SG13G2 Layout Rules, section 2. It counts a substrate tie only where P+ Activ outside a well holds a contact, which is stricter than the kit's deck, which also counts an uncontacted P+ ring. On the drawn core the greatest distance from N+ Activ to a contacted tie is 1.95 um, the least space beside a wide line is 0.300 um on Metal1, 0.290 um on Metal2, 1.000 um on Metal5 and 5.000 um on TopMetal2 (between the two replica return straps, exactly the rule's value), and no pair lies within reach of the 10 um rules. There is no violation. The sign-off DRC run covers the same rules in the kit's own form, as its logs under build/signoff/hbt_core/drc show: LU.b in front.log, and M1.e, M1.f, M2.e to M5.f and TM2.bR in back.log.
 
 Bypass larger than one MIM device
    The 100 um x 100 um bypass breaks the kit's largest area per MIM device (MIM.g, 5625 um2). Each bypass is drawn as two 100 um x 50 um plates in parallel. LVS merges them into the schematic's one device, and the extracted netlist carries both.

@@ -225,15 +225,28 @@ rect metal3 [expr {$left - 3}] [expr {$lower + 5}] $left [expr {$upper + 7}]
 pin rep_b metal2 $left [expr {$yc - 0.5}] [expr {$left + 2}] [expr {$yc + 0.5}]
 pin rep_c metal3 [expr {$left - 3}] [expr {$yc - 1}] $left [expr {$yc + 1}]
 
-# replica ground returns on topmetal2 to the array's current centroid
+# replica ground returns to the array's current centroid
+# The return is two 28 um straps of topmetal2 over topmetal1, 5 um apart, rather than one wide
+# strap, because metal wider than 30 um needs slits (Slt.c) and a wide topmetal2 line needs 5 um
+# of space beside it (TM2.bR).
 set far_up [expr {$upper + 276.07}]
 set far_down [expr {$lower - 275.97}]
-rect metal7 [expr {$xc - 27}] [expr {$far_up - 4}] [expr {$xc + 27}] [expr {$far_up + 6}]
-rect metal7 [expr {$xc - 27}] [expr {$far_down - 6}] [expr {$xc + 27}] [expr {$far_down + 4}]
-rect metal7 [expr {$xc - 14}] [expr {$far_down - 6}] [expr {$xc + 14}] [expr {$far_up + 6}]
+set strap_bottom [expr {$far_down - 6}]
+set strap_top [expr {$far_up + 6}]
 rect metal5 [expr {$xc - 46}] [expr {$yc - 8}] [expr {$xc + 46}] [expr {$yc + 8}]
-rect metal6 [expr {$xc - 11}] [expr {$yc - 7}] [expr {$xc + 11}] [expr {$yc + 7}]
-stack_between metal5 via6 [expr {$xc - 10}] [expr {$yc - 6}] [expr {$xc + 10}] [expr {$yc + 6}]
+rect metal6 [expr {$xc - 30.5}] [expr {$yc - 7}] [expr {$xc + 30.5}] [expr {$yc + 7}]
+foreach {x1 x2} [list [expr {$xc - 30.5}] [expr {$xc - 2.5}] [expr {$xc + 2.5}] [expr {$xc + 30.5}]] {
+    rect metal6 $x1 $strap_bottom $x2 $strap_top
+    rect metal7 $x1 $strap_bottom $x2 $strap_top
+    stack_between metal5 via6 [expr {$x1 + 1}] [expr {$yc - 6}] [expr {$x2 - 1}] [expr {$yc + 6}]
+
+    # topvia2 rows every 24 um out from the centroid
+    for {set step 1} {$step <= 11} {incr step} {
+        foreach y [list [expr {$yc + 24 * $step}] [expr {$yc - 24 * $step}]] {
+            rect via6 [expr {$x1 + 1}] [expr {$y - 1.5}] [expr {$x2 - 1}] [expr {$y + 1.5}]
+        }
+    }
+}
 
 # collector and base trunks on topmetal2, far above the substrate
 # TopMetal2 carries 16 mA/um at 105 C in the kit's tables, so 6 um is ample for 10 mA at 125 C.
