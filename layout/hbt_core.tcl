@@ -177,10 +177,17 @@ set xc [expr {$width / 2.0}]
 set yc [expr {$height / 2.0}]
 
 # array cells, two columns either side of the replica channel
+# Each emitter is labelled in the top cell, because the benches probe ea0 to ea15 for the peak
+# Vce and the extracted netlist names only nets that carry a label.
 set columns [list 0 $pitch_x [expr {2 * $pitch_x + $channel}] [expr {3 * $pitch_x + $channel}]]
+set index 0
 foreach column $columns {
     for {set row 0} {$row < 4} {incr row} {
-        place array_cell $column [expr {$row * $pitch_y}]
+        set y [expr {$row * $pitch_y}]
+        place array_cell $column $y
+        rect metal6 [expr {$column + 32.5}] [expr {$y + 28}] [expr {$column + 37}] [expr {$y + 32}]
+        label ea$index c metal6
+        incr index
     }
 }
 
@@ -204,6 +211,10 @@ for {set k 0} {$k < 4} {incr k} {
     set x [expr {$xc + ($k - 1.5) * 14 - 6}]
     replica $x $upper 1 $yc
     replica $x $lower 0 $yc
+    foreach {y index} [list $upper $k $lower [expr {$k + 4}]] {
+        box [expr {$x + 2}]um [expr {$y - 0.5}]um [expr {$x + 3}]um [expr {$y + 0.5}]um
+        label er$index c metal2
+    }
 }
 foreach y [list $upper $lower] {
     dummy npn13G2_nx1 [expr {$xc - 2.5 * 14 - 6}] $y 2.45
