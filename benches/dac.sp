@@ -16,14 +16,16 @@ vc2 c2s 0 0
 vc3 c3s 0 0
 vc4 c4s 0 0
 ven ens 0 0
+vside sides 0 0
 rc0 c0s c0 1k
 rc1 c1s c1 1k
 rc2 c2s c2 1k
 rc3 c3s c3 1k
 rc4 c4s c4 1k
 ren ens en_in 1k
+rside sides side_in 1k
 
-xdut rf_in rf_out vcc vbias 0 iref en_in c0 c1 c2 c3 c4 cmp motlane_core
+xdut rf_in rf_out vcc vbias 0 iref en_in c0 c1 c2 c3 c4 cmp side_in motlane_core
 rsrc rf_in 0 50
 rload rf_out 0 50
 
@@ -41,6 +43,8 @@ let level = 0
 let bit = 0
 let k = 0
 let half = 0
+let steered = 0
+let left = 0
 op
 let high = v(vcc)
 
@@ -70,6 +74,12 @@ alter ven dc = $&high
 op
 let half = @n.xdut.xbias.xdac.xmhw.nsg13_hv_nmos[ids]
 
+* the same sink steered onto iref, as in the check at code 31
+alter vside dc = $&high
+op
+let steered = @n.xdut.xbias.xdac.xmhi.nsg13_hv_nmos[ids]
+let left = @n.xdut.xbias.xdac.xmhw.nsg13_hv_nmos[ids]
+
 let step = core[1] - core[0]
 let k = 1
 while k lt 32
@@ -89,10 +99,14 @@ let lsb_pct = 100*step/target
 let range_margin_pct = 100*margin
 let pretrim_error_pct = 100*(core[14]/target - 1)
 let threshold_offset_pct = 100*half/(target/16/25)
+let steered_offset_pct = 100*steered/(target/16/25)
+let steered_leak_pct = 100*left/(target/16/25)
 print core replica
 echo lsb_pct = $&lsb_pct
 echo range_margin_pct = $&range_margin_pct
 echo pretrim_error_pct = $&pretrim_error_pct
 echo threshold_offset_pct = $&threshold_offset_pct
+echo steered_offset_pct = $&steered_offset_pct
+echo steered_leak_pct = $&steered_leak_pct
 .endc
 .end

@@ -3,16 +3,16 @@ motlane bias network loop gains
 
 * motlane_core and bias_network as in the driver, with the replica loop
 * opened at rep_b and the reference loop opened between pd and pg
-.subckt bias_network_open vbias vcc gnd b0 b1 b2 b3 b4 en rep_c rep_b feed sense cmp_bias pd pg
+.subckt bias_network_open vbias vcc gnd b0 b1 b2 b3 b4 en rep_c rep_b feed sense cmp_bias iref iref_side pd pg
 xref vbias gnd pd pg ng cmp_bias reference
-xdac vbias gnd ng b0 b1 b2 b3 b4 en rep sense dac
+xdac vbias gnd ng b0 b1 b2 b3 b4 en rep sense iref iref_side dac
 xbias vbias vcc gnd pg ng rep_c rep_b feed rep sense bias
 .ends bias_network_open
 
-.subckt motlane_core_open rf_in rf_out vcc vbias gnd iref en_in c0 c1 c2 c3 c4 cmp rep_by rep_bx pd pg
+.subckt motlane_core_open rf_in rf_out vcc vbias gnd iref en_in c0 c1 c2 c3 c4 cmp side_in rep_by rep_bx pd pg
 xcore col base rep_c rep_bx gnd hbt_core
 xrf rf_in rf_out vcc feed col base gnd rf_path
-xbias vbias vcc gnd b0 b1 b2 b3 b4 en rep_c rep_by feed sense cmp_bias pd pg bias_network_open
+xbias vbias vcc gnd b0 b1 b2 b3 b4 en rep_c rep_by feed sense cmp_bias iref iref_side pd pg bias_network_open
 xcmp vbias vcc gnd en cmp_bias sense iref cmp_raw comparator
 xbuf0 b0 c0 vcc gnd sg13g2_buf_1
 xbuf1 b1 c1 vcc gnd sg13g2_buf_1
@@ -20,6 +20,7 @@ xbuf2 b2 c2 vcc gnd sg13g2_buf_1
 xbuf3 b3 c3 vcc gnd sg13g2_buf_1
 xbuf4 b4 c4 vcc gnd sg13g2_buf_1
 xbufen en en_in vcc gnd sg13g2_buf_1
+xbufside iref_side side_in vcc gnd sg13g2_buf_1
 xbufcmp cmp cmp_raw vcc gnd sg13g2_buf_1
 .ends motlane_core_open
 
@@ -44,7 +45,7 @@ rc3 c3s c3 1k
 rc4 c4s c4 1k
 ren ens en_in 1k
 
-xdut rf_in rf_out vcc vbias 0 iref en_in c0 c1 c2 c3 c4 cmp rep_by rep_bx pd pg motlane_core_open
+xdut rf_in rf_out vcc vbias 0 iref en_in c0 c1 c2 c3 c4 cmp 0 rep_by rep_bx pd pg motlane_core_open
 rsrc rf_in 0 50
 rload rf_out 0 50
 

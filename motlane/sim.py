@@ -30,17 +30,23 @@ def run(deck, folder, name="deck"):
     path = folder / f"{name}.cir"
     path.write_text(deck)
 
+    # reap the process with wait4, so that runs in parallel threads each log their own CPU time
     environment = dict(os.environ, OMP_NUM_THREADS="1")
-    before = os.times()
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment,
-                            capture_output=True, text=True)
-    after = os.times()
-    output = result.stdout + result.stderr
-    cpu = after.children_user + after.children_system - before.children_user - before.children_system
+    with open(folder / f"{name}.out", "w+") as stdout, open(folder / f"{name}.err", "w+") as stderr:
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, env=environment,
+                                   stdout=stdout, stderr=stderr, text=True)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        stdout.seek(0)
+        stderr.seek(0)
+        output = stdout.read() + stderr.read()
+    (folder / f"{name}.out").unlink()
+    (folder / f"{name}.err").unlink()
+    cpu = usage.ru_utime + usage.ru_stime
     (folder / f"{name}.log").write_text(output + f"\ncpu seconds: {cpu:.1f}\n")
 
-    if result.returncode != 0:
-        raise SimulationError(f"{path}: ngspice exited with {result.returncode}")
+    if process.returncode != 0:
+        raise SimulationError(f"{path}: ngspice exited with {process.returncode}")
     failures = [line.strip() for line in output.splitlines() if FAILURE.search(line)]
     if failures:
         raise SimulationError(f"{path}: {failures[0]}")

@@ -9,6 +9,11 @@ from motlane import sim
 
 TARGET_MA = 20.0
 IREF_UA = 50.0
+# replica against iref, and the DAC's law I = s x 20 mA x (OFFSET + SLOPE x code)
+REPLICA_RATIO = 25
+OFFSET, SLOPE = 0.80, 0.0145
+COMPARATOR_BUDGET = 0.005
+REPLICA = "@n.xdut.xanalog.xbias.xbias.xmc.nsg13_hv_nmos[ids]"
 CLOCK_US = 1.0
 FIRST_EDGE_US = 0.25
 # the bias network needs about 4 us from the supply ramp to settle within 0.5 %
@@ -32,8 +37,8 @@ def dut_lines():
 
 
 def search_timing():
-    """Reading windows between clock edges: the code and core current after the fifth
-    decision, and the flags after the comparison at code 0 that may follow it."""
+    """Reading windows between clock edges: the code and currents after the fifth
+    decision, and the flags after the comparison at code 0 or 31 that may follow it."""
     last_decision = START_US + 5 * CLOCK_US
     current = (last_decision + 0.55 * CLOCK_US, last_decision + 0.95 * CLOCK_US)
     flags = (last_decision + 1.05 * CLOCK_US, last_decision + 1.2 * CLOCK_US)
@@ -75,6 +80,9 @@ def search_measures():
     lines = [
         f"meas tran trim_vcc avg v(vcc) from={start:g}u to={stop:g}u",
         f"meas tran trim_icc avg i(vvcc) from={start:g}u to={stop:g}u",
+        f"meas tran trim_irep avg replica from={start:g}u to={stop:g}u",
+        f"meas tran trim_side avg v(xdut.side) from={start:g}u to={stop:g}u",
+        f"meas tran trim_side_after avg v(xdut.side) from={flags_start:g}u to={flags_stop:g}u",
     ]
     for pin in ["co0", "co1", "co2", "co3", "co4"]:
         lines += [f"meas tran trim_{pin} avg v({pin}) from={start:g}u to={stop:g}u"]
@@ -90,8 +98,9 @@ def search_deck(folder, iref_ua=IREF_UA):
         search_netlist(iref_ua),
         ".control\n",
         "set num_threads=1\n",
-        "save v(vcc) i(vvcc) v(co0) v(co1) v(co2) v(co3) v(co4) v(done) v(oor)\n",
+        f"save v(vcc) i(vvcc) v(co0) v(co1) v(co2) v(co3) v(co4) v(done) v(oor) v(xdut.side) {REPLICA}\n",
         f"tran 1n {stop + 0.05:.3f}u 0 1n uic\n",
+        f"let replica = {REPLICA}\n",
         search_measures(),
         "let timepoints = length(time)\n",
         "echo timepoints: $&timepoints\n",
@@ -109,9 +118,26 @@ def logic_level(values, pin, vcc):
     return level >= 0.9
 
 
-def evaluate(values):
-    """Code, flags and core current from the readings, refusing anything missing or garbled."""
-    for name in ("trim_vcc", "trim_icc"):
+def replica_distance(replica_ma, code, iref_ua=IREF_UA):
+    """Replica current's distance from its target in LSBs, and the margin left to half an LSB
+    plus the comparator's budget. The LSB comes from the untrimmed scale s that the final
+    code and current give."""
+    if not math.isfinite(replica_ma) or replica_ma <= 0:
+        raise TrimError(f"replica current reads {replica_ma} mA")
+    if not isinstance(code, int) or not 0 <= code <= 31:
+        raise TrimError(f"code {code} is not a trim code")
+    if iref_ua is None or not iref_ua > 0:
+        raise TrimError("no reference current to compare with")
+    target_ma = REPLICA_RATIO * iref_ua * 1e-3
+    lsb_ma = replica_ma * SLOPE / (OFFSET + SLOPE * code)
+    distance = (replica_ma - target_ma) / lsb_ma
+    margin = 0.5 + COMPARATOR_BUDGET * target_ma / lsb_ma - abs(distance)
+    return distance, margin
+
+
+def evaluate(values, iref_ua=IREF_UA):
+    """Code, flags and currents from the readings, refusing anything missing or garbled."""
+    for name in ("trim_vcc", "trim_icc", "trim_irep"):
         if name not in values:
             raise TrimError(f"no reading of {name}")
         if not math.isfinite(values[name]):
@@ -123,27 +149,41 @@ def evaluate(values):
     if not 0.25 * TARGET_MA < core_ma < 4 * TARGET_MA:
         raise TrimError(f"core current reads {core_ma:.4g} mA")
 
+    replica_ma = values["trim_irep"] * 1e3
+    if not 0.25 * core_ma / 16 < replica_ma < 4 * core_ma / 16:
+        raise TrimError(f"replica current reads {replica_ma:.4g} mA against {core_ma:.4g} mA in the core")
+
     bits = [logic_level(values, f"co{bit}", vcc) for bit in range(5)]
+    code = sum(bit << index for index, bit in enumerate(bits))
     result = {
-        "code": sum(bit << index for index, bit in enumerate(bits)),
+        "code": code,
         "done": logic_level(values, "done", vcc),
         "out_of_range": logic_level(values, "oor", vcc),
+        "side": logic_level(values, "side", vcc),
+        "side_after": logic_level(values, "side_after", vcc),
         "core_ma": core_ma,
         "core_error_pct": 100.0 * (core_ma / TARGET_MA - 1.0),
+        "replica_ma": replica_ma,
     }
+    if iref_ua is not None:
+        distance, margin = replica_distance(replica_ma, code, iref_ua)
+        result["replica_error_lsb"] = distance
+        result["rounding_margin_lsb"] = margin
     return result
 
 
 def check(result):
     if not result["done"]:
         raise TrimError("done is low after the search")
+    if result["side_after"]:
+        raise TrimError("iref_side is still high after the search")
     if result["out_of_range"]:
         raise TrimError("out_of_range is high")
 
 
 def run_search(folder, iref_ua=IREF_UA):
     output = sim.run(search_deck(folder, iref_ua), folder, "trim")
-    return evaluate(sim.parse(output))
+    return evaluate(sim.parse(output), iref_ua)
 
 
 def main():
@@ -152,6 +192,8 @@ def main():
         result = run_search(folder)
         print(f"core_error_pct = {result['core_error_pct']:.4f}")
         print(f"code = {result['code']}")
+        print(f"replica_error_lsb = {result['replica_error_lsb']:.4f}")
+        print(f"rounding_margin_lsb = {result['rounding_margin_lsb']:.4f}")
         check(result)
     except (TrimError, sim.SimulationError) as error:
         print(f"trim failed: {error}", file=sys.stderr)

@@ -9,7 +9,8 @@ module trim_sar (
     input  logic [4:0] code_in,
     output logic [4:0] code,
     output logic       done,
-    output logic       out_of_range
+    output logic       out_of_range,
+    output logic       iref_side
 );
 
     localparam logic [4:0] RESET_CODE = 5'd14;
@@ -18,7 +19,7 @@ module trim_sar (
     logic [4:0] trial_bit;
     logic       test_en_q;
     logic       searching;
-    logic       floor_check;
+    logic       edge_check;
     logic       any_set;
     logic       any_cleared;
 
@@ -30,11 +31,12 @@ module trim_sar (
             trial_bit    <= 5'b0;
             test_en_q    <= 1'b0;
             searching    <= 1'b0;
-            floor_check  <= 1'b0;
+            edge_check   <= 1'b0;
             any_set      <= 1'b0;
             any_cleared  <= 1'b0;
             done         <= 1'b0;
             out_of_range <= 1'b0;
+            iref_side    <= 1'b0;
         end else begin
             test_en_q <= test_en;
 
@@ -42,21 +44,26 @@ module trim_sar (
                 code_q       <= 5'b10000;
                 trial_bit    <= 5'b10000;
                 searching    <= 1'b1;
-                floor_check  <= 1'b0;
+                edge_check   <= 1'b0;
                 any_set      <= 1'b0;
                 any_cleared  <= 1'b0;
                 done         <= 1'b0;
                 out_of_range <= 1'b0;
+                iref_side    <= 1'b0;
             end else if (searching && !test_en) begin
-                searching   <= 1'b0;
-                floor_check <= 1'b0;
-            end else if (floor_check) begin
-                // the half-LSB subtraction still applies at code 0, so only
-                // a sense current above iref there means the range is short
-                floor_check  <= 1'b0;
+                searching  <= 1'b0;
+                edge_check <= 1'b0;
+                iref_side  <= 1'b0;
+            end else if (edge_check) begin
+                // at code 0 the half LSB is still taken from the sense copy, so
+                // a high cmp means the range is short. At code 31 it is taken
+                // from iref, so a low cmp means the sense copy plus half an LSB
+                // does not reach iref.
+                edge_check   <= 1'b0;
                 searching    <= 1'b0;
                 done         <= 1'b1;
-                out_of_range <= cmp;
+                out_of_range <= iref_side ? !cmp : cmp;
+                iref_side    <= 1'b0;
             end else if (searching) begin
                 if (cmp) begin
                     code_q      <= (code_q & ~trial_bit) | (trial_bit >> 1);
@@ -67,13 +74,17 @@ module trim_sar (
                 end
                 trial_bit <= trial_bit >> 1;
 
+                // a search that went one way every time gets one more
+                // comparison at the code where it ended
                 if (trial_bit[0]) begin
                     if (cmp && !any_set) begin
-                        floor_check <= 1'b1;
+                        edge_check <= 1'b1;
+                    end else if (!cmp && !any_cleared) begin
+                        edge_check <= 1'b1;
+                        iref_side  <= 1'b1;
                     end else begin
-                        searching    <= 1'b0;
-                        done         <= 1'b1;
-                        out_of_range <= !cmp && !any_cleared;
+                        searching <= 1'b0;
+                        done      <= 1'b1;
                     end
                 end
             end else if (!test_en && load) begin

@@ -2,10 +2,10 @@
 .include rf_path.spice
 .include bias_network.spice
 
-.subckt motlane_core rf_in rf_out vcc vbias gnd iref en_in c0 c1 c2 c3 c4 cmp
+.subckt motlane_core rf_in rf_out vcc vbias gnd iref en_in c0 c1 c2 c3 c4 cmp side_in
 xcore col base rep_c rep_b gnd hbt_core
 xrf rf_in rf_out vcc feed col base gnd rf_path
-xbias vbias vcc gnd b0 b1 b2 b3 b4 en rep_c rep_b feed sense cmp_bias bias_network
+xbias vbias vcc gnd b0 b1 b2 b3 b4 en rep_c rep_b feed sense cmp_bias iref iref_side bias_network
 xcmp vbias vcc gnd en cmp_bias sense iref cmp_raw comparator
 
 * logic to analog, kit cells only
@@ -15,5 +15,6 @@ xbuf2 b2 c2 vcc gnd sg13g2_buf_1
 xbuf3 b3 c3 vcc gnd sg13g2_buf_1
 xbuf4 b4 c4 vcc gnd sg13g2_buf_1
 xbufen en en_in vcc gnd sg13g2_buf_1
+xbufside iref_side side_in vcc gnd sg13g2_buf_1
 xbufcmp cmp cmp_raw vcc gnd sg13g2_buf_1
 .ends motlane_core

@@ -11,6 +11,8 @@ T {switch gates shifted to vbias: nmos pull-down on the bit, 5 uA pull-up} 0 -17
 T {sense share 1/25 of each bit, small switches} 0 -140 0 0 0.25 0.25 {}
 T {bit switches 4u per lsb at l = 0.5u, under 60 mV at the msb} 0 -110 0 0 0.25 0.25 {}
 T {half lsb: an lsb copy divided by 50 in an nmos mirror, sunk from sense while en is high} 0 440 0 0 0.25 0.25 {}
+T {iref_side steers the same sink onto iref, whose diode matches the sense diode, for the check at code 31} 0 470 0 0 0.25 0.25 {}
+T {series switch opens the sense path while iref_side is high, both switches sized like the sense switch, gate pulled up by 5 uA like the bit switches} 900 440 0 0 0.25 0.25 {}
 T {estimated wire loads} 7200 -200 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -400 -2060 0 0 {name=p1 lab=vbias}
 C {devices/iopin.sym} -400 -2030 0 0 {name=p2 lab=gnd}
@@ -23,6 +25,8 @@ C {devices/iopin.sym} -400 -1850 0 0 {name=p8 lab=b4}
 C {devices/iopin.sym} -400 -1820 0 0 {name=p9 lab=en}
 C {devices/iopin.sym} -400 -1790 0 0 {name=p10 lab=out}
 C {devices/iopin.sym} -400 -1760 0 0 {name=p11 lab=sense}
+C {devices/iopin.sym} -400 -1730 0 0 {name=p12 lab=iref}
+C {devices/iopin.sym} -400 -1700 0 0 {name=p13 lab=iref_side}
 C {sg13g2_pr/sg13_hv_nmos.sym} -300 800 0 0 {name=MNM format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" w=38.4u l=2u ng=8 m=1 as=8.016p ad=8.016p ps=46.54u pd=46.54u model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -280 770 0 1 {name=l1 lab=pg}
 C {devices/lab_pin.sym} -320 800 0 0 {name=l2 lab=ng}
@@ -201,7 +205,7 @@ C {devices/lab_pin.sym} 620 800 0 1 {name=l140 lab=gnd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 600 0 0 {name=MHW format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" w=1u l=0.5u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 570 0 1 {name=l141 lab=sense}
 C {devices/lab_pin.sym} 580 600 0 0 {name=l142 lab=en}
-C {devices/lab_pin.sym} 620 630 0 1 {name=l143 lab=hs}
+C {devices/lab_pin.sym} 620 630 0 1 {name=l143 lab=hw}
 C {devices/lab_pin.sym} 620 600 0 1 {name=l144 lab=gnd}
 C {sg13g2_pr/cap_cpara.sym} 7200 0 0 0 {name=CW0 model=cparasitic C=40f spiceprefix=X}
 C {devices/lab_pin.sym} 7200 -30 0 1 {name=l145 lab=out}
@@ -284,3 +288,32 @@ C {devices/lab_pin.sym} 7800 430 0 1 {name=l196 lab=gnd}
 C {sg13g2_pr/cap_cpara.sym} 7920 400 0 0 {name=CW26 model=cparasitic C=20f spiceprefix=X}
 C {devices/lab_pin.sym} 7920 370 0 1 {name=l197 lab=b4}
 C {devices/lab_pin.sym} 7920 430 0 1 {name=l198 lab=gnd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 600 0 0 {name=MHWS format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" w=1u l=0.5u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 920 570 0 1 {name=l301 lab=hw}
+C {devices/lab_pin.sym} 880 600 0 0 {name=l401 lab=hg}
+C {devices/lab_pin.sym} 920 630 0 1 {name=l501 lab=hs}
+C {devices/lab_pin.sym} 920 600 0 1 {name=l601 lab=gnd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 800 0 0 {name=MHI format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" w=1u l=0.5u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 920 770 0 1 {name=l306 lab=iref}
+C {devices/lab_pin.sym} 880 800 0 0 {name=l406 lab=iref_side}
+C {devices/lab_pin.sym} 920 830 0 1 {name=l506 lab=hs}
+C {devices/lab_pin.sym} 920 800 0 1 {name=l606 lab=gnd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 600 0 0 {name=MUH format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" w=8u l=4u ng=1 m=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 570 0 1 {name=l311 lab=vbias}
+C {devices/lab_pin.sym} 1180 600 0 0 {name=l411 lab=pg}
+C {devices/lab_pin.sym} 1220 630 0 1 {name=l511 lab=hg}
+C {devices/lab_pin.sym} 1220 600 0 1 {name=l611 lab=vbias}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 800 0 0 {name=MDH format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" w=2u l=0.5u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 770 0 1 {name=l316 lab=hg}
+C {devices/lab_pin.sym} 1180 800 0 0 {name=l416 lab=iref_side}
+C {devices/lab_pin.sym} 1220 830 0 1 {name=l516 lab=gnd}
+C {devices/lab_pin.sym} 1220 800 0 1 {name=l616 lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} 8040 400 0 0 {name=CW27 model=cparasitic C=3f spiceprefix=X}
+C {devices/lab_pin.sym} 8040 370 0 1 {name=l700 lab=hw}
+C {devices/lab_pin.sym} 8040 430 0 1 {name=l710 lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} 8160 400 0 0 {name=CW28 model=cparasitic C=10f spiceprefix=X}
+C {devices/lab_pin.sym} 8160 370 0 1 {name=l701 lab=hg}
+C {devices/lab_pin.sym} 8160 430 0 1 {name=l711 lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} 8280 400 0 0 {name=CW29 model=cparasitic C=20f spiceprefix=X}
+C {devices/lab_pin.sym} 8280 370 0 1 {name=l702 lab=iref_side}
+C {devices/lab_pin.sym} 8280 430 0 1 {name=l712 lab=gnd}

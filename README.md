@@ -76,11 +76,24 @@ The Python packages are numpy, scipy, scikit-rf, pytest and matplotlib from PyPI
 | load | input | vcc logic | in mission mode, passes code_in to the DAC while high and stores it on a rising clk edge, after which clk may stop |
 | code[4:0] | output | vcc logic | trim code, held after the search and outside test mode |
 | done | output | vcc logic | search finished |
-| out_of_range | output | vcc logic | every decision went the same way and the search ended at code 31, or at code 0 with the sensed current still above iref at code 0 |
+| out_of_range | output | vcc logic | the search ended at code 0 or 31 and one more comparison there puts the target outside the DAC's range |
 
 ## Trim
 
-The core current is I(code) = s x 20 mA x (0.80 + 0.0145 x code), where s is the untrimmed scale of the reference, its mirrors and the DAC. The search runs MSB first at one decision per clock period. A bit is cleared when the sensed replica current, less half an LSB, exceeds iref, so the search rounds to the nearest code. The half-LSB is derived from the reference and scales with s. After five decisions done rises and the code is held. Where the search ends at code 0, one more comparison is made there before out_of_range is decided.
+The core current is I(code) = s x 20 mA x (0.80 + 0.0145 x code), where s is the untrimmed scale of the reference, its mirrors and the DAC. The search runs MSB first at one decision per clock period. A bit is cleared when the sensed replica current, less half an LSB, exceeds iref, so the search rounds to the nearest code. The half LSB is sunk from the sense copy by a cell of the DAC, is derived from the reference and scales with s. After five decisions done rises and the code is held.
+
+A search that went the same way at every decision ends at code 0 or 31 and makes one more comparison at that code before done rises, so a part whose right code is 0 or 31 is kept while a missing or wrong iref is rejected.
+
+| End of search | Extra comparison, one clock period later | out_of_range when |
+|---|---|---|
+| every bit cleared, code 0 | sense copy less half an LSB against iref | the sense copy less half an LSB still exceeds iref |
+| every bit kept, code 31 | half-LSB sink moved onto the iref diode, sense copy against iref less half an LSB | the sense copy plus half an LSB does not reach iref |
+
+For the check at code 31, trim_sar raises iref_side from a register at the edge of the fifth decision, while the code stays at 31. In the DAC it opens the sense path of the half-LSB sink and closes a second sg13_hv switch onto iref, whose comparator diode matches the sense diode, so taking half an LSB from iref is the same as adding it to the sense copy. The comparator is sampled at the next rising edge, where done and out_of_range rise and iref_side falls again. iref_side is low in mission mode and at every other time, and a fall of test_en during the check clears it at the next clock edge.
+
+At typical, code 31 gives a core current of 24.95 mA, so a tester that asks for 25 mA (iref 62.5 uA) gets code 31 with out_of_range low, and iref 30% above nominal (65 uA) raises out_of_range. The transistor-level tests in tests/test_trim.py run both searches on the schematic at tt without mismatch, beside the search with iref left open. Code 31 is the right answer only for s at or below about 0.805, below the corners' spread, so the sampled trim rows never reach it.
+
+The trim bench also prints the replica current's distance from its target (25 x iref, 1.25 mA nominal) in LSBs, with the LSB taken from the s that the final code and current give, and rounding_margin_lsb, the margin left to half an LSB plus the comparator's budget of 0.5% of target. Row trim_rounding holds that margin at or above zero.
 
 ## Repository
 
