@@ -54,6 +54,12 @@ Search started before the bias network had settled
 ngspice failures that exit 0
    ngspice goes on when the vvp cannot be opened or a vector is missing. motlane.sim treats both as errors.
 
+Good part at code 31 rejected
+   The half-LSB cell could only sink from the sense node, so the only comparison left at code 31 repeated the fifth decision, and out_of_range rose whenever every bit was kept. The DAC now has a second sg13_hv switch (MHI) that moves the sink onto the iref node, whose comparator diode matches the sense diode, while trim_sar's registered iref_side is high. A series switch (MHWS) opens the sense path at the same time, its gate pulled to vbias by 5 uA and down by iref_side like the bit switches. The dac bench at tt (two samples, schematic) gives 0.640 to 0.710% of target for the steered sink against 0.640 to 0.711% on the sense side, with 2e-9% left through the open sense path.
+
+Sense copy reads high, so the search nearly truncates
+   At tt without mismatch the sense copy is 0.36 to 0.63% above a 25th of the replica current across the codes, while the half LSB is 0.57 to 0.88% of the sense current, so most of the rounding is lost and the two cancel at code 31. A reference of 62.0 uA, for which code 31 lies closest, ended at code 30 with the replica 0.98 LSB below its target. The sense copy's sources (MSN and the DAC's sense shares) drive the sense diode at 1.22 to 1.37 V, while the replica sources drive the rep node at 1.90 to 2.00 V, and channel-length modulation at l = 4 um gives the difference. The trim_rounding row misses by 0.02 LSB at tt sample 5 (`signoff sim signoff/motlane.toml trim --corner tt,fast_hot,slow_cold -j 2`, schematic). The fix is open: the sense copy's drains must sit at the rep node's voltage, by a cascode in the sense path or a matched level shift under both comparator diodes.
+
 Driver bench
 ------------
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and were given only the requirements and the plan. They worked concrete cases through it by hand from the kit's model cards and ran no simulation. A second reading of the plan and the specification, also without simulation, found six more cases (S1 to S6). Each finding that held is listed below with its failing case, its severity, the fix and the test or run that covers it. A finding whose cover is not built yet says so, and its row stands in signoff/pending.
+The plan was reviewed before design work by reviewers who had no part in it and were given only the requirements and the plan. They worked concrete cases through it by hand from the kit's model cards and ran no simulation. A second reading of the plan and the specification, also without simulation, found six more cases (S1 to S6). A review of the landed first cut added C1, the range check at code 31. Each finding that held is listed below with its failing case, its severity, the fix and the test or run that covers it. A finding whose cover is not built yet says so, and its row stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -50,13 +50,13 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - R8
      - With iref open every decision clears its bit, the search ends at code 0 with done high, and a die at s = 1.25 would pass a check of the final current alone.
      - minor
-     - out_of_range rises when every decision went the same way, and the trim procedure fails on it.
+     - A search that went the same way at every decision makes one more comparison at code 0 or 31, out_of_range rises when it fails, and the trim procedure fails on out_of_range.
      - A test of the trim procedure with iref missing at transistor level (tests/test_trim.py). The logic bench case is not built yet.
    * - S1
      - The half-LSB cell was added to the sense copy, on the same side as the truncation of the search, so the result lands 0.5 to 1.5 LSB low (code 1 in place of 2 at fast_hot with s = 1.198).
      - serious
      - The half-LSB cell subtracts from the sense copy during comparisons, so the search rounds.
-     - Rows trim and driver_trim, and the threshold offset that the dac bench prints (0.70% of target at tt, the half-LSB below it). A check in the trim bench that the replica current ends within half an LSB of iref plus the comparator budget is not built yet.
+     - Rows trim, driver_trim and trim_rounding, the last of which holds the trimmed replica current within half an LSB plus the comparator's 0.5% of target. The dac bench prints the threshold offset (0.70% of target at tt). trim_rounding misses at tt by 0.02 LSB, because the sense copy reads 0.4 to 0.6% high (design notes), and stands in signoff/pending.
    * - S2
      - Rows that the specification asks on the extracted layout (gain, K, Delta, P1dB) are judged on the schematic, so wiring parasitics of the array could take K below 1 unseen.
      - serious
@@ -77,6 +77,11 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - moderate
      - When the search ends at code 0 one more comparison is made there, and out_of_range rises only if the current still exceeds iref.
      - trim_sar, and the iref-missing test of the trim procedure (tests/test_trim.py).
+   * - C1
+     - At code 31 the half-LSB cell, which could only sink from the sense node, left no comparison but a repeat of the fifth decision, so a good part whose right code is 31 was rejected, or a tester iref 30% high would have passed.
+     - serious
+     - trim_sar raises iref_side from a register at the fifth edge, a second switch steers the half-LSB sink onto the matched iref diode, and the comparator is sampled at the sixth edge.
+     - Transistor-level searches at tt (tests/test_trim.py): iref 62.5 uA ends at code 31 with out_of_range low, 65 uA raises out_of_range. The dac bench prints the steered sink (steered_offset_pct).
    * - S6
      - A PTAT reference stuck at zero current after power-up settles at once to its leakage, so a start-up bench that measures against the final value passes.
      - moderate
