@@ -21,6 +21,12 @@ Operating point failure at fast_hot
 Peak Vce 1.623 V at fast_cold
    A 17 ohm collector load left too little headroom at P1dB drive. The output match presents about 15 ohm, which gives 1.555 V in the compression bench.
 
+Match centred low, with thin gain at slow_hot
+   With a 3 nH input coil, a 0.6 nH choke and the collector stepped to 15 ohm, \|S21\| peaked at 4.35 GHz at tt and 4.08 GHz at slow_hot, S11 was -6 to -8 dB at 5.0 GHz and slow_hot kept 9.90 dB, too little for the drawn core's wiring. The networks were refitted against the core's three-port admittances (base, collector and feed with the whole bias network, from an ac run of each corner), with the collector load held near 14 ohm at fast_cold so that the gain comes from the match and the feedback, not from the load line. The input coil is 2.4 nH, its cold end has 1.8 pF with 17 ohm in series, the feedback resistor is 385 ohm, the choke 0.65 nH, the second-harmonic trap 0.97 nH with 0.26 pF, and the shunt output coil 0.77 nH. The peak sits at 5.0 GHz at tt, and the gain at slow_hot is 10.56 dB on the schematic (``signoff sim signoff/motlane.toml sparam``, all five corners, run at commit 4493186). K at fast_cold depends steeply on the cold-end capacitor, whose resonance with the input coil sets the dip near 2.4 GHz, so it is 1.8 pF, where K stays at 1.31 or more with 10% of capacitor spread.
+
+Peak Vce 1.567 V at fast_cold
+   The 15 ohm load left 33 mV to the model card's 1.6 V before the wiring of the drawn core. With the refitted output match (12 to 14 ohm at the collector over the corners) and the second harmonic trap moved to 0.97 nH, the peak at P1dB drive is 1.432 V at fast_cold, and P1dB stays at +3.8 dBm at slow_hot (compression bench, schematic).
+
 ngspice FFT read IMD3 wrong
    The fft command gave -16 dBc scaling one to one with drive, an artefact of its window. The tone amplitudes are taken by a single-bin DFT over whole periods (motlane.measure).
 
