@@ -111,3 +111,59 @@ def output_p1db(input_dbm, output_dbm):
     fraction = (1.0 - drop[lower]) / (drop[upper] - drop[lower])
     level = input_dbm[lower] + fraction * (input_dbm[upper] - input_dbm[lower])
     return float(level + gain[0] - 1.0), float(level)
+
+
+def window_mean(time, value, start, stop, points=2000):
+    """Time average of a record with uneven steps over [start, stop]."""
+    if not time[0] - 1e-15 <= start < stop <= time[-1] + 1e-15:
+        raise MeasurementError(f"window {start:.4g} to {stop:.4g} s lies outside the record")
+    grid = np.linspace(start, stop, points)
+    return float(np.mean(np.interp(grid, time, value)))
+
+
+def supply_off_current(time, current, supply, rail, window=1e-6, off=1e-3, settled=(0.1, 0.1e-6)):
+    """Largest supply current, as a magnitude, at the end of each span in which
+    the supply sits at 0 V while the other rail is up.
+
+    The last window of a span is compared with the one before it, and a span
+    that is shorter than two windows or still moving (by more than the relative
+    and absolute tolerance in settled) fails.
+    """
+    time, current, supply, rail = (np.asarray(part, float) for part in (time, current, supply, rail))
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError("time does not increase")
+    inside = (np.abs(supply) < off) & (rail > 0.99 * rail.max()) & (rail.max() > 0.5)
+    if not inside.any():
+        raise MeasurementError("no span with the supply off and the other rail up")
+
+    edges = np.diff(inside.astype(int))
+    starts = list(np.nonzero(edges == 1)[0] + 1)
+    stops = list(np.nonzero(edges == -1)[0])
+    if inside[0]:
+        starts.insert(0, 0)
+    if inside[-1]:
+        stops.append(len(inside) - 1)
+
+    worst = 0.0
+    for first, last in zip(starts, stops):
+        begin, end = time[first], time[last]
+        if end - begin < 2 * window:
+            raise MeasurementError(f"span from {begin:.4g} s holds less than two windows of {window:.3g} s")
+        final = window_mean(time, current, end - window, end)
+        before = window_mean(time, current, end - 2 * window, end - window)
+        if abs(final - before) > settled[0] * abs(final) + settled[1]:
+            raise MeasurementError(f"supply current still moves at {end:.4g} s ({before:.4g} then {final:.4g} A)")
+        worst = max(worst, abs(final))
+    return worst
+
+
+def overshoot(current, normal):
+    """Peak of a current record and its excess over the normal current, in
+    percent, which is zero when the record never exceeds it."""
+    current = np.asarray(current, float)
+    if not normal > 0:
+        raise MeasurementError(f"normal current {normal:.4g} A is not positive")
+    if not np.all(np.isfinite(current)) or len(current) < 2:
+        raise MeasurementError("current record is empty or not finite")
+    peak = float(current.max())
+    return peak, max(0.0, 100.0 * (peak / normal - 1.0))

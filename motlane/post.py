@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .measure import MeasurementError, output_p1db, read_columns, two_port_figures
+from .measure import MeasurementError, output_p1db, overshoot, read_columns, supply_off_current, two_port_figures
 
 
 def sparam(folder):
@@ -26,9 +26,46 @@ def compression(folder):
     return {"op1db_dbm": op1db, "ip1db_dbm": ip1db}
 
 
+STARTUP_ORDERS = {1: "vcc_first", 2: "vbias_first", 3: "vcc_cycled"}
+
+
+def startup(folder):
+    # wrdata of i(vvcc) v(vcc) v(vbias) normal_vec writes time and value for each
+    figures = {}
+    peaks, overshoots, off_currents = [], [], []
+    for order, name in STARTUP_ORDERS.items():
+        table = read_columns(folder / f"startup_{order}.txt", 8)
+        time = table[:, 0]
+        for index in (2, 4, 6):
+            if not np.allclose(table[:, index], time):
+                raise MeasurementError(f"startup_{order}.txt: the columns of time disagree")
+        normal = table[0, 7]
+        if not np.allclose(table[:, 7], normal):
+            raise MeasurementError(f"startup_{order}.txt: the normal current is not constant")
+        if normal < 1e-3:
+            raise MeasurementError(f"startup_{order}.txt: normal core current of {normal:.4g} A")
+
+        peak, excess = overshoot(-table[:, 1], normal)
+        figures[f"peak_{name}_ma"] = 1e3 * peak
+        peaks.append(peak)
+        overshoots.append(excess)
+
+        # vcc sits at 0 V under vbias only in the later orders
+        if order > 1:
+            off = supply_off_current(time, table[:, 1], table[:, 3], table[:, 5])
+            figures[f"icc_off_{name}_ua"] = 1e6 * off
+            off_currents.append(off)
+
+    figures["normal_core_ma"] = 1e3 * normal
+    figures["peak_core_ma"] = 1e3 * max(peaks)
+    figures["overshoot_pct"] = max(overshoots)
+    figures["icc_off_ua"] = 1e6 * max(off_currents)
+    return figures
+
+
 def main(argv):
-    if len(argv) != 1 or argv[0] not in ("sparam", "compression"):
-        print("usage: python3 -m motlane.post sparam|compression", file=sys.stderr)
+    if len(argv) != 1 or argv[0] not in ("sparam", "compression", "startup"):
+        print("usage: python3 -m motlane.post sparam|compression|startup", file=sys.stderr)
         return 2
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:

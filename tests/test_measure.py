@@ -139,3 +139,94 @@ def test_sparam_post_reads_wrdata_columns(tmp_path):
     assert figures["k_min"] == pytest.approx(k.min())
     assert figures["delta_max"] == pytest.approx(delta.max())
     assert figures["gain_db"] == pytest.approx(20 * math.log10(abs(3.0 - 1.0j)))
+
+
+def supply_record(off_current=-2e-6, drift=0.0, settle=0.0):
+    # vbias up at 1 us, vcc off until 9 us, then up
+    time = np.linspace(0, 12e-6, 2401)
+    vbias = np.clip((time - 0.5e-6) / 0.5e-6, 0, 1) * 3.0
+    vcc = np.where(time < 9e-6, 0.0, 1.2)
+    current = np.where(time < 9e-6, off_current + drift * time, -0.02)
+    current = current + settle * np.exp(-time / 2e-6)
+    return time, current, vcc, vbias
+
+
+def test_supply_off_current_reads_the_settled_span():
+    time, current, vcc, vbias = supply_record()
+    assert measure.supply_off_current(time, current, vcc, vbias) == pytest.approx(2e-6, rel=1e-3)
+    time, current, vcc, vbias = supply_record(off_current=4e-6)
+    assert measure.supply_off_current(time, current, vcc, vbias) == pytest.approx(4e-6, rel=1e-3)
+
+
+def test_supply_off_current_takes_the_worst_span_in_either_order():
+    time = np.linspace(0, 20e-6, 4001)
+    vbias = np.full_like(time, 3.3)
+    vcc = np.where((time < 5e-6) | ((time > 10e-6) & (time < 15e-6)), 0.0, 1.2)
+    for first, second in ((3e-6, 7e-6), (7e-6, 3e-6)):
+        current = np.where(time < 5e-6, first, np.where(time < 10e-6, -0.02, np.where(time < 15e-6, second, -0.02)))
+        assert measure.supply_off_current(time, current, vcc, vbias) == pytest.approx(7e-6, rel=1e-3)
+
+
+def test_supply_off_current_fails_unsettled_short_or_missing_spans():
+    time, current, vcc, vbias = supply_record(drift=1.0)
+    with pytest.raises(MeasurementError):
+        measure.supply_off_current(time, current, vcc, vbias)
+    time, current, vcc, vbias = supply_record()
+    with pytest.raises(MeasurementError):
+        measure.supply_off_current(time, current, np.full_like(vcc, 1.2), vbias)
+    with pytest.raises(MeasurementError):
+        measure.supply_off_current(time, current, vcc, np.zeros_like(vbias))
+    with pytest.raises(MeasurementError):
+        measure.supply_off_current(time, current, vcc, vbias, window=5e-6)
+    with pytest.raises(MeasurementError):
+        measure.supply_off_current(time[::-1], current, vcc, vbias)
+
+
+def test_overshoot_of_a_second_order_step():
+    # damping 0.3 overshoots by exp(-0.3 pi / sqrt(1 - 0.09)), 37.2%
+    zeta, natural = 0.3, 2 * math.pi * 1e6
+    damped = natural * math.sqrt(1 - zeta ** 2)
+    time = np.linspace(0, 10e-6, 20001)
+    step = 1 - np.exp(-zeta * natural * time) * (np.cos(damped * time) + zeta / math.sqrt(1 - zeta ** 2) * np.sin(damped * time))
+    expected = math.exp(-zeta * math.pi / math.sqrt(1 - zeta ** 2))
+    peak, excess = measure.overshoot(0.02 * step, 0.02)
+    assert peak == pytest.approx(0.02 * (1 + expected), rel=1e-4)
+    assert excess == pytest.approx(100 * expected, rel=1e-3)
+    assert measure.overshoot(0.04 * step, 0.02)[1] == pytest.approx(100 * (1 + 2 * expected), rel=1e-3)
+    assert measure.overshoot(0.02 * (1 - np.exp(-time / 1e-6)), 0.02)[1] == 0.0
+    with pytest.raises(MeasurementError):
+        measure.overshoot(0.02 * step, -0.02)
+    with pytest.raises(MeasurementError):
+        measure.overshoot(np.array([0.01, np.nan]), 0.02)
+
+
+def write_startup(folder, order, time, current, vcc, vbias, normal=0.02):
+    columns = []
+    for vector in (current, vcc, vbias, np.full_like(time, normal)):
+        columns += [time, vector]
+    rows = np.column_stack(columns)
+    (folder / f"startup_{order}.txt").write_text("\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows) + "\n")
+
+
+def test_startup_post_reads_every_order(tmp_path):
+    time = np.linspace(0, 12e-6, 2401)
+    up = np.clip((time - 0.5e-6) / 1e-6, 0, 1)
+    later = np.clip((time - 9e-6) / 1e-6, 0, 1)
+    write_startup(tmp_path, 1, time, -0.021 * up, 1.2 * up, 3.3 * up)
+    write_startup(tmp_path, 2, time, np.where(later == 0, 5e-6, -0.023 * later), 1.2 * later, 3.3 * up)
+    write_startup(tmp_path, 3, time, np.where(later == 0, -1e-6, -0.020 * later), 1.2 * later, 3.3 * up)
+    figures = post.startup(tmp_path)
+    assert figures["peak_vcc_first_ma"] == pytest.approx(21.0)
+    assert figures["peak_core_ma"] == pytest.approx(23.0)
+    assert figures["overshoot_pct"] == pytest.approx(15.0)
+    assert figures["icc_off_vbias_first_ua"] == pytest.approx(5.0, rel=1e-3)
+    assert figures["icc_off_ua"] == pytest.approx(5.0, rel=1e-3)
+
+
+def test_startup_post_fails_on_a_missing_order(tmp_path):
+    time = np.linspace(0, 12e-6, 2401)
+    up = np.clip((time - 0.5e-6) / 1e-6, 0, 1)
+    write_startup(tmp_path, 1, time, -0.02 * up, 1.2 * up, 3.3 * up)
+    write_startup(tmp_path, 2, time, -0.02 * up, 1.2 * up, 3.3 * up)
+    with pytest.raises(MeasurementError):
+        post.startup(tmp_path)

@@ -13,6 +13,14 @@ T {follower, wide for a low vgs at slow_cold} 1200 -200 0 0 0.25 0.25 {}
 T {0.5 mA sink, 20 x the nmos diode} 1200 240 0 0 0.25 0.25 {}
 T {dominant pole of the replica loop} 1500 -200 0 0 0.25 0.25 {}
 T {base filter, under 0.5 mV of base current drop} 1800 -200 0 0 0.25 0.25 {}
+T {supply sequencing: clamps held on from vbias until vcc is present} -400 700 0 0 0.4 0.4 {}
+T {1.25 uA pull-up, 1/800 of MF, all the clamps cost in mission mode} 0 800 0 0 0.25 0.25 {}
+T {vcc detector, beats the pull-up from vcc 0.6 to 0.8 V} 0 1000 0 0 0.25 0.25 {}
+T {level shifter, det low gives hold low} 300 800 0 0 0.25 0.25 {}
+T {hold drives 62 um of clamp gate in about 1 ns} 600 800 0 0 0.25 0.25 {}
+T {out clamp, under 0.1 V against MF and the dac at slow_hot, discharges CC from 2.2 V in about 40 ns} 900 800 0 0 0.25 0.25 {}
+T {feed clamp, holds the bases and drains the 20 pF cold-end decoupling} 900 1150 0 0 0.25 0.25 {}
+T {cgate clamp, takes MG's 12.5 uA so that MGD never feeds a vcc pin at 0 V} 1200 800 0 0 0.25 0.25 {}
 T {estimated wire loads} 2400 -200 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -400 -2060 0 0 {name=p1 lab=vbias}
 C {devices/iopin.sym} -400 -2030 0 0 {name=p2 lab=vcc}
@@ -92,3 +100,54 @@ C {devices/lab_pin.sym} 3120 30 0 1 {name=l48 lab=gnd}
 C {sg13g2_pr/cap_cpara.sym} 3240 0 0 0 {name=CW7 model=cparasitic C=60f spiceprefix=X}
 C {devices/lab_pin.sym} 3240 -30 0 1 {name=l49 lab=feed}
 C {devices/lab_pin.sym} 3240 30 0 1 {name=l50 lab=gnd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 900 0 0 {name=MPU format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" w=2u l=4u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 870 0 1 {name=l_MPU_s lab=vbias}
+C {devices/lab_pin.sym} -20 900 0 0 {name=l_MPU_g lab=pg}
+C {devices/lab_pin.sym} 20 930 0 1 {name=l_MPU_d lab=det}
+C {devices/lab_pin.sym} 20 900 0 1 {name=l_MPU_b lab=vbias}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1100 0 0 {name=MND format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" w=4u l=1u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 1070 0 1 {name=l_MND_d lab=det}
+C {devices/lab_pin.sym} -20 1100 0 0 {name=l_MND_g lab=vcc}
+C {devices/lab_pin.sym} 20 1130 0 1 {name=l_MND_s lab=gnd}
+C {devices/lab_pin.sym} 20 1100 0 1 {name=l_MND_b lab=gnd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 900 0 0 {name=MI1P format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" w=2u l=0.5u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 320 870 0 1 {name=l_MI1P_s lab=vbias}
+C {devices/lab_pin.sym} 280 900 0 0 {name=l_MI1P_g lab=det}
+C {devices/lab_pin.sym} 320 930 0 1 {name=l_MI1P_d lab=vcc_ok}
+C {devices/lab_pin.sym} 320 900 0 1 {name=l_MI1P_b lab=vbias}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 1100 0 0 {name=MI1N format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" w=1u l=0.5u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 320 1070 0 1 {name=l_MI1N_d lab=vcc_ok}
+C {devices/lab_pin.sym} 280 1100 0 0 {name=l_MI1N_g lab=det}
+C {devices/lab_pin.sym} 320 1130 0 1 {name=l_MI1N_s lab=gnd}
+C {devices/lab_pin.sym} 320 1100 0 1 {name=l_MI1N_b lab=gnd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 900 0 0 {name=MI2P format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" w=8u l=0.5u ng=2 m=1 as=2.12p ad=2.12p ps=13.06u pd=13.06u model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 870 0 1 {name=l_MI2P_s lab=vbias}
+C {devices/lab_pin.sym} 580 900 0 0 {name=l_MI2P_g lab=vcc_ok}
+C {devices/lab_pin.sym} 620 930 0 1 {name=l_MI2P_d lab=hold}
+C {devices/lab_pin.sym} 620 900 0 1 {name=l_MI2P_b lab=vbias}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 1100 0 0 {name=MI2N format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" w=2u l=0.5u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 1070 0 1 {name=l_MI2N_d lab=hold}
+C {devices/lab_pin.sym} 580 1100 0 0 {name=l_MI2N_g lab=vcc_ok}
+C {devices/lab_pin.sym} 620 1130 0 1 {name=l_MI2N_s lab=gnd}
+C {devices/lab_pin.sym} 620 1100 0 1 {name=l_MI2N_b lab=gnd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 900 0 0 {name=MKO format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" w=40u l=0.5u ng=4 m=1 as=9.1p ad=9.1p ps=51.82u pd=51.82u model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 920 870 0 1 {name=l_MKO_d lab=out}
+C {devices/lab_pin.sym} 880 900 0 0 {name=l_MKO_g lab=hold}
+C {devices/lab_pin.sym} 920 930 0 1 {name=l_MKO_s lab=gnd}
+C {devices/lab_pin.sym} 920 900 0 1 {name=l_MKO_b lab=gnd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 1250 0 0 {name=MKF format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" w=20u l=0.5u ng=2 m=1 as=5.3p ad=5.3p ps=31.06u pd=31.06u model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 920 1220 0 1 {name=l_MKF_d lab=feed}
+C {devices/lab_pin.sym} 880 1250 0 0 {name=l_MKF_g lab=hold}
+C {devices/lab_pin.sym} 920 1280 0 1 {name=l_MKF_s lab=gnd}
+C {devices/lab_pin.sym} 920 1250 0 1 {name=l_MKF_b lab=gnd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 900 0 0 {name=MKG format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" w=2u l=0.5u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 870 0 1 {name=l_MKG_d lab=cgate}
+C {devices/lab_pin.sym} 1180 900 0 0 {name=l_MKG_g lab=hold}
+C {devices/lab_pin.sym} 1220 930 0 1 {name=l_MKG_s lab=gnd}
+C {devices/lab_pin.sym} 1220 900 0 1 {name=l_MKG_b lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} 3360 0 0 0 {name=CW8 model=cparasitic C=20f spiceprefix=X}
+C {devices/lab_pin.sym} 3360 -30 0 1 {name=l51 lab=hold}
+C {devices/lab_pin.sym} 3360 30 0 1 {name=l52 lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} 3480 0 0 0 {name=CW9 model=cparasitic C=10f spiceprefix=X}
+C {devices/lab_pin.sym} 3480 -30 0 1 {name=l53 lab=det}
+C {devices/lab_pin.sym} 3480 30 0 1 {name=l54 lab=gnd}
