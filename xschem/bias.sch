@@ -21,6 +21,13 @@ T {hold drives 62 um of clamp gate in about 1 ns} 600 800 0 0 0.25 0.25 {}
 T {out clamp, under 0.1 V against MF and the dac at slow_hot, discharges CC from 2.2 V in about 40 ns} 900 800 0 0 0.25 0.25 {}
 T {feed clamp, holds the bases and drains the 20 pF cold-end decoupling} 900 1150 0 0 0.25 0.25 {}
 T {cgate clamp, takes MG's 12.5 uA so that MGD never feeds a vcc pin at 0 V} 1200 800 0 0 0.25 0.25 {}
+T {soft release: MKS takes over from MKO and lets go over about 1 us, so the loop closes without overshoot} -400 1450 0 0 0.3 0.3 {}
+T {25 uA, only while vcc is absent} 0 1550 0 0 0.25 0.25 {}
+T {switch, off in mission mode} 0 1750 0 0 0.25 0.25 {}
+T {diode, MKS mirrors it at 100 to 1, 2.5 mA against 1.6 mA of MF and the dac} 300 1550 0 0 0.25 0.25 {}
+T {20 pF sets the decay of MKS} 600 1550 0 0 0.25 0.25 {}
+T {about 50 kohm, ends the subthreshold tail of soft within 5 us} 300 1800 0 0 0.25 0.25 {}
+T {soft clamp on out} 900 1550 0 0 0.25 0.25 {}
 T {estimated wire loads} 2400 -200 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -400 -2060 0 0 {name=p1 lab=vbias}
 C {devices/iopin.sym} -400 -2030 0 0 {name=p2 lab=vcc}
@@ -151,3 +158,31 @@ C {devices/lab_pin.sym} 3360 30 0 1 {name=l52 lab=gnd}
 C {sg13g2_pr/cap_cpara.sym} 3480 0 0 0 {name=CW9 model=cparasitic C=10f spiceprefix=X}
 C {devices/lab_pin.sym} 3480 -30 0 1 {name=l53 lab=det}
 C {devices/lab_pin.sym} 3480 30 0 1 {name=l54 lab=gnd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1650 0 0 {name=MSP1 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" w=40u l=4u ng=4 m=1 as=9.1p ad=9.1p ps=51.82u pd=51.82u model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 1620 0 1 {name=l_MSP1_s lab=vbias}
+C {devices/lab_pin.sym} -20 1650 0 0 {name=l_MSP1_g lab=pg}
+C {devices/lab_pin.sym} 20 1680 0 1 {name=l_MSP1_d lab=sp}
+C {devices/lab_pin.sym} 20 1650 0 1 {name=l_MSP1_b lab=vbias}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1850 0 0 {name=MSP2 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" w=2u l=0.5u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 1820 0 1 {name=l_MSP2_s lab=sp}
+C {devices/lab_pin.sym} -20 1850 0 0 {name=l_MSP2_g lab=vcc_ok}
+C {devices/lab_pin.sym} 20 1880 0 1 {name=l_MSP2_d lab=soft}
+C {devices/lab_pin.sym} 20 1850 0 1 {name=l_MSP2_b lab=vbias}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 1650 0 0 {name=MSD format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" w=1u l=0.5u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 320 1620 0 1 {name=l_MSD_d lab=soft}
+C {devices/lab_pin.sym} 280 1650 0 0 {name=l_MSD_g lab=soft}
+C {devices/lab_pin.sym} 320 1680 0 1 {name=l_MSD_s lab=gnd}
+C {devices/lab_pin.sym} 320 1650 0 1 {name=l_MSD_b lab=gnd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 1900 0 0 {name=MSR format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" w=0.5u l=7u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 320 1870 0 1 {name=l_MSR_d lab=soft}
+C {devices/lab_pin.sym} 280 1900 0 0 {name=l_MSR_g lab=vcc_ok}
+C {devices/lab_pin.sym} 320 1930 0 1 {name=l_MSR_s lab=gnd}
+C {devices/lab_pin.sym} 320 1900 0 1 {name=l_MSR_b lab=gnd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 1650 0 0 {name=MKS format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" w=100u l=0.5u ng=10 m=1 as=20.5p ad=20.5p ps=114.1u pd=114.1u model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 920 1620 0 1 {name=l_MKS_d lab=out}
+C {devices/lab_pin.sym} 880 1650 0 0 {name=l_MKS_g lab=soft}
+C {devices/lab_pin.sym} 920 1680 0 1 {name=l_MKS_s lab=gnd}
+C {devices/lab_pin.sym} 920 1650 0 1 {name=l_MKS_b lab=gnd}
+C {sg13g2_pr/cap_cmim.sym} 600 1650 0 0 {name=CS model=cap_cmim w=115e-6 l=115e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 600 1620 0 1 {name=l_CS_a lab=soft}
+C {devices/lab_pin.sym} 600 1680 0 1 {name=l_CS_b lab=gnd}
