@@ -36,6 +36,15 @@ DAC switching disturbed the reference
 Operating point failure at slow_hot in one mismatch sample
    Sample 6 at code 17 gave NaN. The dac and loops benches give .nodeset starting guesses for the bias loop. The same guesses broke the uic transient of the startup bench, which does without them.
 
+vcc pin fed from vbias with vcc at 0 V
+   With vbias up and vcc at 0 V the cascode was off, the replica loop drove out to the top and the follower put the array bases near 1.2 V, so the base-collector junctions fed 6.4 mA into the vcc pin at slow_cold (8.9 mA at tt, 11 mA at fast_hot). The cascode gate's own 12.5 uA also flowed into vcc through MGD. When vcc returned, the core overshot to 30.7 mA with 1 us ramps and 112 mA with 10 ns ramps, against 17.0 mA. sg13_hv NMOS clamps now hold out, feed and cgate at ground. Their gate (hold) comes from vbias through a ratioed vcc detector (MPU against MND, which trips at vcc 0.6 to 0.8 V) and two inverters, so the clamps are on whenever vbias is up without vcc. The vcc pin then carries about 5 nA at every corner, and vbias about 1.26 mA (slow_cold, mostly MF into the out clamp) in place of 9.4 mA. In mission mode only the 1.25 uA of MPU is added. These figures come from the startup bench on the schematic, recorded in runs/ with the commands that made them, except the vbias current, which comes from a copy of that deck at slow_cold that also saved i(vvbias).
+
+Core overshoot when the clamps let go
+   Released at once, out slewed from ground at 21 V/us (MF and the DAC into the 60 pF of CC), faster than the loop could follow through the follower's output pole, and its swing kicked pg through the gate-drain capacitance of MF. The core overshot by 4.2% (slow_hot) to 11.2% (fast_cold) with vbias first, then dipped about 7% and took 2 us to recover. A slower fall of hold alone brought slow_cold only from 6.8% to 5.7%, because MKO hands over within a few hundred millivolts of its gate. A capacitor from hold to out, for a Miller ramp, forced out up past its target until MKO was off, and the core reached 105 mA. The fix is a second clamp on out, MKS, which mirrors a diode (MSD) fed with 25 uA while vcc is absent. When vcc appears the feed stops, the diode discharges its 20 pF (CS), and MKS lets go of out over about 1 us, so the loop stays closed while the replica current takes over. MSR then pulls the diode's node to ground to end its subthreshold tail. The peak core current now equals the normal current at all five corners with 1 us ramps, and at slow_cold with 10 ns ramps. Start-up is 1.95 to 3.55 us (1.90 to 3.44 us before).
+
+Unclamped design stalled the startup bench at fast_cold
+   The transient that switches vcc off under vbias ran for more than 13 minutes at fast_cold on the unclamped bias and was stopped, while the other corners took about 30 s. With the clamps the same run takes about as long as the others.
+
 Comparator and logic
 --------------------
 
