@@ -75,7 +75,7 @@ crossings: build/.deps all
 	    signoff sim signoff/records/crossings.toml $$bench --corner $(CROSSINGS) -j $(JOBS) --out build/records/crossings 2>&1 \
 	    | grep -E "^($$bench|row)" ; done; \
 	  for bench in dac trim; do \
-	    signoff sim signoff/records/crossings.toml $$bench --corner $(CROSSINGS) --samples 1 -j $(JOBS) --out build/records/crossings 2>&1 \
+	    signoff sim signoff/records/crossings.toml $$bench --corner $(CROSSINGS) --samples 2 -j $(JOBS) --out build/records/crossings 2>&1 \
 	    | grep -E "^($$bench|row)" ; done; } > runs/crossings.txt
 
 clean:

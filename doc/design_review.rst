@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and were given only the requirements and the plan. They worked concrete cases through it by hand from the kit's model cards and ran no simulation. A second reading of the plan and the specification, also without simulation, found six more cases (S1 to S6). A review of the landed first cut added C1, the range check at code 31. Each finding that held is listed below with its failing case, its severity, the fix and the test or run that covers it. A finding whose cover is not built yet says so, and its row stands in signoff/pending.
+The plan was reviewed before design work by reviewers who had no part in it and were given only the requirements and the plan. They worked concrete cases through it by hand from the kit's model cards and ran no simulation. A second reading of the plan and the specification, also without simulation, found six more cases (S1 to S6). Each finding that held is listed below with its failing case, its severity, the fix and the test or run that covers it. A finding whose cover is not built yet says so, and its row stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -60,8 +60,8 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - S2
      - Rows that the specification asks on the extracted layout (gain, K, Delta, P1dB) are judged on the schematic, so wiring parasitics of the array could take K below 1 unseen.
      - serious
-     - The drawn hbt_core gets a configuration of kind analog, and the sparam and compression benches take its extracted netlist.
-     - Not built yet: the core is not drawn, and the item stands in signoff/pending.
+     - The drawn hbt_core gets a configuration of kind analog, and every bench of the driver takes its extracted netlist.
+     - signoff/hbt_core.toml (DRC, LVS, extraction, row array_ccb), and the layout key of hbt_core in signoff/motlane.toml, so rows gain, rollett_k, rollett_delta and p1db are judged on the extracted core.
    * - S3
      - The two-tone run starts from reset code 14 and leaves 10 ns of settling, while the bias loop needs up to 0.8 us, so IMD3 could be measured near 24 mA in place of the trimmed 20 mA.
      - serious
@@ -77,13 +77,60 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - moderate
      - When the search ends at code 0 one more comparison is made there, and out_of_range rises only if the current still exceeds iref.
      - trim_sar, and the iref-missing test of the trim procedure (tests/test_trim.py).
-   * - C1
-     - At code 31 the half-LSB cell, which could only sink from the sense node, left no comparison but a repeat of the fifth decision, so a good part whose right code is 31 was rejected, or a tester iref 30% high would have passed.
-     - serious
-     - trim_sar raises iref_side from a register at the fifth edge, a second switch steers the half-LSB sink onto the matched iref diode, and the comparator is sampled at the sixth edge.
-     - Transistor-level searches at tt (tests/test_trim.py): iref 62.5 uA ends at code 31 with out_of_range low, 65 uA raises out_of_range. The dac bench prints the steered sink (steered_offset_pct).
    * - S6
      - A PTAT reference stuck at zero current after power-up settles at once to its leakage, so a start-up bench that measures against the final value passes.
      - moderate
      - The start-up bench measures against the normal operating current of the same circuit, code and corner, from an operating point.
      - Row startup at every corner (startup bench).
+
+The first cut of the whole driver was then run outside CI at the crossings, with other seeds, tone levels and rail ramps, and the changed plan was read against the landed netlists. Those findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The match was centred low: \|S21\| peaked at 4.35 GHz at tt and 4.08 GHz at slow_hot, S11 and S22 were -6 to -11 dB at 5.0 GHz, and slow_hot kept 0.9 dB of gain margin before the drawn core's wiring.
+     - serious
+     - Both networks refitted on 5.0 GHz from the core's admittances, with the gain found in the input match and the feedback while the collector load stays near 14 ohm.
+     - Rows gain, rollett_k and rollett_delta at every corner on the extracted core, and the project row gain_peak (peak within 4.8 to 5.2 GHz at tt). The sparam bench prints s11_db and s22_db.
+   * - V2
+     - Peak Vce at P1dB was 1.567 V at fast_cold before extraction, and a larger collector load for gain would have given 1.598 V.
+     - serious
+     - The refitted output match presents 12 to 14 ohm at the collector, with the second-harmonic trap kept.
+     - Row vce_peak at every corner. The compression bench on the schematic gave 1.432 V at fast_cold with P1dB of +3.8 dBm at slow_hot (design notes).
+   * - V3
+     - With vbias up and vcc at 0 V the follower drove the bases to 1.18 V, the vcc pin sank 6.4 mA, and the core overshot to 26.6 mA (1 us ramp) and 71 mA (10 ns ramp) when vcc returned at slow_cold.
+     - serious
+     - The follower's gate, the base feed and the cascode gate are clamped to ground until vcc is present (C2).
+     - Project rows startup_vcc_off (at most 10 uA) and startup_overshoot (at most 5%) at every corner, from the startup bench's vcc-off run and its three rail orders. The slow_cold runs with 10 ns and 1 us ramps are recorded in runs/seq_startup_slow_cold.txt.
+   * - C1
+     - At code 31 the half-LSB cell, which could only sink from the sense node, left no comparison but a repeat of the fifth decision, so a good part whose right code is 31 was rejected, or a tester iref 30% high would have passed.
+     - serious
+     - trim_sar raises iref_side from a register at the fifth edge, a second switch steers the half-LSB sink onto the matched iref diode, and the comparator is sampled at the sixth edge.
+     - Transistor-level searches at tt (tests/test_trim.py): iref 62.5 uA ends at code 31 with out_of_range low, 65 uA raises out_of_range, and an open iref still fails. The dac bench prints the steered sink (steered_offset_pct). The logic bench case is not built yet.
+   * - C2
+     - Turning off the follower's tail and source did not stop it, because its gate sits on the 60 pF compensation and its drain on vbias, and the cascode gate's bias of about 12.5 uA flowed into a vcc pin at 0 V.
+     - serious
+     - sg13_hv NMOS clamps held on from vbias by a detector on vcc, and a clamp on the cascode gate. The follower's gate is released through a mirrored clamp that lets go over about 1 us, because an abrupt release overshot by 4 to 11%.
+     - As V3. The vcc pin takes about 5 nA with vcc at 0 V at every corner, and the core does not overshoot in any rail order (startup bench, schematic, runs/seq_startup_slow_cold.txt).
+   * - C3
+     - Capacitance-only extraction hides the ground and emitter wiring, so a one-sided ground strap could move the array against the replica by 0.46% and a long shared emitter return could cost 1.9 dB of gain unseen.
+     - serious
+     - The replica's ballasts return at the array's current centroid through two TopMetal2 straps over TopMetal1, and the ground plane is fed from the core's edges.
+     - The calculation in doc/design_notes.rst from the drawn widths: 0.18 mV at most between array and replica (0.11 mV typical), and about 21 pH of shared emitter return. No row can see either, because the extraction carries no resistance or inductance.
+   * - C4
+     - A settled state cannot be shown inside CI at a 2 ps step, and self-heating and the bias loop might still move during the measuring windows.
+     - serious
+     - Each large-signal bench compares its two last windows, and one long run compares the short window with the settled state.
+     - Project rows compression_settled and driver_settled (at most 0.1% change of the core current and the slow bias nodes between the two last windows). ``make long-window`` records a 2 us run at P1dB drive at fast_cold in runs/long_window_fast_cold.txt.
+   * - C5
+     - The extraction might not carry Nx, so an array cell could come out as one Nx = 1 device or as eight devices with their own mismatch, and an Nx slip would pass LVS.
+     - serious
+     - One array cell was drawn and extracted alone before the array.
+     - runs/hbt_cell_nx.txt: the single cell extracts as one npn13g2 with nx=8, and the whole core as 16 devices of nx=8 and 8 of nx=1 besides the shorted dummies. LVS compares the emitter count per device.
