@@ -165,6 +165,9 @@ Core overshoot when the clamps let go
 Unclamped design stalled the startup bench at fast_cold
    The transient that switches vcc off under vbias ran for more than 13 minutes at fast_cold on the unclamped bias and was stopped, while the other corners took about 30 s. With the clamps the same run takes about as long as the others.
 
+Operating point failure with slow devices and fast passives
+   At the crossing of ss devices with bcs resistors and capacitors (1.14 V, 3.0 V, 27 C) the operating point of the sparam and startup benches failed with a singular matrix at the internal nodes of HBTs that carry no current (the extracted core's shorted dummies, then the array itself under gmin stepping), and the transient operating point then stopped with a time step too small. The schematic core failed the same way. Every simulation now has rshunt=1e12 in the [spice] options of signoff/motlane.toml, which ties each node to ground through 1 Tohm (1 pA at 1 V, against the 4 nA that the vcc pin takes with vcc off). The sparam and startup benches then pass at that crossing, and the sparam figures at tt moved by less than 0.01 dB (``signoff sim signoff/records/crossings.toml sparam startup --corner slow_devices_fast_passives,tt``, extracted core).
+
 Comparator and logic
 --------------------
 
