@@ -50,14 +50,18 @@ Rows that are not met or not built yet are listed, with their reasons, in signof
 
 ## Setting up and running
 
-The project needs the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), ngspice 45 with its XSPICE code models and d_cosim, Icarus Verilog 13, xschem, Python 3.11, and signoff, the project's sign-off tool. Only a SIGNOFF PASS on the last line of a `signoff run` is signed off. An OPEN verdict means that everything that failed is on the pending list.
+The project needs the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), ngspice 45 with its XSPICE code models and d_cosim, Icarus Verilog 13, xschem, Magic and KLayout with its Python module, Python 3.11, and signoff, the project's sign-off tool. Only a SIGNOFF PASS on the last line of a `signoff run` is signed off. An OPEN verdict means that everything that failed is on the pending list.
 
 | Command | What it does |
 |---|---|
-| `make driver` | installs the Python packages, netlists the schematics, compiles the logic and runs the whole driver at typical (test-mode search, then two tones with the stored code), printing imd3_dbc and core_error_pct |
-| `make test` | the same set-up, then the pytest tests and `signoff run` on each configuration in signoff/ |
+| `make all` | netlists the schematics, compiles the logic and draws hbt_core into build/layout/hbt_core.gds |
+| `make driver` | installs the Python packages, builds everything and runs the whole driver at typical (test-mode search, then two tones with the stored code), printing imd3_dbc and core_error_pct |
+| `make test` | the same set-up, then the kit-rule script on the drawn core, the pytest tests and `signoff run` on each configuration in signoff/ (motlane.toml and hbt_core.toml) |
+| `make long-window` | one 2 us run of the compression bench at P1dB drive at fast_cold, recorded in runs/long_window_fast_cold.txt |
+| `make mismatch-driver` | the whole driver with four fixed-seed mismatch samples at tt and at fast_hot, recorded in runs/mismatch_driver.txt |
+| `make crossings` | the shortest bench of every block at the crossings of the specification's ranges (signoff/records/crossings.toml), recorded in runs/crossings.txt |
 
-The Python packages are numpy, scipy, scikit-rf, pytest and matplotlib from PyPI.
+The record targets run outside CI, keep failures in their records, and take `JOBS=N` to bound their cores. The Python packages are numpy, scipy, scikit-rf, pytest and matplotlib from PyPI.
 
 ## Ports
 
@@ -103,8 +107,9 @@ The trim bench also prints the replica current's distance from its target (25 x 
 | spice | the driver above the leaf cells, the RF path and the trim logic's co-simulation wrapper |
 | rtl | trim_sar |
 | benches | ngspice decks, one a bench |
-| motlane | Python package: measurements, trim procedure, driver bench |
+| motlane | Python package: measurements, trim procedure, driver bench, kit-rule script, plots |
 | tests | pytest tests, with cases/, fixtures/ and faults/ (planted faults as patches) |
-| signoff | the sign-off configuration, the locked limits copied unchanged, and the pending list |
-| doc | design review table and design notes |
-| runs | recorded runs |
+| layout | the Magic script of hbt_core and the KLayout scripts that write its kit cells and its picture |
+| signoff | the sign-off configurations (motlane.toml, hbt_core.toml), the locked limits copied unchanged, the pending list, and records/ with the configurations of the runs outside CI |
+| doc | datasheet, design review table, design notes and plots |
+| runs | recorded runs and the records of attempts |
