@@ -5,8 +5,8 @@ motlane bias network loop gains
 * opened at rep_b and the reference loop opened between pd and pg
 .subckt bias_network_open vbias vcc gnd b0 b1 b2 b3 b4 en rep_c rep_b feed sense cmp_bias iref iref_side pd pg
 xref vbias gnd pd pg ng cmp_bias reference
-xdac vbias gnd ng b0 b1 b2 b3 b4 en rep sense iref iref_side dac
-xbias vbias vcc gnd pg ng rep_c rep_b feed rep sense bias
+xdac vbias gnd ng b0 b1 b2 b3 b4 en rep copy iref iref_side dac
+xbias vbias vcc gnd pg ng rep_c rep_b feed rep sense copy bias
 .ends bias_network_open
 
 .subckt motlane_core_open rf_in rf_out vcc vbias gnd iref en_in c0 c1 c2 c3 c4 cmp side_in rep_by rep_bx pd pg

@@ -187,7 +187,40 @@ Good part at code 31 rejected
    The half-LSB cell could only sink from the sense node, so the only comparison left at code 31 repeated the fifth decision, and out_of_range rose whenever every bit was kept. The DAC now has a second sg13_hv switch (MHI) that moves the sink onto the iref node, whose comparator diode matches the sense diode, while trim_sar's registered iref_side is high. A series switch (MHWS) opens the sense path at the same time, its gate pulled to vbias by 5 uA and down by iref_side like the bit switches. The dac bench at tt (two samples, schematic) gives 0.640 to 0.710% of target for the steered sink against 0.640 to 0.711% on the sense side, with 2e-9% left through the open sense path.
 
 Sense copy reads high, so the search nearly truncates
-   At tt without mismatch the sense copy is 0.36 to 0.63% above a 25th of the replica current across the codes, while the half LSB is 0.57 to 0.88% of the sense current, so most of the rounding is lost and the two cancel at code 31. A reference of 62.0 uA, for which code 31 lies closest, ended at code 30 with the replica 0.98 LSB below its target. The sense copy's sources (MSN and the DAC's sense shares) drive the sense diode at 1.22 to 1.37 V, while the replica sources drive the rep node at 1.90 to 2.00 V, and channel-length modulation at l = 4 um gives the difference. The trim_rounding row misses by 0.02 LSB at tt sample 5 (`signoff sim signoff/motlane.toml trim --corner tt,fast_hot,slow_cold -j 2`, schematic). The fix is open: the sense copy's drains must sit at the rep node's voltage, by a cascode in the sense path or a matched level shift under both comparator diodes.
+   The sense copy was 0.36 to 0.57% above a 25th of the replica current at tt (0.48 to 0.75% at slow_cold, 0.25 to 0.39% at fast_hot, codes 0 to 31), while the half LSB is 0.57 to 0.88% of the sense current, so most of the rounding was lost. A reference of 62.0 uA, for which code 31 lies closest, ended at code 30 with the replica 0.98 LSB below its target. Two causes add up. The sense sources drove the sense diode at 1.22 to 1.37 V while MF and the DAC drive the rep node at 1.90 to 2.00 V, and channel-length modulation at l = 4 um (about 0.23% per volt) gave 0.15% of the error. The rest is the finger width. The kit widens every pmos finger by about 87 nm at tt (57 nm at fast_hot, 114 nm at slow_cold), and MSN had 8 um fingers against the 10 um of MF (0.22% high), while the one-finger sense shares read 0.3 to 7% above a 25th of their bit, whose fingers are 14.5 um.
+
+   A pmos cascode (MSC, 28u/1u in its own well) now carries the sense copy into the sense diode. Its gate is on feed, so its source, the copy node, sits at feed plus a vsg close to the vgs of the follower MFO, which is 0.04 V below to 0.02 V above the rep node across the codes at tt and within 0.12 V of it at the five corners. The gate draws no current and nothing is added in mission mode. MSN has six fingers near the 10 um of MF, and each sense share of the DAC is sized for a 25th of the effective width of its bit. The half-LSB sink now takes its current from the copy node, and MHI still steers it onto iref. The remaining error is within 0.09% of the sense current at every corner and code. These operating points were taken at codes 0 to 31 on motlane_core without mismatch (schematic bias cells with the extracted hbt_core), outside the sign-off.
+
+   With the fix, the trim runs (`signoff sim signoff/motlane.toml trim --corner tt -j 2`, then `--corner slow_cold,fast_hot`, eight samples each, schematic bias cells with the extracted hbt_core) give the results below. Before the fix the same run at tt met trim_rounding at every sample, with the trimmed replica centred 0.31 LSB low. The 0.02 LSB miss at tt sample 5 came from an earlier run with `--corner tt,fast_hot,slow_cold`, and was not reproduced on the design as it stood before the fix.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Replica error (LSB)
+        - Mean (LSB)
+        - Rounding margin (LSB)
+      * - tt, before
+        - -0.640 to +0.096
+        - -0.31
+        - 0.209 to 0.830
+      * - tt
+        - -0.514 to +0.653
+        - +0.06
+        - 0.195 to 0.830
+      * - slow_cold
+        - -0.548 to +0.558
+        - -0.10
+        - 0.355 to 0.810
+      * - fast_hot
+        - +0.096 to +0.559
+        - +0.32
+        - 0.229 to 0.700
+
+   At fast_hot every sample ends above its target, by 0.32 LSB on average (0.55% of the replica current). This offset does not come from the sense copy, whose error there is within 0.08%, and was partly hidden by the old error. It is still open.
+
+Range check at code 31 fails at 62.5 uA once the sense copy is accurate
+   After the sense fix, the transistor-level search of the trim procedure at tt with iref at 62.5 uA (tests/test_trim.py, schematic bias cells, no mismatch) ends at code 31 with out_of_range high. The replica current at code 31 is 1.5502 mA against 25 x 62.5 uA = 1.5625 mA, 0.68 LSB low, so the sense copy plus half an LSB does not reach iref and the check fails as the Trim section of the architecture defines it. The core current there is 24.96 mA, because the replica reads 0.6% below a 16th of the core at tt. The search passed before only because the sense copy read 0.57% high at code 31. The 65 uA and open-iref searches still fail as they must. This is open: either the case must use a reference inside the range of the tt replica (62.0 uA puts code 31 at its target), or the check at code 31 must allow the comparator's budget.
 
 Driver bench
 ------------

@@ -56,7 +56,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - The half-LSB cell was added to the sense copy, on the same side as the truncation of the search, so the result lands 0.5 to 1.5 LSB low (code 1 in place of 2 at fast_hot with s = 1.198).
      - serious
      - The half-LSB cell subtracts from the sense copy during comparisons, so the search rounds.
-     - Rows trim, driver_trim and trim_rounding, the last of which holds the trimmed replica current within half an LSB plus the comparator's 0.5% of target. The dac bench prints the threshold offset (0.70% of target at tt). trim_rounding misses at tt by 0.02 LSB, because the sense copy reads 0.4 to 0.6% high (design notes), and stands in signoff/pending.
+     - Rows trim, driver_trim and trim_rounding, the last of which holds the trimmed replica current within half an LSB plus the comparator's 0.5% of target. The dac bench prints the threshold offset (0.59 to 0.78% of target at tt over eight samples). A cascode holds the sense sources at the rep node's voltage and the sense shares are sized for the kit's finger widening, so the sense copy is within 0.09% of a 25th of the replica current (design notes). trim_rounding holds at every sample at tt, slow_cold and fast_hot, with at least 0.19 LSB left.
    * - S2
      - Rows that the specification asks on the extracted layout (gain, K, Delta, P1dB) are judged on the schematic, so wiring parasitics of the array could take K below 1 unseen.
      - serious

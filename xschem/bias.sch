@@ -6,7 +6,9 @@ S {}
 E {}
 T {replica loop: fixed source, cascode, follower, base filter, sense copy} -400 -400 0 0 0.4 0.4 {}
 T {1.0 mA, 20 x the reference, 160 fingers} 0 -200 0 0 0.25 0.25 {}
-T {sense copy 40 uA, 1/25 of the fixed share} 300 -200 0 0 0.25 0.25 {}
+T {sense copy 40 uA, 1/25 of the fixed share, six fingers near the 10u of MF, 64u plus 0.4 x 87 nm for the kit's finger widening} 300 -200 0 0 0.25 0.25 {}
+T {sense cascode, gate on feed, so the sense sources sit at the drain voltage of MF and the dac and not at the sense diode} 250 330 0 0 0.25 0.25 {}
+T {28u/1u for a vsg near the vgs of MFO at 35 to 75 uA, own well on its source} 250 360 0 0 0.25 0.25 {}
 T {cascode at 125 x the gate diode density, source sits at vcc} 600 -200 0 0 0.25 0.25 {}
 T {gate diode on vcc, 10 uA} 900 400 0 0 0.25 0.25 {}
 T {follower, wide for a low vgs at slow_cold} 1200 -200 0 0 0.25 0.25 {}
@@ -39,16 +41,22 @@ C {devices/iopin.sym} -400 -1880 0 0 {name=p7 lab=rep_b}
 C {devices/iopin.sym} -400 -1850 0 0 {name=p8 lab=feed}
 C {devices/iopin.sym} -400 -1820 0 0 {name=p9 lab=out}
 C {devices/iopin.sym} -400 -1790 0 0 {name=p10 lab=sense}
+C {devices/iopin.sym} -400 -1760 0 0 {name=p11 lab=copy}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MF format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" w=1600u l=4u ng=160 m=1 as=305.5p ad=305.5p ps=1671u pd=1671u model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=vbias}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=pg}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=out}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vbias}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 0 0 0 {name=MSN format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" w=64u l=4u ng=8 m=1 as=13.36p ad=13.36p ps=75.34u pd=75.34u model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 0 0 0 {name=MSN format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" w=64.035u l=4u ng=6 m=1 as=13.77p ad=13.77p ps=77.29u pd=77.29u model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 -30 0 1 {name=l5 lab=vbias}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l6 lab=pg}
-C {devices/lab_pin.sym} 320 30 0 1 {name=l7 lab=sense}
+C {devices/lab_pin.sym} 320 30 0 1 {name=l7 lab=copy}
 C {devices/lab_pin.sym} 320 0 0 1 {name=l8 lab=vbias}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 250 0 0 {name=MSC format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" w=28u l=1u ng=2 m=1 as=7.42p ad=7.42p ps=43.06u pd=43.06u model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 320 220 0 1 {name=l_MSC_s lab=copy}
+C {devices/lab_pin.sym} 280 250 0 0 {name=l_MSC_g lab=feed}
+C {devices/lab_pin.sym} 320 280 0 1 {name=l_MSC_d lab=sense}
+C {devices/lab_pin.sym} 320 250 0 1 {name=l_MSC_b lab=copy}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 200 0 0 {name=MC format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" w=250u l=0.5u ng=25 m=1 as=49p ad=49p ps=269.8u pd=269.8u model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 170 0 1 {name=l9 lab=out}
 C {devices/lab_pin.sym} 580 200 0 0 {name=l10 lab=cgate}
@@ -158,6 +166,9 @@ C {devices/lab_pin.sym} 3360 30 0 1 {name=l52 lab=gnd}
 C {sg13g2_pr/cap_cpara.sym} 3480 0 0 0 {name=CW9 model=cparasitic C=10f spiceprefix=X}
 C {devices/lab_pin.sym} 3480 -30 0 1 {name=l53 lab=det}
 C {devices/lab_pin.sym} 3480 30 0 1 {name=l54 lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} 3600 0 0 0 {name=CW10 model=cparasitic C=20f spiceprefix=X}
+C {devices/lab_pin.sym} 3600 -30 0 1 {name=l55 lab=copy}
+C {devices/lab_pin.sym} 3600 30 0 1 {name=l56 lab=gnd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1650 0 0 {name=MSP1 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" w=40u l=4u ng=4 m=1 as=9.1p ad=9.1p ps=51.82u pd=51.82u model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 1620 0 1 {name=l_MSP1_s lab=vbias}
 C {devices/lab_pin.sym} -20 1650 0 0 {name=l_MSP1_g lab=pg}

@@ -6,6 +6,7 @@ S {}
 E {}
 T {own pmos diode at 100 uA, so switching kicks settle in tens of ns and stay off the reference} 0 -600 0 0 0.25 0.25 {}
 T {binary weighted pmos dac, lsb 18.1 uA, with its sense share at 1/25} -400 -400 0 0 0.4 0.4 {}
+T {sense sources one finger each, sized for a 25th of the effective width of their bit, because the kit widens every finger by about 87 nm at tt} 0 -230 0 0 0.25 0.25 {}
 T {lsb cell two 14.5u fingers, each bit doubles the fingers} 0 -200 0 0 0.25 0.25 {}
 T {switch gates shifted to vbias: nmos pull-down on the bit, 5 uA pull-up} 0 -170 0 0 0.25 0.25 {}
 T {sense share 1/25 of each bit, small switches} 0 -140 0 0 0.25 0.25 {}
@@ -14,6 +15,11 @@ T {half lsb: an lsb copy divided by 50 in an nmos mirror, sunk from sense while 
 T {iref_side steers the same sink onto iref, whose diode matches the sense diode, for the check at code 31} 0 470 0 0 0.25 0.25 {}
 T {series switch opens the sense path while iref_side is high, both switches sized like the sense switch, gate pulled up by 5 uA like the bit switches} 900 440 0 0 0.25 0.25 {}
 T {estimated wire loads} 7200 -200 0 0 0.25 0.25 {}
+T {1.16u less 0.92 x 87 nm, against two fingers of MS0} 240 -90 0 0 0.2 0.2 {}
+T {2.32u less 0.84 x 87 nm, against four fingers} 1640 -90 0 0 0.2 0.2 {}
+T {4.64u less 0.68 x 87 nm, against eight fingers} 3040 -90 0 0 0.2 0.2 {}
+T {9.28u less 0.36 x 87 nm, against 16 fingers} 4440 -90 0 0 0.2 0.2 {}
+T {18.56u plus 0.28 x 87 nm, one finger against 32} 5840 -90 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 -2060 0 0 {name=p1 lab=vbias}
 C {devices/iopin.sym} -400 -2030 0 0 {name=p2 lab=gnd}
 C {devices/iopin.sym} -400 -2000 0 0 {name=p3 lab=ng}
@@ -47,7 +53,7 @@ C {devices/lab_pin.sym} 20 170 0 1 {name=l13 lab=d0}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l14 lab=g0}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l15 lab=out}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l16 lab=vbias}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 0 0 0 {name=MSS0 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" w=1.16u l=4u ng=1 m=1 as=0.3944p ad=0.3944p ps=3u pd=3u model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 0 0 0 {name=MSS0 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" w=1.08u l=4u ng=1 m=1 as=0.3672p ad=0.3672p ps=2.84u pd=2.84u model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 -30 0 1 {name=l17 lab=vbias}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l18 lab=pg}
 C {devices/lab_pin.sym} 320 30 0 1 {name=l19 lab=e0}
@@ -77,7 +83,7 @@ C {devices/lab_pin.sym} 1420 170 0 1 {name=l37 lab=d1}
 C {devices/lab_pin.sym} 1380 200 0 0 {name=l38 lab=g1}
 C {devices/lab_pin.sym} 1420 230 0 1 {name=l39 lab=out}
 C {devices/lab_pin.sym} 1420 200 0 1 {name=l40 lab=vbias}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1700 0 0 0 {name=MSS1 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" w=2.32u l=4u ng=1 m=1 as=0.7888p ad=0.7888p ps=5.32u pd=5.32u model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1700 0 0 0 {name=MSS1 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" w=2.245u l=4u ng=1 m=1 as=0.7633p ad=0.7633p ps=5.17u pd=5.17u model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1720 -30 0 1 {name=l41 lab=vbias}
 C {devices/lab_pin.sym} 1680 0 0 0 {name=l42 lab=pg}
 C {devices/lab_pin.sym} 1720 30 0 1 {name=l43 lab=e1}
@@ -107,7 +113,7 @@ C {devices/lab_pin.sym} 2820 170 0 1 {name=l61 lab=d2}
 C {devices/lab_pin.sym} 2780 200 0 0 {name=l62 lab=g2}
 C {devices/lab_pin.sym} 2820 230 0 1 {name=l63 lab=out}
 C {devices/lab_pin.sym} 2820 200 0 1 {name=l64 lab=vbias}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3100 0 0 0 {name=MSS2 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" w=4.64u l=4u ng=1 m=1 as=1.578p ad=1.578p ps=9.96u pd=9.96u model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3100 0 0 0 {name=MSS2 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" w=4.58u l=4u ng=1 m=1 as=1.557p ad=1.557p ps=9.84u pd=9.84u model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 3120 -30 0 1 {name=l65 lab=vbias}
 C {devices/lab_pin.sym} 3080 0 0 0 {name=l66 lab=pg}
 C {devices/lab_pin.sym} 3120 30 0 1 {name=l67 lab=e2}
@@ -137,7 +143,7 @@ C {devices/lab_pin.sym} 4220 170 0 1 {name=l85 lab=d3}
 C {devices/lab_pin.sym} 4180 200 0 0 {name=l86 lab=g3}
 C {devices/lab_pin.sym} 4220 230 0 1 {name=l87 lab=out}
 C {devices/lab_pin.sym} 4220 200 0 1 {name=l88 lab=vbias}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4500 0 0 0 {name=MSS3 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" w=9.28u l=4u ng=1 m=1 as=3.155p ad=3.155p ps=19.24u pd=19.24u model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4500 0 0 0 {name=MSS3 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" w=9.25u l=4u ng=1 m=1 as=3.145p ad=3.145p ps=19.18u pd=19.18u model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 4520 -30 0 1 {name=l89 lab=vbias}
 C {devices/lab_pin.sym} 4480 0 0 0 {name=l90 lab=pg}
 C {devices/lab_pin.sym} 4520 30 0 1 {name=l91 lab=e3}
@@ -167,7 +173,7 @@ C {devices/lab_pin.sym} 5620 170 0 1 {name=l109 lab=d4}
 C {devices/lab_pin.sym} 5580 200 0 0 {name=l110 lab=g4}
 C {devices/lab_pin.sym} 5620 230 0 1 {name=l111 lab=out}
 C {devices/lab_pin.sym} 5620 200 0 1 {name=l112 lab=vbias}
-C {sg13g2_pr/sg13_hv_pmos.sym} 5900 0 0 0 {name=MSS4 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" w=18.56u l=4u ng=2 m=1 as=4.918p ad=4.918p ps=28.9u pd=28.9u model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5900 0 0 0 {name=MSS4 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" w=18.585u l=4u ng=1 m=1 as=6.319p ad=6.319p ps=37.85u pd=37.85u model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 5920 -30 0 1 {name=l113 lab=vbias}
 C {devices/lab_pin.sym} 5880 0 0 0 {name=l114 lab=pg}
 C {devices/lab_pin.sym} 5920 30 0 1 {name=l115 lab=e4}
