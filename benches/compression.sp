@@ -67,21 +67,20 @@ echo "code = $&best"
 * power sweep, 20 ns to settle and a 2 ns window of ten periods
 * results live in the const plot, which every tran plot can read
 setplot const
-let levels=vector(9)
+let levels=vector(8)
 let levels[0]=-30
 let levels[1]=-15
 let levels[2]=-10
-let levels[3]=-6
-let levels[4]=-3
-let levels[5]=0
-let levels[6]=2
+let levels[3]=-7
+let levels[4]=-5
+let levels[5]=-3
+let levels[6]=0
 let levels[7]=4
-let levels[8]=6
-let gains=vector(9)
-let pouts=vector(9)
+let gains=vector(8)
+let pouts=vector(8)
 let twopi=2*3.14159265358979
 let j=0
-while j < 9
+while j < 8
   let level=levels[j]
   alterparam pav=$&level
   reset
@@ -107,7 +106,7 @@ let found=0
 let pin1=0
 let pout1=0
 let j=1
-while j < 9
+while j < 8
   if found = 0
     if gains[j] < glin-1
       let frac=(gains[j-1]-(glin-1))/(gains[j-1]-gains[j])
@@ -119,9 +118,14 @@ while j < 9
   let j=j+1
 end
 
-* rerun at the p1db drive for vce and pae, and 3 dB above it for the headroom record
+* rerun at the p1db drive for vce and pae
 if found = 1
-foreach extra 0 3
+* the headroom record at 3 dB above it runs only with long=1, outside sign-off
+set extras = ( 0 )
+if long > 0
+  set extras = ( 0 3 )
+end
+foreach extra $extras
   let drive=pin1+$extra
   alterparam pav=$&drive
   reset

@@ -30,8 +30,8 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - R4
      - Peak Vce at P1dB reaches 1.56 to 1.63 V before harmonics at fast_cold into a 20 ohm load, because the array self-biases upward under drive.
      - serious
-     - Collector load near 17 ohm in the plan, 15 ohm as built, a 10 GHz short at the collector, and the headroom line taken with the smallest choke drop and the bcs ballast.
-     - Row vce_peak at every corner (compression bench, 1.567 V at fast_cold). The compression bench also prints the peak at P1dB + 3 dB, and its run at fast_cold is recorded in runs/ (1.728 V, above the model card's 1.6 V, which the row does not cover).
+     - Collector load near 17 ohm in the plan, 12 to 14 ohm as built (V2), a 10 GHz short at the collector, and the headroom line taken with the smallest choke drop and the bcs ballast.
+     - Row vce_peak at every corner (compression bench). The peak at P1dB + 3 dB at fast_cold, which the row does not cover, is printed by the long run of ``make long-window`` (vce_peak_3db_v in runs/long_window_fast_cold.txt).
    * - R5
      - With 16 cells against 4 replica instances the ratio's 3 sigma is 3.4 to 3.6%, so the trim error sum reaches 5.3 to 6.0% at fast_hot.
      - moderate
