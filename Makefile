@@ -57,20 +57,20 @@ CROSSINGS := slow_cold_high_bias,fast_hot_low_supply,typical_hot,slow_devices_fa
 
 long-window: build/.deps all
 	@mkdir -p runs
-	{ echo "Made by make long-window: signoff sim signoff/motlane.toml compression --corner fast_cold --at long=1"; \
+	{ echo "Made by make long-window at commit $$(git rev-parse --short HEAD): signoff sim signoff/motlane.toml compression --corner fast_cold --at long=1"; \
 	  signoff sim signoff/motlane.toml compression --corner fast_cold --at long=1 -j 1 --out build/records/long 2>&1 \
 	  | grep -E '^(compression|row|long)|= ' ; } > runs/long_window_fast_cold.txt
 	grep -h '^long' build/records/long/spec/compression/*/run.log >> runs/long_window_fast_cold.txt
 
 mismatch-driver: build/.deps all
 	@mkdir -p runs
-	{ echo "Made by make mismatch-driver: signoff sim signoff/records/mismatch_driver.toml driver --corner tt,fast_hot --samples 4"; \
+	{ echo "Made by make mismatch-driver at commit $$(git rev-parse --short HEAD): signoff sim signoff/records/mismatch_driver.toml driver --corner tt,fast_hot --samples 4"; \
 	  signoff sim signoff/records/mismatch_driver.toml driver --corner tt,fast_hot --samples 4 -j $(JOBS) \
 	  --out build/records/mismatch 2>&1 | grep -E '^(driver|row)' ; } > runs/mismatch_driver.txt
 
 crossings: build/.deps all
 	@mkdir -p runs
-	{ echo "Made by make crossings: signoff sim signoff/records/crossings.toml BENCH --corner CROSSINGS, one bench at a time"; \
+	{ echo "Made by make crossings at commit $$(git rev-parse --short HEAD): signoff sim signoff/records/crossings.toml BENCH --corner CROSSINGS, one bench at a time"; \
 	  for bench in sparam loops power startup; do \
 	    signoff sim signoff/records/crossings.toml $$bench --corner $(CROSSINGS) -j $(JOBS) --out build/records/crossings 2>&1 \
 	    | grep -E "^($$bench|row)" ; done; \
