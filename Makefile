@@ -57,10 +57,10 @@ CROSSINGS := slow_cold_high_bias,fast_hot_low_supply,typical_hot,slow_devices_fa
 
 long-window: build/.deps all
 	@mkdir -p runs
-	{ echo "Made by make long-window at commit $$(git rev-parse --short HEAD): signoff sim signoff/motlane.toml compression --corner fast_cold --at long=1"; \
-	  signoff sim signoff/motlane.toml compression --corner fast_cold --at long=1 -j 1 --out build/records/long 2>&1 \
-	  | grep -E '^(compression|row|long)|= ' ; } > runs/long_window_fast_cold.txt
-	grep -h '^long' build/records/long/spec/compression/*/run.log >> runs/long_window_fast_cold.txt
+	{ echo "Made by make long-window at commit $$(git rev-parse --short HEAD): signoff sim signoff/records/long_window.toml compression_long --corner fast_cold --at long=1"; \
+	  signoff sim signoff/records/long_window.toml compression_long --corner fast_cold --at long=1 -j 1 --out build/records/long 2>&1 \
+	  | grep -E '^(compression_long|row)' ; \
+	  grep -h '^long\|vce_peak_3db_v' build/records/long/spec/compression_long/*/run.log ; } > runs/long_window_fast_cold.txt
 
 mismatch-driver: build/.deps all
 	@mkdir -p runs

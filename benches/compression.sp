@@ -3,9 +3,10 @@ motlane single-tone compression at 5.0 GHz after bias trim
 .include ../spice/driver.spice
 
 .param code=14 pav=-30
-* long=1 adds a 2 us run at the p1db drive, outside sign-off
-.param long=0
+* long=1 adds a run of longstop at the p1db drive, outside sign-off
+.param long=0 longstop=1u
 .csparam long={long}
+.csparam longstop={longstop}
 .param vamp={sqrt(8*50*1e-3*10**(pav/10))}
 .param bit0={floor(code/1)-2*floor(code/2)}
 .param bit1={floor(code/2)-2*floor(code/4)}
@@ -206,24 +207,45 @@ if long > 0
   alterparam pav=$&pin1
   reset
   save v(rf_out) vvcc#branch v(xdut.xbias.rep) v(xdut.xbias.pg) v(xdut.feed) v(xdut.rep_b) v(xdut.rep_c)
-  tran 2p 2u 0 2p
+  tran 2p $&longstop 0 2p
   let timepoints=length(time)
   echo "long run timepoints $&timepoints"
+  linearize v(rf_out) vvcc#branch v(xdut.xbias.rep) v(xdut.xbias.pg) v(xdut.feed) v(xdut.rep_b) v(xdut.rep_c)
+  let short=(time ge 20n) * (time le 22n)
+  let halfway=longstop/2
+  let half=(time ge halfway-2n) * (time le halfway)
+  let settled=(time ge longstop-2n) * (time le longstop)
+  let worst=0
   foreach node vvcc#branch v(xdut.xbias.rep) v(xdut.xbias.pg) v(xdut.feed) v(xdut.rep_b) v(xdut.rep_c)
-    meas tran short avg $node from=20n to=22n
-    meas tran half avg $node from=998n to=1000n
-    meas tran settled avg $node from=1998n to=2000n
-    let change=100*(short-settled)/abs(settled)
-    echo "long $node short $&short at 1 us $&half at 2 us $&settled short against settled $&change %"
+    let early=mean($node*short)/mean(short)
+    let middle=mean($node*half)/mean(half)
+    let final=mean($node*settled)/mean(settled)
+    let change=100*(early-final)/abs(final)
+    echo "long $node at 20 ns $&early halfway $&middle at the end $&final, short against settled $&change %"
+    if abs(change) > worst
+      let worst=abs(change)
+    end
   end
-  linearize v(rf_out)
-  foreach window 20n 998n 1998n
-    let win=(time ge $window) * (time le $window + 2n)
+  let powers=vector(3)
+  let k=0
+  let starts=vector(3)
+  let starts[0]=20n
+  let starts[1]=halfway-2n
+  let starts[2]=longstop-2n
+  while k < 3
+    let win=(time ge starts[k]) * (time le starts[k]+2n)
     let vc=mean(v(rf_out)*cos(twopi*5e9*time)*win)/mean(win)
     let vs=mean(v(rf_out)*sin(twopi*5e9*time)*win)/mean(win)
-    let pout=10*log10((4*(vc^2+vs^2))/100/1e-3)
-    echo "long output power from $window: $&pout dBm"
+    let powers[k]=10*log10((4*(vc^2+vs^2))/100/1e-3)
+    let k=k+1
   end
+  let pshort=powers[0]
+  let phalf=powers[1]
+  let psettled=powers[2]
+  echo "long output power at 20 ns $&pshort dBm, halfway $&phalf dBm, at the end $&psettled dBm"
+  let pchange=pshort-psettled
+  echo "long_change_pct = $&worst"
+  echo "long_pout_change_db = $&pchange"
 end
 end
 .endc
