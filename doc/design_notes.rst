@@ -127,7 +127,7 @@ Ground difference between array and replica
    The worst case is 0.18 mV, inside the 0.2 mV of the trim budget, and moves the array current by 0.10% against the replica. The first drawn return, a single 28 um TopMetal2 strap, gave 0.27 mV. Two TopMetal2 straps without the TopMetal1 would still give 0.204 mV, so the TopMetal1 under them is needed. The straps stand symmetric about the centroid, 5 um apart, which is the space that TM2.bR asks beside a wide TopMetal2 line (SG13G2 Layout Rules, section 5.25), and each stays below the 30 um above which metal must be slotted (section 7.3). The 868 TopVia1 cuts from the straps into the bar add less than 0.01 mV at the kit's greatest via resistance of 4 ohm (SG13G2 Process Specification, section 2.14), which the table leaves out. The calculation also assumes that the driver ties the core's ground on all four sides. A tie at the centroid alone would put the array's mean near 1 mV above the replica.
 
 Inductance of the shared emitter return
-   The cells' bypass currents meet only in the Metal5 plane, whose parts under the MIMs are their bottom plates, so the shared return runs from the array's centroid to the plane's edges. Taken as four quarter strips of about 290 um length and width in parallel, each has a partial self-inductance of (mu0 l / 2 pi)(ln(2 l / w) + 0.5 + 0.2235 w / l), about 82 pH, which gives about 21 pH for the four, half of the 40 pH that costs 1.9 dB at 5 GHz. Mutual inductance between the quarters raises this somewhat, so about 1 dB of gain is at risk against the 0.51 dB of margin that the extracted core keeps at slow_hot. No row measures it.
+   The cells' bypass currents meet only in the Metal5 plane, whose parts under the MIMs are their bottom plates, so the shared return runs from the array's centroid to the plane's edges. Taken as four quarter strips of about 290 um length and width in parallel, each has a partial self-inductance of (mu0 l / 2 pi)(ln(2 l / w) + 0.5 + 0.2235 w / l), about 82 pH, which gives about 21 pH for the four, half of the 40 pH that costs 1.9 dB at 5 GHz. Mutual inductance between the quarters raises this somewhat, so about 1 dB of gain is at risk. With the refitted match the extracted core keeps 1.08 dB of margin over the specification's 9 dB at slow_hot (sign-off run of the CI clone, extracted), which covers the estimate. No row measures it, because the extraction carries no inductance.
 
 Kit rules measured by the project
    motlane/kit_rules.py (``make kit-rules``) measures LU.b and the wide-line spacing rules on build/layout/hbt_core.gds, with the layer numbers of the SG13G2 Layout Rules, section 2. It counts a substrate tie only where P+ Activ outside a well holds a contact, which is stricter than the kit's deck, which also counts an uncontacted P+ ring. On the drawn core the greatest distance from N+ Activ to a contacted tie is 1.95 um, the least space beside a wide line is 0.300 um on Metal1, 0.290 um on Metal2, 1.000 um on Metal5 and 5.000 um on TopMetal2 (between the two replica return straps, exactly the rule's value), and no pair lies within reach of the 10 um rules. There is no violation. The sign-off DRC run covers the same rules in the kit's own form, as its logs under build/signoff/hbt_core/drc show: LU.b in front.log, and M1.e, M1.f, M2.e to M5.f and TM2.bR in back.log.
@@ -223,7 +223,7 @@ Sense copy reads high, so the search nearly truncates
    At fast_hot every sample ends above its target, by 0.32 LSB on average (0.55% of the replica current). This offset does not come from the sense copy, whose error there is within 0.08%, and was partly hidden by the old error. It is still open.
 
 Range check at code 31 fails at 62.5 uA once the sense copy is accurate
-   After the sense fix, the transistor-level search of the trim procedure at tt with iref at 62.5 uA (tests/test_trim.py, schematic bias cells, no mismatch) ends at code 31 with out_of_range high. The replica current at code 31 is 1.5502 mA against 25 x 62.5 uA = 1.5625 mA, 0.68 LSB low, so the sense copy plus half an LSB does not reach iref and the check fails as the Trim section of the architecture defines it. The core current there is 24.96 mA, because the replica reads 0.6% below a 16th of the core at tt. The search passed before only because the sense copy read 0.57% high at code 31. The 65 uA and open-iref searches still fail as they must. This is open: either the case must use a reference inside the range of the tt replica (62.0 uA puts code 31 at its target), or the check at code 31 must allow the comparator's budget.
+   After the sense fix, the transistor-level search of the trim procedure at tt with iref at 62.5 uA (tests/test_trim.py, schematic bias cells, no mismatch) ends at code 31 with out_of_range high. The replica current at code 31 is 1.5502 mA against 25 x 62.5 uA = 1.5625 mA, 0.68 LSB low, so the sense copy plus half an LSB does not reach iref and the check fails as the Trim section of the architecture defines it. The core current there is 24.96 mA, because the replica reads 0.6% below a 16th of the core at tt. The search passed before only because the sense copy read 0.57% high at code 31. The 65 uA and open-iref searches still fail as they must. The check is kept as the architecture defines it, because allowing the comparator's budget there would also pass a tester iref that is a few percent high. tests/test_trim.py keeps the 62.5 uA search as an expected failure, listed in signoff/pending, and adds a search at 62.0 uA, where code 31 is the right answer at tt, which ends at code 31 with out_of_range low. The replica-to-array ratio that sets this edge is not trimmed, and its 0.6% at tt lies inside the ratio's budget.
 
 Driver bench
 ------------
@@ -233,6 +233,9 @@ Operating point with every node held diverged
 
 Logic not found from a folder with capitals in its path
    The first clean-clone run failed because ngspice folds the case of model parameters, so the absolute path of the vvp in the d_cosim model no longer named a file. The model names trim_sar.vvp relative to the simulation folder, and the command benches copy it there. The decks that use only motlane_core no longer load the logic.
+
+Two-tone run starts 1.1% away from the searched current at slow_cold
+   The two-tone run takes its operating point with the slow nodes of the bias network, the core and the comparator held at the end of the 7 us settle run. With the extracted core, the supply clamps and the cascoded sense copy, the core current in that operating point lies above the settle run's by 0.07% (fast_cold) to 1.1% (slow_cold) of target, and the 55 ns two-tone run then stays there (0.003% drift). The settle run itself is steady from 5 to 12 us at 20.21 mA at slow_cold, and holding every node of motlane_core but the feed, base and collector gives the same 20.44 mA, so the gap lies between the operating point and the 1 ns-step transients of the search and settle runs rather than in the held set. The bench's own 1% check therefore stops the driver at slow_cold in the sign-off run of the CI clone, and rows imd3, driver_trim and driver_settled stand in signoff/pending until the cause is found. It is still open.
 
 Settle run too short
    A 4 us settle run ended inside the bias network's start-up. It runs 7 us.
