@@ -234,55 +234,67 @@ Operating point with every node held diverged
 Logic not found from a folder with capitals in its path
    The first clean-clone run failed because ngspice folds the case of model parameters, so the absolute path of the vvp in the d_cosim model no longer named a file. The model names trim_sar.vvp relative to the simulation folder, and the command benches copy it there. The decks that use only motlane_core no longer load the logic.
 
+Short window of the compression bench not settled to 0.1%
+   The long run of ``make long-window`` (1 us at the 2 ps step at P1dB drive at fast_cold, commit e9f93d4, extracted core, runs/long_window_fast_cold.txt) shows the core current in the 20 to 22 ns window 0.18% above its value at 0.5 us and at 1 us, which agree. The slow bias nodes move 0.03% or less and the output power 0.008 dB. The bench's own two-window check reads 0.044%, because the bias loop moves the current more slowly than its two last windows can show. The P1dB, Vce and PAE figures move by far less than their margins, but the short window does not meet the 0.1% that it must, so the item stands in signoff/pending. A settling time of about 0.5 us at the 2 ps step would cost some 25 times the compression bench's present transients, so the fix must come from a faster start, such as holding the slow nodes at their values from a long run at a coarse step, as the driver bench does.
+
 Two-tone run starts 1.1% away from the searched current at slow_cold
-   The two-tone run takes its operating point with the slow nodes of the bias network, the core and the comparator held at the end of the 7 us settle run. With the extracted core, the supply clamps and the cascoded sense copy, the core current in that operating point lies above the settle run's by 0.07% (fast_cold) to 1.1% (slow_cold) of target, and the 55 ns two-tone run then stays there (0.003% drift). The settle run itself is steady from 5 to 12 us at 20.21 mA at slow_cold, and holding every node of motlane_core but the feed, base and collector gives the same 20.44 mA, so the gap lies between the operating point and the 1 ns-step transients of the search and settle runs rather than in the held set. The bench's own 1% check therefore stops the driver at slow_cold in the sign-off run of the CI clone, and rows imd3, driver_trim and driver_settled stand in signoff/pending until the cause is found. It is still open.
+   The two-tone run takes its operating point with the slow nodes of the bias network, the core and the comparator held at the end of the 7 us settle run. With the extracted core, the supply clamps and the cascoded sense copy, the core current in that operating point lies above the settle run's by 0.07% (fast_cold) to 1.1% (slow_cold) of target, and the 55 ns two-tone run then stays there (0.003% drift). The settle run itself is steady from 5 to 12 us at 20.21 mA at slow_cold, and holding every node of motlane_core but the feed, base and collector gives the same 20.44 mA, A settle run at a 0.2 ns step gives the same 20.21 mA, so the step of the coarse runs is not the cause, and the gap lies in the operating point that the held nodes give. The bench's own 1% check therefore stops the driver at slow_cold in the sign-off run of the CI clone, and rows imd3, driver_trim and driver_settled stand in signoff/pending until the cause is found. It is still open.
 
 Settle run too short
    A 4 us settle run ended inside the bias network's start-up. It runs 7 us.
 
-CPU time per run at tt
-----------------------
+CPU time per run
+----------------
 
-Measured on this machine (8 cores, schematic, one thread per ngspice run). The driver, trim and compression figures come from the sign-off run of commit a82c340, in which all eight cores were busy, and the others from single runs of each bench at tt. The budget is the architecture's.
+Measured in the sign-off run that ``.ci/run`` made on a clean clone of commit e9f93d4, with the extracted hbt_core in every bench and one record run of ``make long-window`` on a ninth process beside it. The driver and trim figures are the CPU seconds that the command benches log for each ngspice process. The others are the elapsed time of each run folder, which is close to CPU time because every run is one thread, but reads somewhat high because the machine was oversubscribed. The budget is the architecture's.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - Timepoints
-     - CPU
+     - Runs
+     - Per run
      - Budget
-   * - sparam
-     - 33 operating points, 781 frequencies
-     - 3 s
-     - 30 s
-   * - driver
-     - search 13,345 at 1 ns (67 s), settle run of 7 us at 1 ns (73 s), tones 28,210 at 2 ps (117 s)
-     - 4.3 min
-     - 3 min
-   * - compression
-     - 11 transients of at least 11,000 points at 2 ps
-     - 6.7 min (wall time of the run)
-     - 4 min
+     - Sum
    * - trim
-     - 13,350 at a 1 ns step over 10.5 us
-     - 65 s (45 to 53 s on a quiet machine)
+     - 40
+     - 105 s of CPU
      - 30 s
+     - 70 CPU-minutes
+   * - driver
+     - 5
+     - 6.5 min of CPU (search 110 s, settle run 180 s, tones 95 s)
+     - 3 min
+     - 33 CPU-minutes
+   * - compression
+     - 5
+     - 10 min elapsed (eight levels and the rerun at P1dB drive)
+     - 4 min
+     - 50 minutes elapsed
    * - dac
-     - 34 operating points
-     - 7 to 15 s
+     - 40
+     - 44 s elapsed
      - 20 s
-   * - power
-     - 918
-     - 3 s
+     - 29 minutes elapsed
+   * - sparam
+     - 5
+     - 47 s elapsed
      - 30 s
-   * - loops
-     - 4 AC runs of 71 points
-     - 2.4 s
-     - 20 s
+     - 4 minutes elapsed
    * - startup
-     - 1,718 and 1,781
-     - 10 s
+     - 5
+     - 45 s elapsed (three rail orders)
      - 60 s
+     - 4 minutes elapsed
+   * - loops
+     - 5
+     - 5 s elapsed
+     - 20 s
+     - 
+   * - power
+     - 1
+     - 8 s elapsed
+     - 30 s
+     - 
 
-The trim and driver benches are over their budgets because 4 us of each search go to the bias network's start-up before the first decision, and the driver adds its 7 us settle run. The compression bench is over its budget because each of its transients costs about 35 s with the whole bias network in the circuit. The whole sign-off run took 18 minutes of wall time on 8 cores, inside the 30 minutes that CI aims at.
+The whole ``.ci/run`` took 28.1 minutes of wall time and 188.8 CPU-minutes (user and system time of the run and its children), against the 25 minutes and 150 CPU-minutes that CI must keep to, so the item stands in signoff/pending. The trim search is the largest share. Its 4 us wait for the bias network to start before the first decision costs 40% of each search, and the extracted core and the supply clamps raised its cost per time point from about 5 to 8 ms (13,350 points). The driver repeats the same search before its settle and two-tone runs.
