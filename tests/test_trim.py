@@ -204,19 +204,14 @@ def test_missing_iref_fails_at_transistor_level(searches):
         trim.check(result)
 
 
-@pytest.mark.xfail(strict=False, reason="listed miss: at 62.5 uA the check at code 31 rejects a part whose core is "
-                   "0.2% from 25 mA, because the untrimmed replica to array ratio reads 0.6% low at typical")
-def test_code_31_passes_at_transistor_level(searches):
-    result = searches["code31"].result()
-    assert result["code"] == 31
-    assert result["side"], "iref_side stayed low during the check at code 31"
-    trim.check(result)
-    assert result["rounding_margin_lsb"] >= 0
-    assert result["core_ma"] == pytest.approx(25.0, rel=0.05)
-
-
-def test_code_31_on_target_passes_at_transistor_level(searches):
-    result = searches["on_target"].result()
+@pytest.mark.parametrize("search", [
+    "on_target",
+    pytest.param("code31", marks=pytest.mark.xfail(
+        strict=False, reason="listed miss: at 62.5 uA the check at code 31 rejects a part whose core is 0.2% "
+                             "from 25 mA, because the untrimmed replica to array ratio reads 0.6% low at typical")),
+])
+def test_code_31_passes_at_transistor_level(searches, search):
+    result = searches[search].result()
     assert result["code"] == 31
     assert result["side"], "iref_side stayed low during the check at code 31"
     trim.check(result)
