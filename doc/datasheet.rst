@@ -1,7 +1,7 @@
 Motlane datasheet
 =================
 
-Motlane is a single-stage 5 GHz transmit driver of 16 ballasted npn13G2 cells in common emitter, with a replica bias that is trimmed in test mode against a 50 uA reference from the tester. The array and its replica are drawn as one common-centroid core (hbt_core), and every figure below comes from the extracted hbt_core inside the schematics of the bias network, the comparator and the RF path, unless it says otherwise. The figures are those of the sign-off run ``signoff run signoff/motlane.toml`` that ``.ci/run`` made on a clean clone of commit e9f93d4 on 2026-12-24. The worst case of every row over the corners and mismatch samples is in the results table of the README.
+Motlane is a single-stage 5 GHz transmit driver of 16 ballasted npn13G2 cells in common emitter, with a replica bias that is trimmed in test mode against a 50 uA reference from the tester. The array and its replica are drawn as one common-centroid core (hbt_core), and every figure below comes from the extracted hbt_core inside the schematics of the bias network, the comparator and the RF path, unless it says otherwise. The figures are those of the sign-off run ``signoff run signoff/motlane.toml`` that ``.ci/run`` made on a clean clone of commit b92fdef on 2026-12-24, whose figures equal those of the clean clone of e9f93d4. The worst case of every row over the corners and mismatch samples is in the results table of the README.
 
 Operating conditions
 --------------------

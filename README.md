@@ -18,26 +18,26 @@ Motlane is a 5 GHz SiGe HBT transmit driver macro for a radar motion sensor, on 
 
 ## Results
 
-Figures of the sign-off run `signoff run signoff/motlane.toml` made by `.ci/run` on a clean clone of commit 24289b9 on 2026-12-23, which ended in SIGNOFF OPEN with every open item on the pending list. Every figure comes from the schematics (no block is drawn yet), taken as the worst value over the corners and mismatch samples that the row names.
+Figures of the sign-off run `signoff run signoff/motlane.toml` made by `.ci/run` on a clean clone of commit b92fdef on 2026-12-24, which ended in SIGNOFF OPEN with every open item on the pending list. The clean clone of e9f93d4 gave the same figures. hbt_core is drawn, and every bench simulates its extracted netlist (capacitance only) inside the schematics of the bias network, the comparator and the RF path, so the rows that the specification judges on the extracted core (gain, K, |Delta| and P1dB) are marked extracted. signoff itself words every status as on the schematic, because the other blocks stay schematic. Each figure is the worst value over the corners and mismatch samples that the row names.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Transducer gain at 5.0 GHz between 50 ohm ports | at least 9 | 9.8968 | dB | slow_hot | 9.8968 | 12.993 | met on the schematic |
-| Rollett K, least value from 0.5 to 20 GHz (above 1) | at least 1 | 1.1765 |  | fast_cold | 1.1765 | 1.7173 | met on the schematic |
-| Rollett \|Delta\|, greatest value from 0.5 to 20 GHz (below 1) | at most 1 | 0.84727 |  | fast_cold | 0.6004 | 0.84727 | met on the schematic |
-| IMD3, tones at 4.95 and 5.05 GHz, -20 dBm available each, typical | at most -35 | -51.851 | dBc | tt | -51.851 | -51.851 | met on the schematic |
-| IMD3, tones at 4.95 and 5.05 GHz, -20 dBm available each | at most -35 | -50.648 | dBc | fast_cold | -52.982 | -50.648 | met on the schematic |
-| Core quiescent collector current after the on-chip search, error from target | at least -5, at most 5 | 0.9165 | % | slow_hot | -0.8281 | 0.9165 | met on the schematic |
-| Output P1dB into 50 ohm at 5.0 GHz | at least 0 | 5.5182 | dBm | slow_hot | 5.5182 | 7.8312 | met on the schematic |
-| Peak collector-emitter voltage of any HBT at P1dB drive | at most 1.6 | 1.5673 | V | fast_cold | 1.2154 | 1.5673 | met on the schematic |
-| PAE at P1dB on the collector rail, typical | at least 10 | 16.021 | % | tt | 16.021 | 16.021 | met on the schematic (stretch) |
-| Core quiescent collector current after the trim procedure, error from target, each corner and mismatch sample | at least -5, at most 5 | 2.4833 | % | fast_cold sample 8 | -1.2323 | 2.4833 | met on the schematic |
-| Core quiescent collector current before trim, error from target (printed) | no limit | -3.4846 | % | tt sample 1 | -18.022 | 23.955 | measured on the schematic (stretch) |
-| Largest step of core current between adjacent trim codes, share of target | at most 2 | 1.8408 | % | fast_hot sample 7 | 1.1944 | 1.8408 | met on the schematic |
-| Margin by which the trim range brackets the target current | at least 0 | 1.2319 | % | fast_hot sample 7 | 1.2319 | 21.306 | met on the schematic |
-| Total quiescent supply power, both rails, typical | at most 36 | 31.004 | mW | tt | 31.004 | 31.004 | met on the schematic |
-| Least phase margin of any feedback loop in the bias network | at least 45 | 56.149 | deg | fast_cold | 56.149 | 63.215 | met on the schematic |
-| Time from both rails up to core current within 5% of its final value, either rail first | at most 10 | 3.4436 | us | slow_hot | 1.901 | 3.4436 | met on the schematic |
+| Transducer gain at 5.0 GHz between 50 ohm ports | at least 9 | 10.098 | dB | slow_hot | 10.098 | 13.163 | met, extracted |
+| Rollett K, least value from 0.5 to 20 GHz (above 1) | at least 1 | 1.471 |  | fast_cold | 1.471 | 1.9105 | met, extracted |
+| Rollett \|Delta\|, greatest value from 0.5 to 20 GHz (below 1) | at most 1 | 0.84006 |  | fast_cold | 0.62991 | 0.84006 | met, extracted |
+| IMD3, tones at 4.95 and 5.05 GHz, -20 dBm available each, typical | at most -35 | -47.642 | dBc | tt | -47.642 | -47.642 | met on the schematic |
+| IMD3, tones at 4.95 and 5.05 GHz, -20 dBm available each | at most -35 |  | dBc |  |  |  | not measured |
+| Core quiescent collector current after the on-chip search, error from target | at least -5, at most 5 |  | % |  |  |  | not measured |
+| Output P1dB into 50 ohm at 5.0 GHz | at least 0 | 3.4975 | dBm | slow_hot | 3.4975 | 5.4686 | met, extracted |
+| Peak collector-emitter voltage of any HBT at P1dB drive | at most 1.6 | 1.4131 | V | fast_cold | 1.1062 | 1.4131 | met on the schematic |
+| PAE at P1dB on the collector rail, typical | at least 10 | 11.088 | % | tt | 11.088 | 11.088 | met on the schematic (stretch) |
+| Core quiescent collector current after the trim procedure, error from target, each corner and mismatch sample | at least -5, at most 5 | 3.095 | % | slow_hot sample 7 | -1.4589 | 3.095 | met on the schematic |
+| Core quiescent collector current before trim, error from target (printed) | no limit | 3.4144 | % | tt sample 1 | -17.709 | 23.722 | measured on the schematic (stretch) |
+| Largest step of core current between adjacent trim codes, share of target | at most 2 | 1.7851 | % | fast_hot sample 4 | 1.2091 | 1.7851 | met on the schematic |
+| Margin by which the trim range brackets the target current | at least 0 | 1.046 | % | fast_hot sample 1 | 1.046 | 22.102 | met on the schematic |
+| Total quiescent supply power, both rails, typical | at most 36 | 31.008 | mW | tt | 31.008 | 31.008 | met on the schematic |
+| Least phase margin of any feedback loop in the bias network | at least 45 | 64.44 | deg | fast_cold | 64.44 | 68.042 | met on the schematic |
+| Time from both rails up to core current within 5% of its final value, either rail first | at most 10 | 3.5487 | us | slow_hot | 1.959 | 3.5487 | met on the schematic |
 | Model IMD3 against the transistors at -20 dBm per tone, typical | at most 2 |  | dB |  |  |  | not measured |
 | OIP3 from the model, typical | at least 12 |  | dBm |  |  |  | not measured (stretch) |
 | Self-checking logic bench around the model, failed checks | at most 0 |  |  |  |  |  | not measured |
@@ -45,8 +45,14 @@ Figures of the sign-off run `signoff run signoff/motlane.toml` made by `.ci/run`
 | Worst setup slack of the routed logic, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack of the routed logic, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Violations left after detailed routing of the logic | at most 0 |  |  |  |  |  | not measured |
+| Margin of the trimmed replica current to half an LSB plus the comparator's 0.5% of target, each corner and mismatch sample | at least 0 | 0.1014 | LSB | slow_hot sample 7 | 0.1014 | 0.8718 | met on the schematic |
+| Current of the vcc pin with vbias up and vcc at 0 V, settled, either way of reaching that state | at most 10 | 0.0047526 | uA | fast_hot | 0.0041288 | 0.0047526 | met on the schematic |
+| Peak core current above its normal value while the rails come up, either rail first and after vcc returns | at most 5 | 5.75e-07 | % | fast_hot | 0 | 5.75e-07 | met on the schematic |
+| Frequency of peak \|S21\|, typical | at least 4.8, at most 5.2 | 4.925 | GHz | tt | 4.925 | 4.925 | met on the schematic |
+| Largest change of the core current and the slow bias nodes between the two last windows at P1dB drive | at most 0.1 | 0.044013 | % | fast_cold | 0.0057403 | 0.044013 | met on the schematic |
+| Largest change of the core current and the slow bias nodes between the two 20 ns windows of the two-tone run | at most 0.1 |  | % |  |  |  | not measured |
 
-Rows that are not met or not built yet are listed, with their reasons, in signoff/pending, which CI prints.
+The driver bench stopped at slow_cold on its own check that the two-tone run starts from the searched current (design notes), so rows imd3, driver_trim and driver_settled are not measured there and stand in signoff/pending. At the other four corners IMD3 is -46.1 to -48.6 dBc and the core current after the search lies within -0.25% to +0.93% of target. The last rows are the project's own. Rows that are not met or not built yet are listed, with their reasons, in signoff/pending, which CI prints. signoff/hbt_core.toml, the drawn core's own sign-off (DRC, LVS, extraction and the array's collector-base capacitance), ended in SIGNOFF PASS in the same run.
 
 ## Setting up and running
 
