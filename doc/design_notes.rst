@@ -69,7 +69,7 @@ The single cell was drawn and extracted alone first (runs/hbt_cell_nx.txt). It c
 
 The sign-off of the drawn core (``signoff run signoff/hbt_core.toml -j 2``) passes DRC (the kit's KLayout deck, one thread) and LVS, and its planted fault (a Metal2 strap over one cell's ballast, tests/faults/ballast_strap_short.patch) is caught by LVS. Its one row, the array's collector-base capacitance at 5.0 GHz and 20 mA (benches/hbt_core_ccb.sp), is 181.2 to 184.8 fF on the extracted core against 181.6 to 187.3 fF on the schematic at tt, slow_hot and fast_cold. The extracted core reads about 1.5% lower than the schematic, so the wiring's own share is below what this bench resolves.
 
-The sparam bench of the driver at three corners, with the extracted hbt_core (``signoff sim signoff/motlane.toml sparam --corner tt,slow_hot,fast_cold -j 2``) and with the schematic of hbt_core without wire loads (``--schematic``), gave:
+The sparam bench of the driver with the refitted match gave the figures below at the five corners, with the extracted hbt_core (sign-off run of the clean clone of b92fdef) and with the schematic of hbt_core and its estimated wire loads (``signoff sim signoff/motlane.toml sparam`` at commit 4493186, before the core was drawn). The drawn core costs 0.4 to 0.6 dB of gain, inside the 1.5 dB that the gain budget allows for it, and raises K at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -82,26 +82,40 @@ The sparam bench of the driver at three corners, with the extracted hbt_core (``
      - Delta max, extracted
      - Delta max, schematic
    * - tt
-     - 11.40
-     - 11.87
-     - 1.595
-     - 1.499
-     - 0.737
+     - 11.96
+     - 12.40
+     - 1.681
+     - 1.623
      - 0.732
+     - 0.717
+   * - slow_cold
+     - 11.95
+     - 12.29
+     - 1.882
+     - 1.834
+     - 0.744
+     - 0.728
    * - slow_hot
-     - 9.51
-     - 10.09
-     - 1.782
-     - 1.667
-     - 0.624
-     - 0.605
+     - 10.10
+     - 10.56
+     - 1.911
+     - 1.845
+     - 0.630
+     - 0.606
    * - fast_cold
-     - 12.76
-     - 13.10
-     - 1.282
-     - 1.045
-     - 0.847
-     - 0.859
+     - 13.16
+     - 13.54
+     - 1.471
+     - 1.314
+     - 0.840
+     - 0.839
+   * - fast_hot
+     - 11.55
+     - 12.14
+     - 1.486
+     - 1.416
+     - 0.707
+     - 0.694
 
 The extraction is capacitance only. It sees neither the ground plane's resistance nor the inductance of the shared emitter return, so both are bounded by the calculations below.
 
@@ -127,7 +141,7 @@ Ground difference between array and replica
    The worst case is 0.18 mV, inside the 0.2 mV of the trim budget, and moves the array current by 0.10% against the replica. The first drawn return, a single 28 um TopMetal2 strap, gave 0.27 mV. Two TopMetal2 straps without the TopMetal1 would still give 0.204 mV, so the TopMetal1 under them is needed. The straps stand symmetric about the centroid, 5 um apart, which is the space that TM2.bR asks beside a wide TopMetal2 line (SG13G2 Layout Rules, section 5.25), and each stays below the 30 um above which metal must be slotted (section 7.3). The 868 TopVia1 cuts from the straps into the bar add less than 0.01 mV at the kit's greatest via resistance of 4 ohm (SG13G2 Process Specification, section 2.14), which the table leaves out. The calculation also assumes that the driver ties the core's ground on all four sides. A tie at the centroid alone would put the array's mean near 1 mV above the replica.
 
 Inductance of the shared emitter return
-   The cells' bypass currents meet only in the Metal5 plane, whose parts under the MIMs are their bottom plates, so the shared return runs from the array's centroid to the plane's edges. Taken as four quarter strips of about 290 um length and width in parallel, each has a partial self-inductance of (mu0 l / 2 pi)(ln(2 l / w) + 0.5 + 0.2235 w / l), about 82 pH, which gives about 21 pH for the four, half of the 40 pH that costs 1.9 dB at 5 GHz. Mutual inductance between the quarters raises this somewhat, so about 1 dB of gain is at risk. With the refitted match the extracted core keeps 1.08 dB of margin over the specification's 9 dB at slow_hot (sign-off run of the CI clone, extracted), which covers the estimate. No row measures it, because the extraction carries no inductance.
+   The cells' bypass currents meet only in the Metal5 plane, whose parts under the MIMs are their bottom plates, so the shared return runs from the array's centroid to the plane's edges. Taken as four quarter strips of about 290 um length and width in parallel, each has a partial self-inductance of (mu0 l / 2 pi)(ln(2 l / w) + 0.5 + 0.2235 w / l), about 82 pH, which gives about 21 pH for the four, half of the 40 pH that costs 1.9 dB at 5 GHz. Mutual inductance between the quarters raises this somewhat, so about 1 dB of gain is at risk. With the refitted match the extracted core keeps 1.10 dB of margin over the specification's 9 dB at slow_hot (sign-off run of the clean clone of b92fdef), which covers the estimate. No row measures it, because the extraction carries no inductance.
 
 Kit rules measured by the project
    motlane/kit_rules.py (``make kit-rules``) measures LU.b and the wide-line spacing rules on build/layout/hbt_core.gds, with the layer numbers of the SG13G2 Layout Rules, section 2. It counts a substrate tie only where P+ Activ outside a well holds a contact, which is stricter than the kit's deck, which also counts an uncontacted P+ ring. On the drawn core the greatest distance from N+ Activ to a contacted tie is 1.95 um, the least space beside a wide line is 0.300 um on Metal1, 0.290 um on Metal2, 1.000 um on Metal5 and 5.000 um on TopMetal2 (between the two replica return straps, exactly the rule's value), and no pair lies within reach of the 10 um rules. There is no violation. The sign-off DRC run covers the same rules in the kit's own form, as its logs under build/signoff/hbt_core/drc show: LU.b in front.log, and M1.e, M1.f, M2.e to M5.f and TM2.bR in back.log.
