@@ -311,4 +311,4 @@ Measured in the sign-off run that ``.ci/run`` made on a clean clone of commit e9
      - 30 s
      - 
 
-The whole ``.ci/run`` took 28.1 minutes of wall time and 188.8 CPU-minutes (user and system time of the run and its children) on that clone, and 25.5 minutes and 183.5 CPU-minutes on a clean clone of b92fdef with the machine to itself for most of the run. Both are over the 25 minutes and 150 CPU-minutes that CI must keep to, so the item stands in signoff/pending. The trim search is the largest share. Its 4 us wait for the bias network to start before the first decision costs 40% of each search, and the extracted core and the supply clamps raised its cost per time point from about 5 to 8 ms (13,350 points). The driver repeats the same search before its settle and two-tone runs.
+The whole ``.ci/run`` took 28.1 minutes of wall time and 188.8 CPU-minutes (user and system time of the run and its children) on that clone, and 25.5 minutes and 183.5 CPU-minutes on a clean clone of b92fdef with the machine to itself for most of the run. A clean clone of a28c7dc, with the same figures, took 31.9 minutes and 240.9 CPU-minutes, its trim searches costing 137 s of CPU each in place of 99 s on the same machine, so the time of a run varies by a third from run to run here. All three are over the 25 minutes and 150 CPU-minutes that CI must keep to, so the item stands in signoff/pending. The trim search is the largest share. Its 4 us wait for the bias network to start before the first decision costs 40% of each search, and the extracted core and the supply clamps raised its cost per time point from about 5 to 8 ms (13,350 points). The driver repeats the same search before its settle and two-tone runs.
