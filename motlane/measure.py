@@ -50,15 +50,6 @@ def phasor(time, value, frequency, start, stop):
     return 2.0 * np.mean(samples * np.exp(-2j * math.pi * frequency * (grid - start)))
 
 
-def window_mean(time, value, start, stop):
-    """Time average over [start, stop] of a record with uneven steps."""
-    if start < time[0] - 1e-15 or stop > time[-1] + 1e-15 or stop <= start:
-        raise MeasurementError(f"window {start:.4g} to {stop:.4g} s lies outside the record")
-    count = 4096
-    grid = start + (stop - start) * (np.arange(count) + 0.5) / count
-    return float(np.mean(np.interp(grid, time, value)))
-
-
 def window_span(time, windows, period=TONE_PERIOD):
     """The last `windows` whole periods of the record, as (start, stop)."""
     stop = time[-1]
