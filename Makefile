@@ -6,7 +6,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists rtl layout kit-rules driver test clean long-window mismatch-driver crossings
+.PHONY: all netlists rtl layout kit-rules driver test clean long-window mismatch-driver crossings logic-bench
 
 all: netlists rtl layout
 
@@ -22,6 +22,23 @@ rtl: build/rtl/trim_sar.vvp
 build/rtl/trim_sar.vvp: rtl/trim_sar.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
+
+LOGIC := benches/logic
+
+build/logic/trim_sar_tb.vvp: $(LOGIC)/trim_sar_tb.sv $(LOGIC)/trim_analog.sv rtl/trim_sar.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
+build/logic/trim_sar_reset_tb.vvp: $(LOGIC)/trim_sar_reset_tb.sv rtl/trim_sar.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
+# a bench that stops before its figure line fails, as does any vvp error
+logic-bench: build/logic/trim_sar_tb.vvp build/logic/trim_sar_reset_tb.vvp
+	vvp -n build/logic/trim_sar_tb.vvp >build/logic/trim_sar_tb.log; status=$$?; cat build/logic/trim_sar_tb.log; test $$status -eq 0
+	grep -q '^failures = [0-9][0-9]*$$' build/logic/trim_sar_tb.log
+	vvp -n build/logic/trim_sar_reset_tb.vvp >build/logic/trim_sar_reset_tb.log; status=$$?; cat build/logic/trim_sar_reset_tb.log; test $$status -eq 0
+	grep -q '^unknown_outputs = [0-9][0-9]*$$' build/logic/trim_sar_reset_tb.log
 
 KIT_KLAYOUT := $(PDK_ROOT)/$(PDK)/libs.tech/klayout
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
