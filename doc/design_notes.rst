@@ -312,3 +312,44 @@ Measured in the sign-off run that ``.ci/run`` made on a clean clone of commit e9
      - 
 
 The whole ``.ci/run`` took 28.1 minutes of wall time and 188.8 CPU-minutes (user and system time of the run and its children) on that clone, and 25.5 minutes and 183.5 CPU-minutes on a clean clone of b92fdef with the machine to itself for most of the run. A clean clone of a28c7dc, with the same figures, took 31.9 minutes and 240.9 CPU-minutes, its trim searches costing 137 s of CPU each in place of 99 s on the same machine, so the time of a run varies by a third from run to run here. All three are over the 25 minutes and 150 CPU-minutes that CI must keep to, so the item stands in signoff/pending. The trim search is the largest share. Its 4 us wait for the bias network to start before the first decision costs 40% of each search, and the extracted core and the supply clamps raised its cost per time point from about 5 to 8 ms (13,350 points). The driver repeats the same search before its settle and two-tone runs.
+
+Logic bench
+-----------
+
+The logic bench runs trim_sar in Icarus (``iverilog -g2012``) at 1 MHz around a model of the analog, benches/logic/trim_analog.sv, and ``make logic-bench`` builds and runs it under build/logic. The model and the testbenches sit in benches/logic rather than rtl, because rtl holds only what the flow synthesises. Currents are taken relative to the core current target, with the untrimmed scale s and the tester's reference iref (1.0 for a good tester, 0 for a missing iref, 1.3 for one 30% high).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Model
+   * - Sensed current at the applied code
+     - I(code) = s x (0.80 + 0.0145 x code)
+   * - Half LSB
+     - h = 0.5 x 0.0145 x s
+   * - cmp, iref_side low
+     - I(code) - h > iref
+   * - cmp, iref_side high
+     - I(code) > iref - h
+   * - cmp, test_en low
+     - low
+
+The comparator output follows its inputs after a transport delay of 0.8 us, the settling time that the architecture allows the bias loop and comparator, so each decision is read at the rising edge one period after its trial code was applied and an early sample would read the previous trial. The search is expected to end at the code nearest to iref/s, and out_of_range to be high only when that code lies more than half an LSB beyond 0 or 31. Within 0.01 LSB of a rounding or range boundary either outcome is accepted.
+
+The testbench counts every check and prints ``failures = N`` followed by one ``miss:`` line per failed check, naming its case. Its cases are:
+
+- searches at 229 values of s from 0.750 to 1.320 in steps of 0.0025, each checked for code 16 after the start edge, done low until the fifth decision, done and iref_side after the fifth decision, and then the code, done, out_of_range and iref_side at the end
+- good parts at code 31 (s = 0.7965 to 0.800) and at code 0 (s = 1.250 to 1.260), and parts beyond them (s = 0.790, 0.795, 1.263 and 1.270)
+- iref missing at three values of s, which must end at code 0 with out_of_range high
+- iref 30% high at three values of s up to 1.03, which must end at code 31 with out_of_range high
+- load held high through a search, which must not disturb it or the stored result
+- test_en falling after two decisions and during the extra comparison at code 0 and at code 31, where the code must hold and done, out_of_range and iref_side stay low, each followed by a fresh search
+- one rising clk edge with load high and clk stopped before and after, for codes 9, 31, 0 and 22, where code must follow code_in while load is high and hold the stored code afterwards, and a load pulse with no clk edge, which must leave the stored code
+- rst_n at power-up with no clock, after a search and during the check at code 31, which must give code 14 with done, out_of_range and iref_side low at once and while clk runs with test_en high
+
+The reset test (benches/logic/trim_sar_reset_tb.sv) holds two copies of trim_sar, one with every input at a defined level and one with test_en, cmp and code_in unknown. load stays low in the second, because code_in passes to code while load is high. With rst_n asserted it counts the outputs code[4:0], done, out_of_range and iref_side that are X or Z (by ``===``) without a clock edge, after three clk edges and after an unknown clk, and prints ``unknown_outputs = N``. It first requires all eight outputs of both copies to count as unknown in the power-up state, so a count that cannot see an X stops the test with an error and no figure. A copy of trim_sar whose done register kept its value in reset gave ``unknown_outputs = 6``.
+
+The command bench exits non-zero when iverilog or vvp fails, when the simulation reaches its 10 ms limit, or when either figure line is missing. In ``signoff sim signoff/motlane.toml logic --corner tt -j 1`` on the committed logic it gives 2300 checks with ``failures = 0`` and ``unknown_outputs = 0``, in under 0.1 s of CPU including both compiles. The planted fault, tests/faults/range_check_polarity.patch, reads cmp with the polarity of code 0 at code 31 as well, and gives ``failures = 30``: good parts at code 31 rejected, parts beyond it and the 30% high iref passed. Its ``make all`` build takes about 5 s from an empty build folder.
+
+Comparator model without delay
+   The settling delay was first a module parameter of realtime type with the default 800ns. Icarus 13 reads a time literal as a parameter's default as zero, so the comparator answered at once and a model with 1.2 us of settling still passed. The delay is a localparam, and with 1.2 us the bench now reports 210 failed checks.

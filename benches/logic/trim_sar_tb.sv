@@ -88,7 +88,8 @@ module trim_sar_tb;
     endfunction
 
     // one search from a rising test_en, with the checks at fixed clock edges
-    task automatic search(input string name, input real scale_value, input real iref_value);
+    task automatic search(input string name, input real scale_value, input real iref_value,
+                          input logic load_level = 1'b0);
         real  target;
         int   nearest;
         int   neighbour;
@@ -127,6 +128,8 @@ module trim_sar_tb;
 
         // start edge
         @(negedge clk);
+        load = load_level;
+        code_in = ~nearest[4:0];
         check(name, code === 5'd16, $sformatf("code %0d after the start edge, expected 16", code));
         check(name, done === 1'b0, $sformatf("done %b after the start edge, expected 0", done));
 
@@ -147,6 +150,7 @@ module trim_sar_tb;
         ok = out_of_range === range_expected || (range_either && is_bit(out_of_range));
         check(name, ok, $sformatf("out_of_range %b, expected %b (target %.3f LSB)", out_of_range, range_expected, target));
         check(name, iref_side === 1'b0, $sformatf("iref_side %b after the search, expected 0", iref_side));
+        load = 1'b0;
     endtask
 
     // test_en falls after the given number of decisions, and the logic must hold still
@@ -240,6 +244,10 @@ module trim_sar_tb;
         search("iref 30% high, s 1.0000", 1.0000, HIGH_IREF);
         search("iref 30% high, s 0.9000", 0.9000, HIGH_IREF);
         search("iref 30% high, s 1.0300", 1.0300, HIGH_IREF);
+
+        // load is for mission mode only
+        search("load high in test mode, s 0.9500", 0.95, GOOD_IREF, 1'b1);
+        search("load high in test mode, s 1.1800", 1.18, GOOD_IREF, 1'b1);
 
         // test_en falling mid-search, then a fresh search
         abort("test_en falls after two decisions", 0.90, GOOD_IREF, 2);
