@@ -352,4 +352,4 @@ The reset test (benches/logic/trim_sar_reset_tb.sv) holds two copies of trim_sar
 The command bench exits non-zero when iverilog or vvp fails, when the simulation reaches its 10 ms limit, or when either figure line is missing. In ``signoff sim signoff/motlane.toml logic --corner tt -j 1`` on the committed logic it gives 2300 checks with ``failures = 0`` and ``unknown_outputs = 0``, in under 0.1 s of CPU including both compiles. The planted fault, tests/faults/range_check_polarity.patch, reads cmp with the polarity of code 0 at code 31 as well, and gives ``failures = 30``: good parts at code 31 rejected, parts beyond it and the 30% high iref passed. Its ``make all`` build takes about 5 s from an empty build folder.
 
 Comparator model without delay
-   The settling delay was first a module parameter of realtime type with the default 800ns. Icarus 13 reads a time literal as a parameter's default as zero, so the comparator answered at once and a model with 1.2 us of settling still passed. The delay is a localparam, and with 1.2 us the bench now reports 210 failed checks.
+   The settling delay was first a module parameter of realtime type with the default 800ns. Icarus 13 reads a time literal as a parameter's default as zero, so the comparator answered at once and a model with 1.2 us of settling still passed. The delay is a localparam, and with 1.2 us the bench now reports 212 failed checks of 2300.
