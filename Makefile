@@ -6,7 +6,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists rtl layout kit-rules driver test clean long-window mismatch-driver crossings
+.PHONY: all netlists rtl layout kit-rules driver test clean long-window mismatch-driver crossings flow
 
 all: netlists rtl layout
 
@@ -22,6 +22,10 @@ rtl: build/rtl/trim_sar.vvp
 build/rtl/trim_sar.vvp: rtl/trim_sar.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
+
+# OpenROAD flow on trim_sar, work in build/flow
+flow:
+	$(PYTHON) flow/flow.py
 
 KIT_KLAYOUT := $(PDK_ROOT)/$(PDK)/libs.tech/klayout
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
