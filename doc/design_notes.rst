@@ -312,3 +312,73 @@ Measured in the sign-off run that ``.ci/run`` made on a clean clone of commit e9
      - 
 
 The whole ``.ci/run`` took 28.1 minutes of wall time and 188.8 CPU-minutes (user and system time of the run and its children) on that clone, and 25.5 minutes and 183.5 CPU-minutes on a clean clone of b92fdef with the machine to itself for most of the run. A clean clone of a28c7dc, with the same figures, took 31.9 minutes and 240.9 CPU-minutes, its trim searches costing 137 s of CPU each in place of 99 s on the same machine, so the time of a run varies by a third from run to run here. All three are over the 25 minutes and 150 CPU-minutes that CI must keep to, so the item stands in signoff/pending. The trim search is the largest share. Its 4 us wait for the bias network to start before the first decision costs 40% of each search, and the extracted core and the supply clamps raised its cost per time point from about 5 to 8 ms (13,350 points). The driver repeats the same search before its settle and two-tone runs.
+
+Logic flow
+----------
+
+trim_sar goes through the kit's stock OpenROAD flow (OpenROAD-flow-scripts, platform ihp-sg13g2) by flow/flow.py, which is the flow bench of signoff/motlane.toml and ``make flow``. The flow runs from synthesis through detailed routing in build/flow, which is emptied first so that make reuses nothing. The routed block is then timed in one OpenROAD session for each Liberty corner (flow/timing.tcl), with wiring extracted by OpenRCX from the routes and the SDC of flow/constraint.sdc read as committed. The script prints the worst setup and hold slack over both corners and the detailed router's final violation count, and exits non-zero when a step fails or a figure, report or parasitic annotation is missing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Value
+     - Reason
+   * - Clock
+     - 10 ns
+     - The test clock is 1 MHz. The tighter period keeps the reports on a useful scale, and setup at 1 MHz has 990 ns more than the slack shown.
+   * - Inputs
+     - 2.0 ns max, 0.1 ns min, driven by sg13g2_buf_4
+     - Tester inputs and cmp are driven through standard cells
+   * - Outputs
+     - 2.0 ns max, 0 ns min, 10 fF
+     - code drives the DAC switch buffers
+   * - Uncertainty
+     - 0.2 ns setup, 0.05 ns hold
+     -
+   * - Derate
+     - 0.95 early, 1.05 late, cells and nets
+     - Required by the specification
+   * - CORNERS
+     - slow (1.08 V, 125 C) and fast (1.32 V, -40 C)
+     - The flow repairs both corners, not one
+   * - HOLD_SLACK_MARGIN
+     - 0.1 ns
+     - Covers the wiring scale of the final timing, which the flow does not apply
+   * - CORE_UTILIZATION, PLACE_DENSITY
+     - 40%, 0.60
+     - Die 104.2 um square, 48% of the core used after routing
+   * - CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE
+     - 8, 100 um
+     - Liberty's fanout limit of 8 binds the clock tree
+   * - MAKE_TRACKS, FASTROUTE_TCL
+     - 0.48 um in x, 0.42 um in y on Metal1 to Metal5, layer adjustment 0.3
+     - The platform's tracks miss the cells' grid
+   * - FILL_CELLS
+     - sg13g2_fill_1 and sg13g2_fill_2, placed before detailed routing
+     - No decaps. The stock flow fills after routing, where the router does not see the fillers
+   * - Wiring capacitance in the final timing
+     - 1.12 at slow, 0.88 at fast
+     - The flow's extraction rules are nominal only, and the kit's max and min rule sets lie about 12% either side
+
+The bench run ``signoff sim signoff/motlane.toml flow --corner tt -j 1`` at commit 6b590cf (routed layout, OpenRCX parasitics) gave the figures below. The detailed router ended with no violations in its fourth iteration (58, 19, 1, 0). The flow inserted 7 hold buffers after the clock tree, mostly on input paths, whose 0.1 ns minimum delay lies below the clock tree's latency.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Setup slack (ns)
+     - Hold slack (ns)
+     - Limiting path
+   * - slow
+     - 4.050
+     - 0.209
+     - setup from test_en through the load mux to code[4]
+   * - fast
+     - 5.085
+     - 0.124
+     - hold from code_in[0] to code_q[0]
+
+The bench took 86 s of CPU (76 s user, 10 s system) and 70 s of wall time on two cores, of which detailed routing took 29 s of CPU and global routing 13 s. An earlier run of the flow took 77 s of CPU.
+
+The tree's dummy loads (clkload cells) drive no wire, so they are the only drivers without parasitics, and the script accepts no others. The stock filler step after routing then finds no room and places none.
