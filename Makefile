@@ -6,7 +6,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists rtl layout kit-rules driver test clean long-window mismatch-driver crossings logic-bench
+.PHONY: all netlists rtl layout kit-rules driver test clean long-window mismatch-driver crossings logic-bench flow
 
 all: netlists rtl layout
 
@@ -39,6 +39,10 @@ logic-bench: build/logic/trim_sar_tb.vvp build/logic/trim_sar_reset_tb.vvp
 	grep -q '^failures = [0-9][0-9]*$$' build/logic/trim_sar_tb.log
 	vvp -n build/logic/trim_sar_reset_tb.vvp >build/logic/trim_sar_reset_tb.log; status=$$?; cat build/logic/trim_sar_reset_tb.log; test $$status -eq 0
 	grep -q '^unknown_outputs = [0-9][0-9]*$$' build/logic/trim_sar_reset_tb.log
+
+# OpenROAD flow on trim_sar, work in build/flow
+flow:
+	$(PYTHON) flow/flow.py
 
 KIT_KLAYOUT := $(PDK_ROOT)/$(PDK)/libs.tech/klayout
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
