@@ -1,28 +1,9 @@
 motlane bias network loop gains
 .include ../spice/driver.spice
 
-* motlane_core and bias_network as in the driver, with the replica loop
-* opened at rep_b and the reference loop opened between pd and pg
-.subckt bias_network_open vbias vcc gnd b0 b1 b2 b3 b4 en rep_c rep_b feed sense cmp_bias iref iref_side pd pg
-xref vbias gnd pd pg ng cmp_bias reference
-xdac vbias gnd ng b0 b1 b2 b3 b4 en rep copy iref iref_side dac
-xbias vbias vcc gnd pg ng rep_c rep_b feed rep sense copy bias
-.ends bias_network_open
-
-.subckt motlane_core_open rf_in rf_out vcc vbias gnd iref en_in c0 c1 c2 c3 c4 cmp side_in rep_by rep_bx pd pg
-xcore col base rep_c rep_bx gnd hbt_core
-xrf rf_in rf_out vcc feed col base gnd rf_path
-xbias vbias vcc gnd b0 b1 b2 b3 b4 en rep_c rep_by feed sense cmp_bias iref iref_side pd pg bias_network_open
-xcmp vbias vcc gnd en cmp_bias sense iref cmp_raw comparator
-xbuf0 b0 c0 vcc gnd sg13g2_buf_1
-xbuf1 b1 c1 vcc gnd sg13g2_buf_1
-xbuf2 b2 c2 vcc gnd sg13g2_buf_1
-xbuf3 b3 c3 vcc gnd sg13g2_buf_1
-xbuf4 b4 c4 vcc gnd sg13g2_buf_1
-xbufen en en_in vcc gnd sg13g2_buf_1
-xbufside iref_side side_in vcc gnd sg13g2_buf_1
-xbufcmp cmp cmp_raw vcc gnd sg13g2_buf_1
-.ends motlane_core_open
+* motlane_core and bias_network with the replica loop opened at rep_b and
+* the reference loop opened between pd and pg
+.include ../spice/loops_open.spice
 
 vvcc vcc 0 {vdd}
 vvbias vbias 0 {vbias}
