@@ -195,7 +195,7 @@ Comparator too slow, with 0.17% systematic offset
    The first stage's output saturated and a 0.1 uA overdrive took 0.83 us. A 100 kohm rhigh across the first-stage load, a matched second stage and a larger tail fixed both. The half-LSB decision after an opposite 7-LSB step now takes 0.34 to 0.44 us.
 
 Search started before the bias network had settled
-   With the full bias network the core was still near 18 mA at the first decision, so the MSB went the wrong way (code 16, +3.1% at tt). The search starts at 4.25 us, after start-up.
+   With the full bias network the core was still near 18 mA at the first decision, so the MSB went the wrong way (code 16, +3.1% at tt). The search then started at 4.25 us, after start-up from a supply ramp. It now starts from the operating point with both rails up, as a part on a tester does, and test_en rises after one clock period of reset, which saves 3 us of the 10.5 us run. The code and current are unchanged at tt (code 14, +0.23% without mismatch) and slow_cold (code 27, 20.21 mA).
 
 ngspice failures that exit 0
    ngspice goes on when the vvp cannot be opened or a vector is missing. motlane.sim treats both as errors.
@@ -252,10 +252,10 @@ Short window of the compression bench not settled to 0.1%
    The long run of ``make long-window`` (1 us at the 2 ps step at P1dB drive at fast_cold, commit e9f93d4, extracted core, runs/long_window_fast_cold.txt) shows the core current in the 20 to 22 ns window 0.18% above its value at 0.5 us and at 1 us, which agree. The slow bias nodes move 0.03% or less and the output power 0.008 dB. The bench's own two-window check reads 0.044%, because the bias loop moves the current more slowly than its two last windows can show. The P1dB, Vce and PAE figures move by far less than their margins, but the short window does not meet the 0.1% that it must, so the item stands in signoff/pending. A settling time of about 0.5 us at the 2 ps step would cost some 25 times the compression bench's present transients, so the fix must come from a faster start, such as holding the slow nodes at their values from a long run at a coarse step, as the driver bench does.
 
 Two-tone run starts 1.1% away from the searched current at slow_cold
-   The two-tone run takes its operating point with the slow nodes of the bias network, the core and the comparator held at the end of the 7 us settle run. With the extracted core, the supply clamps and the cascoded sense copy, the core current in that operating point lies above the settle run's by 0.07% (fast_cold) to 1.1% (slow_cold) of target, and the 55 ns two-tone run then stays there (0.003% drift). The settle run itself is steady from 5 to 12 us at 20.21 mA at slow_cold, and holding every node of motlane_core but the feed, base and collector gives the same 20.44 mA, A settle run at a 0.2 ns step gives the same 20.21 mA, so the step of the coarse runs is not the cause, and the gap lies in the operating point that the held nodes give. The bench's own 1% check therefore stops the driver at slow_cold in the sign-off run of the CI clone, and rows imd3, driver_trim and driver_settled stand in signoff/pending until the cause is found. It is still open.
+   The driver bench compared i(vvcc) from 3.5 to 5 ns of the two-tone run with the searched current and read 20.44 mA against 20.21 mA at slow_cold (1.1% of target, over the bench's 1%). i(vvcc) at time zero of that run equals the settle run's to 0.01%. The logic's outputs are at code 0 in the operating point, because d_cosim evaluates nothing before the transient, and the kit output buffers then charge the 0.5 pF pin loads from zero over about 5 ns at slow_cold. That charge flows in the vcc pin and read as core current, while the choke's current, which is the array's collector current alone, stayed within 0.04% of its settled value. The bench now compares the choke current before the tones with the choke current at the end of the settle run, and the settle run's vcc current with the search. At slow_cold the driver bench then gives IMD3 -46.76 dBc, a trim error of +1.06% and a drift of 0.002% (`signoff sim signoff/motlane.toml driver --corner slow_cold -j 1`, extracted hbt_core, schematic bias cells).
 
 Settle run too short
-   A 4 us settle run ended inside the bias network's start-up. It runs 7 us.
+   A 4 us settle run from a supply ramp ended inside the bias network's start-up, so it ran 7 us. It now starts from the operating point with the rails up and runs 3 us, which gives the same current at slow_cold to 0.001% (20.212 mA against 20.212 mA after 7 us from the ramp) for 40 s of CPU in place of 180 s.
 
 CPU time per run
 ----------------

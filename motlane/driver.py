@@ -12,13 +12,17 @@ from motlane.raw import read_raw
 
 LOW, HIGH = 4.95e9, 5.05e9
 TONE_DBM = -20.0
-SETTLE_US = 7.0
+# from the operating point, where the logic's outputs still read code 0
+SETTLE_US = 3.0
 TONE_SETTLE_NS = 10.0
 WINDOWS = 2
 STEP_PS = 2.0
 # a stored code must give the same core current in mission mode as at the end of the search
 SAME_CURRENT_PCT = 1.0
 
+# the choke carries the array's collector current alone, while i(vvcc) also carries the
+# logic pins' charging current in the first nanoseconds after the operating point
+CHOKE = "i(l.xdut.xanalog.xrf.xlch.lcoil)"
 HELD = ("xdut.xanalog.xbias.", "xdut.xanalog.xcore.", "xdut.xanalog.xcmp.")
 TONE_START_NS = 5.0
 SLOW_NODES = ("i(vvcc)", "v(xdut.xanalog.xbias.rep)", "v(xdut.xanalog.xbias.pg)", "v(xdut.xanalog.feed)",
@@ -36,17 +40,13 @@ def tone_volts(dbm, resistance=50.0):
 
 def mission_netlist(code, tones):
     """Mission mode with load held high, so code_in reaches the DAC at once and clk may stay stopped."""
-    lines = ["* supplies"]
-    if tones:
-        lines += ["vvcc vcc 0 {vdd}", "vvbias vbias 0 {vbias}"]
-    else:
-        lines += ["vvcc vcc 0 pwl(0 0 0.2u {vdd})", "vvbias vbias 0 pwl(0 0 0.2u {vbias})"]
+    lines = ["* supplies", "vvcc vcc 0 {vdd}", "vvbias vbias 0 {vbias}"]
     lines += [
         "",
         "* tester, clk stopped low",
         "vclk clk_src 0 0",
         "rclk clk_src clk 50",
-        "vrst rst_src 0 pwl(0 0 0.1n 0 0.2n {vdd})" if tones else "vrst rst_src 0 pwl(0 0 0.5u 0 0.502u {vdd})",
+        "vrst rst_src 0 pwl(0 0 0.1n 0 0.2n {vdd})",
         "rrst rst_src rst_n 50",
         "vtest test_src 0 0",
         "rtest test_src test_en 50",
@@ -80,11 +80,12 @@ def settle_deck(folder, code):
         ".control\n",
         "set num_threads=1\n",
         "set filetype=ascii\n",
-        f"tran 1n {stop}u {stop - 0.02:.3f}u uic\n",
+        f"tran 1n {stop}u {stop - 0.02:.3f}u\n",
         "write settle.raw\n",
         "let timepoints = length(time)\n",
         "echo timepoints: $&timepoints\n",
         f"meas tran settle_icc avg i(vvcc) from={stop - 0.02:.3f}u to={stop}u\n",
+        f"meas tran settle_core avg {CHOKE} from={stop - 0.02:.3f}u to={stop}u\n",
         ".endc\n.end\n",
     ])
 
@@ -119,9 +120,9 @@ def tone_deck(folder, code, conditions):
         ".control\n",
         "set num_threads=1\n",
         "set filetype=ascii\n",
-        f"save v(rf_out) {' '.join(SLOW_NODES)}\n",
+        f"save v(rf_out) {CHOKE} {' '.join(SLOW_NODES)}\n",
         f"tran {STEP_PS}p {stop:g}n 0 {STEP_PS}p\n",
-        f"meas tran before_icc avg i(vvcc) from={TONE_START_NS - 1.5:g}n to={TONE_START_NS:g}n\n",
+        f"meas tran before_core avg {CHOKE} from={TONE_START_NS - 1.5:g}n to={TONE_START_NS:g}n\n",
         "write tones.raw\n",
         "let timepoints = length(time)\n",
         "echo timepoints: $&timepoints\n",
@@ -170,13 +171,15 @@ def run(folder):
 
     settle = sim.run(settle_deck(folder, code), folder, "settle")
     settled_ma = -reading(sim.parse(settle), "settle_icc") * 1e3
+    settled_core_ma = reading(sim.parse(settle), "settle_core") * 1e3
     conditions = initial_conditions(read_raw(folder / "settle.raw"))
+    if abs(settled_ma - search["core_ma"]) > SAME_CURRENT_PCT / 100 * trim.TARGET_MA:
+        raise DriverError(f"core current settled at {settled_ma:.3f} mA, the search ended at {search['core_ma']:.3f} mA")
 
     tones = sim.run(tone_deck(folder, code, conditions), folder, "tones")
-    before_ma = -reading(sim.parse(tones), "before_icc") * 1e3
-    for label, value in (("settled", settled_ma), ("before the tones", before_ma)):
-        if abs(value - search["core_ma"]) > SAME_CURRENT_PCT / 100 * trim.TARGET_MA:
-            raise DriverError(f"core current {label} is {value:.3f} mA, the search ended at {search['core_ma']:.3f} mA")
+    before_ma = reading(sim.parse(tones), "before_core") * 1e3
+    if abs(before_ma - settled_core_ma) > SAME_CURRENT_PCT / 100 * trim.TARGET_MA:
+        raise DriverError(f"array current before the tones is {before_ma:.3f} mA, settled {settled_core_ma:.3f} mA")
     tone_raw = read_raw(folder / "tones.raw")
     imd3, tone_dbm = two_tone_imd3(tone_raw)
     return {

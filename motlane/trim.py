@@ -16,8 +16,9 @@ COMPARATOR_BUDGET = 0.005
 REPLICA = "@n.xdut.xanalog.xbias.xbias.xmc.nsg13_hv_nmos[ids]"
 CLOCK_US = 1.0
 FIRST_EDGE_US = 0.25
-# the bias network needs about 4 us from the supply ramp to settle within 0.5 %
-START_US = FIRST_EDGE_US + 4 * CLOCK_US
+# the search starts from the operating point with both rails up, as on a tester,
+# so one clock period after reset is enough before test_en rises
+START_US = FIRST_EDGE_US + CLOCK_US
 
 
 PINS = ["co0", "co1", "co2", "co3", "co4", "done", "oor"]
@@ -49,10 +50,9 @@ def search_netlist(iref_ua=IREF_UA):
     """Sources and the driver for the test-mode search, without analysis."""
     edge = "2n"
     lines = [
-        "* supplies ramp from zero because the HBT model can stall at zero current,",
-        "* and the clock runs during reset because Icarus sees no falling rst_n at time zero",
-        "vvcc vcc 0 pwl(0 0 0.2u {vdd})",
-        "vvbias vbias 0 pwl(0 0 0.2u {vbias})",
+        "* the clock runs during reset because Icarus sees no falling rst_n at time zero",
+        "vvcc vcc 0 {vdd}",
+        "vvbias vbias 0 {vbias}",
         "",
         "* tester",
         f"vclk clk_src 0 pulse(0 {{vdd}} {FIRST_EDGE_US:g}u {edge} {edge} {0.5 * CLOCK_US - 0.002:g}u {CLOCK_US:g}u)",
@@ -99,7 +99,7 @@ def search_deck(folder, iref_ua=IREF_UA):
         ".control\n",
         "set num_threads=1\n",
         f"save v(vcc) i(vvcc) v(co0) v(co1) v(co2) v(co3) v(co4) v(done) v(oor) v(xdut.side) {REPLICA}\n",
-        f"tran 1n {stop + 0.05:.3f}u 0 1n uic\n",
+        f"tran 1n {stop + 0.05:.3f}u 0 1n\n",
         f"let replica = {REPLICA}\n",
         search_measures(),
         "let timepoints = length(time)\n",
