@@ -51,7 +51,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - With iref open every decision clears its bit, the search ends at code 0 with done high, and a die at s = 1.25 would pass a check of the final current alone.
      - minor
      - A search that went the same way at every decision makes one more comparison at code 0 or 31, out_of_range rises when it fails, and the trim procedure fails on out_of_range.
-     - A test of the trim procedure with iref missing at transistor level (tests/test_trim.py). The logic bench case is not built yet.
+     - A test of the trim procedure with iref missing at transistor level (tests/test_trim.py), and the logic bench's cases with iref missing and 30% high (row logic_bench).
    * - S1
      - The half-LSB cell was added to the sense copy, on the same side as the truncation of the search, so the result lands 0.5 to 1.5 LSB low (code 1 in place of 2 at fast_hot with s = 1.198).
      - serious
@@ -71,7 +71,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - A user stops clk outside test mode, and a synchronous load would then ignore the stored code.
      - moderate
      - load is sampled on the rising clk edge (one edge with load high stores code_in, and clk may then stop), and while load is high code_in also passes straight to the DAC.
-     - The driver bench's settle and two-tone runs apply the code with clk stopped and load high. Storing on one edge and then stopping clk was run in Icarus while the logic was written, but the logic bench that would keep that case is not built yet.
+     - The driver bench's settle and two-tone runs apply the code with clk stopped and load high. The logic bench stores four codes on one rising edge with load high, stops clk and checks that each code holds after load falls, and checks that a load pulse without an edge keeps the stored code (row logic_bench).
    * - S5
      - A part at s above 1.239 whose correct code is 0 has every decision cleared, so out_of_range rises and a good part is rejected.
      - moderate
@@ -113,7 +113,7 @@ The first cut of the whole driver was then run outside CI at the crossings, with
      - At code 31 the half-LSB cell, which could only sink from the sense node, left no comparison but a repeat of the fifth decision, so a good part whose right code is 31 was rejected, or a tester iref 30% high would have passed.
      - serious
      - trim_sar raises iref_side from a register at the fifth edge, a second switch steers the half-LSB sink onto the matched iref diode, and the comparator is sampled at the sixth edge.
-     - Transistor-level searches at tt (tests/test_trim.py): iref 62.5 uA ends at code 31 with out_of_range low, 65 uA raises out_of_range, and an open iref still fails. The dac bench prints the steered sink (steered_offset_pct). The logic bench case is not built yet.
+     - Transistor-level searches at tt (tests/test_trim.py): iref 62.0 uA ends at code 31 with out_of_range low, 65 uA raises out_of_range, and an open iref still fails. At 62.5 uA the check rejects a part whose core is 0.2% from 25 mA, because the replica reads 0.6% below a 16th of the core, so that search stays in as an expected failure and a listed miss (trim_code31_edge in signoff/pending). The dac bench prints the steered sink (steered_offset_pct). The logic bench runs good parts at codes 0 and 31 and parts just beyond each edge around a model of the analog (row logic_bench).
    * - C2
      - Turning off the follower's tail and source did not stop it, because its gate sits on the 60 pF compensation and its drain on vbias, and the cascode gate's bias of about 12.5 uA flowed into a vcc pin at 0 V.
      - serious
