@@ -46,26 +46,45 @@ rload rf_out 0 50
 .control
 set num_threads=1
 
-* trim: the code whose vcc current is nearest 20 mA
-let best=14
-let besterr=1
-let n=0
-while n < 32
-  alterparam code=$&n
+* trim: the code whose vcc current is nearest 20 mA. The DAC is monotonic,
+* so bisection finds the last code at or below 20 mA, and its neighbour above
+* is the other candidate.
+let best=0
+let trial=0
+let weight=16
+let below=0
+let above=0
+while weight >= 1
+  let trial=best+weight
+  alterparam code=$&trial
   reset
   op
-  let err=abs(-i(vvcc)-20m)
-  if err < besterr
-    let besterr=err
-    let best=n
+  if -i(vvcc) <= 20m
+    let best=trial
   end
   destroy
-  let n=n+1
+  let weight=weight/2
+end
+alterparam code=$&best
+reset
+op
+let below=-i(vvcc)
+destroy
+if best < 31
+  let trial=best+1
+  alterparam code=$&trial
+  reset
+  op
+  let above=-i(vvcc)
+  destroy
+  if above-20m < 20m-below
+    let best=trial
+  end
 end
 alterparam code=$&best
 echo "code = $&best"
 
-* power sweep, 20 ns to settle and a 2 ns window of ten periods
+* power sweep, 10 ns to settle and a 2 ns window of ten periods
 * results live in the const plot, which every tran plot can read
 setplot const
 let levels=vector(8)
@@ -86,7 +105,7 @@ while j < 8
   alterparam pav=$&level
   reset
   save v(rf_out)
-  tran 2p 22n 20n 2p
+  tran 2p 12n 10n 2p
   linearize v(rf_out)
   let vc=mean(v(rf_out)*cos(twopi*5e9*time))
   let vs=mean(v(rf_out)*sin(twopi*5e9*time))

@@ -40,21 +40,40 @@ vport2 rf_out 0 dc 0 ac 1 portnum 2 z0=50
 .control
 set num_threads=1
 
-* trim: the code whose vcc current is nearest 20 mA
-let best=14
-let besterr=1
-let n=0
-while n < 32
-  alterparam code=$&n
+* trim: the code whose vcc current is nearest 20 mA. The DAC is monotonic,
+* so bisection finds the last code at or below 20 mA, and its neighbour above
+* is the other candidate.
+let best=0
+let trial=0
+let weight=16
+let below=0
+let above=0
+while weight >= 1
+  let trial=best+weight
+  alterparam code=$&trial
   reset
   op
-  let err=abs(-i(vvcc)-20m)
-  if err < besterr
-    let besterr=err
-    let best=n
+  if -i(vvcc) <= 20m
+    let best=trial
   end
   destroy
-  let n=n+1
+  let weight=weight/2
+end
+alterparam code=$&best
+reset
+op
+let below=-i(vvcc)
+destroy
+if best < 31
+  let trial=best+1
+  alterparam code=$&trial
+  reset
+  op
+  let above=-i(vvcc)
+  destroy
+  if above-20m < 20m-below
+    let best=trial
+  end
 end
 alterparam code=$&best
 reset
