@@ -1,0 +1,39 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -80 -40 80 -40 {}
+L 4 80 -40 80 100 {}
+L 4 80 100 -80 100 {}
+L 4 -80 100 -80 -40 {}
+L 4 -20 -60 -20 -40 {}
+L 4 20 -60 20 -40 {}
+L 4 0 100 0 120 {}
+L 4 -100 0 -80 0 {}
+L 4 -100 20 -80 20 {}
+L 4 -100 40 -80 40 {}
+L 4 -100 60 -80 60 {}
+L 4 80 20 100 20 {}
+B 5 -22.5 -62.5 -17.5 -57.5 {name=vbias dir=inout}
+B 5 17.5 -62.5 22.5 -57.5 {name=vcc dir=inout}
+B 5 -2.5 117.5 2.5 122.5 {name=gnd dir=inout}
+B 5 -102.5 -2.5 -97.5 2.5 {name=en dir=inout}
+B 5 -102.5 17.5 -97.5 22.5 {name=ibias dir=inout}
+B 5 -102.5 37.5 -97.5 42.5 {name=sense dir=inout}
+B 5 -102.5 57.5 -97.5 62.5 {name=iref dir=inout}
+B 5 97.5 17.5 102.5 22.5 {name=out dir=inout}
+T {vbias} -20 -35 0 0 0.2 0.2 {hcenter=true}
+T {vcc} 20 -35 0 0 0.2 0.2 {hcenter=true}
+T {gnd} 0 85 0 0 0.2 0.2 {hcenter=true}
+T {en} -75 -4 0 0 0.2 0.2 {}
+T {ibias} -75 16 0 0 0.2 0.2 {}
+T {sense} -75 36 0 0 0.2 0.2 {}
+T {iref} -75 56 0 0 0.2 0.2 {}
+T {out} 75 16 0 1 0.2 0.2 {}
+T {@symname} 0 30 0 0 0.3 0.3 {hcenter=true vcenter=true}
+T {@name} -80 -55 0 0 0.2 0.2 {}
