@@ -6,7 +6,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists rtl layout kit-rules driver test clean long-window mismatch-driver crossings logic-bench
+.PHONY: all netlists rtl layout kit-rules driver test clean long-window mismatch-driver crossings logic-bench touchstone
 
 all: netlists rtl layout
 
@@ -94,6 +94,15 @@ crossings: build/.deps all
 	  for bench in dac trim; do \
 	    signoff sim signoff/records/crossings.toml $$bench --corner $(CROSSINGS) --samples 2 -j $(JOBS) --out build/records/crossings 2>&1 \
 	    | grep -E "^($$bench|row)" ; done; } > runs/crossings.txt
+
+# s2p of the driver at every corner, with the extracted hbt_core. A missed row still leaves
+# whole tables, so the target fails only when a corner's table is missing or garbled.
+TOUCHSTONE_CORNERS := tt,slow_cold,slow_hot,fast_cold,fast_hot
+
+touchstone: build/.deps all
+	signoff sim signoff/motlane.toml sparam --corner $(TOUCHSTONE_CORNERS) -j $(JOBS) --out build/records/touchstone; \
+	  status=$$?; test $$status -eq 0 || echo "signoff sim exited with $$status"
+	$(PYTHON) -m motlane.touchstone build/records/touchstone build/touchstone $(TOUCHSTONE_CORNERS)
 
 clean:
 	rm -rf build

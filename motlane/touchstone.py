@@ -1,0 +1,69 @@
+"""Touchstone files of the driver from the sparam bench's run folders."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .measure import MeasurementError, read_columns
+
+
+def write_s2p(table_path, s2p_path, comments=()):
+    # wrdata of s_1_1 s_2_1 s_1_2 s_2_2 repeats the frequency before each real and imaginary pair,
+    # and that order is also the Touchstone order of a two-port
+    table = read_columns(table_path, 12)
+    frequency = table[:, 0]
+    for index in range(1, 4):
+        if not np.allclose(table[:, 3 * index], frequency):
+            raise MeasurementError(f"{table_path}: the four columns of frequency disagree")
+    if np.any(np.diff(frequency) <= 0):
+        raise MeasurementError(f"{table_path}: frequency does not rise")
+
+    lines = [f"! {comment}" for comment in comments]
+    lines.append("# GHz S RI R 50")
+    for row in table:
+        values = [row[0] / 1e9] + [row[3 * index + part] for index in range(4) for part in (1, 2)]
+        lines.append(" ".join(f"{value:.9g}" for value in values))
+
+    s2p_path = Path(s2p_path)
+    s2p_path.parent.mkdir(parents=True, exist_ok=True)
+    s2p_path.write_text("\n".join(lines) + "\n")
+    return s2p_path
+
+
+def comments(folder, corner):
+    # signoff notes in each run's cells.spice whether a cell is its extracted layout
+    cells = folder / "cells.spice"
+    if not cells.is_file():
+        raise MeasurementError(f"{cells}: no such file")
+    if "* hbt_core, extracted by Magic" in cells.read_text().splitlines():
+        core = "hbt_core is its extracted layout (Magic, capacitance only)"
+    else:
+        core = "hbt_core is its schematic"
+    return [f"motlane driver, sparam bench (benches/sparam.sp) at corner {corner}, bias trimmed in the deck",
+            f"{core}, the rest of the driver is schematic",
+            "port 1 rf_in, port 2 rf_out, 50 ohm"]
+
+
+def main(argv):
+    if len(argv) != 3:
+        print("usage: python3 -m motlane.touchstone RECORDS OUTPUT CORNER[,CORNER...]", file=sys.stderr)
+        return 2
+    records, output, corners = Path(argv[0]), Path(argv[1]), argv[2].split(",")
+    status = 0
+    for corner in corners:
+        target = output / f"motlane_{corner}.s2p"
+        target.unlink(missing_ok=True)
+        folder = records / "spec" / "sparam" / corner
+        try:
+            write_s2p(folder / "sparam.txt", target, comments(folder, corner))
+        except MeasurementError as error:
+            print(f"error: {error}", file=sys.stderr)
+            status = 1
+            continue
+        print(f"wrote {target}")
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
