@@ -353,3 +353,28 @@ The command bench exits non-zero when iverilog or vvp fails, when the simulation
 
 Comparator model without delay
    The settling delay was first a module parameter of realtime type with the default 800ns. Icarus 13 reads a time literal as a parameter's default as zero, so the comparator answered at once and a model with 1.2 us of settling still passed. The delay is a localparam, and with 1.2 us the bench now reports 212 failed checks of 2300.
+
+Views for integration
+---------------------
+
+Each leaf cell in xschem/ has a symbol beside its schematic (hbt_core.sym, bias.sym, reference.sym, dac.sym and comparator.sym), so that a parent schematic can place the cell and netlist it hierarchically with the project's xschemrc. The symbols are subcircuit symbols whose pins carry the names, directions and order of the schematic's ports, which are all iopin. Supplies sit on the top edge and gnd on the bottom, and the other pins on the sides, on a 20-unit grid. The symbol's pin order is the order of the ``.subckt`` line, so the netlists of ``make netlists`` are the same with the symbols present. tests/test_symbols.py compares each symbol's pins with its schematic and netlists a generated schematic under build/symbol_check that places every symbol with a label on each pin, then checks each instance line against the ``.subckt`` line in build/xschem.
+
+``make touchstone`` runs the sparam bench at the five corners (tt, slow_cold, slow_hot, fast_cold and fast_hot) into build/records/touchstone and writes build/touchstone/motlane_CORNER.s2p from each corner's sparam.txt with ``python3 -m motlane.touchstone``. Each file holds the driver's two-port from rf_in (port 1) to rf_out (port 2), 0.5 to 20 GHz in 25 MHz steps, as real and imaginary parts in GHz against 50 ohm, with the bias trimmed as the bench trims it. The hbt_core inside is its extracted layout (capacitance only) and the rest of the driver is schematic. Each file's comment lines name the bench, the corner and the form of hbt_core, which the converter takes from the run's netlist of cells. A corner whose sparam.txt is missing or garbled gets no file and fails the target. A row that the run misses (signoff sim judges gain_peak at every corner it is given) does not stop the target, because the tables are whole. JOBS bounds the cores of the run (default 2).
+
+Read back with scikit-rf, the files of ``make touchstone JOBS=1`` at commit 28801f2 (extracted hbt_core) give the gain at 5.0 GHz below, equal to the sparam bench's own gain figure at each corner. The run took 244 s of CPU for the five corners on one core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - \|S21\| at 5.0 GHz (dB)
+   * - tt
+     - 11.96
+   * - slow_cold
+     - 11.95
+   * - slow_hot
+     - 10.10
+   * - fast_cold
+     - 13.16
+   * - fast_hot
+     - 11.55
