@@ -45,6 +45,9 @@ rload rf_out 0 50
 
 .control
 set num_threads=1
+* every operating point of the core ends in gmin stepping, so skip the
+* direct iterations that fail first
+option noopiter
 
 * trim: the code whose vcc current is nearest 20 mA. The DAC is monotonic,
 * so bisection finds the last code at or below 20 mA, and its neighbour above

@@ -35,6 +35,9 @@ rload rf_out 0 50
 
 .control
 set num_threads=1
+* every operating point of the core ends in gmin stepping, so skip the
+* direct iterations that fail first
+option noopiter
 let target = 20m
 let core = vector(32)
 let replica = vector(32)

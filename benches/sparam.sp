@@ -39,6 +39,9 @@ vport2 rf_out 0 dc 0 ac 1 portnum 2 z0=50
 
 .control
 set num_threads=1
+* every operating point of the core ends in gmin stepping, so skip the
+* direct iterations that fail first
+option noopiter
 
 * trim: the code whose vcc current is nearest 20 mA. The DAC is monotonic,
 * so bisection finds the last code at or below 20 mA, and its neighbour above

@@ -258,7 +258,7 @@ Settle run too short
    A 4 us settle run from a supply ramp ended inside the bias network's start-up, so it ran 7 us. It now starts from the operating point with the rails up and runs 3 us, which gives the same current at slow_cold to 0.001% (20.212 mA against 20.212 mA after 7 us from the ramp) for 40 s of CPU in place of 180 s.
 
 Operating points of the bias trim inside the decks
-   Every operating point of the driver core needs dynamic gmin stepping (about 700 Newton iterations, 1 to 1.5 s), because direct Newton iteration sends the HBTs' temperature limiting to NaN from the default start. A dc sweep of the code does no better, since every point steps gmin again (20,155 iterations for 32 codes). The sparam and compression decks therefore find the code whose vcc current is nearest 20 mA by bisection over the monotonic DAC and one comparison with the next code, in seven operating points in place of 32. The codes and currents are unchanged at tt and slow_cold (codes 14 and 26, 20.045 and 19.969 mA), and the sparam bench takes 17 s of CPU per run in place of 47 s (`signoff sim signoff/motlane.toml sparam --corner tt,slow_cold -j 2`).
+   Every operating point of the driver core needs dynamic gmin stepping (about 700 Newton iterations, 1 to 1.5 s), because direct Newton iteration sends the HBTs' temperature limiting to NaN from the default start. A dc sweep of the code does no better, since every point steps gmin again (20,155 iterations for 32 codes). The sparam and compression decks therefore find the code whose vcc current is nearest 20 mA by bisection over the monotonic DAC and one comparison with the next code, in seven operating points in place of 32. The codes and currents are unchanged at tt and slow_cold (codes 14 and 26, 20.045 and 19.969 mA), and the sparam bench takes 17 s of CPU per run in place of 47 s (`signoff sim signoff/motlane.toml sparam --corner tt,slow_cold -j 2`). The dac, sparam and compression decks also set noopiter, which skips the direct iterations that fail before gmin stepping. The dac bench then takes 24 s in place of 43 s at tt without mismatch, and sparam 14 s, with every printed figure unchanged (`signoff sim signoff/motlane.toml dac --corner tt --samples 0 -j 1`).
 
 Power sweep settling
    The eight levels of the compression bench each ran 22 ns at a 2 ps step and measured the last 2 ns. With 10 ns of settling the gains at tt move by at most 0.008 dB and P1dB by 0.015 dB (output P1dB 5.050 dBm against 5.065 dBm, PAE 11.06% against 11.09%, peak Vce and the settled-window drift unchanged), for 5.5 min of CPU in place of about 10 min. A 4 ps step with 10 ns of settling took 4.0 min but moved the gains by up to 0.07 dB and P1dB by 0.17 dB, so the step stays at 2 ps. The rerun at P1dB drive keeps its 22 ns and its two windows. The figures come from `signoff sim` of copies of the deck at tt (extracted hbt_core), against the compression run at tt of the clean-clone CI run of a28c7dc.
