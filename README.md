@@ -101,7 +101,7 @@ A search that went the same way at every decision ends at code 0 or 31 and makes
 
 For the check at code 31, trim_sar raises iref_side from a register at the edge of the fifth decision, while the code stays at 31. In the DAC it opens the sense path of the half-LSB sink and closes a second sg13_hv switch onto iref, whose comparator diode matches the sense diode, so taking half an LSB from iref is the same as adding it to the sense copy. The comparator is sampled at the next rising edge, where done and out_of_range rise and iref_side falls again. iref_side is low in mission mode and at every other time, and a fall of test_en during the check clears it at the next clock edge.
 
-At typical, code 31 gives a core current of 24.95 mA, so a tester that asks for 25 mA (iref 62.5 uA) gets code 31 with out_of_range low, and iref 30% above nominal (65 uA) raises out_of_range. The transistor-level tests in tests/test_trim.py run both searches on the schematic at tt without mismatch, beside the search with iref left open. Code 31 is the right answer only for s at or below about 0.805, below the corners' spread, so the sampled trim rows never reach it.
+At typical without mismatch, iref 62.0 uA ends at code 31 with out_of_range low, and iref 65 uA raises out_of_range (tests/test_trim.py, transistor level, beside the search with iref left open). At 62.5 uA, where code 31 gives a core within 0.2% of 25 mA, the check rejects the part, because the replica reads 0.6% below a 16th of the core and the check compares the replica. That test stays in as an expected failure and is listed in signoff/pending (trim_code31_edge). Code 31 is the right answer only for s at or below about 0.805, below the corners' spread, so the sampled trim rows never reach it. The logic bench runs the same edge cases around a model of the analog.
 
 The trim bench also prints the replica current's distance from its target (25 x iref, 1.25 mA nominal) in LSBs, with the LSB taken from the s that the final code and current give, and rounding_margin_lsb, the margin left to half an LSB plus the comparator's budget of 0.5% of target. Row trim_rounding holds that margin at or above zero.
 
