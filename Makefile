@@ -6,7 +6,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists rtl layout kit-rules driver test clean long-window mismatch-driver crossings
+.PHONY: all netlists rtl layout kit-rules driver test clean long-window mismatch-driver crossings model-sweeps model-window model-plots
 
 all: netlists rtl layout
 
@@ -77,6 +77,29 @@ crossings: build/.deps all
 	  for bench in dac trim; do \
 	    signoff sim signoff/records/crossings.toml $$bench --corner $(CROSSINGS) --samples 2 -j $(JOBS) --out build/records/crossings 2>&1 \
 	    | grep -E "^($$bench|row)" ; done; } > runs/crossings.txt
+
+# two-tone sweeps of the behavioural model, each on the parameters of the model bench at its corner;
+# make -j2 model-sweeps runs two corners at once
+MODEL_CORNERS := tt slow_cold slow_hot fast_cold fast_hot
+
+model-sweeps: $(MODEL_CORNERS:%=model-sweep-%)
+
+model-sweep-%: build/.deps all
+	@mkdir -p runs
+	{ echo "Made by make model-sweep-$* at commit $$(git rev-parse --short HEAD): signoff sim signoff/motlane.toml model --corner $* -j 1, then python3 -m motlane.model sweep on its parameters"; \
+	  signoff sim signoff/motlane.toml model --corner $* -j 1 --out build/records/model_$* 2>&1 | grep -E '^(model|row)' ; \
+	  echo; $(PYTHON) -m motlane.model sweep build/records/model_$*/spec/model/$*/model_parameters.json \
+	  build/records/model_$*/spec/model/$*/transistor_points.json 2>&1 ; } > runs/model_sweep_$*.txt
+
+# the one 20 ns window of the model bench's two-tone run against a second one after it
+model-window: build/.deps all
+	@mkdir -p runs
+	{ echo "Made by make model-window at commit $$(git rev-parse --short HEAD): signoff sim signoff/motlane.toml model --corner tt --at windows=2"; \
+	  signoff sim signoff/motlane.toml model --corner tt --at windows=2 -j 1 --out build/records/model_window 2>&1 \
+	  | grep -E '^(model|row)' ; } > runs/model_window_tt.txt
+
+model-plots: build/.deps
+	$(PYTHON) -m motlane.plots model runs doc/plots
 
 clean:
 	rm -rf build

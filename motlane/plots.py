@@ -1,4 +1,8 @@
-"""Datasheet plots from the run folders of a sign-off run (python3 -m motlane.plots RUN_FOLDER OUTPUT_FOLDER)."""
+"""Datasheet plots from the run folders of a sign-off run, or from the model's sweep records.
+
+    python3 -m motlane.plots RUN_FOLDER OUTPUT_FOLDER
+    python3 -m motlane.plots model RECORD_FOLDER OUTPUT_FOLDER
+"""
 
 import sys
 from pathlib import Path
@@ -72,7 +76,71 @@ def spectrum_plot(spec, output):
     figure.savefig(output / "two_tone.png", dpi=90)
 
 
+def read_sweep_record(path):
+    """Tables of a model sweep record (runs/model_sweep_CORNER.txt): model rows, transistor points, noise figure."""
+    path = Path(path)
+    if not path.is_file():
+        raise measure.MeasurementError(f"{path}: no such file")
+    tables, current = {"model": [], "transistors": [], "noise": []}, None
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words:
+            current = None
+        elif words[0] in ("tone_dbm", "frequency_ghz"):
+            current = "noise" if words[0] == "frequency_ghz" else "transistors" if "(transistors" in line else "model"
+        elif current is not None:
+            try:
+                tables[current].append([float(word) for word in words])
+            except ValueError:
+                raise measure.MeasurementError(f"{path}:{number}: not a number in {line.strip()!r}") from None
+    if not tables["model"] or not tables["noise"]:
+        raise measure.MeasurementError(f"{path}: holds no sweep or no noise figure")
+    return {name: np.array(rows) for name, rows in tables.items()}
+
+
+def model_plots(records, output):
+    """IMD3 and OIP3 against drive with the transistor points, and the noise figure against frequency."""
+    found = [(corner, records / f"model_sweep_{corner}.txt") for corner in CORNERS]
+    found = [(corner, path) for corner, path in found if path.is_file()]
+    if not found:
+        raise measure.MeasurementError(f"{records}: no model sweep records")
+    figure, (imd3_axis, oip3_axis) = plt.subplots(2, 1, figsize=(6, 5.5), sharex=True)
+    noise_figure, noise_axis = plt.subplots(figsize=(6, 3.2))
+    for index, (corner, path) in enumerate(found):
+        colour = f"C{index}"
+        try:
+            tables = read_sweep_record(path)
+        except measure.MeasurementError:
+            continue
+        model, points, noise = tables["model"], tables["transistors"], tables["noise"]
+        imd3_axis.plot(model[:, 0], model[:, 2], color=colour, label=f"{corner}, model")
+        oip3_axis.plot(model[:, 0], model[:, 3], color=colour, label=f"{corner}, model")
+        if len(points):
+            imd3_axis.plot(points[:, 0], points[:, 2], "o", color=colour, label=f"{corner}, transistors")
+            oip3_axis.plot(points[:, 0], points[:, 3], "o", color=colour)
+        noise_axis.plot(noise[:, 0], noise[:, 1], color=colour, label=corner)
+    imd3_axis.axhline(-35, color="grey", linewidth=0.8, linestyle="--")
+    imd3_axis.set_ylabel("IMD3 (dBc)")
+    oip3_axis.set_ylabel("OIP3 (dBm)")
+    oip3_axis.set_xlabel("available power per tone (dBm)")
+    imd3_axis.legend(fontsize=6, ncol=2)
+    for axis in (imd3_axis, oip3_axis, noise_axis):
+        axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(output / "model_two_tone.png", dpi=80)
+    noise_axis.set_xlabel("frequency (GHz)")
+    noise_axis.set_ylabel("noise figure (dB)")
+    noise_axis.legend(fontsize=7)
+    noise_figure.tight_layout()
+    noise_figure.savefig(output / "model_noise.png", dpi=80)
+
+
 def main(argv):
+    if len(argv) == 3 and argv[0] == "model":
+        output = Path(argv[2])
+        output.mkdir(parents=True, exist_ok=True)
+        model_plots(Path(argv[1]), output)
+        return 0
     if len(argv) != 2:
         print(__doc__, file=sys.stderr)
         return 2
