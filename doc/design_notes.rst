@@ -312,3 +312,98 @@ Measured in the sign-off run that ``.ci/run`` made on a clean clone of commit e9
      - 
 
 The whole ``.ci/run`` took 28.1 minutes of wall time and 188.8 CPU-minutes (user and system time of the run and its children) on that clone, and 25.5 minutes and 183.5 CPU-minutes on a clean clone of b92fdef with the machine to itself for most of the run. A clean clone of a28c7dc, with the same figures, took 31.9 minutes and 240.9 CPU-minutes, its trim searches costing 137 s of CPU each in place of 99 s on the same machine, so the time of a run varies by a third from run to run here. All three are over the 25 minutes and 150 CPU-minutes that CI must keep to, so the item stands in signoff/pending. The trim search is the largest share. Its 4 us wait for the bias network to start before the first decision costs 40% of each search, and the extracted core and the supply clamps raised its cost per time point from about 5 to 8 ms (13,350 points). The driver repeats the same search before its settle and two-tone runs.
+
+Behavioural model
+-----------------
+
+The model (motlane/model.py) treats the driver as a memoryless bandpass nonlinearity. A tone of amplitude A, the voltage that its available power gives across a matched 50 ohm load, leaves the output with amplitude \|G(A)\| A. The complex gain G(A) is S21 at 5.0 GHz times the single-tone AM-AM and AM-PM of the transistors, normalised to their small-signal value and interpolated by a cubic spline in A². Below the lowest single-tone level the gain runs straight in A² through the two lowest levels, so the products rise 3 dB per dB there. Two tones form the envelope x = a1 exp(-jθ) + a2 exp(jθ), the output envelope is G(\|x\|) x, and its components at exp(-3jθ) and exp(3jθ) are the third-order products. IMD3 is the larger product against the weaker tone. The remaining figures follow the specification's equations.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Equation
+   * - OIP3 and IMD3
+     - IMD3 = 2 (Pout - OIP3), with Pout the weaker tone's output power
+   * - dynamic range, 1 MHz
+     - DR = [2 OIP3 - 2 (10 log(kTB) + NF + G)] / 3, kTB at 290 K (-113.975 dBm)
+   * - noise figure
+     - F = 1 + (vn² / (4 k T Rs) - 1) T / 290 K, with vn the input-referred noise of the .noise run at the corner's temperature T
+   * - output P1dB
+     - output power where \|G(A)\| is 1 dB below \|S21\|
+
+The model bench (motlane/model_bench.py, bench model) takes every parameter from motlane_core at its own corner, wired as the compression bench wires it, and writes them to model_parameters.json in its run folder. A bisection over the DAC code finds the first code whose vcc current reaches 20 mA and keeps it or the code below, whichever lies nearer, in 7 operating points in place of the compression bench's 32. It gave the same code as the search over all 32 codes at all five corners (14, 26, 21, 6 and 2 at tt, slow_cold, slow_hot, fast_cold and fast_hot). At that code an ac run gives S21 at 5.0 GHz, two .noise runs with the Sparse solver give the noise figure at 5.0 GHz with every device's contribution and its spectrum from 2 to 8 GHz, and eight single-tone transients at -30, -20, -15, -10, -6, -3, 0 and +3 dBm give G(A). Each single tone runs 12 ns at a 2 ps step and is read over its last 2 ns, which differs from the 2 ns before it by at most 0.007 dB in gain at every corner. The bench then runs two tones at -20 dBm each on the transistors for 30 ns and reads IMD3 over the last 20 ns. The parameters include no two-tone run.
+
+The figures below come from the model bench at each corner, with the extracted hbt_core inside the schematics of the other blocks (``make model-sweeps`` at commit 8b82910, records runs/model_sweep_CORNER.txt). Model figures are marked as such, and the transistor IMD3 comes from the bench's own two-tone run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - IMD3, model (dBc)
+     - IMD3, transistors (dBc)
+     - Difference (dB)
+     - OIP3, model (dBm)
+     - Gain, model (dB)
+     - P1dB, model (dBm)
+     - NF, model (dB)
+     - DR, model (dB)
+   * - tt
+     - -47.43
+     - -47.58
+     - 0.15
+     - 15.56
+     - 11.96
+     - 5.13
+     - 4.05
+     - 75.69
+   * - slow_cold
+     - -46.35
+     - -46.48
+     - 0.13
+     - 15.01
+     - 11.95
+     - 4.05
+     - 3.53
+     - 75.67
+   * - slow_hot
+     - -47.99
+     - -48.35
+     - 0.35
+     - 13.99
+     - 10.10
+     - 3.55
+     - 5.29
+     - 75.06
+   * - fast_cold
+     - -46.02
+     - -46.06
+     - 0.04
+     - 16.05
+     - 13.16
+     - 5.51
+     - 3.19
+     - 75.78
+   * - fast_hot
+     - -47.21
+     - -47.36
+     - 0.15
+     - 15.04
+     - 11.55
+     - 4.84
+     - 4.73
+     - 75.16
+
+The model meets the specification's 2 dB at typical with 0.15 dB, and its OIP3 of +15.6 dBm meets the stretch row's +12 dBm. The bench took 297 to 393 s of ngspice CPU per corner in these runs, against a budget of 6 minutes. At tt that is 14 s for the trim, ac and noise runs, 216 s for the single tones and 67 s for the two tones. The hot corners cost the most. The sweeps from -50 to -5 dBm per tone put the model's IMD3 at -35 dBc near -14 dBm per tone at tt, and are drawn with the transistor points in doc/plots/model_two_tone.png. The noise figure against frequency is in doc/plots/model_noise.png.
+
+Poly resistors in .noise
+   The kit's rppd and rsil are r3_cmc devices loaded through OSDI. The per-device contributions of the .noise run list body and end-resistance thermal noise for each of them, and the bench fails when either kind is absent or silent. At tt at 5.0 GHz the 26 rppd resistors (base resistors of array and replica, feedback and cold-end damping) give 41.6% of the output noise power and the 26 rsil resistors 0.74%. The rsil share is small because each ballast is bypassed by its 15 pF capacitor at 5.0 GHz.
+
+Polynomial fit of the AM-AM curve
+   A least-squares polynomial in A² through all eight single-tone levels put the model's IMD3 at tt 1.3 dB (fourth order) or 0.8 dB (fifth order) from the transistors in a first exploration on the same single-tone points, because the strongly compressed levels bend the fit near small signal, where the products are made. A second-order fit through the four lowest levels came within 0.3 dB but has no compression curve for the sweeps. The gain is therefore interpolated through every level, which keeps the small-signal curvature of the lowest levels and follows compression up to +3 dBm.
+
+Window of the two-tone run
+   A 50 ns two-tone run at tt gave -47.58 dBc over 10 to 30 ns and -47.59 dBc over 30 to 50 ns in the first exploration, so one 20 ns window after 10 ns of settling is kept. ``make model-window`` repeats the comparison with the bench itself (runs/model_window_tt.txt). Halves of a window cannot be compared, since 10 ns holds 49.5 and 50.5 periods of the tones. Their mean vcc currents then differ by 0.36% through the RF ripple alone.
+
+Bench bring-up
+   The first bisection stopped on a missing vector, because ngspice keeps a vector that is first assigned after an analysis in that analysis's plot, which destroy removes. The vectors of the search are now made before the first analysis. A .noise run over a span leaves its integrated-noise plot current, so each noise plot is selected by name before it is written.
