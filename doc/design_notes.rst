@@ -403,7 +403,7 @@ Polynomial fit of the AM-AM curve
    A least-squares polynomial in A² through all eight single-tone levels put the model's IMD3 at tt 1.3 dB (fourth order) or 0.8 dB (fifth order) from the transistors in a first exploration on the same single-tone points, because the strongly compressed levels bend the fit near small signal, where the products are made. A second-order fit through the four lowest levels came within 0.3 dB but has no compression curve for the sweeps. The gain is therefore interpolated through every level, which keeps the small-signal curvature of the lowest levels and follows compression up to +3 dBm.
 
 Window of the two-tone run
-   A 50 ns two-tone run at tt gave -47.58 dBc over 10 to 30 ns and -47.59 dBc over 30 to 50 ns in the first exploration, so one 20 ns window after 10 ns of settling is kept. ``make model-window`` repeats the comparison with the bench itself (runs/model_window_tt.txt). Halves of a window cannot be compared, since 10 ns holds 49.5 and 50.5 periods of the tones. Their mean vcc currents then differ by 0.36% through the RF ripple alone.
+   A 50 ns two-tone run at tt gave -47.58 dBc over 10 to 30 ns and -47.59 dBc over 30 to 50 ns in the first exploration, so one 20 ns window after 10 ns of settling is kept. ``make model-window`` repeats the comparison with the bench itself (runs/model_window_tt.txt, commit 8b82910), in which the window from 30 to 50 ns reads 0.009 dB from the one before it. Halves of a window cannot be compared, since 10 ns holds 49.5 and 50.5 periods of the tones. Their mean vcc currents then differ by 0.36% through the RF ripple alone.
 
 Bench bring-up
    The first bisection stopped on a missing vector, because ngspice keeps a vector that is first assigned after an analysis in that analysis's plot, which destroy removes. The vectors of the search are now made before the first analysis. A .noise run over a span leaves its integrated-noise plot current, so each noise plot is selected by name before it is written.
