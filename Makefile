@@ -6,7 +6,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists rtl layout kit-rules driver test clean long-window mismatch-driver crossings logic-bench flow touchstone model-sweeps model-window model-plots
+.PHONY: all netlists rtl layout kit-rules driver test clean long-window mismatch-driver crossings logic-bench flow touchstone model-sweeps model-window model-plots fault-model
 
 all: netlists rtl layout
 
@@ -127,6 +127,20 @@ model-window: build/.deps all
 	{ echo "Made by make model-window at commit $$(git rev-parse --short HEAD): signoff sim signoff/motlane.toml model --corner tt --at windows=2"; \
 	  signoff sim signoff/motlane.toml model --corner tt --at windows=2 -j 1 --out build/records/model_window 2>&1 \
 	  | grep -E '^(model|row)' ; } > runs/model_window_tt.txt
+
+# the circuit fault that moves the model: the model bench at tt on the committed tree and
+# on a copy with the patch applied
+MODEL_FAULT := tests/faults/feedback_resistor_length.patch
+
+fault-model: build/.deps all
+	rm -rf build/records/fault_copy && mkdir -p build/records/fault_copy runs
+	git archive HEAD | tar -x -C build/records/fault_copy
+	cd build/records/fault_copy && git apply $(CURDIR)/$(MODEL_FAULT) && $(MAKE) -s all >/dev/null
+	{ echo "Made by make fault-model at commit $$(git rev-parse --short HEAD): signoff sim signoff/motlane.toml model --corner tt -j 1, on the tree and on a copy with $(MODEL_FAULT) applied"; \
+	  echo "without the fault:"; \
+	  signoff sim signoff/motlane.toml model --corner tt -j 1 --out build/records/fault_model_clean 2>&1 | grep -E '^(model|row)' ; \
+	  echo "with the fault:"; \
+	  cd build/records/fault_copy && signoff sim signoff/motlane.toml model --corner tt -j 1 --out $(CURDIR)/build/records/fault_model 2>&1 | grep -E '^(model|row)' ; } > runs/fault_feedback_model.txt
 
 model-plots: build/.deps
 	$(PYTHON) -m motlane.plots model runs doc/plots
