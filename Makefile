@@ -135,7 +135,8 @@ MODEL_FAULT := tests/faults/feedback_resistor_length.patch
 fault-model: build/.deps all
 	rm -rf build/records/fault_copy && mkdir -p build/records/fault_copy runs
 	git archive HEAD | tar -x -C build/records/fault_copy
-	cd build/records/fault_copy && git apply $(CURDIR)/$(MODEL_FAULT) && $(MAKE) -s all >/dev/null
+# patch, not git apply, because git apply inside this repository's build folder skips the paths silently
+	cd build/records/fault_copy && patch -p1 --quiet --forward <$(CURDIR)/$(MODEL_FAULT) && ! diff -q spice/rf_path.spice $(CURDIR)/spice/rf_path.spice >/dev/null && $(MAKE) -s all >/dev/null
 	{ echo "Made by make fault-model at commit $$(git rev-parse --short HEAD): signoff sim signoff/motlane.toml model --corner tt -j 1, on the tree and on a copy with $(MODEL_FAULT) applied"; \
 	  echo "without the fault:"; \
 	  signoff sim signoff/motlane.toml model --corner tt -j 1 --out build/records/fault_model_clean 2>&1 | grep -E '^(model|row)' ; \
