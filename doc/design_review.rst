@@ -41,7 +41,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - The envelope short at the bases does not act on IMD3 (the ballasts dominate the envelope impedance), and its 80 pF or more puts a pole near 10 MHz inside the bias loop.
      - moderate
      - The claim is withdrawn. The coil's cold end is decoupled for 5 GHz only, and the replica node's compensation is sized for 60 degrees at slow_cold.
-     - Row loop_stability at every corner (loops bench). Row model_imd3 is not built yet.
+     - Row loop_stability at every corner (loops bench). Row model_imd3 compares the memoryless model, whose envelope sees no baseband impedance, with a two-tone transistor run at tt (0.15 dB apart in the model-sweep records), and rows imd3 and imd3_typical hold the transistors at every corner.
    * - R7
      - A fixed half-LSB threshold does not scale with s, so the error window reaches -1.1% at fast_hot.
      - minor
