@@ -21,24 +21,28 @@ CORNERS = ["tt", "slow_cold", "slow_hot", "fast_cold", "fast_hot"]
 
 
 def sparam_plot(spec, output):
-    figure, (gain_axis, k_axis) = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
-    for corner in CORNERS:
+    figure, (gain_axis, match_axis, k_axis) = plt.subplots(3, 1, figsize=(6, 6.5), sharex=True)
+    for index, corner in enumerate(CORNERS):
         path = spec / "sparam" / corner / "sparam.txt"
         if not path.is_file():
             continue
         table = measure.read_columns(path, 12)
         frequency = table[:, 0] / 1e9
-        s11, s21, s12, s22 = (table[:, 3 * index + 1] + 1j * table[:, 3 * index + 2] for index in range(4))
+        s11, s21, s12, s22 = (table[:, 3 * column + 1] + 1j * table[:, 3 * column + 2] for column in range(4))
         k, _ = measure.rollett(s11, s21, s12, s22)
-        gain_axis.plot(frequency, 20 * np.log10(np.abs(s21)), label=corner)
-        k_axis.plot(frequency, k, label=corner)
+        color = f"C{index}"
+        gain_axis.plot(frequency, 20 * np.log10(np.abs(s21)), color=color, label=corner)
+        match_axis.plot(frequency, 20 * np.log10(np.abs(s11)), color=color)
+        match_axis.plot(frequency, 20 * np.log10(np.abs(s22)), color=color, linestyle="--")
+        k_axis.plot(frequency, k, color=color, label=corner)
     gain_axis.set_ylabel("|S21| (dB)")
+    match_axis.set_ylabel("S11, S22 dashed (dB)")
     k_axis.set_ylabel("Rollett K")
     k_axis.set_ylim(0, 10)
     k_axis.axhline(1, color="grey", linewidth=0.8)
     k_axis.set_xlabel("frequency (GHz)")
     gain_axis.legend(fontsize=7)
-    for axis in (gain_axis, k_axis):
+    for axis in (gain_axis, match_axis, k_axis):
         axis.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(output / "sparam.png", dpi=90)
