@@ -56,7 +56,7 @@ The driver bench stopped at slow_cold on its own check that the two-tone run sta
 
 ## Setting up and running
 
-The project needs the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), ngspice 45 with its XSPICE code models and d_cosim, Icarus Verilog 13, xschem, Magic and KLayout with its Python module, Python 3.11, and signoff, the project's sign-off tool. Only a SIGNOFF PASS on the last line of a `signoff run` is signed off. An OPEN verdict means that everything that failed is on the pending list.
+The project needs the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), ngspice 45 with its XSPICE code models and d_cosim, Icarus Verilog 13, xschem, Magic and KLayout with its Python module, OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow) with OpenROAD and Yosys, Python 3.11, and signoff, the project's sign-off tool. Only a SIGNOFF PASS on the last line of a `signoff run` is signed off. An OPEN verdict means that everything that failed is on the pending list.
 
 | Command | What it does |
 |---|---|
@@ -66,6 +66,13 @@ The project needs the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), ngspi
 | `make long-window` | one 2 us run of the compression bench at P1dB drive at fast_cold, recorded in runs/long_window_fast_cold.txt |
 | `make mismatch-driver` | the whole driver with four fixed-seed mismatch samples at tt and at fast_hot, recorded in runs/mismatch_driver.txt |
 | `make crossings` | the shortest bench of every block at the crossings of the specification's ranges (signoff/records/crossings.toml), recorded in runs/crossings.txt |
+| `make logic-bench` | the self-checking Icarus testbench of trim_sar around a model of the analog, and the reset test (the logic bench) |
+| `make flow` | the kit's stock OpenROAD flow on trim_sar through detailed routing in build/flow, timed at the slow and fast corners (the flow bench) |
+| `make model-sweeps` | the model bench at each corner, then two-tone sweeps of the behavioural model from -50 to -5 dBm per tone, recorded in runs/model_sweep_CORNER.txt |
+| `make model-window` | the model bench's two-tone window against a second window after it, recorded in runs/model_window_tt.txt |
+| `make model-plots` | the datasheet's IMD3, OIP3 and noise-figure plots from the sweep records |
+| `make fault-model` | the model bench at tt with and without the feedback-resistor fault, recorded in runs/fault_feedback_model.txt |
+| `make touchstone` | the sparam bench at every corner, written as build/touchstone/motlane_CORNER.s2p |
 
 The record targets run outside CI, keep failures in their records, and take `JOBS=N` to bound their cores. The Python packages are numpy, scipy, scikit-rf, pytest and matplotlib from PyPI.
 
@@ -109,11 +116,12 @@ The trim bench also prints the replica current's distance from its target (25 x 
 
 | Folder | Contents |
 |---|---|
-| xschem | leaf schematics (hbt_core, bias, reference, dac, comparator) and the xschemrc that points at the kit |
-| spice | the driver above the leaf cells, the RF path and the trim logic's co-simulation wrapper |
+| xschem | leaf schematics and symbols (hbt_core, bias, reference, dac, comparator) and the xschemrc that points at the kit |
+| spice | the driver above the leaf cells, the RF path, the trim logic's co-simulation wrapper, and the loops bench's opened copy (generated) |
 | rtl | trim_sar |
-| benches | ngspice decks, one a bench |
-| motlane | Python package: measurements, trim procedure, driver bench, kit-rule script, plots |
+| benches | ngspice decks, one a bench, and the logic testbenches in benches/logic |
+| flow | OpenROAD configuration, constraints and script for trim_sar |
+| motlane | Python package: measurements, trim procedure, driver bench, behavioural model and its bench, kit-rule script, Touchstone writer, plots |
 | tests | pytest tests, with cases/, fixtures/ and faults/ (planted faults as patches) |
 | layout | the Magic script of hbt_core and the KLayout scripts that write its kit cells and its picture |
 | signoff | the sign-off configurations (motlane.toml, hbt_core.toml), the locked limits copied unchanged, the pending list, and records/ with the configurations of the runs outside CI |
