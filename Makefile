@@ -78,8 +78,8 @@ CROSSINGS := slow_cold_high_bias,fast_hot_low_supply,typical_hot,slow_devices_fa
 
 long-window: build/.deps all
 	@mkdir -p runs
-	{ echo "Made by make long-window at commit $$(git rev-parse --short HEAD): signoff sim signoff/records/long_window.toml compression_long --corner fast_cold --at long=1"; \
-	  signoff sim signoff/records/long_window.toml compression_long --corner fast_cold --at long=1 -j 1 --out build/records/long 2>&1 \
+	{ echo "Made by make long-window at commit $$(git rev-parse --short HEAD): signoff sim signoff/records/long_window.toml compression_long --corner fast_cold --at long=1 --at longstop=300e-9"; \
+	  signoff sim signoff/records/long_window.toml compression_long --corner fast_cold --at long=1 --at longstop=300e-9 -j 1 --out build/records/long 2>&1 \
 	  | grep -E '^(compression_long|row)' ; \
 	  grep -h '^long\|vce_peak_3db_v' build/records/long/spec/compression_long/*/run.log ; } > runs/long_window_fast_cold.txt
 

@@ -141,7 +141,9 @@ while j < 8
   let j=j+1
 end
 
-* rerun at the p1db drive for vce and pae
+* rerun at the p1db drive for vce and pae. It runs 50 ns and reads 46 to 50 ns,
+* because the core current settles with about 10 ns after the drive steps up and
+* stood 0.17% from its settled value at 20 ns.
 if found = 1
 * the headroom record at 3 dB above it runs only with long=1, outside sign-off
 set extras = ( 0 )
@@ -161,7 +163,7 @@ foreach extra $extras
   save v(xdut.xcore.er0) v(xdut.xcore.er1) v(xdut.xcore.er2) v(xdut.xcore.er3)
   save v(xdut.xcore.er4) v(xdut.xcore.er5) v(xdut.xcore.er6) v(xdut.xcore.er7)
   save v(xdut.xbias.xref.cb) v(xdut.xbias.xref.ve) v(xdut.xbias.xref.vb)
-  tran 2p 22n 18n 2p
+  tran 2p 50n 46n 2p
   let vcepk=0
   let k=0
   while k < 16
@@ -195,9 +197,9 @@ foreach extra $extras
   if $extra = 0
     echo "vce_peak_v = $&vcepk"
 
-    * core current and slow bias nodes, 18 to 20 ns against 20 to 22 ns
+    * core current and slow bias nodes, 46 to 48 ns against 48 to 50 ns
     linearize v(rf_out) vvcc#branch v(vcc) v(xdut.xbias.rep) v(xdut.xbias.pg) v(xdut.feed) v(xdut.rep_b) v(xdut.rep_c)
-    let win=time ge 19.999n
+    let win=time ge 47.999n
     let drift=0
     foreach node vvcc#branch v(xdut.xbias.rep) v(xdut.xbias.pg) v(xdut.feed) v(xdut.rep_b) v(xdut.rep_c)
       let early=mean($node*(1-win))/mean(1-win)
@@ -233,7 +235,7 @@ if long > 0
   let timepoints=length(time)
   echo "long run timepoints $&timepoints"
   linearize v(rf_out) vvcc#branch v(xdut.xbias.rep) v(xdut.xbias.pg) v(xdut.feed) v(xdut.rep_b) v(xdut.rep_c)
-  let short=(time ge 20n) * (time le 22n)
+  let short=(time ge 48n) * (time le 50n)
   let halfway=longstop/2
   let half=(time ge halfway-2n) * (time le halfway)
   let settled=(time ge longstop-2n) * (time le longstop)
@@ -243,7 +245,7 @@ if long > 0
     let middle=mean($node*half)/mean(half)
     let final=mean($node*settled)/mean(settled)
     let change=100*(early-final)/abs(final)
-    echo "long $node at 20 ns $&early halfway $&middle at the end $&final, short against settled $&change %"
+    echo "long $node at 50 ns $&early halfway $&middle at the end $&final, short against settled $&change %"
     if abs(change) > worst
       let worst=abs(change)
     end
@@ -251,7 +253,7 @@ if long > 0
   let powers=vector(3)
   let k=0
   let starts=vector(3)
-  let starts[0]=20n
+  let starts[0]=48n
   let starts[1]=halfway-2n
   let starts[2]=longstop-2n
   while k < 3
@@ -264,7 +266,7 @@ if long > 0
   let pshort=powers[0]
   let phalf=powers[1]
   let psettled=powers[2]
-  echo "long output power at 20 ns $&pshort dBm, halfway $&phalf dBm, at the end $&psettled dBm"
+  echo "long output power at 50 ns $&pshort dBm, halfway $&phalf dBm, at the end $&psettled dBm"
   let pchange=pshort-psettled
   echo "long_change_pct = $&worst"
   echo "long_pout_change_db = $&pchange"

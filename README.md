@@ -63,7 +63,7 @@ The project needs the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), ngspi
 | `make all` | netlists the schematics, compiles the logic and draws hbt_core into build/layout/hbt_core.gds |
 | `make driver` | installs the Python packages, builds everything and runs the whole driver at typical (test-mode search, then two tones with the stored code), printing imd3_dbc and core_error_pct |
 | `make test` | the same set-up, then the kit-rule script on the drawn core, the pytest tests and `signoff run` on each configuration in signoff/ (motlane.toml and hbt_core.toml) |
-| `make long-window` | one 2 us run of the compression bench at P1dB drive at fast_cold, recorded in runs/long_window_fast_cold.txt |
+| `make long-window` | one 300 ns run of the compression bench at P1dB drive at fast_cold, recorded in runs/long_window_fast_cold.txt |
 | `make mismatch-driver` | the whole driver with four fixed-seed mismatch samples at tt and at fast_hot, recorded in runs/mismatch_driver.txt |
 | `make crossings` | the shortest bench of every block at the crossings of the specification's ranges (signoff/records/crossings.toml), recorded in runs/crossings.txt |
 | `make logic-bench` | the self-checking Icarus testbench of trim_sar around a model of the analog, and the reset test (the logic bench) |
