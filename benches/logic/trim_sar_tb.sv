@@ -88,6 +88,16 @@ module trim_sar_tb;
     endfunction
 
     // one search from a rising test_en, with the checks at fixed clock edges
+    // test_en low for two clock periods, then a rising edge for the next search
+    task automatic start(input real scale_value, input real iref_value);
+        @(negedge clk);
+        test_en = 1'b0;
+        scale = scale_value;
+        iref = iref_value;
+        repeat (2) @(negedge clk);
+        test_en = 1'b1;
+    endtask
+
     task automatic search(input string name, input real scale_value, input real iref_value,
                           input logic load_level = 1'b0);
         real  target;
@@ -119,12 +129,7 @@ module trim_sar_tb;
         range_either = near(target, -0.5) || near(target, 31.5);
         side_expected = high_edge;
 
-        @(negedge clk);
-        test_en = 1'b0;
-        scale = scale_value;
-        iref = iref_value;
-        repeat (2) @(negedge clk);
-        test_en = 1'b1;
+        start(scale_value, iref_value);
 
         // start edge
         @(negedge clk);
@@ -158,12 +163,7 @@ module trim_sar_tb;
         logic [4:0] held;
         int         rises;
 
-        @(negedge clk);
-        test_en = 1'b0;
-        scale = scale_value;
-        iref = iref_value;
-        repeat (2) @(negedge clk);
-        test_en = 1'b1;
+        start(scale_value, iref_value);
 
         repeat (decisions + 1) @(negedge clk);
         test_en = 1'b0;
