@@ -549,3 +549,30 @@ Window of the two-tone run
 
 Bench bring-up
    The first bisection stopped on a missing vector, because ngspice keeps a vector that is first assigned after an analysis in that analysis's plot, which destroy removes. The vectors of the search are now made before the first analysis. A .noise run over a span leaves its integrated-noise plot current, so each noise plot is selected by name before it is written.
+
+Planted faults
+--------------
+
+Four [[fault]] entries apply a patch from tests/faults to a copy of the project, and the sign-off run must see each one fail its row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Patch
+     - Slip
+     - Row that catches it
+   * - follower_tail_width.patch
+     - the follower's tail sink ten times too wide in bias.sch
+     - power
+   * - feedback_resistor_length.patch
+     - the feedback resistor drawn with l=0.565u for l=5.65u in the RF path
+     - gain, at every corner
+   * - ballast_strap_short.patch
+     - a ballast strap shorted in layout/hbt_core.tcl
+     - LVS of signoff/hbt_core.toml
+   * - range_check_polarity.patch
+     - the check at code 31 taking the polarity of the check at code 0 in trim_sar
+     - logic_bench
+
+The feedback-resistor fault also moves the behavioural model, as ``make fault-model`` records in runs/fault_feedback_model.txt (model bench at tt on the committed tree and on a patched copy, extracted hbt_core). The model's gain falls from 11.96 to 6.86 dB, its IMD3 at -20 dBm per tone from -47.43 to -55.17 dBc, its OIP3 from 15.56 to 14.40 dBm and its noise figure rises from 4.05 to 7.30 dB. Model and transistors move together, so model_imd3 stays met (0.10 dB), and the gain row at every corner catches the fault (5.6 to 7.2 dB at tt, slow_hot and fast_cold on the sparam bench).
+
