@@ -568,7 +568,7 @@ Four [[fault]] entries apply a patch from tests/faults to a copy of the project,
      - the feedback resistor drawn with l=0.565u for l=5.65u in the RF path
      - gain, at every corner
    * - ballast_strap_short.patch
-     - a ballast strap shorted in layout/hbt_core.tcl
+     - a Metal2 strap over one array cell's ballast that joins its emitter to ground, in layout/hbt_core.tcl
      - LVS of signoff/hbt_core.toml
    * - range_check_polarity.patch
      - the check at code 31 taking the polarity of the check at code 0 in trim_sar
