@@ -249,7 +249,7 @@ Logic not found from a folder with capitals in its path
    The first clean-clone run failed because ngspice folds the case of model parameters, so the absolute path of the vvp in the d_cosim model no longer named a file. The model names trim_sar.vvp relative to the simulation folder, and the command benches copy it there. The decks that use only motlane_core no longer load the logic.
 
 Short window of the compression bench not settled to 0.1%
-   The long run of ``make long-window`` (1 us at the 2 ps step at P1dB drive at fast_cold, commit e9f93d4, extracted core, runs/long_window_fast_cold.txt) shows the core current in the 20 to 22 ns window 0.18% above its value at 0.5 us and at 1 us, which agree. The slow bias nodes move 0.03% or less and the output power 0.008 dB. The bench's own two-window check reads 0.044%, because the bias loop moves the current more slowly than its two last windows can show. The P1dB, Vce and PAE figures move by far less than their margins, but the short window does not meet the 0.1% that it must, so the item stands in signoff/pending. A settling time of about 0.5 us at the 2 ps step would cost some 25 times the compression bench's present transients, so the fix must come from a faster start, such as holding the slow nodes at their values from a long run at a coarse step, as the driver bench does.
+   The long run of ``make long-window`` (1 us at the 2 ps step at P1dB drive at fast_cold, commit e9f93d4, extracted core) showed the core current in the 20 to 22 ns window 0.18% above its value at 0.5 us and at 1 us, which agreed, while the bench's own two-window check read 0.044%. A 100 ns run of the same deck (``--at long=1 --at longstop=100e-9``) then showed the current at 48 to 50 ns already within 0.007% of its value at 1 us, so the drift is not the bias loop's but a settling of about 10 ns after the drive steps up, which two windows of 2 ns cannot show at 20 ns. The rerun at P1dB drive now runs 50 ns and reads 46 to 50 ns, which costs about 25,000 more time points per corner. ``make long-window`` (300 ns, commit dee8a64, runs/long_window_fast_cold.txt) now gives 0.0058% between the 48 to 50 ns window and the end of the run, and 0.0003 dB of output power, against the 0.1% that the short window must hold. The two-window check reads 0.028% there.
 
 Two-tone run starts 1.1% away from the searched current at slow_cold
    The driver bench compared i(vvcc) from 3.5 to 5 ns of the two-tone run with the searched current and read 20.44 mA against 20.21 mA at slow_cold (1.1% of target, over the bench's 1%). i(vvcc) at time zero of that run equals the settle run's to 0.01%. The logic's outputs are at code 0 in the operating point, because d_cosim evaluates nothing before the transient, and the kit output buffers then charge the 0.5 pF pin loads from zero over about 5 ns at slow_cold. That charge flows in the vcc pin and read as core current, while the choke's current, which is the array's collector current alone, stayed within 0.04% of its settled value. The bench now compares the choke current before the tones with the choke current at the end of the settle run, and the settle run's vcc current with the search. At slow_cold the driver bench then gives IMD3 -46.76 dBc, a trim error of +1.06% and a drift of 0.002% (`signoff sim signoff/motlane.toml driver --corner slow_cold -j 1`, extracted hbt_core, schematic bias cells).
