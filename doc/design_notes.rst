@@ -266,7 +266,7 @@ Power sweep settling
 CPU time per run
 ----------------
 
-Measured in the sign-off run that ``.ci/run`` made on a clean clone of commit e9f93d4, with the extracted hbt_core in every bench and one record run of ``make long-window`` on a ninth process beside it. The driver and trim figures are the CPU seconds that the command benches log for each ngspice process. The others are the elapsed time of each run folder, which is close to CPU time because every run is one thread, but reads somewhat high because the machine was oversubscribed. The budget is the architecture's.
+Measured in the sign-off run that ``.ci/run`` made on a clean clone of commit 2d97034, with the extracted hbt_core in every transistor-level bench and nothing else running on the machine. Each figure is the elapsed time of a run folder, from its command file to its last output, which is close to CPU time because every run is one thread (the flow's two). The budget is the architecture's.
 
 .. list-table::
    :header-rows: 1
@@ -278,46 +278,67 @@ Measured in the sign-off run that ``.ci/run`` made on a clean clone of commit e9
      - Sum
    * - trim
      - 40
-     - 105 s of CPU
+     - 57 s
      - 30 s
-     - 70 CPU-minutes
+     - 38.2 minutes
    * - driver
      - 5
-     - 6.5 min of CPU (search 110 s, settle run 180 s, tones 95 s)
+     - 5.2 min (search, 3 us settle run, 55 ns two-tone run)
      - 3 min
-     - 33 CPU-minutes
+     - 25.9 minutes
    * - compression
      - 5
-     - 10 min elapsed (eight levels and the rerun at P1dB drive)
+     - 6.1 min (eight levels and the 50 ns rerun at P1dB drive)
      - 4 min
-     - 50 minutes elapsed
+     - 30.4 minutes
    * - dac
      - 40
-     - 44 s elapsed
+     - 25 s
      - 20 s
-     - 29 minutes elapsed
-   * - sparam
-     - 5
-     - 47 s elapsed
-     - 30 s
-     - 4 minutes elapsed
+     - 16.4 minutes
+   * - model
+     - 1
+     - 3.9 min
+     - 6 min
+     - 3.9 minutes
    * - startup
      - 5
-     - 45 s elapsed (three rail orders)
+     - 40 s (three rail orders)
      - 60 s
-     - 4 minutes elapsed
+     - 3.3 minutes
+   * - sparam
+     - 5
+     - 16 s
+     - 30 s
+     - 1.3 minutes
+   * - flow
+     - 1
+     - 53 s (two threads)
+     - 8 min
+     - 0.9 minutes
    * - loops
      - 5
-     - 5 s elapsed
+     - 4 s
      - 20 s
-     - 
+     - 0.3 minutes
    * - power
      - 1
-     - 8 s elapsed
+     - 5 s
      - 30 s
+     - 0.1 minutes
+   * - logic
+     - 1
+     - 0.1 s
+     - 1 min
      - 
 
-The whole ``.ci/run`` took 28.1 minutes of wall time and 188.8 CPU-minutes (user and system time of the run and its children) on that clone, and 25.5 minutes and 183.5 CPU-minutes on a clean clone of b92fdef with the machine to itself for most of the run. A clean clone of a28c7dc, with the same figures, took 31.9 minutes and 240.9 CPU-minutes, its trim searches costing 137 s of CPU each in place of 99 s on the same machine, so the time of a run varies by a third from run to run here. All three are over the 25 minutes and 150 CPU-minutes that CI must keep to, so the item stands in signoff/pending. The trim search is the largest share. Its 4 us wait for the bias network to start before the first decision costs 40% of each search, and the extracted core and the supply clamps raised its cost per time point from about 5 to 8 ms (13,350 points). The driver repeats the same search before its settle and two-tone runs.
+The whole ``.ci/run`` took 20.2 minutes of wall time and 127.1 CPU-minutes (user and system time of the run and its children), against the 25 minutes and 150 CPU-minutes that CI must keep to. Of the wall time, 1.5 minutes went to the set-up, the kit-rule script and pytest (98 passed, 1 expected failure), 18.6 minutes to the motlane sign-off, whose spec check took 18.1 minutes, and the rest to hbt_core's sign-off and the faults. Earlier clean clones took 25.5 to 31.9 minutes and 183.5 to 240.9 CPU-minutes. The cuts since then are these:
+
+* The trim search and the driver's settle run start from the operating point with the rails up, in place of a supply ramp and a 4 us wait (trim 105 s to 57 s, the settle run 180 s to 40 s).
+* The sparam and compression decks trim their bias by bisection (seven operating points in place of 32), and the dac, sparam and compression decks skip the direct Newton iterations that always fail before gmin stepping (dac 44 s to 25 s).
+* The eight levels of the power sweep settle for 10 ns in place of 20 ns, while the rerun at P1dB drive grew from 22 ns to 50 ns so that its windows are settled (about 10 min to 6.1 min).
+
+The trim and dac rows remain the largest share, because each of their 40 runs is one corner and one mismatch sample, and the trim search needs 7.5 us at the 1 ns step through 10,400 time points of the whole driver.
 
 Logic bench
 -----------
