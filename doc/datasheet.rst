@@ -1,7 +1,9 @@
 Motlane datasheet
 =================
 
-Motlane is a single-stage 5 GHz transmit driver of 16 ballasted npn13G2 cells in common emitter, with a replica bias that is trimmed in test mode against a 50 uA reference from the tester. The array and its replica are drawn as one common-centroid core (hbt_core), and every figure below comes from the extracted hbt_core inside the schematics of the bias network, the comparator and the RF path, unless it says otherwise. The figures are those of the sign-off run ``signoff run signoff/motlane.toml`` that ``.ci/run`` made on a clean clone of commit b92fdef on 2026-12-24, whose figures equal those of the clean clone of e9f93d4. The worst case of every row over the corners and mismatch samples is in the results table of the README.
+Motlane is a single-stage 5 GHz transmit driver of 16 ballasted npn13G2 cells in common emitter, with a replica bias that is trimmed in test mode against a 50 uA reference from the tester. The array and its replica are drawn as one common-centroid core (hbt_core).
+
+Each figure names its source. Extracted figures come from transistor-level benches that simulate the extracted hbt_core (capacitance only) inside the schematics of the bias network, the comparator and the RF path. Model figures come from the behavioural model (motlane/model.py), whose parameters the model bench takes from block simulations of the same circuit at the same corner. Unless a row says otherwise, the figures are those of the sign-off run ``signoff run signoff/motlane.toml`` that ``.ci/run`` made on a clean clone of commit 2d97034 on 2026-12-24, which ended in SIGNOFF PASS. The worst case of every row over the corners and mismatch samples is also in the results table of the README.
 
 Operating conditions
 --------------------
@@ -68,37 +70,66 @@ At tt (1.2 V, 3.3 V, 27 C), after the on-chip search.
 
    * - Figure
      - Value
+     - Source
    * - transducer gain at 5.0 GHz
      - 11.96 dB
+     - extracted
    * - frequency of peak \|S21\|
      - 4.93 GHz
+     - extracted
    * - S11 and S22 at 5.0 GHz
      - -8.4 dB and -10.8 dB
+     - extracted
    * - least Rollett K, 0.5 to 20 GHz
      - 1.68
+     - extracted
    * - IMD3, two tones at 4.95 and 5.05 GHz, -20 dBm available each
      - -47.6 dBc
+     - extracted, driver bench
+   * - output power per tone at -20 dBm available
+     - -8.2 dBm
+     - extracted, driver bench
+   * - OIP3
+     - +15.6 dBm
+     - model
+   * - IMD3 at -20 dBm per tone, model against transistors
+     - -47.43 dBc against -47.58 dBc (0.15 dB)
+     - model and extracted, model bench
+   * - noise figure at 5.0 GHz
+     - 4.05 dB
+     - model, from .noise
+   * - dynamic range, 1 MHz bandwidth
+     - 75.7 dB
+     - model
    * - output P1dB at 5.0 GHz
-     - +5.1 dBm
+     - +5.05 dBm (model +5.13 dBm)
+     - extracted
    * - PAE at P1dB, collector rail
      - 11.1%
+     - extracted
    * - peak Vce of any HBT at P1dB drive
      - 1.30 V
+     - extracted
    * - core current after the search, error from 20 mA
-     - +0.22% (code 14)
+     - +0.23% (code 14)
+     - extracted, driver bench
    * - quiescent power, both rails, mission mode
      - 31.0 mW
+     - extracted
    * - bias loop phase margin
      - 65.8 degrees
+     - extracted
    * - start-up, either rail first
      - 2.6 us
+     - extracted
    * - vcc pin current with vbias up and vcc at 0 V
      - 4 nA
+     - extracted
 
 Worst case over the corners
 ---------------------------
 
-Over tt, slow_cold, slow_hot, fast_cold and fast_hot, with eight mismatch samples for the trim rows, in the same run.
+Over tt, slow_cold, slow_hot, fast_cold and fast_hot, with eight mismatch samples for the trim rows. The transistor-level figures come from the sign-off run, and the model's from its sweep records.
 
 .. list-table::
    :header-rows: 1
@@ -106,47 +137,106 @@ Over tt, slow_cold, slow_hot, fast_cold and fast_hot, with eight mismatch sample
    * - Figure
      - Worst case
      - Where
+     - Source
    * - transducer gain at 5.0 GHz
      - 10.10 dB
      - slow_hot
+     - extracted
    * - least Rollett K and largest \|Delta\|
      - 1.47 and 0.84
      - fast_cold
-   * - output P1dB
-     - +3.5 dBm
+     - extracted
+   * - IMD3 at -20 dBm per tone
+     - -46.1 dBc
+     - fast_cold
+     - extracted
+   * - OIP3
+     - +14.0 dBm
      - slow_hot
+     - model, runs/model_sweep_slow_hot.txt (make model-sweeps, commit 8b82910)
+   * - noise figure at 5.0 GHz
+     - 5.29 dB
+     - slow_hot
+     - model, same record
+   * - dynamic range, 1 MHz bandwidth
+     - 75.1 dB
+     - slow_hot
+     - model, same record
+   * - model IMD3 against the transistors
+     - 0.35 dB
+     - slow_hot
+     - model and extracted, same record
+   * - output P1dB
+     - +3.48 dBm
+     - slow_hot
+     - extracted
    * - peak Vce at P1dB drive
      - 1.41 V
      - fast_cold
-   * - IMD3 at -20 dBm per tone
-     - -46.1 dBc over four corners; the driver bench stopped at slow_cold on its own settled-state check (design notes), so slow_cold has no figure
-     - fast_cold
-   * - core current after the trim procedure
-     - -1.5% to +3.1%
-     - slow_hot, sample 7
-   * - quiescent power, both rails, at the crossing of fast and hot devices with vcc at 1.14 V (runs/crossings.txt, commit 581a75b)
+     - extracted
+   * - core current after the on-chip search
+     - +1.06%
+     - slow_cold
+     - extracted
+   * - core current after the trim procedure, eight samples a corner
+     - -1.5% to +2.8%
+     - slow_hot, sample 1
+     - extracted
+   * - largest step between adjacent codes
+     - 1.79% of target
+     - fast_hot, sample 4
+     - extracted
+   * - margin of the trim range
+     - 1.05% of target
+     - fast_hot, sample 1
+     - extracted
+   * - quiescent power, both rails, at the crossing of fast and hot devices with vcc at 1.14 V
      - 34.8 mW
      - fast_hot_low_supply
+     - extracted, runs/crossings.txt (make crossings, commit 581a75b)
+   * - bias loop phase margin
+     - 64.4 degrees
+     - fast_cold
+     - extracted
    * - start-up
      - 3.5 us
      - slow_hot
+     - extracted
+
+Trim logic
+----------
+
+trim_sar passes its self-checking Icarus testbench (2300 checks, no failure) and the reset test (no unknown output). Through the kit's stock OpenROAD flow it routes with no violation on a 104 um square, with 4.05 ns of setup slack and 0.124 ns of hold slack at the slow and fast corners with a 5% derate and a 10 ns clock, against the 1 us test clock.
+
+Views
+-----
+
+Each leaf cell has an xschem symbol beside its schematic in xschem/. ``make touchstone`` writes the S-parameters of the whole driver at every corner, from the sparam bench with the extracted hbt_core, as build/touchstone/motlane_CORNER.s2p.
 
 Curves
 ------
 
-The plots of measured data are made by ``python3 -m motlane.plots RUN/spec doc/plots`` from the run folders of that sign-off run, and the layout by layout/plot.py from build/layout/hbt_core.gds.
+The plots of the sign-off run are made by ``python3 -m motlane.plots RUN/spec doc/plots`` from its run folders, the model's by ``make model-plots`` from the sweep records, and the layout by layout/plot.py from build/layout/hbt_core.gds.
 
 .. figure:: plots/sparam.png
 
-   Small-signal \|S21\| and Rollett K at the five corners, each after its own bias trim (sparam bench, extracted core).
+   \|S21\|, S11 and S22 (dashed), and Rollett K at the five corners, each after its own bias trim (sparam bench, extracted).
 
 .. figure:: plots/compression.png
 
-   Output power against available input power at 5.0 GHz at the five corners (compression bench, extracted core).
+   Output power against available input power at 5.0 GHz at the five corners (compression bench, extracted).
 
 .. figure:: plots/two_tone.png
 
-   Output spectrum at tt with two tones at -20 dBm available each, over the last two 20 ns windows of the driver bench's mission-mode run (extracted core).
+   Output spectrum at tt with two tones at -20 dBm available each, over the last two 20 ns windows of the driver bench's mission-mode run (extracted).
+
+.. figure:: plots/model_two_tone.png
+
+   IMD3 and OIP3 against available power per tone from -50 to -5 dBm at the five corners (model, runs/model_sweep_CORNER.txt), with the two-tone transistor point of the model bench at -20 dBm per tone at each corner (extracted).
+
+.. figure:: plots/model_noise.png
+
+   Noise figure from 2 to 8 GHz at the five corners, from .noise runs of the whole driver (model bench, extracted).
 
 .. figure:: plots/hbt_core.png
 
