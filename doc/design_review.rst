@@ -65,8 +65,8 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - S3
      - The two-tone run starts from reset code 14 and leaves 10 ns of settling, while the bias loop needs up to 0.8 us, so IMD3 could be measured near 24 mA in place of the trimmed 20 mA.
      - serious
-     - The stored code is loaded and settled in a coarse-step transient, and the two-tone run starts from its final node voltages. The bench fails if the core current before the tones differs from the trimmed value.
-     - The driver bench.
+     - The stored code is loaded and settled in a coarse-step transient, and the two-tone run starts from its final node voltages. The bench fails if the settled vcc current differs from the searched one, or the choke current before the tones from the settled one, by more than 1% of target.
+     - The driver bench, and rows driver_trim and driver_settled at every corner (clean-clone CI run of 2d97034: +1.06% at slow_cold, 0.021% of drift at fast_cold).
    * - S4
      - A user stops clk outside test mode, and a synchronous load would then ignore the stored code.
      - moderate
@@ -98,12 +98,12 @@ The first cut of the whole driver was then run outside CI at the crossings, with
      - The match was centred low: \|S21\| peaked at 4.35 GHz at tt and 4.08 GHz at slow_hot, S11 and S22 were -6 to -11 dB at 5.0 GHz, and slow_hot kept 0.9 dB of gain margin before the drawn core's wiring.
      - serious
      - Both networks refitted on 5.0 GHz from the core's admittances, with the gain found in the input match and the feedback while the collector load stays near 14 ohm.
-     - Rows gain, rollett_k and rollett_delta at every corner on the extracted core (10.10 dB at slow_hot, K at least 1.47), and the project row gain_peak (4.93 GHz at tt), in the sign-off runs of clean clones of e9f93d4 and b92fdef. The sparam bench prints s11_db and s22_db (-8.4 dB and -10.8 dB at tt).
+     - Rows gain, rollett_k and rollett_delta at every corner on the extracted core (10.10 dB at slow_hot, K at least 1.47), and the project row gain_peak (4.93 GHz at tt), in the sign-off runs of clean clones of e9f93d4, b92fdef and 2d97034. The sparam bench prints s11_db and s22_db (-8.4 dB and -10.8 dB at tt).
    * - V2
      - Peak Vce at P1dB was 1.567 V at fast_cold before extraction, and a larger collector load for gain would have given 1.598 V.
      - serious
      - The refitted output match presents 12 to 14 ohm at the collector, with the second-harmonic trap kept.
-     - Row vce_peak at every corner: 1.41 V at fast_cold with P1dB of +3.5 dBm at slow_hot, extracted core, in the sign-off runs of clean clones of e9f93d4 and b92fdef.
+     - Row vce_peak at every corner: 1.41 V at fast_cold with P1dB of +3.5 dBm at slow_hot, extracted core, in the sign-off runs of clean clones of e9f93d4, b92fdef and 2d97034.
    * - V3
      - With vbias up and vcc at 0 V the follower drove the bases to 1.18 V, the vcc pin sank 6.4 mA, and the core overshot to 26.6 mA (1 us ramp) and 71 mA (10 ns ramp) when vcc returned at slow_cold.
      - serious
