@@ -193,7 +193,7 @@ Over tt, slow_cold, slow_hot, fast_cold and fast_hot, with eight mismatch sample
    * - quiescent power, both rails, at the crossing of fast and hot devices with vcc at 1.14 V
      - 34.8 mW
      - fast_hot_low_supply
-     - extracted, runs/crossings.txt (make crossings, commit 581a75b)
+     - extracted, runs/crossings.txt (make crossings, commit 96b27cc)
    * - bias loop phase margin
      - 64.4 degrees
      - fast_cold
