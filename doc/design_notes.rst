@@ -195,7 +195,7 @@ Comparator too slow, with 0.17% systematic offset
    The first stage's output saturated and a 0.1 uA overdrive took 0.83 us. A 100 kohm rhigh across the first-stage load, a matched second stage and a larger tail fixed both. The half-LSB decision after an opposite 7-LSB step now takes 0.34 to 0.44 us.
 
 Search started before the bias network had settled
-   With the full bias network the core was still near 18 mA at the first decision, so the MSB went the wrong way (code 16, +3.1% at tt). The search then started at 4.25 us, after start-up from a supply ramp. It now starts from the operating point with both rails up, as a part on a tester does, and test_en rises after one clock period of reset, which saves 3 us of the 10.5 us run. The code and current are unchanged at tt (code 14 and +0.2306%, as in the nominal run of runs/mismatch_driver.txt) and at slow_cold (code 27, 20.21 mA), from `signoff sim signoff/motlane.toml trim --corner tt --samples 0 -j 1` and the driver bench at slow_cold.
+   With the full bias network the core was still near 18 mA at the first decision, so the MSB went the wrong way (code 16, +3.1% at tt). The search then started at 4.25 us, after start-up from a supply ramp. It now starts from the operating point with both rails up, as a part on a tester does, and test_en rises after one clock period of reset, which saves 3 us of the 10.5 us run. The code and current are unchanged at tt (code 14 and +0.2306%, as in the nominal run of runs/mismatch_driver.txt made at commit 75f0d33, and +0.2307% in its rerun at 96b27cc) and at slow_cold (code 27, 20.21 mA), from `signoff sim signoff/motlane.toml trim --corner tt --samples 0 -j 1` and the driver bench at slow_cold.
 
 ngspice failures that exit 0
    ngspice goes on when the vvp cannot be opened or a vector is missing. motlane.sim treats both as errors.
