@@ -33,6 +33,18 @@ def read_columns(path, columns):
     return np.array(rows)
 
 
+def read_sparameters(path):
+    """Frequency and S11, S21, S12, S22 from the sparam bench's table.
+
+    wrdata of s_1_1 s_2_1 s_1_2 s_2_2 writes frequency, real and imaginary part for each."""
+    table = read_columns(path, 12)
+    frequency = table[:, 0]
+    for index in range(1, 4):
+        if not np.allclose(table[:, 3 * index], frequency):
+            raise MeasurementError(f"{path}: the four columns of frequency disagree")
+    return (frequency, *(table[:, 3 * index + 1] + 1j * table[:, 3 * index + 2] for index in range(4)))
+
+
 def phasor(time, value, frequency, start, stop):
     """Complex amplitude of one tone over [start, stop], which must hold whole periods of it."""
     periods = (stop - start) * frequency

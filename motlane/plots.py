@@ -26,9 +26,8 @@ def sparam_plot(spec, output):
         path = spec / "sparam" / corner / "sparam.txt"
         if not path.is_file():
             continue
-        table = measure.read_columns(path, 12)
-        frequency = table[:, 0] / 1e9
-        s11, s21, s12, s22 = (table[:, 3 * column + 1] + 1j * table[:, 3 * column + 2] for column in range(4))
+        frequency, s11, s21, s12, s22 = measure.read_sparameters(path)
+        frequency = frequency / 1e9
         k, _ = measure.rollett(s11, s21, s12, s22)
         color = f"C{index}"
         gain_axis.plot(frequency, 20 * np.log10(np.abs(s21)), color=color, label=corner)

@@ -6,18 +6,12 @@ from pathlib import Path
 
 import numpy as np
 
-from .measure import MeasurementError, output_p1db, overshoot, read_columns, supply_off_current, two_port_figures
+from .measure import (MeasurementError, output_p1db, overshoot, read_columns, read_sparameters, supply_off_current,
+                      two_port_figures)
 
 
 def sparam(folder):
-    # wrdata of s_1_1 s_2_1 s_1_2 s_2_2 writes frequency, real and imaginary part for each
-    table = read_columns(folder / "sparam.txt", 12)
-    frequency = table[:, 0]
-    parts = [table[:, 3 * index + 1] + 1j * table[:, 3 * index + 2] for index in range(4)]
-    for index in range(1, 4):
-        if not np.allclose(table[:, 3 * index], frequency):
-            raise MeasurementError("sparam.txt: the four columns of frequency disagree")
-    return two_port_figures(frequency, *parts)
+    return two_port_figures(*read_sparameters(folder / "sparam.txt"))
 
 
 def compression(folder):

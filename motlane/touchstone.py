@@ -5,24 +5,19 @@ from pathlib import Path
 
 import numpy as np
 
-from .measure import MeasurementError, read_columns
+from .measure import MeasurementError, read_sparameters
 
 
 def write_s2p(table_path, s2p_path, comments=()):
-    # wrdata of s_1_1 s_2_1 s_1_2 s_2_2 repeats the frequency before each real and imaginary pair,
-    # and that order is also the Touchstone order of a two-port
-    table = read_columns(table_path, 12)
-    frequency = table[:, 0]
-    for index in range(1, 4):
-        if not np.allclose(table[:, 3 * index], frequency):
-            raise MeasurementError(f"{table_path}: the four columns of frequency disagree")
+    # S11, S21, S12, S22 is also the Touchstone order of a two-port
+    frequency, *parameters = read_sparameters(table_path)
     if np.any(np.diff(frequency) <= 0):
         raise MeasurementError(f"{table_path}: frequency does not rise")
 
     lines = [f"! {comment}" for comment in comments]
     lines.append("# GHz S RI R 50")
-    for row in table:
-        values = [row[0] / 1e9] + [row[3 * index + part] for index in range(4) for part in (1, 2)]
+    for point, hertz in enumerate(frequency):
+        values = [hertz / 1e9] + [part for value in parameters for part in (value[point].real, value[point].imag)]
         lines.append(" ".join(f"{value:.9g}" for value in values))
 
     s2p_path = Path(s2p_path)
