@@ -169,9 +169,9 @@ def run(folder):
     trim.check(search)
     code = search["code"]
 
-    settle = sim.run(settle_deck(folder, code), folder, "settle")
-    settled_ma = -reading(sim.parse(settle), "settle_icc") * 1e3
-    settled_core_ma = reading(sim.parse(settle), "settle_core") * 1e3
+    settle = sim.parse(sim.run(settle_deck(folder, code), folder, "settle"))
+    settled_ma = -reading(settle, "settle_icc") * 1e3
+    settled_core_ma = reading(settle, "settle_core") * 1e3
     conditions = initial_conditions(read_raw(folder / "settle.raw"))
     if abs(settled_ma - search["core_ma"]) > SAME_CURRENT_PCT / 100 * trim.TARGET_MA:
         raise DriverError(f"core current settled at {settled_ma:.3f} mA, the search ended at {search['core_ma']:.3f} mA")
