@@ -595,5 +595,11 @@ Four [[fault]] entries apply a patch from tests/faults to a copy of the project,
      - the check at code 31 taking the polarity of the check at code 0 in trim_sar
      - logic_bench
 
+Feedback resistor with width and length swapped
+   The first slip tried for the second circuit fault, rfb drawn with w=5.65u l=4u, took only 0.8 dB of gain (11.17 dB at tt, 9.43 dB at slow_hot on the sparam bench), so no binding row saw it. A slipped decimal point in the length takes about 5 dB at every corner and is the planted fault.
+
+Patched copy left unpatched
+   ``make fault-model`` first applied the patch with git apply inside build/, which lies in this repository, and git apply skipped the paths there without an error, so both runs simulated the committed tree. The target now applies the patch with patch and fails when the copy's rf_path.spice equals the tree's.
+
 The feedback-resistor fault also moves the behavioural model, as ``make fault-model`` records in runs/fault_feedback_model.txt (model bench at tt on the committed tree and on a patched copy, extracted hbt_core). The model's gain falls from 11.96 to 6.86 dB, its IMD3 at -20 dBm per tone from -47.43 to -55.17 dBc, its OIP3 from 15.56 to 14.40 dBm and its noise figure rises from 4.05 to 7.30 dB. Model and transistors move together, so model_imd3 stays met (0.10 dB), and the gain row at every corner catches the fault (5.6 to 7.2 dB at tt, slow_hot and fast_cold on the sparam bench).
 
