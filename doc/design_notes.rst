@@ -596,7 +596,7 @@ Four [[fault]] entries apply a patch from tests/faults to a copy of the project,
      - logic_bench
 
 Feedback resistor with width and length swapped
-   The first slip tried for the second circuit fault, rfb drawn with w=5.65u l=4u, took only 0.8 dB of gain (11.17 dB at tt, 9.43 dB at slow_hot on the sparam bench), so no binding row saw it. A slipped decimal point in the length takes about 5 dB at every corner and is the planted fault.
+   The first slip tried for the second circuit fault, rfb drawn with w=5.65u l=4u, took only 0.8 dB of gain (11.17 dB at tt and 9.43 dB at slow_hot, from `signoff sim signoff/motlane.toml sparam --corner tt,slow_hot` on a patched copy, extracted hbt_core), so no binding row saw it. A slipped decimal point in the length takes about 5 dB at every corner and is the planted fault.
 
 Patched copy left unpatched
    ``make fault-model`` first applied the patch with git apply inside build/, which lies in this repository, and git apply skipped the paths there without an error, so both runs simulated the committed tree. The target now applies the patch with patch and fails when the copy's rf_path.spice equals the tree's.
