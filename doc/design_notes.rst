@@ -601,5 +601,5 @@ Feedback resistor with width and length swapped
 Patched copy left unpatched
    ``make fault-model`` first applied the patch with git apply inside build/, which lies in this repository, and git apply skipped the paths there without an error, so both runs simulated the committed tree. The target now applies the patch with patch and fails when the copy's rf_path.spice equals the tree's.
 
-The feedback-resistor fault also moves the behavioural model, as ``make fault-model`` records in runs/fault_feedback_model.txt (model bench at tt on the committed tree and on a patched copy, extracted hbt_core). The model's gain falls from 11.96 to 6.86 dB, its IMD3 at -20 dBm per tone from -47.43 to -55.17 dBc, its OIP3 from 15.56 to 14.40 dBm and its noise figure rises from 4.05 to 7.30 dB. Model and transistors move together, so model_imd3 stays met (0.10 dB), and the gain row at every corner catches the fault (5.6 to 7.2 dB at tt, slow_hot and fast_cold on the sparam bench).
+The feedback-resistor fault also moves the behavioural model, as ``make fault-model`` records in runs/fault_feedback_model.txt (model bench at tt on the committed tree and on a patched copy, extracted hbt_core). The model's gain falls from 11.96 to 6.86 dB, its IMD3 at -20 dBm per tone from -47.43 to -55.17 dBc, its OIP3 from 15.56 to 14.40 dBm and its noise figure rises from 4.05 to 7.30 dB. Model and transistors move together, so model_imd3 stays met (0.10 dB), and the gain row at every corner catches the fault (5.6 to 7.2 dB at tt, slow_hot and fast_cold from `signoff sim signoff/motlane.toml sparam --corner tt,slow_hot,fast_cold` on a patched copy, extracted hbt_core, and in the faults check of every CI run).
 
