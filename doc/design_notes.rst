@@ -332,7 +332,7 @@ Measured in the sign-off run that ``.ci/run`` made on a clean clone of commit 2d
      - 1 min
      - 
 
-The whole ``.ci/run`` took 20.2 minutes of wall time and 127.1 CPU-minutes (user and system time of the run and its children), against the 25 minutes and 150 CPU-minutes that CI must keep to. Of the wall time, 1.3 minutes went to the set-up, the kit-rule script and pytest (98 passed, 1 expected failure), 17 s to hbt_core's sign-off, and 18.6 minutes to the motlane sign-off, whose spec check took 18.1 minutes and its three faults 33 s. Earlier clean clones took 25.5 to 31.9 minutes and 183.5 to 240.9 CPU-minutes. The cuts since then are these:
+The whole ``.ci/run`` took 20.2 minutes of wall time and 127.1 CPU-minutes (user and system time of the run and its children), against the 25 minutes and 150 CPU-minutes that CI must keep to. Clean clones of 169d6da and 674e351, with the same figures, took 21.1 minutes and 133.5 CPU-minutes, and 23.9 minutes and 149.7 CPU-minutes, so the time of a run still varies by about a sixth here and the last of them kept to the CPU budget by 0.3 CPU-minutes. Of the wall time, 1.3 minutes went to the set-up, the kit-rule script and pytest (98 passed, 1 expected failure), 17 s to hbt_core's sign-off, and 18.6 minutes to the motlane sign-off, whose spec check took 18.1 minutes and its three faults 33 s. Earlier clean clones took 25.5 to 31.9 minutes and 183.5 to 240.9 CPU-minutes. The cuts since then are these:
 
 * The trim search and the driver's settle run start from the operating point with the rails up, in place of a supply ramp and a 4 us wait (trim 105 s to 57 s, the settle run 180 s to 40 s).
 * The sparam and compression decks trim their bias by bisection (seven operating points in place of 32), and the dac, sparam and compression decks skip the direct Newton iterations that always fail before gmin stepping (dac 44 s to 25 s).
