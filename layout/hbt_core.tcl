@@ -294,7 +294,7 @@ rect metal7 -60 [expr {$height + 36}] [expr {$width + 60}] [expr {$height + 40}]
 pin col metal7 -46 -44 -40 -38
 pin base metal7 -60 [expr {$height + 36}] -56 [expr {$height + 40}]
 
-pin gnd metal5 0 120 4 150
+pin vee metal5 0 120 4 150
 gds write $out/hbt_core.gds
 
 # single array cell with its own ports, extracted alone
@@ -302,6 +302,6 @@ load hbt_cell -silent
 place array_cell 0 0
 pin col metal4 0 13.5 112 21.5
 pin base metal2 0 3.0 112 4.0
-pin gnd metal5 0 120 10 156
+pin vee metal5 0 120 10 156
 gds write $out/hbt_cell.gds
 quit -noprompt

@@ -3,8 +3,8 @@
 .include bias_network.spice
 
 .subckt motlane_core rf_in rf_out vcc vbias gnd iref en_in c0 c1 c2 c3 c4 cmp side_in
-xcore col base rep_c rep_b gnd hbt_core
-xrf rf_in rf_out vcc feed col base gnd rf_path
+xcore col base rep_c rep_b vee hbt_core
+xrf rf_in rf_out vcc feed col base vee gnd rf_path
 xbias vbias vcc gnd b0 b1 b2 b3 b4 en rep_c rep_b feed sense cmp_bias iref iref_side bias_network
 xcmp vbias vcc gnd en cmp_bias sense iref cmp_raw comparator
 

@@ -1,12 +1,17 @@
 * motlane rf path: matching, feedback and coils around hbt_core
 
+.param lreturn=20p
+
 * lumped coil, series loss for q = 15 at 5.0 ghz
 .subckt rf_coil a b l=1n
 lcoil a mid {l}
 rloss mid b {2*3.14159265*5e9*l/15}
 .ends rf_coil
 
-.subckt rf_path rf_in rf_out vcc feed col base gnd
+.subckt rf_path rf_in rf_out vcc feed col base vee gnd
+
+* shared emitter return of the core, from its ground plane to the pins
+lret vee gnd {lreturn}
 
 * input match
 * 16.6 pF only blocks dc (1.9 ohm at 5 GHz)
