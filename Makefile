@@ -47,7 +47,9 @@ flow:
 KIT_KLAYOUT := $(PDK_ROOT)/$(PDK)/libs.tech/klayout
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 
+# the emitter centroids are read back from the written GDS on every call
 layout: build/layout/hbt_core.gds
+	$(PYTHON) -m motlane.centroid $<
 
 build/layout/kit_cells.gds: layout/kit_cells.py
 	@mkdir -p $(@D)

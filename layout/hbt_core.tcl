@@ -6,21 +6,64 @@ set out build/layout
 gds readonly true
 gds read $out/kit_cells.gds
 
+# grid and its centre lines
+set pitch_x 112
+set pitch_y 156
+set channel 80
+set width [expr {4 * $pitch_x + $channel}]
+set height [expr {4 * $pitch_y}]
+set xc [expr {$width / 2.0}]
+set yc [expr {$height / 2.0}]
+
+# mirror frame: shapes are drawn in lower-left coordinates and flipped about the centre lines
+set flip_x 0
+set flip_y 0
+
+proc frame {x y} {
+    global flip_x flip_y
+    set flip_x $x
+    set flip_y $y
+}
+
+proc fx {x} {
+    global flip_x xc
+    expr {$flip_x ? 2 * $xc - $x : $x}
+}
+
+proc fy {y} {
+    global flip_y yc
+    expr {$flip_y ? 2 * $yc - $y : $y}
+}
+
+proc framed_box {x1 y1 x2 y2} {
+    set xa [fx $x1]
+    set xb [fx $x2]
+    set ya [fy $y1]
+    set yb [fy $y2]
+    if {$xa > $xb} { lassign [list $xb $xa] xa xb }
+    if {$ya > $yb} { lassign [list $yb $ya] ya yb }
+    box ${xa}um ${ya}um ${xb}um ${yb}um
+}
+
 proc rect {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
+    framed_box $x1 $y1 $x2 $y2
     paint $layer
 }
 
-proc place {cell x y {orient ""}} {
-    box ${x}um ${y}um ${x}um ${y}um
-    if {$orient eq ""} {
-        getcell $cell child 0 0 parent ${x}um ${y}um
+proc place {cell x y} {
+    global flip_x flip_y
+    set px [fx $x]
+    set py [fy $y]
+    box ${px}um ${py}um ${px}um ${py}um
+    if {$flip_x || $flip_y} {
+        set orient [lindex {0 h v 180} [expr {$flip_x + 2 * $flip_y}]]
+        getcell $cell $orient child 0 0 parent ${px}um ${py}um
     } else {
-        getcell $cell $orient child 0 0 parent ${x}um ${y}um
+        getcell $cell child 0 0 parent ${px}um ${py}um
     }
 }
 
-proc pin {name layer x1 y1 x2 y2} {
+proc tag {name layer x1 y1 x2 y2} {
     rect $layer $x1 $y1 $x2 $y2
     label $name c $layer
 }
@@ -106,9 +149,10 @@ proc array_cell {} {
     stack via4 28.1 43.5 29.9 45.4
 }
 
-# dummy hbt with every terminal on its own substrate ring; inner is the ring's inner right edge
-proc dummy {cell x y inner} {
-    place $cell $x $y
+# dummy hbt with every terminal on its own substrate ring
+proc dummy {x y} {
+    set inner 2.45
+    place npn13G2_dummy $x $y
     ring_ties $x $y $inner
     set end [expr {$x + $inner - 1.8}]
     rect metal1 $end [expr {$y - 1.26}] [expr {$end + 0.7}] [expr {$y + 1.46}]
@@ -117,191 +161,194 @@ proc dummy {cell x y inner} {
     rect via1 [expr {$end + 0.05}] [expr {$y - 0.6}] [expr {$end + 0.65}] [expr {$y + 0.6}]
 }
 
-# replica instance: npn13G2 Nx=1 at x y, rppd base resistor to rep_b at yb, rsil ballast up or down
-proc replica {x y up yb} {
+# replica instance of the upper row: npn13G2 Nx=1 at x y
+# Its ballast is eight array-ballast units in a serpentine of four columns above the row, and
+# its base resistor eight array base resistors in two columns below it, so that end resistance
+# scales with the unit count and the ratio to the cells holds at every corner.
+proc replica {x y} {
+    global yc
     place npn13G2_nx1 $x $y
     ring_ties $x $y 2.45
 
-    # emitter to the ballast
-    rect metal2 [expr {$x - 0.925}] [expr {$y - 0.785}] [expr {$x + 7.0}] [expr {$y + 0.77}]
-    if {$up} {
-        place rsil_replica [expr {$x + 5}] [expr {$y + 0.3}]
-        rect metal1 [expr {$x + 5.02}] [expr {$y - 0.6}] [expr {$x + 6.98}] [expr {$y + 0.23}]
-        rect via1 [expr {$x + 5.1}] [expr {$y - 0.55}] [expr {$x + 6.9}] [expr {$y + 0.18}]
-        set far [expr {$y + 0.3 + 275.7 + 0.07}]
-        rect metal1 [expr {$x + 5.02}] $far [expr {$x + 6.98}] [expr {$far + 1.2}]
-        stack via4 [expr {$x + 5.1}] [expr {$far + 0.05}] [expr {$x + 6.9}] [expr {$far + 1.15}]
-        rect metal5 [expr {$x + 3.5}] $far [expr {$x + 8.5}] [expr {$far + 4.5}]
-        rect metal6 [expr {$x + 3}] [expr {$far - 0.5}] [expr {$x + 9}] [expr {$far + 5}]
-        stack_between metal5 via6 [expr {$x + 4}] [expr {$far + 0.5}] [expr {$x + 8}] [expr {$far + 4}]
-    } else {
-        place rsil_replica [expr {$x + 5}] [expr {$y - 275.9}]
-        rect metal1 [expr {$x + 5.02}] [expr {$y - 0.13}] [expr {$x + 6.98}] [expr {$y + 0.6}]
-        rect via1 [expr {$x + 5.1}] [expr {$y - 0.08}] [expr {$x + 6.9}] [expr {$y + 0.55}]
-        set far [expr {$y - 275.9 - 0.07}]
-        rect metal1 [expr {$x + 5.02}] [expr {$far - 1.2}] [expr {$x + 6.98}] $far
-        stack via4 [expr {$x + 5.1}] [expr {$far - 1.15}] [expr {$x + 6.9}] [expr {$far - 0.05}]
-        rect metal5 [expr {$x + 3.5}] [expr {$far - 4.5}] [expr {$x + 8.5}] $far
-        rect metal6 [expr {$x + 3}] [expr {$far - 5}] [expr {$x + 9}] [expr {$far + 0.5}]
-        stack_between metal5 via6 [expr {$x + 4}] [expr {$far - 4}] [expr {$x + 8}] [expr {$far - 0.5}]
+    # ballast units, entered at the right column and left at the far left one
+    set base [expr {$y + 10}]
+    set step 35.2
+    foreach column [list [expr {$x + 4.25}] [expr {$x + 0.75}] [expr {$x - 2.75}] [expr {$x - 6.25}]] {
+        place rsil_ballast $column $base
+        place rsil_ballast $column [expr {$base + $step}]
+        rect metal1 [expr {$column + 0.02}] [expr {$base + 33.27}] [expr {$column + 1.98}] [expr {$base + $step - 0.07}]
     }
+    set top [expr {$base + $step + 33.27}]
+    rect metal1 [expr {$x + 0.77}] $top [expr {$x + 6.23}] [expr {$top + 0.26}]
+    rect metal1 [expr {$x - 6.23}] $top [expr {$x - 0.77}] [expr {$top + 0.26}]
+    rect metal1 [expr {$x - 2.73}] [expr {$base - 0.33}] [expr {$x + 2.73}] [expr {$base - 0.07}]
+
+    # emitter up to the first column
+    rect metal2 [expr {$x - 0.925}] [expr {$y - 0.785}] [expr {$x + 6.25}] [expr {$y + 0.77}]
+    rect metal2 [expr {$x + 4.35}] [expr {$y - 0.785}] [expr {$x + 6.15}] [expr {$base - 0.2}]
+    rect metal1 [expr {$x + 4.27}] [expr {$base - 1.0}] [expr {$x + 6.23}] [expr {$base - 0.07}]
+    rect via1 [expr {$x + 4.35}] [expr {$base - 0.95}] [expr {$x + 6.15}] [expr {$base - 0.2}]
+
+    # last column down into the centroid bar on metal5
+    rect metal1 [expr {$x - 6.23}] [expr {$base - 1.5}] [expr {$x - 4.27}] [expr {$base - 0.07}]
+    stack via4 [expr {$x - 6.15}] [expr {$base - 1.45}] [expr {$x - 4.35}] [expr {$base - 0.15}]
+    rect metal5 [expr {$x - 6.2}] [expr {$yc + 11}] [expr {$x - 4.3}] [expr {$base - 0.1}]
 
     # collector up to metal3
     rect metal1 [expr {$x - 0.8}] [expr {$y + 1.01}] [expr {$x + 0.8}] [expr {$y + 1.65}]
     stack via2 [expr {$x - 0.7}] [expr {$y + 1.06}] [expr {$x + 0.7}] [expr {$y + 1.6}]
+    rect metal3 [expr {$x - 0.8}] [expr {$y + 1.06}] [expr {$x + 0.8}] [expr {$y + 6}]
 
-    # base resistor, placed so that its lower end meets the base strip
-    rect metal1 [expr {$x - 5.98}] [expr {$y - 1.26}] [expr {$x - 0.9}] [expr {$y - 1.02}]
-    if {$up} {
-        place rppd_replica [expr {$x - 6}] [expr {$y - 12}]
-        rect metal1 [expr {$x - 5.98}] [expr {$y - 1.31}] [expr {$x - 5.02}] [expr {$y - 1.02}]
-        rect metal1 [expr {$x - 5.98}] $yb [expr {$x - 5.02}] [expr {$y - 12.13}]
-    } else {
-        place rppd_replica [expr {$x - 6}] [expr {$y - 0.5}]
-        rect metal1 [expr {$x - 5.98}] [expr {$y - 1.26}] [expr {$x - 5.02}] [expr {$y - 0.63}]
-        rect metal1 [expr {$x - 5.98}] [expr {$y + 10.27}] [expr {$x - 5.02}] [expr {$yb + 0.4}]
+    # base resistor units: down the inner column from the base, up the outer one to rep_b
+    foreach column [list [expr {$x - 6.2}] [expr {$x - 8.2}]] {
+        for {set unit 0} {$unit < 4} {incr unit} {
+            set origin [expr {$y - 3.31 - 2.7 * $unit}]
+            place rppd_base $column $origin
+            if {$unit < 3} {
+                rect metal1 [expr {$column + 0.02}] [expr {$origin - 1.49}] [expr {$column + 0.98}] [expr {$origin - 0.13}]
+            }
+        }
     }
-    stack via1 [expr {$x - 5.93}] [expr {$yb - 0.35}] [expr {$x - 5.07}] [expr {$yb + 0.35}]
+    rect metal1 [expr {$x - 8.18}] [expr {$y - 11.84}] [expr {$x - 5.22}] [expr {$y - 11.54}]
+    rect metal1 [expr {$x - 6.18}] [expr {$y - 2.1}] [expr {$x - 5.22}] [expr {$y - 1.02}]
+    rect metal1 [expr {$x - 6.18}] [expr {$y - 1.26}] [expr {$x - 0.9}] [expr {$y - 1.02}]
+    rect metal1 [expr {$x - 8.18}] [expr {$y - 2.1}] [expr {$x - 7.22}] [expr {$y - 1.3}]
+    rect via1 [expr {$x - 8.1}] [expr {$y - 2.0}] [expr {$x - 7.3}] [expr {$y - 1.4}]
+    rect metal2 [expr {$x - 8.2}] [expr {$yc - 0.5}] [expr {$x - 7.2}] [expr {$y - 1.3}]
+}
+
+# trunk contact from a strap up to topmetal2, far above the substrate
+proc trunk_stack {bottom x1 y1 x2 y2} {
+    rect metal5 $x1 $y1 $x2 $y2
+    rect metal6 $x1 $y1 $x2 $y2
+    rect metal7 $x1 $y1 $x2 $y2
+    stack_between $bottom via6 [expr {$x1 + 0.6}] [expr {$y1 + 0.6}] [expr {$x2 - 0.6}] [expr {$y2 - 0.6}]
 }
 
 array_cell
 
 # top cell
 load hbt_core -silent
-set pitch_x 112
-set pitch_y 156
-set channel 80
-set width [expr {4 * $pitch_x + $channel}]
-set height [expr {4 * $pitch_y}]
-set xc [expr {$width / 2.0}]
-set yc [expr {$height / 2.0}]
 
-# array cells, two columns either side of the replica channel
+# quadrants: cells, their straps into the channel and the dummies, each mirrored about the centre lines
 # Each emitter is labelled in the top cell, because the benches probe ea0 to ea15 for the peak
 # Vce and the extracted netlist names only nets that carry a label.
-set columns [list 0 $pitch_x [expr {2 * $pitch_x + $channel}] [expr {3 * $pitch_x + $channel}]]
-set index 0
-foreach column $columns {
-    for {set row 0} {$row < 4} {incr row} {
-        set y [expr {$row * $pitch_y}]
-        place array_cell $column $y
-        rect metal6 [expr {$column + 32.5}] [expr {$y + 28}] [expr {$column + 37}] [expr {$y + 32}]
-        label ea$index c metal6
-        incr index
-    }
-}
-
-# dummies closing the rows on both sides and the grid at top and bottom
-# These are Nx = 1, because an Nx = 8 dummy extracts as eight shorted devices that every bench
-# would then simulate.
-for {set row 0} {$row < 4} {incr row} {
-    set y [expr {$row * $pitch_y + 10}]
-    dummy npn13G2_nx1 -14 $y 2.45
-    dummy npn13G2_nx1 [expr {$width + 11}] $y 2.45
-}
-foreach column $columns {
-    dummy npn13G2_nx1 [expr {$column + 14.5}] -14 2.45
-    dummy npn13G2_nx1 [expr {$column + 14.5}] [expr {$height + 10}] 2.45
-}
-
-# replica group at the centroid: two rows of four, ballasts running away from the centre
-set upper [expr {$yc + 16}]
-set lower [expr {$yc - 16}]
-for {set k 0} {$k < 4} {incr k} {
-    set x [expr {$xc + ($k - 1.5) * 14 - 6}]
-    replica $x $upper 1 $yc
-    replica $x $lower 0 $yc
-    foreach {y index} [list $upper $k $lower [expr {$k + 4}]] {
-        box [expr {$x + 2}]um [expr {$y - 0.5}]um [expr {$x + 3}]um [expr {$y + 0.5}]um
-        label er$index c metal2
-    }
-}
-foreach y [list $upper $lower] {
-    dummy npn13G2_nx1 [expr {$xc - 2.5 * 14 - 6}] $y 2.45
-    dummy npn13G2_nx1 [expr {$xc + 2.5 * 14 - 6}] $y 2.45
-}
-
-# replica straps: rep_b between the rows, rep_c above each row and joined at the sides
-set left [expr {$xc - 1.5 * 14 - 12.5}]
-set right [expr {$xc + 1.5 * 14 + 1.5}]
-rect metal2 $left [expr {$yc - 0.5}] $right [expr {$yc + 0.5}]
-foreach y [list $upper $lower] {
-    for {set k 0} {$k < 4} {incr k} {
-        set x [expr {$xc + ($k - 1.5) * 14 - 6}]
-        rect metal3 [expr {$x - 0.8}] [expr {$y + 1.06}] [expr {$x + 0.8}] [expr {$y + 6}]
-    }
-    rect metal3 $left [expr {$y + 5}] $right [expr {$y + 7}]
-}
-rect metal3 [expr {$left - 3}] [expr {$lower + 5}] $left [expr {$upper + 7}]
-pin rep_b metal2 $left [expr {$yc - 0.5}] [expr {$left + 2}] [expr {$yc + 0.5}]
-pin rep_c metal3 [expr {$left - 3}] [expr {$yc - 1}] $left [expr {$yc + 1}]
-
-# replica ground returns to the array's current centroid
-# The return is two 28 um straps of topmetal2 over topmetal1, 5 um apart, rather than one wide
-# strap, because metal wider than 30 um needs slits (Slt.c) and a wide topmetal2 line needs 5 um
-# of space beside it (TM2.bR).
-set far_up [expr {$upper + 276.07}]
-set far_down [expr {$lower - 275.97}]
-set strap_bottom [expr {$far_down - 6}]
-set strap_top [expr {$far_up + 6}]
-rect metal5 [expr {$xc - 46}] [expr {$yc - 8}] [expr {$xc + 46}] [expr {$yc + 8}]
-rect metal6 [expr {$xc - 30.5}] [expr {$yc - 7}] [expr {$xc + 30.5}] [expr {$yc + 7}]
-foreach {x1 x2} [list [expr {$xc - 30.5}] [expr {$xc - 2.5}] [expr {$xc + 2.5}] [expr {$xc + 30.5}]] {
-    rect metal6 $x1 $strap_bottom $x2 $strap_top
-    rect metal7 $x1 $strap_bottom $x2 $strap_top
-    stack_between metal5 via6 [expr {$x1 + 1}] [expr {$yc - 6}] [expr {$x2 - 1}] [expr {$yc + 6}]
-
-    # topvia2 rows every 24 um out from the centroid
-    for {set step 1} {$step <= 11} {incr step} {
-        foreach y [list [expr {$yc + 24 * $step}] [expr {$yc - 24 * $step}]] {
-            rect via6 [expr {$x1 + 1}] [expr {$y - 1.5}] [expr {$x2 - 1}] [expr {$y + 1.5}]
+set col_left [expr {2 * $pitch_x + 3}]
+set col_right [expr {$col_left + 6}]
+foreach {flip_columns flip_rows} {0 0 1 0 0 1 1 1} {
+    frame $flip_columns $flip_rows
+    for {set column 0} {$column < 2} {incr column} {
+        for {set row 0} {$row < 2} {incr row} {
+            set x [expr {$column * $pitch_x}]
+            set y [expr {$row * $pitch_y}]
+            place array_cell $x $y
+            set grid_column [expr {$flip_columns ? 3 - $column : $column}]
+            set grid_row [expr {$flip_rows ? 3 - $row : $row}]
+            tag ea[expr {4 * $grid_column + $grid_row}] metal6 [expr {$x + 32.5}] [expr {$y + 28}] [expr {$x + 37}] [expr {$y + 32}]
         }
     }
+
+    # row straps out to the trunks in the channel: collector near its edge, base at the centre
+    for {set row 0} {$row < 2} {incr row} {
+        set y [expr {$row * $pitch_y}]
+        rect metal4 [expr {2 * $pitch_x}] [expr {$y + 13.5}] $col_right [expr {$y + 21.5}]
+        trunk_stack metal4 $col_left [expr {$y + 13.5}] $col_right [expr {$y + 21.5}]
+        rect metal2 [expr {2 * $pitch_x}] [expr {$y + 3}] [expr {$xc + 2}] [expr {$y + 4}]
+        rect metal2 [expr {$xc - 2}] [expr {$y + 1}] [expr {$xc + 2}] [expr {$y + 6}]
+        trunk_stack metal2 [expr {$xc - 2}] [expr {$y + 1}] [expr {$xc + 2}] [expr {$y + 6}]
+    }
+
+    # dummies closing the rows at the outer edge and the columns at the grid's edge
+    # These are Nx = 1, because an Nx = 8 dummy extracts as eight shorted devices that every bench
+    # would then simulate.
+    for {set row 0} {$row < 2} {incr row} {
+        dummy -14 [expr {$row * $pitch_y + 10}]
+    }
+    for {set column 0} {$column < 2} {incr column} {
+        dummy [expr {$column * $pitch_x + 14.5}] -14
+    }
 }
 
-# collector and base trunks on topmetal2, far above the substrate
+# replica group at the centre: two rows of four, each quadrant a mirror image of the upper left one
+set upper [expr {$yc + 16}]
+set left [expr {$xc - 30.5}]
+foreach {flip_columns flip_rows} {0 0 1 0 0 1 1 1} {
+    frame $flip_columns $flip_rows
+    for {set k 0} {$k < 2} {incr k} {
+        set x [expr {$xc + ($k - 1.5) * 14}]
+        replica $x $upper
+        set index [expr {($flip_columns ? 3 - $k : $k) + 4 * $flip_rows}]
+        tag er$index metal2 [expr {$x + 2}] [expr {$upper - 0.5}] [expr {$x + 3}] [expr {$upper + 0.5}]
+    }
+    dummy [expr {$xc - 35}] $upper
+
+    # rep_b between the rows, rep_c above the row and down the group's side
+    rect metal2 [expr {$left + 1.3}] [expr {$yc - 0.5}] $xc [expr {$yc + 0.5}]
+    rect metal3 $left [expr {$upper + 5}] $xc [expr {$upper + 7}]
+    rect metal3 $left $yc [expr {$left + 2}] [expr {$upper + 7}]
+}
+frame 0 0
+tag rep_b metal2 [expr {$left + 1.3}] [expr {$yc - 0.5}] [expr {$left + 2.3}] [expr {$yc + 0.5}]
+tag rep_c metal3 $left [expr {$yc - 1}] [expr {$left + 2}] [expr {$yc + 1}]
+
+# centroid bar: the replica's ballasts return into the array's plane here, at its current centroid
+# The topmetal1 over it stops short of the base trunk, whose capacitance to ground costs gain.
+rect metal5 [expr {2 * $pitch_x - 6}] [expr {$yc - 11}] [expr {2 * $pitch_x + $channel + 6}] [expr {$yc + 11}]
+foreach {x1 x2} [list [expr {$xc - 28}] [expr {$xc - 7}] [expr {$xc + 7}] [expr {$xc + 28}]] {
+    rect metal6 $x1 [expr {$yc - 10}] $x2 [expr {$yc + 10}]
+    rect via5 [expr {$x1 + 1}] [expr {$yc - 9}] [expr {$x2 - 1}] [expr {$yc + 9}]
+}
+
+# collector trunks in the channel, joined below the grid; base trunk on the centre line
 # TopMetal2 carries 16 mA/um at 105 C in the kit's tables, so 6 um is ample for 10 mA at 125 C.
-proc trunk_stack {bottom x1 y1 x2 y2} {
-    rect metal5 $x1 $y1 $x2 $y2
-    rect metal6 $x1 $y1 $x2 $y2
-    rect metal7 $x1 $y1 $x2 $y2
-    set inner [list [expr {$x1 + 0.6}] [expr {$y1 + 0.6}] [expr {$x2 - 0.6}] [expr {$y2 - 0.6}]]
-    stack_between $bottom via6 {*}$inner
+set edge 26
+set strap_top [expr {$height - 13.5}]
+foreach x [list $col_left [expr {2 * $xc - $col_right}]] {
+    rect metal7 $x -$edge [expr {$x + 6}] $strap_top
 }
+rect metal7 $col_left -$edge [expr {2 * $xc - $col_left}] [expr {6 - $edge}]
+rect metal7 [expr {$xc - 2}] 1 [expr {$xc + 2}] [expr {$height + $edge}]
+tag col metal7 [expr {$xc - 3}] -$edge [expr {$xc + 3}] [expr {6 - $edge}]
+tag base metal7 [expr {$xc - 2}] [expr {$height + $edge - 4}] [expr {$xc + 2}] [expr {$height + $edge}]
 
-for {set row 0} {$row < 4} {incr row} {
-    set y [expr {$row * $pitch_y}]
-    rect metal4 -48 [expr {$y + 13.5}] 0 [expr {$y + 21.5}]
-    rect metal4 $width [expr {$y + 13.5}] [expr {$width + 48}] [expr {$y + 21.5}]
-    trunk_stack metal4 -47 [expr {$y + 13.5}] -39 [expr {$y + 21.5}]
-    trunk_stack metal4 [expr {$width + 39}] [expr {$y + 13.5}] [expr {$width + 47}] [expr {$y + 21.5}]
+# ground pins on all four edges: topmetal2 over a metal5 rim joined to the plane
+# The rim stays within 18 um of the grid so that, with the plane's own margin beside the MIMs,
+# no metal5 is wider than the 30 um above which it must be slotted (Slt.c). The pins leave 5 um
+# beside the trunks (TM2.bR) and cross no collector or base metal.
+set rim 18
+set pin_inner 4
+set bottom_gap [list [expr {$col_left - 7}] [expr {2 * $xc - $col_left + 7}]]
+set top_gap [list [expr {$xc - 7}] [expr {$xc + 7}]]
+foreach side {0 1} {
+    frame $side 0
+    rect metal5 -$rim -$rim 0 [expr {$height + $rim}]
+    rect metal6 [expr {1 - $rim}] [expr {1 - $rim}] [expr {-1 - $pin_inner}] [expr {$height + $rim - 1}]
+    rect via5 [expr {2 - $rim}] [expr {2 - $rim}] [expr {-2 - $pin_inner}] [expr {$height + $rim - 2}]
+    rect via6 [expr {2 - $rim}] [expr {2 - $rim}] [expr {-2 - $pin_inner}] [expr {$height + $rim - 2}]
+    tag vee metal7 -$edge -$edge -$pin_inner [expr {$height + $edge}]
 
-    rect metal2 -62 [expr {$y + 3}] 0 [expr {$y + 4}]
-    rect metal2 $width [expr {$y + 3}] [expr {$width + 62}] [expr {$y + 4}]
-    rect metal2 -62 [expr {$y + 1}] -54 [expr {$y + 6}]
-    rect metal2 [expr {$width + 54}] [expr {$y + 1}] [expr {$width + 62}] [expr {$y + 6}]
-    trunk_stack metal2 -62 [expr {$y + 1}] -54 [expr {$y + 6}]
-    trunk_stack metal2 [expr {$width + 54}] [expr {$y + 1}] [expr {$width + 62}] [expr {$y + 6}]
-}
-foreach x [list -46 [expr {$width + 40}]] {
-    rect metal7 $x -44 [expr {$x + 6}] [expr {3 * $pitch_y + 21.5}]
-}
-rect metal7 -46 -44 [expr {$width + 46}] -38
-foreach x [list -60 [expr {$width + 56}]] {
-    rect metal7 $x 1 [expr {$x + 4}] [expr {$height + 40}]
-}
-rect metal7 -60 [expr {$height + 36}] [expr {$width + 60}] [expr {$height + 40}]
-pin col metal7 -46 -44 -40 -38
-pin base metal7 -60 [expr {$height + 36}] -56 [expr {$height + 40}]
+    rect metal5 -$rim -$rim [lindex $bottom_gap 0] 0
+    rect metal6 [expr {1 - $rim}] [expr {1 - $rim}] [expr {[lindex $bottom_gap 0] - 1}] [expr {-1 - $pin_inner}]
+    rect via5 [expr {2 - $rim}] [expr {2 - $rim}] [expr {[lindex $bottom_gap 0] - 2}] [expr {-2 - $pin_inner}]
+    rect via6 [expr {2 - $rim}] [expr {2 - $rim}] [expr {[lindex $bottom_gap 0] - 2}] [expr {-2 - $pin_inner}]
+    tag vee metal7 -$edge -$edge [lindex $bottom_gap 0] -$pin_inner
 
-pin vee metal5 0 120 4 150
+    set top [expr {$height + $pin_inner}]
+    rect metal5 -$rim $height [lindex $top_gap 0] [expr {$height + $rim}]
+    rect metal6 [expr {1 - $rim}] [expr {$top + 1}] [expr {[lindex $top_gap 0] - 1}] [expr {$height + $rim - 1}]
+    rect via5 [expr {2 - $rim}] [expr {$top + 2}] [expr {[lindex $top_gap 0] - 2}] [expr {$height + $rim - 2}]
+    rect via6 [expr {2 - $rim}] [expr {$top + 2}] [expr {[lindex $top_gap 0] - 2}] [expr {$height + $rim - 2}]
+    tag vee metal7 -$edge $top [lindex $top_gap 0] [expr {$height + $edge}]
+}
+frame 0 0
+
 gds write $out/hbt_core.gds
 
 # single array cell with its own ports, extracted alone
 load hbt_cell -silent
 place array_cell 0 0
-pin col metal4 0 13.5 112 21.5
-pin base metal2 0 3.0 112 4.0
-pin vee metal5 0 120 10 156
+tag col metal4 0 13.5 112 21.5
+tag base metal2 0 3.0 112 4.0
+tag vee metal5 0 120 10 156
 gds write $out/hbt_cell.gds
 quit -noprompt

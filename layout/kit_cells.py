@@ -12,13 +12,13 @@ if library is None:
     sys.exit("kit_cells: library SG13_dev not found, set KLAYOUT_PATH to the kit's klayout folder")
 
 # sg13g2_pr.gds holds only Nx = 1, so both hbts come from the pcell
+# The dummies get a cell of their own so that the centroid report can leave them out.
 cells = {
     "npn13G2_nx8": ("npn13G2", {"Nx": 8, "le": "0.9u", "we": "0.07u"}),
     "npn13G2_nx1": ("npn13G2", {"Nx": 1, "le": "0.9u", "we": "0.07u"}),
+    "npn13G2_dummy": ("npn13G2", {"Nx": 1, "le": "0.9u", "we": "0.07u"}),
     "rsil_ballast": ("rsil", {"w": "2u", "l": "33.2u"}),
-    "rsil_replica": ("rsil", {"w": "2u", "l": "275.7u"}),
     "rppd_base": ("rppd", {"w": "1u", "l": "1.08u"}),
-    "rppd_replica": ("rppd", {"w": "1u", "l": "10.56u"}),
     "cmim_half": ("cmim", {"w": "100u", "l": "50u"}),
     "ptap": ("ptap1", {"w": "1u", "l": "1u"}),
 }
