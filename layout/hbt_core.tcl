@@ -189,10 +189,12 @@ proc replica {x y} {
     rect metal1 [expr {$x + 4.27}] [expr {$base - 1.0}] [expr {$x + 6.23}] [expr {$base - 0.07}]
     rect via1 [expr {$x + 4.35}] [expr {$base - 0.95}] [expr {$x + 6.15}] [expr {$base - 0.2}]
 
-    # last column down into the centroid bar on metal5
+    # last column down into the centroid bar on a finger of metal5 under topmetal1
     rect metal1 [expr {$x - 6.23}] [expr {$base - 1.5}] [expr {$x - 4.27}] [expr {$base - 0.07}]
     stack via4 [expr {$x - 6.15}] [expr {$base - 1.45}] [expr {$x - 4.35}] [expr {$base - 0.15}]
-    rect metal5 [expr {$x - 6.2}] [expr {$yc + 11}] [expr {$x - 4.3}] [expr {$base - 0.1}]
+    rect metal5 [expr {$x - 10}] [expr {$yc + 14}] [expr {$x - 3.6}] [expr {$base - 0.1}]
+    rect metal6 [expr {$x - 10}] [expr {$yc + 13}] [expr {$x - 3.6}] [expr {$base - 2.6}]
+    rect via5 [expr {$x - 9}] [expr {$yc + 14}] [expr {$x - 4.6}] [expr {$base - 3.6}]
 
     # collector up to metal3
     rect metal1 [expr {$x - 0.8}] [expr {$y + 1.01}] [expr {$x + 0.8}] [expr {$y + 1.65}]
@@ -293,10 +295,10 @@ tag rep_c metal3 $left [expr {$yc - 1}] [expr {$left + 2}] [expr {$yc + 1}]
 
 # centroid bar: the replica's ballasts return into the array's plane here, at its current centroid
 # The topmetal1 over it stops short of the base trunk, whose capacitance to ground costs gain.
-rect metal5 [expr {2 * $pitch_x - 6}] [expr {$yc - 11}] [expr {2 * $pitch_x + $channel + 6}] [expr {$yc + 11}]
-foreach {x1 x2} [list [expr {$xc - 28}] [expr {$xc - 7}] [expr {$xc + 7}] [expr {$xc + 28}]] {
-    rect metal6 $x1 [expr {$yc - 10}] $x2 [expr {$yc + 10}]
-    rect via5 [expr {$x1 + 1}] [expr {$yc - 9}] [expr {$x2 - 1}] [expr {$yc + 9}]
+rect metal5 [expr {2 * $pitch_x - 6}] [expr {$yc - 14}] [expr {2 * $pitch_x + $channel + 6}] [expr {$yc + 14}]
+foreach {x1 x2} [list [expr {$xc - 31}] [expr {$xc - 7}] [expr {$xc + 7}] [expr {$xc + 31}]] {
+    rect metal6 $x1 [expr {$yc - 13}] $x2 [expr {$yc + 13}]
+    rect via5 [expr {$x1 + 1}] [expr {$yc - 12}] [expr {$x2 - 1}] [expr {$yc + 12}]
 }
 
 # collector trunks in the channel, joined below the grid; base trunk on the centre line
