@@ -136,8 +136,9 @@ proc array_cell {} {
     # emitter to the ballast and to the bypass
     rect metal2 21.8 9.215 36.5 10.77
     place rsil_ballast 28 10.2
-    rect metal1 28.02 8.9 29.98 10.13
-    rect via1 28.1 8.95 29.9 10.08
+    rect metal2 28.02 8.2 29.98 10.77
+    rect metal1 28.02 8.2 29.98 10.13
+    rect via1 28.1 8.28 29.9 10.08
     stack_between metal2 via5 33.2 9.3 36.3 10.7
     rect metal6 32.5 8.5 37.0 52.0
     place cmim_half 6 50
@@ -164,7 +165,9 @@ proc dummy {x y} {
 # replica instance of the upper row: npn13G2 Nx=1 at x y
 # Its ballast is eight array-ballast units in a serpentine of four columns above the row, and
 # its base resistor eight array base resistors in two columns below it, so that end resistance
-# scales with the unit count and the ratio to the cells holds at every corner.
+# scales with the unit count and the ratio to the cells holds at every corner. The vias at both
+# ballast ends have an eighth of the cell's cuts (two against sixteen per level), so that their
+# drop at an eighth of the current matches the cell's too.
 proc replica {x y} {
     global yc
     place npn13G2_nx1 $x $y
@@ -187,11 +190,11 @@ proc replica {x y} {
     rect metal2 [expr {$x - 0.925}] [expr {$y - 0.785}] [expr {$x + 6.25}] [expr {$y + 0.77}]
     rect metal2 [expr {$x + 4.35}] [expr {$y - 0.785}] [expr {$x + 6.15}] [expr {$base - 0.2}]
     rect metal1 [expr {$x + 4.27}] [expr {$base - 1.0}] [expr {$x + 6.23}] [expr {$base - 0.07}]
-    rect via1 [expr {$x + 4.35}] [expr {$base - 0.95}] [expr {$x + 6.15}] [expr {$base - 0.2}]
+    rect via1 [expr {$x + 4.8}] [expr {$base - 0.75}] [expr {$x + 5.7}] [expr {$base - 0.25}]
 
     # last column down into the centroid bar on a finger of metal5 under topmetal1
     rect metal1 [expr {$x - 6.23}] [expr {$base - 1.5}] [expr {$x - 4.27}] [expr {$base - 0.07}]
-    stack via4 [expr {$x - 6.15}] [expr {$base - 1.45}] [expr {$x - 4.35}] [expr {$base - 0.15}]
+    stack via4 [expr {$x - 5.7}] [expr {$base - 1.05}] [expr {$x - 4.8}] [expr {$base - 0.55}]
     rect metal5 [expr {$x - 10}] [expr {$yc + 14}] [expr {$x - 3.6}] [expr {$base - 0.1}]
     rect metal6 [expr {$x - 10}] [expr {$yc + 13}] [expr {$x - 3.6}] [expr {$base - 2.6}]
     rect via5 [expr {$x - 9}] [expr {$yc + 14}] [expr {$x - 4.6}] [expr {$base - 3.6}]
