@@ -168,24 +168,25 @@ def run(folder):
     search = trim.run_search(folder)
     trim.check(search)
     code = search["code"]
+    target_ma = search["target_ma"]
 
     settle = sim.parse(sim.run(settle_deck(folder, code), folder, "settle"))
     settled_ma = -reading(settle, "settle_icc") * 1e3
     settled_core_ma = reading(settle, "settle_core") * 1e3
     conditions = initial_conditions(read_raw(folder / "settle.raw"))
-    if abs(settled_ma - search["core_ma"]) > SAME_CURRENT_PCT / 100 * trim.TARGET_MA:
+    if abs(settled_ma - search["core_ma"]) > SAME_CURRENT_PCT / 100 * target_ma:
         raise DriverError(f"core current settled at {settled_ma:.3f} mA, the search ended at {search['core_ma']:.3f} mA")
 
     tones = sim.run(tone_deck(folder, code, conditions), folder, "tones")
     before_ma = reading(sim.parse(tones), "before_core") * 1e3
-    if abs(before_ma - settled_core_ma) > SAME_CURRENT_PCT / 100 * trim.TARGET_MA:
+    if abs(before_ma - settled_core_ma) > SAME_CURRENT_PCT / 100 * target_ma:
         raise DriverError(f"array current before the tones is {before_ma:.3f} mA, settled {settled_core_ma:.3f} mA")
     tone_raw = read_raw(folder / "tones.raw")
     imd3, tone_dbm = two_tone_imd3(tone_raw)
     return {
         "imd3_dbc": imd3,
         "settle_drift_pct": settle_drift_pct(tone_raw),
-        "core_error_pct": 100 * (settled_ma / trim.TARGET_MA - 1),
+        "core_error_pct": 100 * (settled_ma / target_ma - 1),
         "search_error_pct": search["core_error_pct"],
         "code": code,
         "tone_out_dbm": min(tone_dbm),

@@ -7,13 +7,16 @@ from pathlib import Path
 
 from motlane import sim
 
-TARGET_MA = 20.0
 IREF_UA = 50.0
-# replica against iref, and the DAC's law I = s x 20 mA x (OFFSET + SLOPE x code)
+# core and replica against iref, and the DAC's law I = s x 400 x iref x (OFFSET + SLOPE x code)
+CORE_RATIO = 400
 REPLICA_RATIO = 25
+CORE_TOLERANCE_PCT = 5.0
 OFFSET, SLOPE = 0.80, 0.0145
 COMPARATOR_BUDGET = 0.005
 REPLICA = "@n.xdut.xanalog.xbias.xbias.xmc.nsg13_hv_nmos[ids]"
+ARRAY_CELLS = 16
+ARRAY_PROBE = "@q.xdut.xanalog.xcore.{}.qnpn13g2[ic]"
 CLOCK_US = 1.0
 FIRST_EDGE_US = 0.25
 # the search starts from the operating point with both rails up, as on a tester,
@@ -26,6 +29,65 @@ PINS = ["co0", "co1", "co2", "co3", "co4", "done", "oor"]
 
 class TrimError(Exception):
     pass
+
+
+def core_target_ma(iref_ua):
+    if iref_ua is None or not math.isfinite(iref_ua) or not iref_ua > 0:
+        raise TrimError("no reference current to compare with")
+    return CORE_RATIO * iref_ua * 1e-3
+
+
+def array_devices(netlist):
+    """Names of the array HBTs in hbt_core: every npn13g2 whose collector is col.
+
+    The extraction renumbers devices (the schematic's xqa0 becomes x107, say), so they are
+    found by their nets, not by name. The dummies sit with every pin on gnd."""
+    lines = []
+    for line in netlist.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+
+    devices, inside = [], False
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == "hbt_core"
+        elif keyword.startswith(".ends"):
+            inside = False
+        elif inside and keyword.startswith("x"):
+            plain = [word for word in words[1:] if "=" not in word]
+            if len(plain) != 5 or plain[-1].lower() != "npn13g2" or plain[0].lower() != "col":
+                continue
+            emitters = [word.split("=", 1)[1] for word in words if word.lower().startswith("nx=")]
+            if emitters != ["8"]:
+                raise TrimError(f"array device {words[0]} has nx {emitters or 'unset'}, not 8")
+            devices.append(keyword)
+    if len(devices) != ARRAY_CELLS:
+        raise TrimError(f"hbt_core holds {len(devices)} array devices on col, not {ARRAY_CELLS}")
+    return devices
+
+
+def array_probes():
+    path = Path(os.environ.get("SIGNOFF_NETLIST", ""))
+    if not path.is_file():
+        raise TrimError(f"no netlist at SIGNOFF_NETLIST ({path})")
+    return [ARRAY_PROBE.format(name) for name in array_devices(path.read_text())]
+
+
+def replica_ratio(replica_ma, array_ma):
+    """16 x the replica current over the array's collector current, 1 for a perfect copy."""
+    for name, value in (("replica", replica_ma), ("array", array_ma)):
+        if not isinstance(value, (int, float)) or not math.isfinite(value) or not value > 0:
+            raise TrimError(f"{name} current reads {value} mA")
+    ratio = ARRAY_CELLS * replica_ma / array_ma
+    if not 0.5 < ratio < 2.0:
+        raise TrimError(f"replica to array ratio of {ratio:.4g} from {replica_ma:.4g} and {array_ma:.4g} mA")
+    return ratio
 
 
 def dut_lines():
@@ -81,6 +143,7 @@ def search_measures():
         f"meas tran trim_vcc avg v(vcc) from={start:g}u to={stop:g}u",
         f"meas tran trim_icc avg i(vvcc) from={start:g}u to={stop:g}u",
         f"meas tran trim_irep avg replica from={start:g}u to={stop:g}u",
+        f"meas tran trim_array avg array from={start:g}u to={stop:g}u",
         f"meas tran trim_side avg v(xdut.side) from={start:g}u to={stop:g}u",
         f"meas tran trim_side_after avg v(xdut.side) from={flags_start:g}u to={flags_stop:g}u",
     ]
@@ -93,14 +156,18 @@ def search_measures():
 
 def search_deck(folder, iref_ua=IREF_UA):
     _, (_, stop) = search_timing()
+    head = sim.bench_head("* motlane trim search", folder)
+    array = array_probes()
     return "".join([
-        sim.bench_head("* motlane trim search", folder),
+        head,
         search_netlist(iref_ua),
         ".control\n",
         "set num_threads=1\n",
         f"save v(vcc) i(vvcc) v(co0) v(co1) v(co2) v(co3) v(co4) v(done) v(oor) v(xdut.side) {REPLICA}\n",
+        f"save {' '.join(array)}\n",
         f"tran 1n {stop + 0.05:.3f}u 0 1n\n",
         f"let replica = {REPLICA}\n",
+        f"let array = {' + '.join(array)}\n",
         search_measures(),
         "let timepoints = length(time)\n",
         "echo timepoints: $&timepoints\n",
@@ -137,7 +204,7 @@ def replica_distance(replica_ma, code, iref_ua=IREF_UA):
 
 def evaluate(values, iref_ua=IREF_UA):
     """Code, flags and currents from the readings, refusing anything missing or garbled."""
-    for name in ("trim_vcc", "trim_icc", "trim_irep"):
+    for name in ("trim_vcc", "trim_icc", "trim_irep", "trim_array"):
         if name not in values:
             raise TrimError(f"no reading of {name}")
         if not math.isfinite(values[name]):
@@ -145,13 +212,17 @@ def evaluate(values, iref_ua=IREF_UA):
     vcc = values["trim_vcc"]
     if not 0.9 < vcc < 1.5:
         raise TrimError(f"vcc reads {vcc:.4g} V")
+    nominal_ma = core_target_ma(IREF_UA if iref_ua is None else iref_ua)
     core_ma = -values["trim_icc"] * 1e3
-    if not 0.25 * TARGET_MA < core_ma < 4 * TARGET_MA:
+    if not 0.25 * nominal_ma < core_ma < 4 * nominal_ma:
         raise TrimError(f"core current reads {core_ma:.4g} mA")
 
     replica_ma = values["trim_irep"] * 1e3
     if not 0.25 * core_ma / 16 < replica_ma < 4 * core_ma / 16:
         raise TrimError(f"replica current reads {replica_ma:.4g} mA against {core_ma:.4g} mA in the core")
+    array_ma = values["trim_array"] * 1e3
+    if not 0.5 * core_ma < array_ma < 1.1 * core_ma:
+        raise TrimError(f"array collectors read {array_ma:.4g} mA against {core_ma:.4g} mA at the vcc pin")
 
     bits = [logic_level(values, f"co{bit}", vcc) for bit in range(5)]
     code = sum(bit << index for index, bit in enumerate(bits))
@@ -162,10 +233,16 @@ def evaluate(values, iref_ua=IREF_UA):
         "side": logic_level(values, "side", vcc),
         "side_after": logic_level(values, "side_after", vcc),
         "core_ma": core_ma,
-        "core_error_pct": 100.0 * (core_ma / TARGET_MA - 1.0),
+        "iref_ua": iref_ua,
+        "target_ma": None,
+        "core_error_pct": None,
         "replica_ma": replica_ma,
+        "array_ma": array_ma,
+        "replica_ratio": replica_ratio(replica_ma, array_ma),
     }
     if iref_ua is not None:
+        result["target_ma"] = core_target_ma(iref_ua)
+        result["core_error_pct"] = 100.0 * (core_ma / result["target_ma"] - 1.0)
         distance, margin = replica_distance(replica_ma, code, iref_ua)
         result["replica_error_lsb"] = distance
         result["rounding_margin_lsb"] = margin
@@ -173,12 +250,19 @@ def evaluate(values, iref_ua=IREF_UA):
 
 
 def check(result):
+    """A part passes on its final core current against 400 x iref. out_of_range is reported
+    beside it and fails nothing on its own, because a part whose right code is 0 or 31 can
+    raise it and still meet the tolerance."""
     if not result["done"]:
         raise TrimError("done is low after the search")
     if result["side_after"]:
         raise TrimError("iref_side is still high after the search")
-    if result["out_of_range"]:
-        raise TrimError("out_of_range is high")
+    if result["iref_ua"] is None or result["core_error_pct"] is None:
+        raise TrimError("no reference current to compare with")
+    error = result["core_error_pct"]
+    if not abs(error) <= CORE_TOLERANCE_PCT:
+        raise TrimError(f"core current of {result['core_ma']:.3f} mA is {error:+.2f}% from 400 x iref "
+                        f"({result['target_ma']:.3f} mA), code {result['code']}")
 
 
 def run_search(folder, iref_ua=IREF_UA):
@@ -192,6 +276,8 @@ def main():
         result = run_search(folder)
         print(f"core_error_pct = {result['core_error_pct']:.4f}")
         print(f"code = {result['code']}")
+        print(f"out_of_range = {int(result['out_of_range'])}")
+        print(f"replica_ratio = {result['replica_ratio']:.5f}")
         print(f"replica_error_lsb = {result['replica_error_lsb']:.4f}")
         print(f"rounding_margin_lsb = {result['rounding_margin_lsb']:.4f}")
         check(result)

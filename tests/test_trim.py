@@ -13,9 +13,10 @@ KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 CELLS = ["hbt_core", "bias", "reference", "dac", "comparator"]
 
 
-def readings(code=14, done=1.2, oor=0.0, icc=-20.1e-3, vcc=1.2, irep=1.256e-3, side=0.0, side_after=0.0):
+def readings(code=14, done=1.2, oor=0.0, icc=-20.1e-3, vcc=1.2, irep=1.256e-3, array=20.04e-3, side=0.0,
+             side_after=0.0):
     values = {"trim_vcc": vcc, "trim_icc": icc, "trim_done": done, "trim_oor": oor, "trim_irep": irep,
-              "trim_side": side, "trim_side_after": side_after}
+              "trim_array": array, "trim_side": side, "trim_side_after": side_after}
     for bit in range(5):
         values[f"trim_co{bit}"] = vcc if code >> bit & 1 else 0.0
     return values
@@ -26,6 +27,117 @@ def test_good_reading():
     trim.check(result)
     assert result["code"] == 19
     assert result["core_error_pct"] == pytest.approx(1.5)
+
+
+def test_target_is_400_times_iref():
+    result = trim.evaluate(readings(code=24, icc=-24.09e-3, irep=1.50e-3, array=24.03e-3), iref_ua=60.0)
+    trim.check(result)
+    assert result["target_ma"] == pytest.approx(24.0)
+    assert result["core_error_pct"] == pytest.approx(0.375, abs=1e-6)
+
+    result = trim.evaluate(readings(code=2, icc=-15.6e-3, irep=0.97e-3, array=15.55e-3), iref_ua=40.0)
+    assert result["core_error_pct"] == pytest.approx(-2.5, abs=1e-6)
+    assert trim.core_target_ma(50.0) == pytest.approx(20.0)
+
+
+def test_core_outside_five_percent_of_400_iref_fails_either_way():
+    for icc, passes in ((-20.98e-3, True), (-21.02e-3, False), (-19.02e-3, True), (-18.98e-3, False)):
+        result = trim.evaluate(readings(icc=icc, array=-icc - 0.05e-3))
+        if passes:
+            trim.check(result)
+        else:
+            with pytest.raises(trim.TrimError, match="400 x iref"):
+                trim.check(result)
+
+
+def test_out_of_range_alone_passes_a_part_on_target():
+    result = trim.evaluate(readings(code=31, oor=1.2, icc=-24.95e-3, irep=1.542e-3, array=24.9e-3), iref_ua=62.5)
+    assert result["out_of_range"]
+    trim.check(result)
+
+
+def test_missing_iref_fails_whatever_the_current():
+    result = trim.evaluate(readings(code=0, oor=1.2, icc=-20.0e-3), iref_ua=None)
+    assert result["core_error_pct"] is None
+    with pytest.raises(trim.TrimError, match="no reference"):
+        trim.check(result)
+    with pytest.raises(trim.TrimError, match="no reference"):
+        trim.core_target_ma(None)
+    with pytest.raises(trim.TrimError, match="no reference"):
+        trim.core_target_ma(float("nan"))
+
+
+def test_replica_ratio_known_answer():
+    assert trim.replica_ratio(1.25, 20.0) == pytest.approx(1.0, abs=1e-12)
+    assert trim.replica_ratio(1.2425, 20.0) == pytest.approx(0.994, abs=1e-9)
+    assert trim.replica_ratio(1.25, 19.9) == pytest.approx(1.0050251, abs=1e-6)
+    result = trim.evaluate(readings(irep=1.245e-3, array=20.08e-3))
+    assert result["replica_ratio"] == pytest.approx(16 * 1.245 / 20.08, abs=1e-9)
+    assert result["array_ma"] == pytest.approx(20.08)
+
+
+def test_replica_ratio_fails_on_a_bad_reading():
+    for replica, array in ((1.25, 0.0), (1.25, -20.0), (-1.25, 20.0), (float("nan"), 20.0), (1.25, None),
+                           (1.25, 10.0), (1.25, 40.0), (1.25e-3, 20.0)):
+        with pytest.raises(trim.TrimError):
+            trim.replica_ratio(replica, array)
+
+
+def test_missing_or_garbled_array_reading_fails():
+    values = readings()
+    del values["trim_array"]
+    with pytest.raises(trim.TrimError, match="trim_array"):
+        trim.evaluate(values)
+    output = "".join(f"{name} = {value}\n" for name, value in readings().items() if name != "trim_array")
+    with pytest.raises(trim.TrimError, match="trim_array"):
+        trim.evaluate(sim.parse(output + "trim_array = 2.0.04e-2\n"))
+    with pytest.raises(trim.TrimError, match="array"):
+        trim.evaluate(readings(array=20.04))
+    with pytest.raises(trim.TrimError, match="array"):
+        trim.evaluate(readings(array=-20.04e-3))
+
+
+SCHEMATIC_CORE = """\
+**.subckt hbt_core col base rep_c rep_b gnd
+.subckt hbt_core col base rep_c rep_b gnd
+XQA0 col bi0 ea0 gnd npn13G2 Nx=8
+XRA0 ea0 gnd gnd rsil w=2u l=33.2u m=1 b=0
+XQR0 rep_c br0 er0 gnd npn13G2 Nx=1
+XQD0 gnd gnd gnd gnd npn13G2 Nx=1
+.ends
+"""
+
+
+def schematic_core(cells=16):
+    lines = [f"XQA{index} col bi{index} ea{index} gnd npn13G2 Nx=8" for index in range(1, cells)]
+    return SCHEMATIC_CORE.replace(".ends", "\n".join(lines) + "\n.ends")
+
+
+def test_array_devices_of_the_schematic():
+    devices = trim.array_devices(schematic_core())
+    assert devices == ["xqa0"] + [f"xqa{index}" for index in range(1, 16)]
+
+
+def test_array_devices_of_an_extraction_found_by_their_nets():
+    lines = [".subckt bias vbias vcc gnd", "X1 col b e gnd npn13g2 nx=8", ".ends bias", ".subckt hbt_core col base rep_c rep_b gnd"]
+    for index in range(16):
+        lines += [f"X{200 - index} col well_{index}_985_7_53 ea{index}", "+ gnd npn13g2 nx=8"]
+    lines += ["X81 gnd gnd gnd gnd npn13g2 nx=1", "X101 rep_c well_263 er6 gnd npn13g2 nx=1",
+              "X68 gnd ea0 gnd rsil l=33.2u w=2u", "Cw51 col ea0 5.28423e-15", ".ends"]
+    devices = trim.array_devices("\n".join(lines))
+    assert devices == [f"x{200 - index}" for index in range(16)]
+    assert trim.ARRAY_PROBE.format(devices[0]) == "@q.xdut.xanalog.xcore.x200.qnpn13g2[ic]"
+
+
+def test_array_devices_fail_on_a_wrong_count_or_size():
+    with pytest.raises(trim.TrimError, match="15 array devices"):
+        trim.array_devices(schematic_core(15))
+    with pytest.raises(trim.TrimError, match="17 array devices"):
+        trim.array_devices(schematic_core(17))
+    with pytest.raises(trim.TrimError, match="nx"):
+        trim.array_devices(schematic_core().replace("XQA3 col bi3 ea3 gnd npn13G2 Nx=8", "XQA3 col bi3 ea3 gnd npn13G2 Nx=1"))
+    with pytest.raises(trim.TrimError, match="0 array devices"):
+        trim.array_devices(schematic_core().replace("hbt_core", "other"))
 
 
 def test_missing_current_fails():
@@ -115,9 +227,9 @@ def test_half_level_fails():
         trim.evaluate(readings(done=0.6))
 
 
-def test_out_of_range_fails():
-    result = trim.evaluate(readings(code=0, oor=1.2))
-    with pytest.raises(trim.TrimError):
+def test_out_of_range_with_the_core_off_target_fails():
+    result = trim.evaluate(readings(code=0, oor=1.2, icc=-17.5e-3, irep=1.09e-3, array=17.45e-3))
+    with pytest.raises(trim.TrimError, match="400 x iref"):
         trim.check(result)
 
 
@@ -169,11 +281,25 @@ def kit_setup(folder):
     return header, netlist
 
 
-# At typical, code 31 gives a replica of 1.550 mA, so 62.0 uA (25 x 62.0 uA = 1.550 mA) has code 31
-# as its right answer, while 65 uA, 30% above nominal, lies beyond code 31 plus half an LSB.
-# 62.5 uA asks for a replica 0.68 LSB above code 31, although the core then sits 0.2% from 25 mA,
-# because the replica reads 0.6% below a 16th of the core at typical.
-SEARCHES = {"missing": None, "code31": 62.5, "on_target": 62.0, "high": 65.0}
+# At typical without mismatch, code 31 gives a core of about 24.9 mA and code 0 about 16.0 mA, so the
+# searches below end at either edge. Each entry holds iref in uA, then the code, out_of_range and verdict
+# that the search must end with. 62.0 uA has code 31 as its right answer. 62.5 uA puts the core 0.2% from
+# 400 x iref at code 31, inside half an LSB, and still raises out_of_range, because the replica reads 0.6%
+# below a 16th of the core at typical and the range check compares the replica.
+SEARCHES = {
+    "missing": (None, 0, True, False),
+    "62.0": (62.0, 31, False, True),
+    "62.5": (62.5, 31, False, True),
+    "63.5": (63.5, 31, True, True),
+    "65.0": (65.0, 31, True, True),
+    "70.0": (70.0, 31, True, False),
+    "39.0": (39.0, 0, True, True),
+    "35.0": (35.0, 0, True, False),
+}
+REPLICA_LOW = pytest.mark.xfail(
+    strict=True, raises=AssertionError,
+    reason="listed miss: out_of_range rises at 62.5 uA for a core 0.2% from 400 x iref, because the untrimmed "
+           "replica to array ratio reads 0.6% low at typical")
 
 
 @pytest.fixture(scope="module")
@@ -189,40 +315,41 @@ def searches(tmp_path_factory):
         patch.setenv("SIGNOFF_NETLIST", str(netlist))
         patch.setenv("SPICE_USERINIT_DIR", str(folder / "kit"))
         with ThreadPoolExecutor(max_workers=workers) as pool:
-            futures = {name: pool.submit(trim.run_search, folder / name, iref_ua=iref)
-                       for name, iref in SEARCHES.items()}
+            futures = {name: pool.submit(trim.run_search, folder / name.replace(".", "_"), iref_ua=iref)
+                       for name, (iref, *_) in SEARCHES.items()}
             wait(futures.values())
     return futures
 
 
-def test_missing_iref_fails_at_transistor_level(searches):
-    result = searches["missing"].result()
-    assert result["done"]
-    assert result["code"] == 0
-    assert not result["side_after"]
-    with pytest.raises(trim.TrimError, match="out_of_range"):
-        trim.check(result)
-
-
-@pytest.mark.parametrize("search", [
-    "on_target",
-    pytest.param("code31", marks=pytest.mark.xfail(
-        strict=False, reason="listed miss: at 62.5 uA the check at code 31 rejects a part whose core is 0.2% "
-                             "from 25 mA, because the untrimmed replica to array ratio reads 0.6% low at typical")),
-])
-def test_code_31_passes_at_transistor_level(searches, search):
+@pytest.mark.parametrize("search", [pytest.param(name, marks=REPLICA_LOW) if name == "62.5" else name
+                                    for name in SEARCHES])
+def test_search_ends_at_its_code_and_flags(searches, search):
+    _, code, out_of_range, _ = SEARCHES[search]
     result = searches[search].result()
-    assert result["code"] == 31
-    assert result["side"], "iref_side stayed low during the check at code 31"
-    trim.check(result)
-    assert result["rounding_margin_lsb"] >= 0
-    assert result["core_ma"] == pytest.approx(25.0, rel=0.05)
-
-
-def test_iref_high_at_code_31_fails_at_transistor_level(searches):
-    result = searches["high"].result()
     assert result["done"]
-    assert result["code"] == 31
     assert not result["side_after"]
-    with pytest.raises(trim.TrimError, match="out_of_range"):
+    assert result["code"] == code
+    if code == 31 and search != "missing":
+        assert result["side"], "iref_side stayed low during the check at code 31"
+    assert result["out_of_range"] == out_of_range
+
+
+@pytest.mark.parametrize("search", [name for name, entry in SEARCHES.items() if entry[3]])
+def test_part_on_target_passes_at_transistor_level(searches, search):
+    result = searches[search].result()
+    trim.check(result)
+    assert abs(result["core_error_pct"]) <= trim.CORE_TOLERANCE_PCT
+    assert result["core_ma"] == pytest.approx(trim.CORE_RATIO * SEARCHES[search][0] * 1e-3, rel=0.05)
+    assert result["replica_ratio"] == pytest.approx(1.0, abs=0.03)
+
+
+def test_code_31_on_target_keeps_its_rounding_margin(searches):
+    assert searches["62.0"].result()["rounding_margin_lsb"] >= 0
+
+
+@pytest.mark.parametrize("search, reason", [("missing", "no reference"), ("70.0", "400 x iref"),
+                                            ("35.0", "400 x iref")])
+def test_part_off_target_fails_at_transistor_level(searches, search, reason):
+    result = searches[search].result()
+    with pytest.raises(trim.TrimError, match=reason):
         trim.check(result)
