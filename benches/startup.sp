@@ -5,12 +5,14 @@ motlane start-up, either rail first, and vcc switched off under vbias
 * for 7 us, order 3 is order 1 followed by 8 us of vcc off under vbias
 .param order=1
 .param ramp=1u
+* order 3 switches vcc off and back with the edges of a switched supply
+.param edge=10n
 .param tcc={order == 2 ? 8.5u : 0.5u}
 .param tbias={order == 2 ? 0.5u : 2.5u}
 .param tdrop={order == 3 ? 10.5u : 1}
 .param treturn={order == 3 ? 18.5u : 2}
 
-vvcc vcc 0 dc {vdd} pwl(0 0 {tcc} 0 {tcc+ramp} {vdd} {tdrop} {vdd} {tdrop+ramp} 0 {treturn} 0 {treturn+ramp} {vdd})
+vvcc vcc 0 dc {vdd} pwl(0 0 {tcc} 0 {tcc+ramp} {vdd} {tdrop} {vdd} {tdrop+edge} 0 {treturn} 0 {treturn+edge} {vdd})
 vvbias vbias 0 dc {vbias} pwl(0 0 {tbias} 0 {tbias+ramp} {vbias})
 
 iiref 0 irefs 50u
@@ -18,7 +20,7 @@ riref irefs 0 1meg
 rir irefs iref 1k
 
 * reset code 14 from a source that follows vcc, mission mode
-vhigh high 0 dc {vdd} pwl(0 0 {tcc} 0 {tcc+ramp} {vdd} {tdrop} {vdd} {tdrop+ramp} 0 {treturn} 0 {treturn+ramp} {vdd})
+vhigh high 0 dc {vdd} pwl(0 0 {tcc} 0 {tcc+ramp} {vdd} {tdrop} {vdd} {tdrop+edge} 0 {treturn} 0 {treturn+edge} {vdd})
 vlow low 0 0
 rc0 low c0 1k
 rc1 high c1 1k
@@ -32,6 +34,7 @@ rsrc rf_in 0 50
 rload rf_out 0 50
 
 .csparam ramp={ramp}
+.csparam edge={edge}
 
 .control
 set num_threads=1
@@ -45,9 +48,17 @@ let run = 1
 let tlast = 0
 let final = 0
 
+* core collector current
+* The extraction renumbers the array HBTs, so their own ic can't be named here. The
+* current into the core's col port is taken instead: the choke's current less the
+* RF path's other branches at col (second-harmonic trap, output and feedback
+* capacitors). An element added at col in the RF path must be subtracted here too.
+save i(vvcc) v(vcc) v(vbias) i(l.xdut.xrf.xlch.lcoil) i(l.xdut.xrf.xlt.lcoil)
+save @r.xdut.xrf.xcout.r1[i] @r.xdut.xrf.xcfb.r1[i]
+
 * normal operating current at the same code and corner
 op
-let normal = -i(vvcc)
+let normal = i(l.xdut.xrf.xlch.lcoil) - i(l.xdut.xrf.xlt.lcoil) - @r.xdut.xrf.xcout.r1[i] - @r.xdut.xrf.xcfb.r1[i]
 echo normal core current $&normal A
 
 * the step follows a short ramp so that its edge is resolved
@@ -69,24 +80,35 @@ while run le 3
   if run eq 3
     alterparam order = 3
     reset
-    let tup = 18.5u + ramp
+    let tup = 18.5u + edge
     let tstop = tup + 8u
   end
+  * reset forgets what was saved
+  if run gt 1
+    save i(vvcc) v(vcc) v(vbias) i(l.xdut.xrf.xlch.lcoil) i(l.xdut.xrf.xlt.lcoil)
+    save @r.xdut.xrf.xcout.r1[i] @r.xdut.xrf.xcfb.r1[i]
+  end
   tran $&tstep $&tstop uic
+  * a device current that was not saved reads as one value, not a record
+  if length(@r.xdut.xrf.xcout.r1[i]) ne length(time) or length(@r.xdut.xrf.xcfb.r1[i]) ne length(time)
+    echo error: order $&run kept no record of the capacitor currents at col
+    quit 1
+  end
+  let core = i(l.xdut.xrf.xlch.lcoil) - i(l.xdut.xrf.xlt.lcoil) - @r.xdut.xrf.xcout.r1[i] - @r.xdut.xrf.xcfb.r1[i]
   let normal_vec = 0*time + normal
   if run eq 1
-    wrdata startup_1.txt i(vvcc) v(vcc) v(vbias) normal_vec
+    wrdata startup_1.txt i(vvcc) v(vcc) v(vbias) core normal_vec
   end
   if run eq 2
-    wrdata startup_2.txt i(vvcc) v(vcc) v(vbias) normal_vec
+    wrdata startup_2.txt i(vvcc) v(vcc) v(vbias) core normal_vec
   end
   if run eq 3
-    wrdata startup_3.txt i(vvcc) v(vcc) v(vbias) normal_vec
+    wrdata startup_3.txt i(vvcc) v(vcc) v(vbias) core normal_vec
   end
 
   * settling is judged on the first rise of both rails
   if run le 2
-    let error = abs(-i(vvcc)/normal - 1)
+    let error = abs(core/normal - 1)
     let final = error[length(error) - 1]
     let outside = error gt 0.05
     let tlast = vecmax(outside*time)

@@ -141,15 +141,21 @@ def window_mean(time, value, start, stop, points=2000):
     return float(np.mean(np.interp(grid, time, value)))
 
 
-def supply_off_current(time, current, supply, rail, window=1e-6, off=1e-3, settled=(0.1, 0.1e-6)):
-    """Largest supply current, as a magnitude, at the end of each span in which
-    the supply sits at 0 V while the other rail is up.
+def supply_off_current(time, current, supply, rail, window=1e-6, guard=0.1e-6, off=1e-3, settled=(0.1, 0.1e-6)):
+    """Settled supply current, signed, at the end of each span in which the supply sits
+    at 0 V while the other rail is up, returning the one of largest magnitude.
 
-    The last window of a span is compared with the one before it, and a span
-    that is shorter than two windows or still moving (by more than the relative
-    and absolute tolerance in settled) fails.
+    Each reading window ends guard before the last sample of its span, because the
+    samples that open the next ramp still read under the off level and carry its
+    charging current. The last window is compared with the one before it, and a span
+    that is too short or still moving (by more than the relative and absolute
+    tolerance in settled) fails.
     """
     time, current, supply, rail = (np.asarray(part, float) for part in (time, current, supply, rail))
+    if not len(time) == len(current) == len(supply) == len(rail) or len(time) < 2:
+        raise MeasurementError("records of unequal or too short length")
+    if not all(np.all(np.isfinite(part)) for part in (time, current, supply, rail)):
+        raise MeasurementError("record holds a value that is not finite")
     if np.any(np.diff(time) <= 0):
         raise MeasurementError("time does not increase")
     inside = (np.abs(supply) < off) & (rail > 0.99 * rail.max()) & (rail.max() > 0.5)
@@ -164,16 +170,17 @@ def supply_off_current(time, current, supply, rail, window=1e-6, off=1e-3, settl
     if inside[-1]:
         stops.append(len(inside) - 1)
 
-    worst = 0.0
+    worst = None
     for first, last in zip(starts, stops):
-        begin, end = time[first], time[last]
+        begin, end = time[first], time[last] - guard
         if end - begin < 2 * window:
             raise MeasurementError(f"span from {begin:.4g} s holds less than two windows of {window:.3g} s")
         final = window_mean(time, current, end - window, end)
         before = window_mean(time, current, end - 2 * window, end - window)
         if abs(final - before) > settled[0] * abs(final) + settled[1]:
             raise MeasurementError(f"supply current still moves at {end:.4g} s ({before:.4g} then {final:.4g} A)")
-        worst = max(worst, abs(final))
+        if worst is None or abs(final) > abs(worst):
+            worst = final
     return worst
 
 

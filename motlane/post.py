@@ -21,39 +21,47 @@ def compression(folder):
 
 
 STARTUP_ORDERS = {1: "vcc_first", 2: "vbias_first", 3: "vcc_cycled"}
+STARTUP_COLUMNS = ("vcc_branch", "vcc", "vbias", "core", "normal")
 
 
 def startup(folder):
-    # wrdata of i(vvcc) v(vcc) v(vbias) normal_vec writes time and value for each
+    """The vcc pin's current is signed into the pin, the reverse of i(vvcc). Overshoot and
+    the normal value take the core's collector current, since the pin also carries the
+    logic and the current that vbias sends through the cascode's gate bias."""
     figures = {}
     peaks, overshoots, off_currents = [], [], []
+    normals = set()
     for order, name in STARTUP_ORDERS.items():
-        table = read_columns(folder / f"startup_{order}.txt", 8)
+        table = read_columns(folder / f"startup_{order}.txt", 2 * len(STARTUP_COLUMNS))
         time = table[:, 0]
-        for index in (2, 4, 6):
-            if not np.allclose(table[:, index], time):
+        for index in range(2, 2 * len(STARTUP_COLUMNS), 2):
+            if not np.allclose(table[:, index], time, rtol=1e-12, atol=0):
                 raise MeasurementError(f"startup_{order}.txt: the columns of time disagree")
-        normal = table[0, 7]
-        if not np.allclose(table[:, 7], normal):
+        branch, vcc, vbias, core, normal_column = (table[:, 2 * index + 1] for index in range(len(STARTUP_COLUMNS)))
+        normal = normal_column[0]
+        if not np.allclose(normal_column, normal, rtol=1e-9, atol=0):
             raise MeasurementError(f"startup_{order}.txt: the normal current is not constant")
         if normal < 1e-3:
             raise MeasurementError(f"startup_{order}.txt: normal core current of {normal:.4g} A")
+        normals.add(normal)
 
-        peak, excess = overshoot(-table[:, 1], normal)
+        peak, excess = overshoot(core, normal)
         figures[f"peak_{name}_ma"] = 1e3 * peak
         peaks.append(peak)
         overshoots.append(excess)
 
         # vcc sits at 0 V under vbias only in the later orders
         if order > 1:
-            off = supply_off_current(time, table[:, 1], table[:, 3], table[:, 5])
+            off = supply_off_current(time, -branch, vcc, vbias)
             figures[f"icc_off_{name}_ua"] = 1e6 * off
             off_currents.append(off)
 
-    figures["normal_core_ma"] = 1e3 * normal
+    if len(normals) != 1:
+        raise MeasurementError("the orders disagree on the normal core current")
+    figures["normal_core_ma"] = 1e3 * normals.pop()
     figures["peak_core_ma"] = 1e3 * max(peaks)
     figures["overshoot_pct"] = max(overshoots)
-    figures["icc_off_ua"] = 1e6 * max(off_currents)
+    figures["icc_off_ua"] = 1e6 * max(off_currents, key=abs)
     return figures
 
 

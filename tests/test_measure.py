@@ -180,33 +180,43 @@ def test_settle_drift_of_the_driver_windows():
     with pytest.raises(driver.DriverError):
         driver.settle_drift_pct(raw)
 
-def supply_record(off_current=-2e-6, drift=0.0, settle=0.0):
-    # vbias up at 1 us, vcc off until 9 us, then up
-    time = np.linspace(0, 12e-6, 2401)
+
+def supply_record(off_current=-2e-6, drift=0.0, ramp_current=0.0):
+    # vbias up at 1 us, vcc off until 9 us, then a 1 us ramp that draws ramp_current from its start
+    time = np.union1d(np.linspace(0, 12e-6, 2401), 9e-6 + np.array([0.2e-9, 0.5e-9, 0.8e-9]))
     vbias = np.clip((time - 0.5e-6) / 0.5e-6, 0, 1) * 3.0
-    vcc = np.where(time < 9e-6, 0.0, 1.2)
-    current = np.where(time < 9e-6, off_current + drift * time, -0.02)
-    current = current + settle * np.exp(-time / 2e-6)
+    vcc = 1.2 * np.clip((time - 9e-6) / 1e-6, 0, 1)
+    current = np.where(time <= 9e-6, off_current + drift * time, 0.02)
+    current = np.where((time > 9e-6) & (vcc < 1e-3), ramp_current, current)
     return time, current, vcc, vbias
 
 
-def test_supply_off_current_reads_the_settled_span():
+def test_supply_off_current_reads_the_settled_span_signed():
     time, current, vcc, vbias = supply_record()
-    assert measure.supply_off_current(time, current, vcc, vbias) == pytest.approx(2e-6, rel=1e-3)
+    assert measure.supply_off_current(time, current, vcc, vbias) == pytest.approx(-2e-6, rel=1e-3)
     time, current, vcc, vbias = supply_record(off_current=4e-6)
     assert measure.supply_off_current(time, current, vcc, vbias) == pytest.approx(4e-6, rel=1e-3)
+
+
+def test_supply_off_current_ends_before_the_ramp():
+    # three samples of the ramp read under 1 mV and draw 5 uA of charging current
+    time, current, vcc, vbias = supply_record(off_current=-0.22e-9, ramp_current=5e-6)
+    assert np.count_nonzero((time > 9e-6) & (vcc < 1e-3)) == 3
+    assert measure.supply_off_current(time, current, vcc, vbias) == pytest.approx(-0.22e-9, rel=1e-3)
+    assert measure.supply_off_current(time, current, vcc, vbias, guard=0.0) > 0
 
 
 def test_supply_off_current_takes_the_worst_span_in_either_order():
     time = np.linspace(0, 20e-6, 4001)
     vbias = np.full_like(time, 3.3)
     vcc = np.where((time < 5e-6) | ((time > 10e-6) & (time < 15e-6)), 0.0, 1.2)
-    for first, second in ((3e-6, 7e-6), (7e-6, 3e-6)):
+    for first, second, worst in ((3e-6, 7e-6, 7e-6), (7e-6, 3e-6, 7e-6), (-7e-6, 3e-6, -7e-6), (3e-6, -7e-6, -7e-6),
+                                 (-3e-6, 7e-6, 7e-6)):
         current = np.where(time < 5e-6, first, np.where(time < 10e-6, -0.02, np.where(time < 15e-6, second, -0.02)))
-        assert measure.supply_off_current(time, current, vcc, vbias) == pytest.approx(7e-6, rel=1e-3)
+        assert measure.supply_off_current(time, current, vcc, vbias) == pytest.approx(worst, rel=1e-3)
 
 
-def test_supply_off_current_fails_unsettled_short_or_missing_spans():
+def test_supply_off_current_fails_unsettled_short_missing_or_garbled_spans():
     time, current, vcc, vbias = supply_record(drift=1.0)
     with pytest.raises(MeasurementError):
         measure.supply_off_current(time, current, vcc, vbias)
@@ -219,6 +229,12 @@ def test_supply_off_current_fails_unsettled_short_or_missing_spans():
         measure.supply_off_current(time, current, vcc, vbias, window=5e-6)
     with pytest.raises(MeasurementError):
         measure.supply_off_current(time[::-1], current, vcc, vbias)
+    with pytest.raises(MeasurementError):
+        measure.supply_off_current(time, current[:-1], vcc, vbias)
+    garbled = current.copy()
+    garbled[1500] = np.nan
+    with pytest.raises(MeasurementError):
+        measure.supply_off_current(time, garbled, vcc, vbias)
 
 
 def test_overshoot_of_a_second_order_step():
@@ -239,33 +255,69 @@ def test_overshoot_of_a_second_order_step():
         measure.overshoot(np.array([0.01, np.nan]), 0.02)
 
 
-def write_startup(folder, order, time, current, vcc, vbias, normal=0.02):
+def write_startup(folder, order, time, branch, vcc, vbias, core, normal=0.02):
     columns = []
-    for vector in (current, vcc, vbias, np.full_like(time, normal)):
+    for vector in (branch, vcc, vbias, core, np.full_like(time, normal)):
         columns += [time, vector]
     rows = np.column_stack(columns)
     (folder / f"startup_{order}.txt").write_text("\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows) + "\n")
 
 
-def test_startup_post_reads_every_order(tmp_path):
+def startup_orders(folder, cycled_off=-1e-6, cycled_peak=0.0203):
+    # the vcc pin carries 0.3 mA more than the core while vbias comes up, which overshoot must not see
     time = np.linspace(0, 12e-6, 2401)
     up = np.clip((time - 0.5e-6) / 1e-6, 0, 1)
     later = np.clip((time - 9e-6) / 1e-6, 0, 1)
-    write_startup(tmp_path, 1, time, -0.021 * up, 1.2 * up, 3.3 * up)
-    write_startup(tmp_path, 2, time, np.where(later == 0, 5e-6, -0.023 * later), 1.2 * later, 3.3 * up)
-    write_startup(tmp_path, 3, time, np.where(later == 0, -1e-6, -0.020 * later), 1.2 * later, 3.3 * up)
+    bump = 0.0003 * np.exp(-((time - 10.5e-6) / 0.3e-6) ** 2)
+    write_startup(folder, 1, time, -0.021 * up - 0.0003 * up, 1.2 * up, 3.3 * up, 0.021 * up)
+    write_startup(folder, 2, time, np.where(later == 0, 5e-6, -0.0203 * later - bump), 1.2 * later, 3.3 * up,
+                  0.0203 * later)
+    core = np.where(time < 10.5e-6, 0.02 * later, 0.02 + (cycled_peak - 0.02) * np.exp(-((time - 11e-6) / 0.2e-6) ** 2))
+    write_startup(folder, 3, time, np.where(later == 0, -cycled_off, -core - bump), 1.2 * later, 3.3 * up, core)
+
+
+def test_startup_post_reads_every_order(tmp_path):
+    startup_orders(tmp_path)
     figures = post.startup(tmp_path)
+    assert figures["normal_core_ma"] == pytest.approx(20.0)
     assert figures["peak_vcc_first_ma"] == pytest.approx(21.0)
-    assert figures["peak_core_ma"] == pytest.approx(23.0)
-    assert figures["overshoot_pct"] == pytest.approx(15.0)
-    assert figures["icc_off_vbias_first_ua"] == pytest.approx(5.0, rel=1e-3)
-    assert figures["icc_off_ua"] == pytest.approx(5.0, rel=1e-3)
+    assert figures["peak_vbias_first_ma"] == pytest.approx(20.3)
+    assert figures["peak_core_ma"] == pytest.approx(21.0)
+    assert figures["overshoot_pct"] == pytest.approx(5.0)
+    assert figures["icc_off_vbias_first_ua"] == pytest.approx(-5.0, rel=1e-3)
+    assert figures["icc_off_vcc_cycled_ua"] == pytest.approx(-1.0, rel=1e-3)
+    assert figures["icc_off_ua"] == pytest.approx(-5.0, rel=1e-3)
 
 
-def test_startup_post_fails_on_a_missing_order(tmp_path):
+def test_startup_post_takes_the_worst_order_either_way(tmp_path):
+    startup_orders(tmp_path, cycled_off=8e-6, cycled_peak=0.0232)
+    figures = post.startup(tmp_path)
+    assert figures["icc_off_ua"] == pytest.approx(8.0, rel=1e-3)
+    assert figures["peak_vcc_cycled_ma"] == pytest.approx(23.2, rel=1e-4)
+    assert figures["overshoot_pct"] == pytest.approx(16.0, rel=1e-3)
+    startup_orders(tmp_path, cycled_off=-0.5e-6, cycled_peak=0.0201)
+    figures = post.startup(tmp_path)
+    assert figures["icc_off_ua"] == pytest.approx(-5.0, rel=1e-3)
+    assert figures["overshoot_pct"] == pytest.approx(5.0, rel=1e-3)
+
+
+def test_startup_post_fails_on_a_missing_order_or_column(tmp_path):
     time = np.linspace(0, 12e-6, 2401)
     up = np.clip((time - 0.5e-6) / 1e-6, 0, 1)
-    write_startup(tmp_path, 1, time, -0.02 * up, 1.2 * up, 3.3 * up)
-    write_startup(tmp_path, 2, time, -0.02 * up, 1.2 * up, 3.3 * up)
+    write_startup(tmp_path, 1, time, -0.02 * up, 1.2 * up, 3.3 * up, 0.02 * up)
+    write_startup(tmp_path, 2, time, -0.02 * up, 1.2 * up, 3.3 * up, 0.02 * up)
     with pytest.raises(MeasurementError):
+        post.startup(tmp_path)
+
+    startup_orders(tmp_path)
+    lines = (tmp_path / "startup_2.txt").read_text().splitlines()
+    (tmp_path / "startup_2.txt").write_text("\n".join(" ".join(line.split()[:8]) for line in lines) + "\n")
+    with pytest.raises(MeasurementError, match="columns"):
+        post.startup(tmp_path)
+
+    startup_orders(tmp_path)
+    lines = (tmp_path / "startup_3.txt").read_text().splitlines()
+    lines[1200] = lines[1200].replace("e-", "x-", 1)
+    (tmp_path / "startup_3.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasurementError, match="not a number"):
         post.startup(tmp_path)
