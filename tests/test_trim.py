@@ -281,7 +281,7 @@ def kit_setup(folder):
     return header, netlist
 
 
-# At typical without mismatch, code 31 gives a core of about 24.9 mA and code 0 about 16.0 mA, so the
+# At typical without mismatch, code 31 gives a core of 24.96 mA and code 0 16.00 mA, so the
 # searches below end at either edge. Each entry holds iref in uA, then the code, out_of_range and verdict
 # that the search must end with. 62.0 uA has code 31 as its right answer. 62.5 uA puts the core 0.2% from
 # 400 x iref at code 31, inside half an LSB, and still raises out_of_range, because the replica reads 0.6%
