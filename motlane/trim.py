@@ -265,8 +265,10 @@ def check(result):
                         f"({result['target_ma']:.3f} mA), code {result['code']}")
 
 
-def run_search(folder, iref_ua=IREF_UA):
-    output = sim.run(search_deck(folder, iref_ua), folder, "trim")
+def run_search(folder, iref_ua=IREF_UA, pin_open=False):
+    """The search with iref driven, or with the pin left open while the procedure still judges
+    the part against the iref that it meant to drive, as a tester with a broken contact would."""
+    output = sim.run(search_deck(folder, None if pin_open else iref_ua), folder, "trim")
     return evaluate(sim.parse(output), iref_ua)
 
 

@@ -283,11 +283,12 @@ def kit_setup(folder):
 
 # At typical without mismatch, code 31 gives a core of 24.96 mA and code 0 16.00 mA, so the
 # searches below end at either edge. Each entry holds iref in uA, then the code, out_of_range and verdict
-# that the search must end with. 62.0 uA has code 31 as its right answer. 62.5 uA puts the core 0.2% from
-# 400 x iref at code 31, inside half an LSB, and still raises out_of_range, because the replica reads 0.6%
-# below a 16th of the core at typical and the range check compares the replica.
+# that the search must end with. The missing search leaves the pin open while the procedure judges the
+# part against the 50 uA that it meant to drive. 62.0 uA has code 31 as its right answer. 62.5 uA puts the core 0.2% from
+# 400 x iref at code 31, inside half an LSB, and still raises out_of_range, because the replica reads 0.3%
+# below a 16th of the array at typical and the range check compares the replica.
 SEARCHES = {
-    "missing": (None, 0, True, False),
+    "missing": (trim.IREF_UA, 0, True, False),
     "62.0": (62.0, 31, False, True),
     "62.5": (62.5, 31, False, True),
     "63.5": (63.5, 31, True, True),
@@ -299,7 +300,7 @@ SEARCHES = {
 REPLICA_LOW = pytest.mark.xfail(
     strict=True, raises=AssertionError,
     reason="listed miss: out_of_range rises at 62.5 uA for a core 0.2% from 400 x iref, because the untrimmed "
-           "replica to array ratio reads 0.6% low at typical")
+           "replica to array ratio reads 0.3% low at typical")
 
 
 @pytest.fixture(scope="module")
@@ -315,7 +316,8 @@ def searches(tmp_path_factory):
         patch.setenv("SIGNOFF_NETLIST", str(netlist))
         patch.setenv("SPICE_USERINIT_DIR", str(folder / "kit"))
         with ThreadPoolExecutor(max_workers=workers) as pool:
-            futures = {name: pool.submit(trim.run_search, folder / name.replace(".", "_"), iref_ua=iref)
+            futures = {name: pool.submit(trim.run_search, folder / name.replace(".", "_"), iref_ua=iref,
+                                         pin_open=name == "missing")
                        for name, (iref, *_) in SEARCHES.items()}
             wait(futures.values())
     return futures
@@ -347,7 +349,7 @@ def test_code_31_on_target_keeps_its_rounding_margin(searches):
     assert searches["62.0"].result()["rounding_margin_lsb"] >= 0
 
 
-@pytest.mark.parametrize("search, reason", [("missing", "no reference"), ("70.0", "400 x iref"),
+@pytest.mark.parametrize("search, reason", [("missing", "400 x iref"), ("70.0", "400 x iref"),
                                             ("35.0", "400 x iref")])
 def test_part_off_target_fails_at_transistor_level(searches, search, reason):
     result = searches[search].result()
