@@ -48,17 +48,12 @@ let run = 1
 let tlast = 0
 let final = 0
 
-* core collector current
-* The extraction renumbers the array HBTs, so their own ic can't be named here. The
-* current into the core's col port is taken instead: the choke's current less the
-* RF path's other branches at col (second-harmonic trap, output and feedback
-* capacitors). An element added at col in the RF path must be subtracted here too.
-save i(vvcc) v(vcc) v(vbias) i(l.xdut.xrf.xlch.lcoil) i(l.xdut.xrf.xlt.lcoil)
-save @r.xdut.xrf.xcout.r1[i] @r.xdut.xrf.xcfb.r1[i]
+* core collector current, from the driver's ammeter at the core's col port
+save i(vvcc) v(vcc) v(vbias) i(v.xdut.varray)
 
 * normal operating current at the same code and corner
 op
-let normal = i(l.xdut.xrf.xlch.lcoil) - i(l.xdut.xrf.xlt.lcoil) - @r.xdut.xrf.xcout.r1[i] - @r.xdut.xrf.xcfb.r1[i]
+let normal = i(v.xdut.varray)
 echo normal core current $&normal A
 
 * the step follows a short ramp so that its edge is resolved
@@ -85,16 +80,10 @@ while run le 3
   end
   * reset forgets what was saved
   if run gt 1
-    save i(vvcc) v(vcc) v(vbias) i(l.xdut.xrf.xlch.lcoil) i(l.xdut.xrf.xlt.lcoil)
-    save @r.xdut.xrf.xcout.r1[i] @r.xdut.xrf.xcfb.r1[i]
+    save i(vvcc) v(vcc) v(vbias) i(v.xdut.varray)
   end
   tran $&tstep $&tstop uic
-  * a device current that was not saved reads as one value, not a record
-  if length(@r.xdut.xrf.xcout.r1[i]) ne length(time) or length(@r.xdut.xrf.xcfb.r1[i]) ne length(time)
-    echo error: order $&run kept no record of the capacitor currents at col
-    quit 1
-  end
-  let core = i(l.xdut.xrf.xlch.lcoil) - i(l.xdut.xrf.xlt.lcoil) - @r.xdut.xrf.xcout.r1[i] - @r.xdut.xrf.xcfb.r1[i]
+  let core = i(v.xdut.varray)
   let normal_vec = 0*time + normal
   if run eq 1
     wrdata startup_1.txt i(vvcc) v(vcc) v(vbias) core normal_vec

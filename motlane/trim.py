@@ -16,7 +16,7 @@ OFFSET, SLOPE = 0.80, 0.0145
 COMPARATOR_BUDGET = 0.005
 REPLICA = "@n.xdut.xanalog.xbias.xbias.xmc.nsg13_hv_nmos[ids]"
 ARRAY_CELLS = 16
-ARRAY_PROBE = "@q.xdut.xanalog.xcore.{}.qnpn13g2[ic]"
+ARRAY = "i(v.xdut.xanalog.varray)"
 CLOCK_US = 1.0
 FIRST_EDGE_US = 0.25
 # the search starts from the operating point with both rails up, as on a tester,
@@ -35,48 +35,6 @@ def core_target_ma(iref_ua):
     if iref_ua is None or not math.isfinite(iref_ua) or not iref_ua > 0:
         raise TrimError("no reference current to compare with")
     return CORE_RATIO * iref_ua * 1e-3
-
-
-def array_devices(netlist):
-    """Names of the array HBTs in hbt_core: every npn13g2 whose collector is col.
-
-    The extraction renumbers devices (the schematic's xqa0 becomes x107, say), so they are
-    found by their nets, not by name. The dummies sit with every pin on gnd."""
-    lines = []
-    for line in netlist.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-
-    devices, inside = [], False
-    for line in lines:
-        words = line.split()
-        if not words:
-            continue
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            inside = len(words) > 1 and words[1].lower() == "hbt_core"
-        elif keyword.startswith(".ends"):
-            inside = False
-        elif inside and keyword.startswith("x"):
-            plain = [word for word in words[1:] if "=" not in word]
-            if len(plain) != 5 or plain[-1].lower() != "npn13g2" or plain[0].lower() != "col":
-                continue
-            emitters = [word.split("=", 1)[1] for word in words if word.lower().startswith("nx=")]
-            if emitters != ["8"]:
-                raise TrimError(f"array device {words[0]} has nx {emitters or 'unset'}, not 8")
-            devices.append(keyword)
-    if len(devices) != ARRAY_CELLS:
-        raise TrimError(f"hbt_core holds {len(devices)} array devices on col, not {ARRAY_CELLS}")
-    return devices
-
-
-def array_probes():
-    path = Path(os.environ.get("SIGNOFF_NETLIST", ""))
-    if not path.is_file():
-        raise TrimError(f"no netlist at SIGNOFF_NETLIST ({path})")
-    return [ARRAY_PROBE.format(name) for name in array_devices(path.read_text())]
 
 
 def replica_ratio(replica_ma, array_ma):
@@ -156,18 +114,15 @@ def search_measures():
 
 def search_deck(folder, iref_ua=IREF_UA):
     _, (_, stop) = search_timing()
-    head = sim.bench_head("* motlane trim search", folder)
-    array = array_probes()
     return "".join([
-        head,
+        sim.bench_head("* motlane trim search", folder),
         search_netlist(iref_ua),
         ".control\n",
         "set num_threads=1\n",
-        f"save v(vcc) i(vvcc) v(co0) v(co1) v(co2) v(co3) v(co4) v(done) v(oor) v(xdut.side) {REPLICA}\n",
-        f"save {' '.join(array)}\n",
+        f"save v(vcc) i(vvcc) v(co0) v(co1) v(co2) v(co3) v(co4) v(done) v(oor) v(xdut.side) {REPLICA} {ARRAY}\n",
         f"tran 1n {stop + 0.05:.3f}u 0 1n\n",
         f"let replica = {REPLICA}\n",
-        f"let array = {' + '.join(array)}\n",
+        f"let array = {ARRAY}\n",
         search_measures(),
         "let timepoints = length(time)\n",
         "echo timepoints: $&timepoints\n",

@@ -3,7 +3,9 @@
 .include bias_network.spice
 
 .subckt motlane_core rf_in rf_out vcc vbias gnd iref en_in c0 c1 c2 c3 c4 cmp side_in
-xcore col base rep_c rep_b vee hbt_core
+xcore core_col base rep_c rep_b vee hbt_core
+* the array's own collector current, for the benches that read it
+varray col core_col 0
 xrf rf_in rf_out vcc feed col base vee gnd rf_path
 xbias vbias vcc gnd b0 b1 b2 b3 b4 en rep_c rep_b feed sense cmp_bias iref iref_side bias_network
 xcmp vbias vcc gnd en cmp_bias sense iref cmp_raw comparator

@@ -97,49 +97,6 @@ def test_missing_or_garbled_array_reading_fails():
         trim.evaluate(readings(array=-20.04e-3))
 
 
-SCHEMATIC_CORE = """\
-**.subckt hbt_core col base rep_c rep_b gnd
-.subckt hbt_core col base rep_c rep_b gnd
-XQA0 col bi0 ea0 gnd npn13G2 Nx=8
-XRA0 ea0 gnd gnd rsil w=2u l=33.2u m=1 b=0
-XQR0 rep_c br0 er0 gnd npn13G2 Nx=1
-XQD0 gnd gnd gnd gnd npn13G2 Nx=1
-.ends
-"""
-
-
-def schematic_core(cells=16):
-    lines = [f"XQA{index} col bi{index} ea{index} gnd npn13G2 Nx=8" for index in range(1, cells)]
-    return SCHEMATIC_CORE.replace(".ends", "\n".join(lines) + "\n.ends")
-
-
-def test_array_devices_of_the_schematic():
-    devices = trim.array_devices(schematic_core())
-    assert devices == ["xqa0"] + [f"xqa{index}" for index in range(1, 16)]
-
-
-def test_array_devices_of_an_extraction_found_by_their_nets():
-    lines = [".subckt bias vbias vcc gnd", "X1 col b e gnd npn13g2 nx=8", ".ends bias", ".subckt hbt_core col base rep_c rep_b gnd"]
-    for index in range(16):
-        lines += [f"X{200 - index} col well_{index}_985_7_53 ea{index}", "+ gnd npn13g2 nx=8"]
-    lines += ["X81 gnd gnd gnd gnd npn13g2 nx=1", "X101 rep_c well_263 er6 gnd npn13g2 nx=1",
-              "X68 gnd ea0 gnd rsil l=33.2u w=2u", "Cw51 col ea0 5.28423e-15", ".ends"]
-    devices = trim.array_devices("\n".join(lines))
-    assert devices == [f"x{200 - index}" for index in range(16)]
-    assert trim.ARRAY_PROBE.format(devices[0]) == "@q.xdut.xanalog.xcore.x200.qnpn13g2[ic]"
-
-
-def test_array_devices_fail_on_a_wrong_count_or_size():
-    with pytest.raises(trim.TrimError, match="15 array devices"):
-        trim.array_devices(schematic_core(15))
-    with pytest.raises(trim.TrimError, match="17 array devices"):
-        trim.array_devices(schematic_core(17))
-    with pytest.raises(trim.TrimError, match="nx"):
-        trim.array_devices(schematic_core().replace("XQA3 col bi3 ea3 gnd npn13G2 Nx=8", "XQA3 col bi3 ea3 gnd npn13G2 Nx=1"))
-    with pytest.raises(trim.TrimError, match="0 array devices"):
-        trim.array_devices(schematic_core().replace("hbt_core", "other"))
-
-
 def test_missing_current_fails():
     values = readings()
     del values["trim_icc"]
