@@ -6,7 +6,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists rtl layout kit-rules driver test clean long-window mismatch-driver crossings logic-bench flow touchstone model-sweeps model-window model-plots fault-model
+.PHONY: all netlists rtl layout kit-rules driver test clean long-window mismatch-driver crossings logic-bench flow touchstone model-sweeps model-window model-plots fault-model return-inductance
 
 all: netlists rtl layout
 
@@ -100,6 +100,18 @@ crossings: build/.deps all
 	  for bench in dac trim; do \
 	    signoff sim signoff/records/crossings.toml $$bench --corner $(CROSSINGS) --samples 2 -j $(JOBS) --out build/records/crossings 2>&1 \
 	    | grep -E "^($$bench|row)" ; done; } > runs/crossings.txt
+
+# the sparam bench at tt and slow_hot without the core's shared return inductance, with the value
+# that the RF path places and with twice that
+LRETURN := $(shell sed -n 's/^\.param lreturn=\([0-9.]*\)p$$/\1/p' spice/rf_path.spice)
+
+return-inductance: build/.deps all
+	@test -n "$(LRETURN)" || { echo "no .param lreturn in spice/rf_path.spice"; exit 1; }
+	@mkdir -p runs
+	{ echo "Made by make return-inductance at commit $$(git rev-parse --short HEAD): signoff sim signoff/motlane.toml sparam --corner tt,slow_hot --at lreturn=VALUE, for none (1e-18 H), $(LRETURN) pH and twice that"; \
+	  for value in 1e-18 $(LRETURN)e-12 $$(python3 -c "print(2 * $(LRETURN))")e-12; do \
+	    signoff sim signoff/motlane.toml sparam --corner tt,slow_hot --at lreturn=$$value -j $(JOBS) \
+	    --out build/records/lreturn 2>&1 | grep -E '^sparam' ; done; } > runs/return_inductance.txt
 
 # s2p of the driver at every corner, with the extracted hbt_core. A missed row still leaves
 # whole tables, so the target fails only when a corner's table is missing or garbled.

@@ -33,7 +33,7 @@ ngspice FFT read IMD3 wrong
 Drawn core
 ----------
 
-hbt_core is drawn by layout/hbt_core.tcl (Magic) from the kit's KLayout PCells, which layout/kit_cells.py writes into build/layout/kit_cells.gds and Magic reads after ``gds readonly true``. ``make layout`` builds build/layout/hbt_core.gds and the single cell build/layout/hbt_cell.gds. The 16 array cells stand in a 4 x 4 grid at a pitch of 112 um x 156 um, split into two columns either side of an 80 um channel that holds the replica group at the grid's centre. Each cell has its npn13G2 (Nx = 8), rppd base resistor, rsil ballast and the two halves of its bypass in the same place and orientation. The replica group is two rows of four npn13G2 (Nx = 1), each row closed by an Nx = 1 dummy, with the ballasts of the upper row running up and those of the lower row running down, so the replica's ballasts share the array's centroid. Every row of the grid, and every column at its top and bottom, ends in an Nx = 1 dummy whose terminals sit on its own contacted substrate ring. The layout is shown in doc/plots/hbt_core.png.
+hbt_core is drawn by layout/hbt_core.tcl (Magic) from the kit's KLayout PCells, which layout/kit_cells.py writes into build/layout/kit_cells.gds and Magic reads after ``gds readonly true``. ``make layout`` builds build/layout/hbt_core.gds and the single cell build/layout/hbt_cell.gds, then reads the emitter windows back from the GDS and prints the centroids of the array and the replica (motlane/centroid.py). The 16 array cells stand in a 4 x 4 grid at a pitch of 112 um x 156 um, split into two columns either side of an 80 um channel that holds the replica group at the grid's centre. Each cell has its npn13G2 (Nx = 8), rppd base resistor, rsil ballast and the two halves of its bypass in the same place. The upper left quadrant is drawn once and mirrored about the replica group's two centre lines, so the cells of the right half are flipped left to right and those of the upper half top to bottom, with their straps, labels and dummies. The replica group is two rows of four npn13G2 (Nx = 1) with an Nx = 1 dummy at each end, mirrored the same way. Every row of the grid, and every column at its top and bottom, ends in an Nx = 1 dummy whose terminals sit on its own contacted substrate ring. The dummies are placed as their own cell (npn13G2_dummy), which the centroid report leaves out. The layout is shown in doc/plots/hbt_core.png.
 
 .. list-table::
    :header-rows: 1
@@ -43,108 +43,100 @@ hbt_core is drawn by layout/hbt_core.tcl (Magic) from the kit's KLayout PCells, 
      - Current
      - Width and layer
    * - col
-     - collector plate per cell on Metal3, row strap on Metal4, trunks and bottom join on TopMetal2
+     - collector plate per cell on Metal3, row strap on Metal4 into the channel, two trunks on TopMetal2 in the channel joined below the grid, pin at the bottom centre
      - 5 mA per row strap, 10 mA per trunk
      - 8 um Metal4 (16 mA at 105 C), 6 um TopMetal2 (96 mA at 105 C)
-   * - gnd
-     - Metal5 plane under every cell and a 16 um bar across the channel at the centroid, slotted as Slt.c asks, with each MIM's bottom plate part of it
-     - 1.25 mA per ballast, 20 mA in all
-     - 16 Via4 at each ballast end (6.4 mA at 105 C)
    * - base
-     - row strap on Metal2, trunks and top join on TopMetal2
+     - row strap on Metal2 into the channel, one trunk on TopMetal2 on the centre line, pin at the top centre
      - base current only
      - 1 um Metal2, 4 um TopMetal2
+   * - vee
+     - Metal5 plane under every cell, with each MIM's bottom plate part of it, an 18 um rim of Metal5 under 12 um of TopMetal1 round the grid, and pins of TopMetal2 22 um wide on all four edges
+     - 1.25 mA per ballast, 20 mA in all
+     - 16 cuts of each via level at each ballast end, 2 at each replica ballast end
    * - rep_c, rep_b
      - Metal3 and Metal2 straps inside the replica group
      - 1.25 mA and its base current
      - 2 um Metal3, 1 um Metal2
    * - replica return
-     - two straps of TopMetal2 over TopMetal1, tied by rows of TopVia2, from the ballast ends to TopVia1 into the plane's bar at the centroid
-     - 0.625 mA per half
-     - 2 x 28 um TopMetal2 and 2 x 28 um TopMetal1, 5 um apart
+     - a finger of Metal5 under TopMetal1 from each replica ballast into a 28 um Metal5 bar across the channel at the array's current centroid
+     - 0.156 mA per finger
+     - 6.4 um Metal5 and TopMetal1
 
-The kit gives its current densities for 11 years at 105 C (SG13G2 Process Specification, section 2.15). The straps that carry the collector and ground currents are sized at least 3 times over those figures to leave room for 125 C.
+The kit gives its current densities for 11 years at 105 C (SG13G2 Process Specification, section 2.15). The straps that carry the collector and ground currents are sized at least 3 times over those figures to leave room for 125 C. The collector and base trunks run in the channel, so that all four edges are free for ground pins. The col pin sits at the bottom centre and the base pin at the top centre of the core, and the level above must reach them there.
 
 The single cell was drawn and extracted alone first (runs/hbt_cell_nx.txt). It comes out as one ``npn13g2 nx=8``, and the full core as 16 devices with nx=8 and 8 with nx=1 besides the shorted dummies, so the sign-off extraction carries Nx.
 
-The sign-off of the drawn core (``signoff run signoff/hbt_core.toml -j 2``) passes DRC (the kit's KLayout deck, one thread) and LVS, and its planted fault (a Metal2 strap over one cell's ballast, tests/faults/ballast_strap_short.patch) is caught by LVS. Its one row, the array's collector-base capacitance at 5.0 GHz and 20 mA (benches/hbt_core_ccb.sp), is 181.2 to 184.8 fF on the extracted core against 181.6 to 187.3 fF on the schematic at tt, slow_hot and fast_cold. The extracted core reads about 1.5% lower than the schematic, so the wiring's own share is below what this bench resolves.
+Emitter centroids
+   With every HBT in the same corner of a tile repeated by translation, the first drawn core put the centroid of the 128 array emitters 76.7 um from that of the 8 replica emitters (dx -35.5 um, dy -68.0 um), so a linear gradient of temperature or sheet resistance did not cancel in their ratio. With the quadrants mirrored, ``make layout`` reads both centroids at x = 264.000 um, y = 312.000 um from the written GDS, 0.000 um apart, and fails on any other count than 128 and 8 emitters or on a distance above 1 um.
 
-The sparam bench of the driver with the refitted match gave the figures below at the five corners, with the extracted hbt_core (sign-off run of the clean clone of b92fdef) and with the schematic of hbt_core and its estimated wire loads (``signoff sim signoff/motlane.toml sparam`` at commit 4493186, before the core was drawn). The drawn core costs 0.4 to 0.6 dB of gain, inside the 1.5 dB that the gain budget allows for it, and raises K at every corner.
+Replica resistors built of units
+   The first replica ballast was one rsil of 275.7 um against the cells' 33.2 um. End resistance does not follow the sheet, so its ratio to the cell's ballast was 8.03 at tt, 8.06 at slow_hot and 7.99 at fast_cold, and the replica ran 0.2 to 0.8% low. Each replica ballast is now eight array-ballast units (rsil w = 2 um, l = 33.2 um) in series, drawn upright as in the cells, in a serpentine of four columns of two units that ends next to the replica group, and each replica base resistor is eight cell base resistors (rppd w = 1 um, l = 1.08 um) in two columns of four. The vias at the ballast ends scale with the current as well, with 16 cuts of each level in a cell at 1.25 mA and 2 in a replica instance at 0.156 mA. The trim bench prints 16 times the replica current over the array's collector current (replica_ratio). At tt without mismatch it moved from 0.9937 to 0.9967 (``signoff sim signoff/motlane.toml trim --corner tt --samples 0 -j 1``, extracted hbt_core). The remaining 0.3% lies inside the 0.5% that the trim budget allows for systematic ratio errors (collector voltage, self-heating and base feed), and its causes were not separated.
 
-.. list-table::
-   :header-rows: 1
+Mutual heating of the replica against the array
+   The array's own heat is a dome, so the replica at its centre runs warmer than the mean cell. With point sources on silicon (dT = P / (2 pi k r)), 1.3 mW in each cell placed at its eight-emitter centroid, and the drawn positions (cells at x = 14.5, 126.5, 401.5 and 513.5 um and y = 10, 166, 458 and 614 um, replica instances at x = 243 to 285 um and y = 296 and 328 um), the rises are as below. k is 148 W/m K at 27 C and 102.5 W/m K at 125 C (148 x (300 / 398)^1.3).
 
-   * - Corner
-     - Gain, extracted (dB)
-     - Gain, schematic (dB)
-     - K min, extracted
-     - K min, schematic
-     - Delta max, extracted
-     - Delta max, schematic
-   * - tt
-     - 11.96
-     - 12.40
-     - 1.681
-     - 1.623
-     - 0.732
-     - 0.717
-   * - slow_cold
-     - 11.95
-     - 12.29
-     - 1.882
-     - 1.834
-     - 0.744
-     - 0.728
-   * - slow_hot
-     - 10.10
-     - 10.56
-     - 1.911
-     - 1.845
-     - 0.630
-     - 0.606
-   * - fast_cold
-     - 13.16
-     - 13.54
-     - 1.471
-     - 1.314
-     - 0.840
-     - 0.839
-   * - fast_hot
-     - 11.55
-     - 12.14
-     - 1.486
-     - 1.416
-     - 0.707
-     - 0.694
+   .. list-table::
+      :header-rows: 1
 
-The extraction is capacitance only. It sees neither the ground plane's resistance nor the inductance of the shared emitter return, so both are bounded by the calculations below.
+      * - Temperature
+        - Replica group, mean (K)
+        - Mean cell, from the other 15 (K)
+        - Difference (K)
+      * - 27 C
+        - 0.079
+        - 0.066
+        - 0.013
+      * - 125 C
+        - 0.113
+        - 0.095
+        - 0.018
+
+   The mirrored grid puts the transistors at the tiles' outer edges, so the heating is lower than the 0.11 K at the centre that the plan estimated. The difference moves the array against the replica by about 0.02% at 1% per kelvin.
+
+SPARAM_TABLE
+
+The extraction is capacitance only. It sees neither the ground plane's resistance nor the inductance of the shared emitter return, so both are bounded by the calculations below, and the inductance is placed in the RF path.
 
 Ground difference between array and replica
-   Each array ballast returns into the Metal5 plane at its own cell, and the replica's ballasts return through two straps of TopMetal2 over TopMetal1 into the plane at the array's current centroid. The core's ground is taken to be tied to the driver's ground along the plane's outer edges. The plane is treated as a sheet of 528 um x 624 um with the 20 mA spread evenly over it, because the 16 ballast ends sit on a regular grid. For such a sheet held at zero on its edges, the centre lies 0.0737 Rs I above the edge and the mean over the sheet 0.0351 Rs I, so the centroid stands 0.0386 Rs I above the mean of the array's ground points. Metal5 has 88 mohm per square typical and 103 mohm at most, with 3500 ppm/K (SG13G2 Process Specification, section 2.13). The slots, the holes over the straps and the holes for the emitter stacks remove up to 30% of the plane's width along a current path, which is taken as a factor of 1.3. The replica's current adds the drop of its own return, 292 um from the ballast ends to the centroid, carrying 0.625 mA from each half. The return is two 28 um straps side by side, each of TopMetal2 over TopMetal1 of the same width, tied by a row of TopVia2 every 24 um, so it is 5.2 squares of the two metals in parallel. TopMetal2 has 11 mohm per square typical, 14.5 mohm at most and 3800 ppm/K, and TopMetal1 18 mohm typical, 21 mohm at most and 3700 ppm/K (same section), which gives 6.8 mohm per square typical and 11.7 mohm at the greatest sheet resistance and 125 C. The figures below are calculated by hand from the drawn widths and lengths of build/layout/hbt_core.gds as ``make layout`` builds it, because the extraction carries no resistance.
+   Each array ballast returns into the Metal5 plane at its own cell, and each replica ballast through its finger into the bar at the array's current centroid. The plane is cut across every tile over the row straps, so it is whole in three horizontal bands (y = 27 to 158 um, 183 to 441 um and 466 to 597 um) that meet the rim and the side pins along their whole height, and the bands are joined vertically only by necks of 1 to 6 um. The DC drop was solved by finite differences on a 1 um grid of the drawn Metal5, TopMetal1 and TopMetal2 ground, with the pins' outer edges at 0 V, 1.25 mA into each cell's ballast landing and 0.156 mA into each replica finger, and vias taken as ideal. This solution ran as a scratch script outside the repository. The sheet resistances are those of the SG13G2 Process Specification, section 2.13 (Metal5 88 mohm per square typical and 103 mohm at most, 3500 ppm/K, TopMetal1 18 and 21 mohm, TopMetal2 11 and 14.5 mohm).
 
    .. list-table::
       :header-rows: 1
 
       * - Case
-        - Plane (mV)
-        - Replica return (mV)
-        - Ground difference (mV)
+        - Array ground, mean (min to max) (mV)
+        - Replica ground (mV)
+        - Difference (mV)
       * - typical sheet resistance, 27 C
-        - 0.088
-        - 0.022
-        - 0.11
+        - 0.183 (0.128 to 0.253)
+        - 0.257
+        - +0.074
       * - greatest sheet resistance, 125 C
-        - 0.139
-        - 0.038
-        - 0.18
+        - 0.289 (0.202 to 0.398)
+        - 0.404
+        - +0.116
 
-   The worst case is 0.18 mV, inside the 0.2 mV of the trim budget, and moves the array current by 0.10% against the replica. The first drawn return, a single 28 um TopMetal2 strap, gave 0.27 mV. Two TopMetal2 straps without the TopMetal1 would still give 0.204 mV, so the TopMetal1 under them is needed. The straps stand symmetric about the centroid, 5 um apart, which is the space that TM2.bR asks beside a wide TopMetal2 line (SG13G2 Layout Rules, section 5.25), and each stays below the 30 um above which metal must be slotted (section 7.3). The 868 TopVia1 cuts from the straps into the bar add less than 0.01 mV at the kit's greatest via resistance of 4 ohm (SG13G2 Process Specification, section 2.14), which the table leaves out. The calculation also assumes that the driver ties the core's ground on all four sides. A tie at the centroid alone would put the array's mean near 1 mV above the replica.
+   The worst case is 0.12 mV, inside the 0.2 mV of the trim budget, and moves the array current by about 0.07% against the replica. Of it, the replica's own current raises its ground by 0.105 mV (typical) to 0.166 mV (worst), and the array's current leaves the centroid 0.032 to 0.050 mV below the array's mean. Via resistance is left out.
 
 Inductance of the shared emitter return
-   The cells' bypass currents meet only in the Metal5 plane, whose parts under the MIMs are their bottom plates, so the shared return runs from the array's centroid to the plane's edges. Taken as four quarter strips of about 290 um length and width in parallel, each has a partial self-inductance of (mu0 l / 2 pi)(ln(2 l / w) + 0.5 + 0.2235 w / l), about 82 pH, which gives about 21 pH for the four, half of the 40 pH that costs 1.9 dB at 5 GHz. Mutual inductance between the quarters raises this somewhat, so about 1 dB of gain is at risk. With the refitted match the extracted core keeps 1.10 dB of margin over the specification's 9 dB at slow_hot (sign-off run of the clean clone of b92fdef), which covers the estimate. No row measures it, because the extraction carries no inductance.
+   The cells' bypass currents meet only in the Metal5 plane and leave the core through its ground pins, so the plane's path from the array to the pins is an emitter inductance common to every cell. Magic extracts no inductance, so it is estimated from the drawn plane by motlane/return_inductance.py (``python3 -m motlane.return_inductance``). By symmetry no return current crosses the channel, and the narrow necks between the bands carry little, so each band of each half is taken as a flat bar from that half's current centroid (x = 112 um and 416 um) to its side pin (x = -15 um and 543 um), carrying the share of the cells that return through it (2, 4 and 2 of the 8 cells). Each bar is split into 30 parallel filaments. A filament's own partial inductance is that of a thin tape, (mu0 l / 2 pi)(ln(2 l / w) + 0.5 + 0.2235 w / l), and two filaments couple by the closed form for parallel filaments of any axial offset, so the bars' partial self and mutual inductances include the coupling between bands and the opposing coupling between the halves, whose currents run in opposite senses. The bars' own inductances are 25.4 pH (middle band) and 36.9 pH (outer bands), and the energy of the cells' current shares gives a shared return of 6.1 pH. The path to the top and bottom pins through the necks, which would lower it, and the via arrays into the rim, which would raise it, are left out. The RF path places 10 pH between the core's vee and ground (lret in spice/rf_path.spice), which covers the estimate with about 60% to spare. The datasheet asks the integrator to join every ground pin to a ground of lower inductance than that.
+
+   Taken literally, a strip from the array's own centroid through the 28 um bar across the channel to the side pins would give 32 pH, but by symmetry that bar carries no return current. The first drawn core, with its ground tied to the driver's along all four edges, was estimated at about 21 pH by four quarter strips.
+
+RETURN_RUNS
+
+Wiring capacitance to ground
+   signoff/hbt_core.toml bounds the extracted capacitance from col and from base to ground (vee, which the substrate ties join), which costs gain, beside the collector-base row, which sees under 1 fF of wiring. The wiring bench (motlane/extracted_cap.py) sums the capacitors of the extracted netlist between each port and ground. At slow_hot the driver's sparam bench loses 0.32 dB per pF from col and 0.94 dB per pF from base (schematic runs with a capacitor added at each node in a copy of the RF path), and the wiring is allowed 0.65 dB there, which 700 fF and 450 fF use up. The first drawn core had 645.8 fF and 435.2 fF, and the mirrored core with its trunks in the channel has 592.0 fF and 301.4 fF (``signoff run signoff/hbt_core.toml``).
 
 Kit rules measured by the project
-   motlane/kit_rules.py (``make kit-rules``) measures LU.b and the wide-line spacing rules on build/layout/hbt_core.gds, with the layer numbers of the SG13G2 Layout Rules, section 2. It counts a substrate tie only where P+ Activ outside a well holds a contact, which is stricter than the kit's deck, which also counts an uncontacted P+ ring. On the drawn core the greatest distance from N+ Activ to a contacted tie is 1.95 um, the least space beside a wide line is 0.300 um on Metal1, 0.290 um on Metal2, 1.000 um on Metal5 and 5.000 um on TopMetal2 (between the two replica return straps, exactly the rule's value), and no pair lies within reach of the 10 um rules. There is no violation. The sign-off DRC run covers the same rules in the kit's own form, as its logs under build/signoff/hbt_core/drc show: LU.b in front.log, and M1.e, M1.f, M2.e to M5.f and TM2.bR in back.log.
+   motlane/kit_rules.py (``make kit-rules``) measures LU.b and the wide-line spacing rules on build/layout/hbt_core.gds, with the layer numbers of the SG13G2 Layout Rules, section 2. It counts a substrate tie only where P+ Activ outside a well holds a contact, which is stricter than the kit's deck, which also counts an uncontacted P+ ring. On the drawn core the greatest distance from N+ Activ to a contacted tie is 1.95 um, the least space beside a wide line is 0.300 um on Metal1, 0.290 um on Metal2 and 1.000 um on Metal5, and no pair lies within reach of the TopMetal2 or 10 um rules. There is no violation. The sign-off DRC run covers the same rules in the kit's own form, as its logs under build/signoff/hbt_core/drc show: LU.b in front.log, and M1.e, M1.f, M2.e to M5.f and TM2.bR in back.log.
+
+Replica base units too close for EXTBlock
+   Base resistor units at a pitch of 2.6 um left 0.30 um between their EXTBlock shapes, against the 0.31 um of EXTB.b. The pitch is 2.7 um.
+
+Replica return strip dropped too much
+   A 1.9 um Metal5 strip from each replica ballast to the bar dropped 0.11 mV, which put the replica's ground 0.19 mV (typical) and 0.29 mV (worst) above the array's mean. Fingers of Metal5 under TopMetal1, 6.4 um wide, into a 28 um bar fixed it.
 
 Bypass larger than one MIM device
    The 100 um x 100 um bypass breaks the kit's largest area per MIM device (MIM.g, 5625 um2). Each bypass is drawn as two 100 um x 50 um plates in parallel. LVS merges them into the schematic's one device, and the extracted netlist carries both.

@@ -50,8 +50,8 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - R8
      - With iref open every decision clears its bit, the search ends at code 0 with done high, and a die at s = 1.25 would pass a check of the final current alone.
      - minor
-     - A search that went the same way at every decision makes one more comparison at code 0 or 31, out_of_range rises when it fails, and the trim procedure fails on out_of_range.
-     - A test of the trim procedure with iref missing at transistor level (tests/test_trim.py), and the logic bench's cases with iref missing and 30% high (row logic_bench).
+     - A search that went the same way at every decision makes one more comparison at code 0 or 31, and out_of_range rises when it fails. The trim procedure reports out_of_range and judges the final core current against 400 x iref (D6), so a part searched with the pin open fails unless its code-0 current meets the target, in which case it is trimmed right.
+     - The transistor-level search with the iref pin open, judged against the 50 uA meant for it, ends at code 0 with out_of_range high and fails at -20% (tests/test_trim.py), and the logic bench's cases with iref missing and 30% high (row logic_bench).
    * - S1
      - The half-LSB cell was added to the sense copy, on the same side as the truncation of the search, so the result lands 0.5 to 1.5 LSB low (code 1 in place of 2 at fast_hot with s = 1.198).
      - serious
@@ -108,22 +108,22 @@ The first cut of the whole driver was then run outside CI at the crossings, with
      - With vbias up and vcc at 0 V the follower drove the bases to 1.18 V, the vcc pin sank 6.4 mA, and the core overshot to 26.6 mA (1 us ramp) and 71 mA (10 ns ramp) when vcc returned at slow_cold.
      - serious
      - The follower's gate, the base feed and the cascode gate are clamped to ground until vcc is present (C2).
-     - Project rows startup_vcc_off (at most 10 uA) and startup_overshoot (at most 5%) at every corner, from the startup bench's vcc-off run and its three rail orders. The slow_cold runs with 10 ns and 1 us ramps are recorded in runs/seq_startup_slow_cold.txt.
+     - Project rows startup_vcc_off (within 10 uA either way, signed, D8) and startup_overshoot (at most 5% of the array's collector current) at every corner, from the startup bench's vcc-off runs and its three rail orders. The slow_cold runs with 10 ns and 1 us ramps are recorded in runs/seq_startup_slow_cold.txt.
    * - C1
      - At code 31 the half-LSB cell, which could only sink from the sense node, left no comparison but a repeat of the fifth decision, so a good part whose right code is 31 was rejected, or a tester iref 30% high would have passed.
      - serious
      - trim_sar raises iref_side from a register at the fifth edge, a second switch steers the half-LSB sink onto the matched iref diode, and the comparator is sampled at the sixth edge.
-     - Transistor-level searches at tt (tests/test_trim.py): iref 62.0 uA ends at code 31 with out_of_range low, 65 uA raises out_of_range, and an open iref still fails. At 62.5 uA the check rejects a part whose core is 0.2% from 25 mA, because the replica reads 0.6% below a 16th of the core, so that search stays in as an expected failure and a listed miss (trim_code31_edge in signoff/pending). The dac bench prints the steered sink (steered_offset_pct). The logic bench runs good parts at codes 0 and 31 and parts just beyond each edge around a model of the analog (row logic_bench).
+     - Transistor-level searches at tt (tests/test_trim.py): iref 62.0 uA ends at code 31 with out_of_range low, 63.5 and 65 uA end at code 31 with out_of_range high, and 70 uA and an open iref pin fail the part. At 62.5 uA out_of_range rises although the core is 0.2% from 400 x iref, because the replica reads 0.3% below a 16th of the array, so that check stays in as a strict expected failure and a listed miss (trim_code31_edge in signoff/pending). The dac bench prints the steered sink (steered_offset_pct). The logic bench runs good parts at codes 0 and 31 and parts just beyond each edge around a model of the analog (row logic_bench).
    * - C2
      - Turning off the follower's tail and source did not stop it, because its gate sits on the 60 pF compensation and its drain on vbias, and the cascode gate's bias of about 12.5 uA flowed into a vcc pin at 0 V.
      - serious
      - sg13_hv NMOS clamps held on from vbias by a detector on vcc, and a clamp on the cascode gate. The follower's gate is released through a mirrored clamp that lets go over about 1 us, because an abrupt release overshot by 4 to 11%.
-     - As V3. The vcc pin takes about 5 nA with vcc at 0 V at every corner, and the core does not overshoot in any rail order (startup bench, schematic, runs/seq_startup_slow_cold.txt).
+     - As V3. With vcc at 0 V the vcc pin carries under 1 nA, out of the pin, and the array's collector current does not overshoot in any rail order, with 10 ns vcc edges too (startup bench, D8).
    * - C3
      - Capacitance-only extraction hides the ground and emitter wiring, so a one-sided ground strap could move the array against the replica by 0.46% and a long shared emitter return could cost 1.9 dB of gain unseen.
      - serious
      - The replica's ballasts return at the array's current centroid through two TopMetal2 straps over TopMetal1, and the ground plane is fed from the core's edges.
-     - The calculation in doc/design_notes.rst from the drawn widths: 0.18 mV at most between array and replica (0.11 mV typical), and about 21 pH of shared emitter return. No row can see either, because the extraction carries no resistance or inductance.
+     - The calculations in doc/design_notes.rst on the drawn core: 0.12 mV at most between array and replica (0.07 mV typical), solved on the drawn ground metals, and 6.1 pH of shared emitter return (motlane/return_inductance.py), which the RF path carries as 10 pH in every RF bench (D3). The extraction itself carries no resistance or inductance.
    * - C4
      - A settled state cannot be shown inside CI at a 2 ps step, and self-heating and the bias loop might still move during the measuring windows.
      - serious
