@@ -89,5 +89,13 @@ echo "icore_ma = $&icore"
 * 25 MHz steps, written for motlane.post, which takes gain, K and Delta from them
 sp lin 781 0.5e9 20e9
 wrdata sparam.txt s_1_1 s_2_1 s_1_2 s_2_2
+
+* again at the same code, with every coil at q = 15 at each frequency. The
+* coils then read hertz, so ngspice solves the operating point again at each
+* frequency (about 1 s), and this sweep has 50 points a decade.
+alterparam constq=1
+reset
+sp dec 50 0.5e9 20e9
+wrdata sparam_constant_q.txt s_1_1 s_2_1 s_1_2 s_2_2
 .endc
 .end

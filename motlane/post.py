@@ -11,7 +11,11 @@ from .measure import (MeasurementError, output_p1db, overshoot, read_columns, re
 
 
 def sparam(folder):
-    return two_port_figures(*read_sparameters(folder / "sparam.txt"))
+    figures = two_port_figures(*read_sparameters(folder / "sparam.txt"))
+    constant_q = two_port_figures(*read_sparameters(folder / "sparam_constant_q.txt"))
+    for name in ("gain_db", "k_min", "delta_max", "peak_ghz"):
+        figures[f"{name}_constant_q"] = constant_q[name]
+    return figures
 
 
 def compression(folder):

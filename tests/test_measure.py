@@ -142,16 +142,40 @@ def test_missing_and_garbled_files_fail(tmp_path):
         post.sparam(tmp_path)
 
 
+def write_sparameters(path, frequency, s):
+    rows = np.column_stack(sum(([frequency, part.real, part.imag] for part in s), []))
+    path.write_text("\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows) + "\n")
+
+
 def test_sparam_post_reads_wrdata_columns(tmp_path):
     frequency = np.linspace(0.5e9, 20e9, 8)
     s = [np.full(8, value) for value in (0.2 + 0.1j, 3.0 - 1.0j, 0.05 + 0.02j, 0.3 - 0.2j)]
-    rows = np.column_stack(sum(([frequency, part.real, part.imag] for part in s), []))
-    (tmp_path / "sparam.txt").write_text("\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows) + "\n")
+    write_sparameters(tmp_path / "sparam.txt", frequency, s)
+    flat = [np.full(9, value) for value in (0.5 + 0.3j, 2.0 + 0.5j, 0.2 - 0.1j, 0.6 + 0.1j)]
+    write_sparameters(tmp_path / "sparam_constant_q.txt", np.geomspace(0.5e9, 20e9, 9), flat)
     figures = post.sparam(tmp_path)
     k, delta = measure.rollett(*s)
     assert figures["k_min"] == pytest.approx(k.min())
     assert figures["delta_max"] == pytest.approx(delta.max())
     assert figures["gain_db"] == pytest.approx(20 * math.log10(abs(3.0 - 1.0j)))
+
+    # the constant-Q sweep is a file of its own, with its own grid, and must not mix with the first
+    k, delta = measure.rollett(*flat)
+    assert figures["k_min_constant_q"] == pytest.approx(k.min())
+    assert figures["delta_max_constant_q"] == pytest.approx(delta.max())
+    assert figures["gain_db_constant_q"] == pytest.approx(20 * math.log10(abs(2.0 + 0.5j)))
+    assert figures["k_min_constant_q"] != pytest.approx(figures["k_min"])
+
+
+def test_sparam_post_needs_the_constant_q_sweep(tmp_path):
+    frequency = np.linspace(0.5e9, 20e9, 8)
+    s = [np.full(8, value) for value in (0.2 + 0.1j, 3.0 - 1.0j, 0.05 + 0.02j, 0.3 - 0.2j)]
+    write_sparameters(tmp_path / "sparam.txt", frequency, s)
+    with pytest.raises(MeasurementError):
+        post.sparam(tmp_path)
+    write_sparameters(tmp_path / "sparam_constant_q.txt", np.linspace(1e9, 20e9, 8), s)
+    with pytest.raises(MeasurementError):
+        post.sparam(tmp_path)
 
 
 def test_window_mean_of_a_ramp_and_a_tone():
