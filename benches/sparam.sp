@@ -92,10 +92,11 @@ wrdata sparam.txt s_1_1 s_2_1 s_1_2 s_2_2
 
 * again at the same code, with every coil at q = 15 at each frequency. The
 * coils then read hertz, so ngspice solves the operating point again at each
-* frequency (about 1 s), and this sweep has 50 points a decade.
+* frequency (about 1 s), and this sweep has 50 points a decade. It starts just
+* below 0.5 GHz so that its last point falls on 20 GHz, where K is often least.
 alterparam constq=1
 reset
-sp dec 50 0.5e9 20e9
+sp dec 50 479.75e6 20e9
 wrdata sparam_constant_q.txt s_1_1 s_2_1 s_1_2 s_2_2
 .endc
 .end
