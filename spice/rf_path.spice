@@ -26,17 +26,20 @@ lret vee gnd {lreturn}
 * input match
 * 16.6 pF only blocks dc (1.9 ohm at 5 GHz)
 xcin rf_in base cap_cmim w=105u l=105u m=1
-* 2.4 nH resonates the base capacitance at 5.0 GHz and carries the base bias
-xlin base feed rf_coil l=2.4n
-* 1.8 pF with 17 ohm in series damps the coil's cold end near 2 GHz, where the
+* 2.3 nH resonates the base capacitance at 5.0 GHz and carries the base bias
+xlin base feed rf_coil l=2.3n
+* 1.8 pF with 5.6 ohm in series damps the coil's cold end near 2 GHz, where the
 * emitter bypass leaves a negative input conductance. K at fast_cold falls fast
-* with a larger capacitor, and the bias loop sees it as its second pole.
+* with a larger capacitor, and the bias loop sees it as its second pole. The
+* 17 ohm used before cost 0.27 dB of gain at slow_hot.
 xcdec feed decmid cap_cmim w=35u l=35u m=1
-xrdec decmid gnd gnd rppd w=12u l=0.5u m=1 b=0
+xrdec decmid gnd gnd rppd w=36u l=0.5u m=1 b=0
 
 * shunt feedback
-* 385 ohm sets K with the base resistors of the array, 25 pF only blocks dc
-xrfb col fbmid gnd rppd w=4u l=5.65u m=1 b=0
+* 795 ohm sets K with the base resistors of the array, 25 pF only blocks dc
+* The array's base resistors do most of the damping, and 385 ohm cost 0.35 dB
+* of gain at slow_hot.
+xrfb col fbmid gnd rppd w=4u l=12u m=1 b=0
 xcfb fbmid base cap_cmim w=130u l=130u m=1
 
 * output match
