@@ -90,13 +90,43 @@ echo "icore_ma = $&icore"
 sp lin 781 0.5e9 20e9
 wrdata sparam.txt s_1_1 s_2_1 s_1_2 s_2_2
 
-* again at the same code, with every coil at q = 15 at each frequency. The
-* coils then read hertz, so ngspice solves the operating point again at each
-* frequency (about 1 s), and this sweep has 50 points a decade. It starts just
-* below 0.5 GHz so that its last point falls on 20 GHz, where K is often least.
-alterparam constq=1
-reset
-sp dec 50 479.75e6 20e9
-wrdata sparam_constant_q.txt s_1_1 s_2_1 s_1_2 s_2_2
+* coils with q = 15 at every frequency, by compensation: each port and each
+* coil's probe is driven alone, and motlane.post adds the loss that the coils
+* lack away from 5.0 GHz in series with them. A loss that reads hertz would
+* make ngspice solve the operating point again at every frequency, which takes
+* minutes at the hot corners.
+let loss = @r.xdut.xrf.xlin.rloss[resistance]
+echo "$&loss" > coil_losses.txt
+let loss = @r.xdut.xrf.xlch.rloss[resistance]
+echo "$&loss" >> coil_losses.txt
+let loss = @r.xdut.xrf.xlt.rloss[resistance]
+echo "$&loss" >> coil_losses.txt
+let loss = @r.xdut.xrf.xlsh.rloss[resistance]
+echo "$&loss" >> coil_losses.txt
+
+alter @vport2[acmag]=0
+ac lin 781 0.5e9 20e9
+wrdata drive_1.txt v(rf_in) v(rf_out) i(v.xdut.xrf.xlin.vprobe) i(v.xdut.xrf.xlch.vprobe) i(v.xdut.xrf.xlt.vprobe) i(v.xdut.xrf.xlsh.vprobe)
+alter @vport1[acmag]=0
+alter @vport2[acmag]=1
+ac lin 781 0.5e9 20e9
+wrdata drive_2.txt v(rf_in) v(rf_out) i(v.xdut.xrf.xlin.vprobe) i(v.xdut.xrf.xlch.vprobe) i(v.xdut.xrf.xlt.vprobe) i(v.xdut.xrf.xlsh.vprobe)
+alter @vport2[acmag]=0
+alter @v.xdut.xrf.xlin.vprobe[acmag]=1
+ac lin 781 0.5e9 20e9
+wrdata drive_3.txt v(rf_in) v(rf_out) i(v.xdut.xrf.xlin.vprobe) i(v.xdut.xrf.xlch.vprobe) i(v.xdut.xrf.xlt.vprobe) i(v.xdut.xrf.xlsh.vprobe)
+alter @v.xdut.xrf.xlin.vprobe[acmag]=0
+alter @v.xdut.xrf.xlch.vprobe[acmag]=1
+ac lin 781 0.5e9 20e9
+wrdata drive_4.txt v(rf_in) v(rf_out) i(v.xdut.xrf.xlin.vprobe) i(v.xdut.xrf.xlch.vprobe) i(v.xdut.xrf.xlt.vprobe) i(v.xdut.xrf.xlsh.vprobe)
+alter @v.xdut.xrf.xlch.vprobe[acmag]=0
+alter @v.xdut.xrf.xlt.vprobe[acmag]=1
+ac lin 781 0.5e9 20e9
+wrdata drive_5.txt v(rf_in) v(rf_out) i(v.xdut.xrf.xlin.vprobe) i(v.xdut.xrf.xlch.vprobe) i(v.xdut.xrf.xlt.vprobe) i(v.xdut.xrf.xlsh.vprobe)
+alter @v.xdut.xrf.xlt.vprobe[acmag]=0
+alter @v.xdut.xrf.xlsh.vprobe[acmag]=1
+ac lin 781 0.5e9 20e9
+wrdata drive_6.txt v(rf_in) v(rf_out) i(v.xdut.xrf.xlin.vprobe) i(v.xdut.xrf.xlch.vprobe) i(v.xdut.xrf.xlt.vprobe) i(v.xdut.xrf.xlsh.vprobe)
+alter @v.xdut.xrf.xlsh.vprobe[acmag]=0
 .endc
 .end

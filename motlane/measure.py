@@ -33,6 +33,23 @@ def read_columns(path, columns):
     return np.array(rows)
 
 
+def read_values(path):
+    """Numbers written one a line."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such file")
+    values = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        try:
+            value = float(line)
+        except ValueError:
+            raise MeasurementError(f"{path}:{number}: not a number in {line.strip()!r}") from None
+        if not math.isfinite(value):
+            raise MeasurementError(f"{path}:{number}: {value} is not finite")
+        values.append(value)
+    return np.array(values)
+
+
 def read_sparameters(path):
     """Frequency and S11, S21, S12, S22 from the sparam bench's table.
 
@@ -91,6 +108,49 @@ def rollett(s11, s21, s12, s22):
     delta = s11 * s22 - s12 * s21
     k = (1 - abs(s11) ** 2 - abs(s22) ** 2 + abs(delta) ** 2) / (2 * abs(s12 * s21))
     return k, abs(delta)
+
+
+def read_drive(path, vectors):
+    """Frequency and the complex vectors of one ac run, as wrdata writes them."""
+    table = read_columns(path, 3 * vectors)
+    frequency = table[:, 0]
+    for index in range(1, vectors):
+        if not np.allclose(table[:, 3 * index], frequency):
+            raise MeasurementError(f"{path}: the columns of frequency disagree")
+    return frequency, np.column_stack([table[:, 3 * index + 1] + 1j * table[:, 3 * index + 2] for index in range(vectors)])
+
+
+def compensated_sparameters(frequency, responses, losses, reference=5.0e9, port=50.0):
+    """S-parameters of a two-port whose coils take, in series, a loss that grows in proportion
+    to frequency from its value at the reference frequency.
+
+    responses holds one array a drive, each of frequency by outputs: the two port voltages and
+    the coils' probe currents. The drives are port 1 and port 2 (1 V behind the port
+    resistance) and then each coil's series probe (1 V). With the extra loss dz in a coil, its
+    probe sees v = dz i, which is solved for with the network's own response.
+    """
+    losses = np.asarray(losses, float)
+    count = len(losses)
+    if len(responses) != count + 2 or not np.all(np.isfinite(losses)) or np.any(losses < 0):
+        raise MeasurementError(f"{len(responses)} drives for {count} coils")
+    frequency = np.asarray(frequency, float)
+    network = np.stack([np.asarray(response, complex) for response in responses], axis=-1)
+    if network.shape != (len(frequency), count + 2, count + 2):
+        raise MeasurementError(f"drive responses of shape {network.shape} for {count} coils")
+
+    extra = losses[None, :] * (frequency[:, None] / reference - 1.0)
+    loss = np.zeros((len(frequency), count, count), complex)
+    loss[:, np.arange(count), np.arange(count)] = extra
+    ports, probes = slice(0, 2), slice(2, None)
+    currents = np.linalg.solve(np.eye(count) - network[:, probes, probes] @ loss, network[:, probes, ports])
+    voltages = network[:, ports, ports] + network[:, ports, probes] @ loss @ currents
+
+    # source voltage of 1 V behind the port resistance, matched load on the other port
+    s11 = 2 * voltages[:, 0, 0] - 1
+    s21 = 2 * voltages[:, 1, 0]
+    s12 = 2 * voltages[:, 0, 1]
+    s22 = 2 * voltages[:, 1, 1] - 1
+    return s11, s21, s12, s22
 
 
 def two_port_figures(frequency, s11, s21, s12, s22, at=5.0e9, band=(0.5e9, 20e9)):

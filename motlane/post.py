@@ -6,14 +6,26 @@ from pathlib import Path
 
 import numpy as np
 
-from .measure import (MeasurementError, output_p1db, overshoot, read_columns, read_sparameters, supply_off_current,
-                      two_port_figures)
+from .measure import (MeasurementError, compensated_sparameters, output_p1db, overshoot, read_columns, read_drive,
+                      read_sparameters, read_values, supply_off_current, two_port_figures)
+
+
+COILS = 4
 
 
 def sparam(folder):
     figures = two_port_figures(*read_sparameters(folder / "sparam.txt"))
-    constant_q = two_port_figures(*read_sparameters(folder / "sparam_constant_q.txt"))
-    for name in ("gain_db", "k_min", "delta_max", "peak_ghz"):
+
+    # the same driver with every coil at q = 15 at each frequency
+    losses = read_values(folder / "coil_losses.txt")
+    if len(losses) != COILS:
+        raise MeasurementError(f"coil_losses.txt holds {len(losses)} coils, not {COILS}")
+    drives = [read_drive(folder / f"drive_{index}.txt", COILS + 2) for index in range(1, COILS + 3)]
+    frequency = drives[0][0]
+    if any(len(other) != len(frequency) or not np.allclose(other, frequency) for other, _ in drives):
+        raise MeasurementError("the drives were run at different frequencies")
+    constant_q = two_port_figures(frequency, *compensated_sparameters(frequency, [drive for _, drive in drives], losses))
+    for name in ("gain_db", "k_min", "delta_max"):
         figures[f"{name}_constant_q"] = constant_q[name]
     return figures
 

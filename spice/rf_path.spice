@@ -1,21 +1,14 @@
 * motlane rf path: matching, feedback and coils around hbt_core
 
-.param lreturn=20p
+.param lreturn=10p
 
-* lumped coil, series loss for q = 15 at 5.0 ghz, or with constq=1 for
-* q = 15 at each frequency of an ac or sp analysis (0 ohm at dc)
-* A source that reads hertz makes ngspice solve the operating point again at
-* every frequency, with that frequency's loss in series (the choke then drops
-* about 0.1 V at 20 ghz), so the form is left out unless it is asked for.
-.param constq=0
+* lumped coil, series loss for q = 15 at 5.0 ghz
+* The probe carries no signal unless a bench drives it, which lets the sparam
+* bench put a loss of q = 15 at every frequency in series afterwards.
 .subckt rf_coil a b l=1n
 lcoil a mid {l}
-.if (constq == 1)
-bloss mid sense v=i(vsense)*2*3.14159265*hertz*{l}/15
-vsense sense b 0
-.else
-rloss mid b {2*3.14159265*5e9*l/15}
-.endif
+rloss mid probe {2*3.14159265*5e9*l/15}
+vprobe probe b dc 0 ac 0
 .ends rf_coil
 
 .subckt rf_path rf_in rf_out vcc feed col base vee gnd

@@ -142,39 +142,131 @@ def test_missing_and_garbled_files_fail(tmp_path):
         post.sparam(tmp_path)
 
 
-def write_sparameters(path, frequency, s):
-    rows = np.column_stack(sum(([frequency, part.real, part.imag] for part in s), []))
-    path.write_text("\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows) + "\n")
-
-
 def test_sparam_post_reads_wrdata_columns(tmp_path):
     frequency = np.linspace(0.5e9, 20e9, 8)
     s = [np.full(8, value) for value in (0.2 + 0.1j, 3.0 - 1.0j, 0.05 + 0.02j, 0.3 - 0.2j)]
-    write_sparameters(tmp_path / "sparam.txt", frequency, s)
-    flat = [np.full(9, value) for value in (0.5 + 0.3j, 2.0 + 0.5j, 0.2 - 0.1j, 0.6 + 0.1j)]
-    write_sparameters(tmp_path / "sparam_constant_q.txt", np.geomspace(0.5e9, 20e9, 9), flat)
+    rows = np.column_stack(sum(([frequency, part.real, part.imag] for part in s), []))
+    (tmp_path / "sparam.txt").write_text("\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows) + "\n")
+    write_drives(tmp_path)
     figures = post.sparam(tmp_path)
     k, delta = measure.rollett(*s)
     assert figures["k_min"] == pytest.approx(k.min())
     assert figures["delta_max"] == pytest.approx(delta.max())
     assert figures["gain_db"] == pytest.approx(20 * math.log10(abs(3.0 - 1.0j)))
 
-    # the constant-Q sweep is a file of its own, with its own grid, and must not mix with the first
-    k, delta = measure.rollett(*flat)
-    assert figures["k_min_constant_q"] == pytest.approx(k.min())
-    assert figures["delta_max_constant_q"] == pytest.approx(delta.max())
-    assert figures["gain_db_constant_q"] == pytest.approx(20 * math.log10(abs(2.0 + 0.5j)))
-    assert figures["k_min_constant_q"] != pytest.approx(figures["k_min"])
+
+def ladder(frequency, coils, shunts, drive, port=50.0):
+    """Port voltages and coil currents of a ladder of series coils and shunts between two ports.
+
+    drive holds the port sources e1, e2 (behind the port resistance) and one series source a coil."""
+    count = len(coils)
+    size = 2 * count + 1
+    results = []
+    for index, f in enumerate(frequency):
+        matrix = np.zeros((size, size), complex)
+        rhs = np.zeros(size, complex)
+        voltage = lambda node: node
+        current = lambda coil: count + 1 + coil
+        row = 0
+        matrix[row, voltage(0)], matrix[row, current(0)], rhs[row] = 1, port, drive[0]
+        row += 1
+        for coil in range(count):
+            matrix[row, voltage(coil)], matrix[row, voltage(coil + 1)] = 1, -1
+            matrix[row, current(coil)] = -coils[coil][index]
+            rhs[row] = drive[2 + coil]
+            row += 1
+        for node in range(1, count):
+            matrix[row, current(node - 1)], matrix[row, current(node)] = 1, -1
+            matrix[row, voltage(node)] = -1 / shunts[node - 1][index]
+            row += 1
+        matrix[row, voltage(count)], matrix[row, current(count - 1)], rhs[row] = 1, -port, drive[1]
+        solution = np.linalg.solve(matrix, rhs)
+        results.append([solution[voltage(0)], solution[voltage(count)]] + [solution[current(coil)] for coil in range(count)])
+    return np.array(results)
 
 
-def test_sparam_post_needs_the_constant_q_sweep(tmp_path):
-    frequency = np.linspace(0.5e9, 20e9, 8)
-    s = [np.full(8, value) for value in (0.2 + 0.1j, 3.0 - 1.0j, 0.05 + 0.02j, 0.3 - 0.2j)]
-    write_sparameters(tmp_path / "sparam.txt", frequency, s)
+def ladder_case(count=4):
+    frequency = np.linspace(0.5e9, 20e9, 40)
+    omega = 2 * math.pi * frequency
+    inductance = [2.3e-9, 0.65e-9, 0.97e-9, 0.77e-9][:count]
+    losses = np.array([2 * math.pi * 5e9 * value / 15 for value in inductance])
+    coils = [1j * omega * value + loss for value, loss in zip(inductance, losses)]
+    shunts = [1 / (1j * omega * (0.5 + node) * 1e-12) + 20.0 + 5 * node for node in range(count - 1)]
+    drives = [ladder(frequency, coils, shunts, np.eye(count + 2)[source]) for source in range(count + 2)]
+    return frequency, losses, inductance, coils, shunts, drives
+
+
+def ladder_sparameters(frequency, coils, shunts, count):
+    first = ladder(frequency, coils, shunts, np.eye(count + 2)[0])
+    second = ladder(frequency, coils, shunts, np.eye(count + 2)[1])
+    return 2 * first[:, 0] - 1, 2 * first[:, 1], 2 * second[:, 0], 2 * second[:, 1] - 1
+
+
+def test_compensation_matches_coils_of_constant_q():
+    frequency, losses, inductance, coils, shunts, drives = ladder_case()
+    constant = [1j * 2 * math.pi * frequency * value * (1 - 1j / 15) for value in inductance]
+    expected = ladder_sparameters(frequency, constant, shunts, len(coils))
+    found = measure.compensated_sparameters(frequency, drives, losses)
+    for part, want in zip(found, expected):
+        assert np.allclose(part, want, rtol=1e-9, atol=1e-12)
+
+    # at the reference frequency nothing is added, and away from it the loss must matter
+    plain = ladder_sparameters(frequency, coils, shunts, len(coils))
+    assert not np.allclose(found[1], plain[1], rtol=1e-3)
+    at_reference = measure.compensated_sparameters(np.full(3, 5e9), [drive[:3] for drive in drives], losses)
+    assert np.allclose(at_reference[1], 2 * drives[0][:3, 1])
+
+
+def test_compensation_keeps_each_loss_with_its_coil():
+    frequency, losses, inductance, coils, shunts, drives = ladder_case()
+    found = measure.compensated_sparameters(frequency, drives, losses)
+    swapped = measure.compensated_sparameters(frequency, drives, losses[[1, 0, 2, 3]])
+    assert not np.allclose(found[1], swapped[1], rtol=1e-4)
+    doubled = measure.compensated_sparameters(frequency, drives, 2 * losses)
+    assert not np.allclose(found[1], doubled[1], rtol=1e-4)
+
+
+def test_compensation_refuses_a_wrong_count():
+    frequency, losses, inductance, coils, shunts, drives = ladder_case()
+    with pytest.raises(MeasurementError):
+        measure.compensated_sparameters(frequency, drives[:-1], losses)
+    with pytest.raises(MeasurementError):
+        measure.compensated_sparameters(frequency, drives, -losses)
+
+
+def write_table(path, frequency, vectors):
+    rows = np.column_stack(sum(([frequency, part.real, part.imag] for part in vectors), []))
+    path.write_text("\n".join(" ".join(f"{value:.12e}" for value in row) for row in rows) + "\n")
+
+
+def write_drives(folder):
+    frequency, losses, inductance, coils, shunts, drives = ladder_case()
+    for index, drive in enumerate(drives, 1):
+        write_table(folder / f"drive_{index}.txt", frequency, drive.T)
+    (folder / "coil_losses.txt").write_text("".join(f"{value:.12e}\n" for value in losses))
+
+
+def test_sparam_post_reads_the_constant_q_drives(tmp_path):
+    frequency, losses, inductance, coils, shunts, drives = ladder_case()
+    write_table(tmp_path / "sparam.txt", frequency, ladder_sparameters(frequency, coils, shunts, 4))
+    write_drives(tmp_path)
+    figures = post.sparam(tmp_path)
+
+    constant = [1j * 2 * math.pi * frequency * value * (1 - 1j / 15) for value in inductance]
+    expected = measure.two_port_figures(frequency, *ladder_sparameters(frequency, constant, shunts, 4))
+    assert figures["k_min_constant_q"] == pytest.approx(expected["k_min"], rel=1e-6)
+    assert figures["delta_max_constant_q"] == pytest.approx(expected["delta_max"], rel=1e-6)
+    assert figures["gain_db_constant_q"] == pytest.approx(figures["gain_db"], abs=1e-6)
+
+    (tmp_path / "coil_losses.txt").write_text("".join(f"{value:.12e}\n" for value in losses[:3]))
+    with pytest.raises(MeasurementError, match="coils"):
+        post.sparam(tmp_path)
+    (tmp_path / "coil_losses.txt").write_text("4.8\n1.36\nx\n1.6\n")
     with pytest.raises(MeasurementError):
         post.sparam(tmp_path)
-    write_sparameters(tmp_path / "sparam_constant_q.txt", np.linspace(1e9, 20e9, 8), s)
-    with pytest.raises(MeasurementError):
+    (tmp_path / "coil_losses.txt").write_text("".join(f"{value:.12e}\n" for value in losses))
+    (tmp_path / "drive_6.txt").unlink()
+    with pytest.raises(MeasurementError, match="drive_6"):
         post.sparam(tmp_path)
 
 
