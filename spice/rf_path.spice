@@ -1,6 +1,6 @@
 * motlane rf path: matching, feedback and coils around hbt_core
 
-.param lreturn=10p
+.param lreturn=6.1p
 
 * lumped coil, series loss for q = 15 at 5.0 ghz
 * The probe carries no signal unless a bench drives it, which lets the sparam
@@ -21,18 +21,17 @@ lret vee gnd {lreturn}
 xcin rf_in base cap_cmim w=105u l=105u m=1
 * 2.3 nH resonates the base capacitance at 5.0 GHz and carries the base bias
 xlin base feed rf_coil l=2.3n
-* 1.8 pF with 5.6 ohm in series damps the coil's cold end near 2 GHz, where the
-* emitter bypass leaves a negative input conductance. K at fast_cold falls fast
-* with a larger capacitor, and the bias loop sees it as its second pole. The
-* 17 ohm used before cost 0.27 dB of gain at slow_hot.
+* 1.8 pF decouples the coil's cold end and carries its 5 GHz current, so the
+* 2.8 ohm in series is kept small. With coils of constant q, more resistance
+* here lowered K near 2.3 GHz at fast_cold, and the bias loop sees the
+* capacitor as its second pole.
 xcdec feed decmid cap_cmim w=35u l=35u m=1
-xrdec decmid gnd gnd rppd w=36u l=0.5u m=1 b=0
+xrdec decmid gnd gnd rppd w=72u l=0.5u m=1 b=0
 
 * shunt feedback
-* 795 ohm sets K with the base resistors of the array, 25 pF only blocks dc
-* The array's base resistors do most of the damping, and 385 ohm cost 0.35 dB
-* of gain at slow_hot.
-xrfb col fbmid gnd rppd w=4u l=12u m=1 b=0
+* about 340 ohm keeps K above 1 at fast_cold with coils of q = 15 at every
+* frequency, even without the core's return inductance, 25 pF only blocks dc
+xrfb col fbmid gnd rppd w=4u l=5u m=1 b=0
 xcfb fbmid base cap_cmim w=130u l=130u m=1
 
 * output match
