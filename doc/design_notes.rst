@@ -27,6 +27,18 @@ Match centred low, with thin gain at slow_hot
 Peak Vce 1.567 V at fast_cold
    The 15 ohm load left 33 mV to the model card's 1.6 V before the wiring of the drawn core. With the refitted output match (12 to 14 ohm at the collector over the corners) and the second harmonic trap moved to 0.97 nH, the peak at P1dB drive is 1.432 V at fast_cold, and P1dB stays at +3.8 dBm at slow_hot (compression bench, schematic).
 
+Gain margin with the shared return in place
+   With the core's return inductance in the RF path (first placed at 20 pH) the sparam bench gave 9.67 dB at slow_hot on the first mirrored core, against the 10.0 dB that the design keeps over the specification's 9 dB. Three single changes each missed it, and are recorded in runs/attempts/: the feedback resistor alone (9.91 dB at 600 ohm, 10.01 dB at 800 ohm with nothing left over), the cold-end damping alone (9.85 dB at 8.3 ohm) and the input coil alone (9.57 dB at 2.2 nH, since centring the match cannot pass the maximum available gain, 10.27 dB at 5.0 GHz). A first refit together, feedback 795 ohm, cold-end damping 5.6 ohm and input coil 2.3 nH, gave 10.27 dB at slow_hot at 20 pH.
+
+Stability that rested on the return inductance
+   That first refit met every row with the return at 10 pH, but with coils of Q = 15 at every frequency K at fast_cold fell to 0.977 near 2.3 GHz at the estimated 6.1 pH and to 0.58 without the inductor, because the emitter inductance was doing the damping that the lighter feedback gave up. More resistance at the coil's cold end made it worse (0.78 at 16.7 ohm), and less made it better. The feedback is now about 340 ohm (rppd w = 4 um, l = 5 um) and the cold-end resistor 2.8 ohm (w = 72 um), which gives K with constant-Q coils of 1.44 at fast_cold at 6.1 pH, 1.06 without the inductor and 1.86 at 12.2 pH, with 10.31 dB at slow_hot (``signoff sim signoff/motlane.toml sparam`` at the five corners, commit c3789a6, extracted hbt_core). The loops bench keeps 63.4 degrees of phase margin at fast_cold with the smaller resistor.
+
+Levers for gain at a fixed core current
+   The core current is fixed at 20 mA by the trim and the power budget, so the cells run at 1.25 mA each, where fT is about 135 GHz at tt and Vce = 1.1 V, against a peak of 348 GHz at 20.3 mA (within 1% of it from 15.7 to 25.2 mA) and 127 GHz at 1.14 mA (|h21| at 10 GHz of one npn13G2 with Nx = 8, scratch deck, not committed). Fewer emitters per cell is the largest lever: with Nx = 6 cells the schematic core gains 1.9 dB at slow_hot (12.84 dB against 10.96 dB), while K at fast_cold falls from 1.76 to 1.52 and the trim codes move up (21 to 25 at slow_hot, 6 to 9 at fast_cold). The replica would then no longer run at the cells' current density, and the trim ratio rests on that, so the cells keep Nx = 8. The wiring to ground is the next lever. In the first refit the gain at slow_hot fell 0.40 dB per pF from col to ground and 1.48 dB per pF from base to ground (scratch copies of the RF path with a capacitor added at each node), so the base trunk was moved into the channel and away from the ground plane, which brought base to ground from 435 fF to 301 fF. The match and the feedback gave the rest.
+
+Coils of constant Q by compensation
+   A coil whose loss is read through hertz in a B source makes ngspice solve the operating point again from its initial guess at every frequency of an ac or sp sweep. That took about 1.5 s a point at tt and fast_cold but more than 10 minutes for a sweep at slow_hot, slow_cold and fast_hot, with 25 or 50 points a decade, with the Sparse solver as well as KLU, and in series form it also biased each operating point with that frequency's loss. The sparam bench therefore drives each port and a 0 V probe in series with each coil alone in six ac runs at the bench's own operating point, and motlane.post adds in series with each coil the loss that it lacks away from 5.0 GHz (its fixed loss times f / 5.0 GHz - 1), solving for the probe voltages with the network's own response. That is exact for the small-signal network and gives coils of Q = 15 at every frequency on the same 25 MHz grid. On the first refit it agrees with the hertz form (50 points a decade) at tt (K 1.8049 against 1.8038) and at fast_cold (K 1.2594 against 1.2649, \|Delta\| 0.8636 against 0.8630), where the finer grid finds the lower K, and costs about 10 s a corner in place of minutes.
+
 ngspice FFT read IMD3 wrong
    The fft command gave -16 dBc scaling one to one with drive, an artefact of its window. The tone amplitudes are taken by a single-bin DFT over whole periods (motlane.measure).
 
@@ -94,7 +106,59 @@ Mutual heating of the replica against the array
 
    The mirrored grid puts the transistors at the tiles' outer edges, so the heating is lower than the 0.11 K at the centre that the plan estimated. The difference moves the array against the replica by about 0.02% at 1% per kelvin.
 
-SPARAM_TABLE
+The sparam bench at the five corners, with the return inductor at 6.1 pH and both coil models, gives the figures below with the extracted hbt_core and with its schematic (``signoff sim signoff/motlane.toml sparam`` with and without ``--schematic`` at commit c3789a6). The schematic has carried no wire loads since the core was drawn, so the drawn wiring costs 0.4 to 0.6 dB of gain here, and it raises K at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain, extracted (dB)
+     - Gain, schematic (dB)
+     - K min, extracted
+     - K min, schematic
+     - K min at constant Q, extracted
+     - K min at constant Q, schematic
+     - \|Delta\| max at constant Q, extracted
+   * - tt
+     - 12.00
+     - 12.45
+     - 1.821
+     - 1.641
+     - 1.769
+     - 1.593
+     - 0.753
+   * - slow_cold
+     - 12.01
+     - 12.36
+     - 2.037
+     - 1.842
+     - 1.970
+     - 1.793
+     - 0.781
+   * - slow_hot
+     - 10.31
+     - 10.80
+     - 1.975
+     - 1.791
+     - 1.856
+     - 1.684
+     - 0.747
+   * - fast_cold
+     - 13.04
+     - 13.41
+     - 1.726
+     - 1.540
+     - 1.445
+     - 1.309
+     - 0.861
+   * - fast_hot
+     - 11.61
+     - 12.19
+     - 1.608
+     - 1.439
+     - 1.566
+     - 1.377
+     - 0.728
 
 The extraction is capacitance only. It sees neither the ground plane's resistance nor the inductance of the shared emitter return, so both are bounded by the calculations below, and the inductance is placed in the RF path.
 
@@ -120,11 +184,38 @@ Ground difference between array and replica
    The worst case is 0.12 mV, inside the 0.2 mV of the trim budget, and moves the array current by about 0.07% against the replica. Of it, the replica's own current raises its ground by 0.105 mV (typical) to 0.166 mV (worst), and the array's current leaves the centroid 0.032 to 0.050 mV below the array's mean. Via resistance is left out.
 
 Inductance of the shared emitter return
-   The cells' bypass currents meet only in the Metal5 plane and leave the core through its ground pins, so the plane's path from the array to the pins is an emitter inductance common to every cell. Magic extracts no inductance, so it is estimated from the drawn plane by motlane/return_inductance.py (``python3 -m motlane.return_inductance``). By symmetry no return current crosses the channel, and the narrow necks between the bands carry little, so each band of each half is taken as a flat bar from that half's current centroid (x = 112 um and 416 um) to its side pin (x = -15 um and 543 um), carrying the share of the cells that return through it (2, 4 and 2 of the 8 cells). Each bar is split into 30 parallel filaments. A filament's own partial inductance is that of a thin tape, (mu0 l / 2 pi)(ln(2 l / w) + 0.5 + 0.2235 w / l), and two filaments couple by the closed form for parallel filaments of any axial offset, so the bars' partial self and mutual inductances include the coupling between bands and the opposing coupling between the halves, whose currents run in opposite senses. The bars' own inductances are 25.4 pH (middle band) and 36.9 pH (outer bands), and the energy of the cells' current shares gives a shared return of 6.1 pH. The path to the top and bottom pins through the necks, which would lower it, and the via arrays into the rim, which would raise it, are left out. The RF path places 10 pH between the core's vee and ground (lret in spice/rf_path.spice), which covers the estimate with about 60% to spare. The datasheet asks the integrator to join every ground pin to a ground of lower inductance than that.
+   The cells' bypass currents meet only in the Metal5 plane and leave the core through its ground pins, so the plane's path from the array to the pins is an emitter inductance common to every cell. Magic extracts no inductance, so it is estimated from the drawn plane by motlane/return_inductance.py (``python3 -m motlane.return_inductance``). By symmetry no return current crosses the channel, and the narrow necks between the bands carry little, so each band of each half is taken as a flat bar from that half's current centroid (x = 112 um and 416 um) to its side pin (x = -15 um and 543 um), carrying the share of the cells that return through it (2, 4 and 2 of the 8 cells). Each bar is split into 30 parallel filaments. A filament's own partial inductance is that of a thin tape, (mu0 l / 2 pi)(ln(2 l / w) + 0.5 + 0.2235 w / l), and two filaments couple by the closed form for parallel filaments of any axial offset, so the bars' partial self and mutual inductances include the coupling between bands and the opposing coupling between the halves, whose currents run in opposite senses. The bars' own inductances are 25.4 pH (middle band) and 36.9 pH (outer bands), and the energy of the cells' current shares gives a shared return of 6.1 pH. The path to the top and bottom pins through the necks, which would lower it, and the via arrays into the rim, which would raise it, are left out. The RF path places the estimate, 6.1 pH, between the core's vee and ground (lret in spice/rf_path.spice), so that sparam, compression, the driver and the model bench all see it. A larger value would flatter the stability rows, because the emitter inductance raises K, and a smaller one the gain. The datasheet asks the integrator to join every ground pin to a ground of low inductance, since any inductance outside the core adds to this one.
 
    Taken literally, a strip from the array's own centroid through the 28 um bar across the channel to the side pins would give 32 pH, but by symmetry that bar carries no return current. The first drawn core, with its ground tied to the driver's along all four edges, was estimated at about 21 pH by four quarter strips.
 
-RETURN_RUNS
+Return inductance doubled and removed
+   ``make return-inductance`` (runs/return_inductance.txt, commit c3789a6, extracted hbt_core) runs the sparam bench at tt and slow_hot without the inductor, at 6.1 pH and at 12.2 pH.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Return inductance
+        - Gain at tt (dB)
+        - Gain at slow_hot (dB)
+        - K min at constant Q, tt
+        - K min at constant Q, slow_hot
+      * - none
+        - 12.18
+        - 10.45
+        - 1.597
+        - 1.735
+      * - 6.1 pH
+        - 12.00
+        - 10.31
+        - 1.769
+        - 1.856
+      * - 12.2 pH
+        - 11.82
+        - 10.17
+        - 1.916
+        - 1.977
+
+   Each 6 pH costs about 0.15 dB at slow_hot, so the gain keeps 0.17 dB over the design's 10.0 dB with the return doubled. Without the inductor K with constant-Q coils falls to 1.06 at fast_cold (scratch run of the same network), and to 0.58 with the lighter feedback of the first refit below.
 
 Wiring capacitance to ground
    signoff/hbt_core.toml bounds the extracted capacitance from col and from base to ground (vee, which the substrate ties join), which costs gain, beside the collector-base row, which sees under 1 fF of wiring. The wiring bench (motlane/extracted_cap.py) sums the capacitors of the extracted netlist between each port and ground. At slow_hot the driver's sparam bench loses 0.32 dB per pF from col and 0.94 dB per pF from base (schematic runs with a capacitor added at each node in a copy of the RF path), and the wiring is allowed 0.65 dB there, which 700 fF and 450 fF use up. The first drawn core had 645.8 fF and 435.2 fF, and the mirrored core with its trunks in the channel has 592.0 fF and 301.4 fF (``signoff run signoff/hbt_core.toml``).
@@ -578,7 +669,7 @@ Four [[fault]] entries apply a patch from tests/faults to a copy of the project,
      - the follower's tail sink ten times too wide in bias.sch
      - power
    * - feedback_resistor_length.patch
-     - the feedback resistor drawn with l=0.565u for l=5.65u in the RF path
+     - the feedback resistor drawn with l=0.5u for l=5u in the RF path
      - gain, at every corner
    * - ballast_strap_short.patch
      - a Metal2 strap over one array cell's ballast that joins its emitter to ground, in layout/hbt_core.tcl
@@ -588,7 +679,7 @@ Four [[fault]] entries apply a patch from tests/faults to a copy of the project,
      - logic_bench
 
 Feedback resistor with width and length swapped
-   The first slip tried for the second circuit fault, rfb drawn with w=5.65u l=4u, took only 0.8 dB of gain (11.17 dB at tt and 9.43 dB at slow_hot, from `signoff sim signoff/motlane.toml sparam --corner tt,slow_hot` on a patched copy, extracted hbt_core), so no binding row saw it. A slipped decimal point in the length takes about 5 dB at every corner and is the planted fault.
+   The first slip tried for the second circuit fault, rfb drawn with w=5.65u l=4u, took only 0.8 dB of gain (11.17 dB at tt and 9.43 dB at slow_hot, from `signoff sim signoff/motlane.toml sparam --corner tt,slow_hot` on a patched copy, extracted hbt_core), so no binding row saw it. A slipped decimal point in the length is the planted fault. With the feedback at l = 5 um (l=0.5u for l=5u) it takes 5.1 to 6.6 dB at every corner, down to 5.06 dB at fast_hot (``signoff sim signoff/motlane.toml sparam`` at the five corners on a patched copy of commit c3789a6, extracted hbt_core).
 
 Patched copy left unpatched
    ``make fault-model`` first applied the patch with git apply inside build/, which lies in this repository, and git apply skipped the paths there without an error, so both runs simulated the committed tree. The target now applies the patch with patch and fails when the copy's rf_path.spice equals the tree's.

@@ -134,3 +134,70 @@ The first cut of the whole driver was then run outside CI at the crossings, with
      - serious
      - One array cell was drawn and extracted alone before the array.
      - runs/hbt_cell_nx.txt: the single cell extracts as one npn13g2 with nx=8, and the whole core as 16 devices of nx=8 and 8 of nx=1 besides the shorted dummies. LVS compares the emitter count per device.
+
+The signed-off driver was then run outside CI on checks that it had not seen, and the extended plan was read by hand. The findings on the landed design and the fixes made for them are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The 128 array emitters' centroid lay 76.7 um from the 8 replica emitters' (dx -35.5, dy -68.0 um), because every HBT sat in one corner of a tile repeated by translation, so a linear gradient did not cancel in the trim ratio.
+     - serious
+     - The quadrants are mirrored about the replica group's centre lines, with the trunks moved into the channel.
+     - ``make layout`` reads both centroids from the written GDS (motlane/centroid.py, tests/test_centroid.py): 264.000, 312.000 um for both, 0.000 um apart. It fails on a count other than 128 and 8 or a distance above 1 um.
+   * - D2
+     - The replica ballast was one rsil of 275.7 um against cells of 33.2 um, whose end resistance does not follow the sheet, so the ratio was 8.03 (tt), 8.06 (slow_hot) and 7.99 (fast_cold).
+     - moderate
+     - Each replica ballast is eight array-ballast units and each replica base resistor eight cell base resistors in series, in the schematic and the layout, with the ballast-end vias scaled with the current.
+     - The trim bench prints replica_ratio, 16 times the replica current over the array's collector current: 0.9937 before and 0.9967 after at tt (extracted core). The mutual heating of the replica group against the mean cell is 0.013 K at 27 C and 0.018 K at 125 C from the drawn positions (design notes).
+   * - D3
+     - The shared emitter return was in no bench, and could not be, because ngspice joins every node named gnd to ground. 20 pH of it costs 0.64 dB at tt.
+     - serious
+     - The core's ground port is vee in the schematic, symbol, layout and netlists, the core has ground pins on all four edges, and the return estimated from the drawn plane (6.1 pH, motlane/return_inductance.py) sits between vee and ground in the RF path, so sparam, compression, the driver and the model bench all see it.
+     - Rows gain, p1db, rollett_k, imd3 and their design-margin rows with the inductor in place. ``make return-inductance`` records the gain without it, at 6.1 pH and at 12.2 pH (runs/return_inductance.txt: 10.45, 10.31 and 10.17 dB at slow_hot).
+   * - D4
+     - Stability rested on the coils' loss away from 5 GHz: with the loss set for Q = 15 at 2.3 GHz, fast_cold fell to K 0.80 and \|Delta\| 0.97. The first refit for gain margin fell to K 0.98 at 2.3 GHz at fast_cold with coils of Q = 15 at every frequency, held up only by the return inductance.
+     - serious
+     - Heavier feedback (about 340 ohm) and a 2.8 ohm cold-end resistor. The sparam bench also drives each port and a probe in series with each coil, and motlane.post puts the coils' loss at Q = 15 at every frequency by compensation.
+     - Project rows rollett_k_constant_q and rollett_delta_constant_q at every corner (sparam bench): K at least 1.44 and \|Delta\| at most 0.86 at fast_cold, and K 1.06 there without the return inductance (runs/attempts/stability_1_first_refit.txt).
+   * - D5
+     - The drawn core's only row, the collector-base capacitance, sees 0.8 fF of wiring, while the extraction adds 0.65 pF from col and 0.44 pF from base to ground, which cost gain.
+     - moderate
+     - signoff/hbt_core.toml bounds the extracted capacitance from col and from base to ground, 700 fF and 450 fF from the 0.65 dB that the gain budget allows the wiring at slow_hot.
+     - Rows col_ground and base_ground (wiring bench, motlane/extracted_cap.py): 592.0 fF and 301.4 fF on the mirrored core.
+   * - D6
+     - The edge checks rejected parts that meet 5%: at tt iref 62.5, 63.5 and 65 uA ended at code 31 with the core -0.2%, -1.8% and -4.0% from 400 x iref, and 39 uA at code 0 at +2.6%, all with out_of_range high.
+     - moderate
+     - The trim procedure judges the final core current against 400 x iref within 5% and reports out_of_range beside it.
+     - Transistor-level searches at tt (tests/test_trim.py): 62.5, 63.5, 65 and 39 uA pass the part, and an open iref pin, 70 uA and 35 uA fail it.
+   * - D7
+     - The trim procedure measured against a fixed 20 mA, so at 60 uA it printed +20.45% for a part at +0.38%.
+     - moderate
+     - The target is 400 x iref.
+     - Unit tests in tests/test_trim.py (24.09 mA at 60 uA reads +0.375%) and the searches of D6.
+   * - D8
+     - icc_off_ua's window reached onto the vcc ramp and its absolute value hid a current out of the pin, and overshoot_pct took the vcc pin's current, which carries current from vbias.
+     - moderate
+     - Windows end before the ramp and are signed, the overshoot is taken from the array's collector current through an ammeter at the core's col port, and vcc returns with 10 ns edges.
+     - Rows startup_vcc_off (now within 10 uA either way) and startup_overshoot (startup bench), with tests of the measurement in tests/test_measure.py.
+   * - D9
+     - The listed miss at 62.5 uA was a loose expected failure naming no exception, so any other failure of that test would also have passed.
+     - minor
+     - Expected failures are strict and name their exception.
+     - tests/test_trim.py: the flags of the 62.5 uA search stay a strict expected failure (AssertionError) and a listed miss in signoff/pending, because out_of_range still rises there with the replica 0.3% low. The part itself passes.
+   * - D10
+     - The schematic said the cells run at the fT plateau, and the design notes' schematic gain table predated the removal of the wire loads.
+     - minor
+     - The schematic's comment is corrected, the cells' current density is weighed for gain margin, and the table is rerun.
+     - Reading. fT is 135 GHz at the cells' 1.25 mA against 348 GHz at 20 mA, and Nx = 6 cells would give 1.9 dB more but break the replica's density match (design notes, Levers for gain). The extracted and schematic gains at the five corners are in the design notes.
+   * - P7
+     - With the return inductance in the benches the gain margin at slow_hot fell to about 0.5 dB.
+     - minor
+     - The match and the feedback were refitted together, and the base trunk moved away from the ground plane.
+     - Project rows gain_margin (at least 10.0 dB, 10.31 dB at slow_hot), vce_peak_margin (at most 1.5 V, 1.419 V at fast_cold), p1db_margin (at least +3 dBm, +3.59 dBm at slow_hot), imd3_margin (at most -42 dBc) and power_margin (at most 33 mW at tt, 30.9 mW). The three single changes that missed are in runs/attempts/.
