@@ -2,11 +2,10 @@
 
 import argparse
 import math
-import os
 import sys
 from dataclasses import dataclass
 
-import klayout.db as db
+from .kit_rules import LayoutError, read
 
 # EmWind, SG13G2 Layout Rules, section 2
 EMITTER_WINDOW = (33, 0)
@@ -35,22 +34,16 @@ class Group:
 
 def emitters(path):
     """Centres of every emitter window, grouped by the name of the cell that holds the window."""
-    if not os.path.isfile(path):
-        raise CentroidError(f"{path}: no such file")
-    layout = db.Layout()
     try:
-        layout.read(path)
-    except RuntimeError as error:
-        raise CentroidError(f"{path}: unreadable ({error})") from error
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise CentroidError(f"{path}: expected one top cell, found {len(tops)}")
+        layout, top = read(path)
+    except LayoutError as error:
+        raise CentroidError(str(error)) from error
     layer = layout.find_layer(*EMITTER_WINDOW)
     if layer is None:
         raise CentroidError(f"{path}: no emitter window layer {EMITTER_WINDOW[0]}/{EMITTER_WINDOW[1]}")
 
     found = {}
-    shapes = tops[0].begin_shapes_rec(layer)
+    shapes = top.begin_shapes_rec(layer)
     while not shapes.at_end():
         box = shapes.shape().dbbox().transformed(shapes.dtrans())
         found.setdefault(shapes.cell().name, []).append(box.center())
