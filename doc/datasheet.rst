@@ -57,7 +57,7 @@ Trim sequence for production test
 
 1. Raise both rails in either order and wait 5 us for the bias network to start.
 2. Drive iref with 50 uA and run clk at 1 MHz, then raise test_en. The search makes one decision per clock period, MSB first, and rounds to the nearest code.
-3. After five decisions (six where the search ends at code 0 or 31, which makes one more comparison there), read code[4:0], done and out_of_range. A part with out_of_range high, or done low, fails.
+3. After five decisions (six where the search ends at code 0 or 31, which makes one more comparison there), read code[4:0], done and out_of_range, and measure the vcc current. The part passes when done is high and the vcc current lies within 5% of 400 x iref (20 mA at 50 uA). out_of_range is logged beside the verdict, because a part whose right code is 0 or 31 can raise it and still meet the 5%.
 4. Store the code. In mission mode, apply it on code_in with load high, and give one rising clk edge to store it, after which clk may stop.
 
 Typical performance
@@ -207,6 +207,11 @@ Trim logic
 ----------
 
 trim_sar passes its self-checking Icarus testbench (2300 checks, no failure) and the reset test (no unknown output). Through the kit's stock OpenROAD flow it routes with no violation on a 104 um square, with 4.05 ns of setup slack and 0.124 ns of hold slack at the slow and fast corners with a 5% derate and a 10 ns clock, against the 1 us test clock.
+
+Drawn core and integration
+--------------------------
+
+hbt_core, the array and its replica, is drawn and extracted (capacitance only). It measures about 580 um x 676 um (0.392 mm2, the area that its sign-off reports), with the collector pin at the bottom centre, the base pin at the top centre and ground pins of TopMetal2 along all four edges. The array's emitter centroid and the replica's coincide to within 0.001 um, as ``make layout`` reads them from the GDS. The shared emitter return of the core's ground plane is estimated at 6.1 pH from the drawn plane and is included in every RF figure here. Inductance between the core's ground pins and the package ground adds to it, and each 6 pH costs about 0.15 dB of gain at slow_hot (runs/return_inductance.txt), so all four edges must be joined to a ground of low inductance.
 
 Views
 -----

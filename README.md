@@ -60,7 +60,7 @@ The project needs the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), ngspi
 
 | Command | What it does |
 |---|---|
-| `make all` | netlists the schematics, compiles the logic and draws hbt_core into build/layout/hbt_core.gds |
+| `make all` | netlists the schematics, compiles the logic and draws hbt_core into build/layout/hbt_core.gds, printing the emitter centroids of the array and the replica read back from it |
 | `make driver` | installs the Python packages, builds everything and runs the whole driver at typical (test-mode search, then two tones with the stored code), printing imd3_dbc and core_error_pct |
 | `make test` | the same set-up, then the kit-rule script on the drawn core, the pytest tests and `signoff run` on each configuration in signoff/ (motlane.toml and hbt_core.toml) |
 | `make long-window` | one 300 ns run of the compression bench at P1dB drive at fast_cold, recorded in runs/long_window_fast_cold.txt |
@@ -72,6 +72,7 @@ The project needs the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), ngspi
 | `make model-window` | the model bench's two-tone window against a second window after it, recorded in runs/model_window_tt.txt |
 | `make model-plots` | the datasheet's IMD3, OIP3 and noise-figure plots from the sweep records |
 | `make fault-model` | the model bench at tt with and without the feedback-resistor fault, recorded in runs/fault_feedback_model.txt |
+| `make return-inductance` | the sparam bench at tt and slow_hot without the core's return inductance, at its estimate and at twice that, recorded in runs/return_inductance.txt |
 | `make touchstone` | the sparam bench at every corner, written as build/touchstone/motlane_CORNER.s2p |
 
 The record targets run outside CI, keep failures in their records, and take `JOBS=N` to bound their cores. The Python packages are numpy, scipy, scikit-rf, pytest and matplotlib from PyPI.
@@ -108,7 +109,17 @@ A search that went the same way at every decision ends at code 0 or 31 and makes
 
 For the check at code 31, trim_sar raises iref_side from a register at the edge of the fifth decision, while the code stays at 31. In the DAC it opens the sense path of the half-LSB sink and closes a second sg13_hv switch onto iref, whose comparator diode matches the sense diode, so taking half an LSB from iref is the same as adding it to the sense copy. The comparator is sampled at the next rising edge, where done and out_of_range rise and iref_side falls again. iref_side is low in mission mode and at every other time, and a fall of test_en during the check clears it at the next clock edge.
 
-At typical without mismatch, iref 62.0 uA ends at code 31 with out_of_range low, and iref 65 uA raises out_of_range (tests/test_trim.py, transistor level, beside the search with iref left open). At 62.5 uA, where code 31 gives a core within 0.2% of 25 mA, the check rejects the part, because the replica reads 0.6% below a 16th of the core and the check compares the replica. That test stays in as an expected failure and is listed in signoff/pending (trim_code31_edge). Code 31 is the right answer only for s at or below about 0.805, below the corners' spread, so the sampled trim rows never reach it. The logic bench runs the same edge cases around a model of the analog.
+The trim procedure (motlane/trim.py) reads code, done, out_of_range and the vcc pin current after the search, as a tester would. It passes the part when done is high, iref_side has fallen and the core current lies within 5% of 400 x iref, and it reports out_of_range beside that verdict, because a part whose right code is 0 or 31 can raise out_of_range and still meet the 5%. A part searched with the iref pin open is judged against the iref that the tester meant to drive, so it fails unless its current at code 0 happens to meet the target.
+
+| Search at typical, no mismatch | Code | out_of_range | Core against 400 x iref | Verdict |
+|---|---|---|---|---|
+| iref 62.0 uA | 31 | low | +0.6% | pass |
+| iref 62.5, 63.5 and 65 uA | 31 | high | -0.2%, -1.8% and -4.0% | pass |
+| iref 39 uA | 0 | high | +2.6% | pass |
+| iref 70 uA and 35 uA | 31 and 0 | high | -10.9% and +14.3% | fail |
+| iref pin open, judged against 50 uA | 0 | high | -20% | fail |
+
+These are transistor-level searches in tests/test_trim.py, with the schematics of every block. At 62.5 uA code 31 is the right answer, yet out_of_range rises, because the replica reads 0.3% below a 16th of the array (replica_ratio 0.9967 in the trim bench at tt) and the range check compares the replica. That expectation stays in as a strict expected failure and is listed in signoff/pending (trim_code31_edge). Code 31 is the right answer only for s at or below about 0.805, below the corners' spread, so the sampled trim rows never reach it. The logic bench runs the same edge cases around a model of the analog.
 
 The trim bench also prints the replica current's distance from its target (25 x iref, 1.25 mA nominal) in LSBs, with the LSB taken from the s that the final code and current give, and rounding_margin_lsb, the margin left to half an LSB plus the comparator's budget of 0.5% of target. Row trim_rounding holds that margin at or above zero.
 
