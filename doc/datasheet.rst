@@ -3,7 +3,7 @@ Motlane datasheet
 
 Motlane is a single-stage 5 GHz transmit driver of 16 ballasted npn13G2 cells in common emitter, with a replica bias that is trimmed in test mode against a 50 uA reference from the tester. The array and its replica are drawn as one common-centroid core (hbt_core).
 
-Each figure names its source. Extracted figures come from transistor-level benches that simulate the extracted hbt_core (capacitance only) inside the schematics of the bias network, the comparator and the RF path. Model figures come from the behavioural model (motlane/model.py), whose parameters the model bench takes from block simulations of the same circuit at the same corner. Unless a row says otherwise, the figures are those of the sign-off run ``signoff run signoff/motlane.toml`` that ``.ci/run`` made on a clean clone of commit 2d97034 on 2026-12-24, which ended in SIGNOFF PASS. The worst case of every row over the corners and mismatch samples is also in the results table of the README.
+Each figure names its source. Extracted figures come from transistor-level benches that simulate the extracted hbt_core (capacitance only) inside the schematics of the bias network, the comparator and the RF path. Model figures come from the behavioural model (motlane/model.py), whose parameters the model bench takes from block simulations of the same circuit at the same corner. Unless a row says otherwise, the figures are those of the sign-off run ``signoff run signoff/motlane.toml`` that ``.ci/run`` made on a clean clone of commit 364a12d on 2026-12-24, which ended in SIGNOFF PASS. The worst case of every row over the corners and mismatch samples is also in the results table of the README.
 
 Operating conditions
 --------------------
@@ -72,58 +72,58 @@ At tt (1.2 V, 3.3 V, 27 C), after the on-chip search.
      - Value
      - Source
    * - transducer gain at 5.0 GHz
-     - 11.96 dB
+     - 12.00 dB
      - extracted
    * - frequency of peak \|S21\|
-     - 4.93 GHz
+     - 4.95 GHz
      - extracted
    * - S11 and S22 at 5.0 GHz
-     - -8.4 dB and -10.8 dB
+     - -9.6 dB and -10.9 dB
      - extracted
-   * - least Rollett K, 0.5 to 20 GHz
-     - 1.68
+   * - least Rollett K, 0.5 to 20 GHz, coils with fixed loss and with Q = 15 at every frequency
+     - 1.82 and 1.77
      - extracted
    * - IMD3, two tones at 4.95 and 5.05 GHz, -20 dBm available each
-     - -47.6 dBc
+     - -48.0 dBc
      - extracted, driver bench
    * - output power per tone at -20 dBm available
-     - -8.2 dBm
+     - -8.1 dBm
      - extracted, driver bench
    * - OIP3
-     - +15.6 dBm
+     - +15.8 dBm
      - model
    * - IMD3 at -20 dBm per tone, model against transistors
-     - -47.43 dBc against -47.58 dBc (0.15 dB)
+     - -47.83 dBc against -47.96 dBc (0.13 dB)
      - model and extracted, model bench
    * - noise figure at 5.0 GHz
-     - 4.05 dB
+     - 3.83 dB
      - model, from .noise
    * - dynamic range, 1 MHz bandwidth
-     - 75.7 dB
+     - 76.0 dB
      - model
    * - output P1dB at 5.0 GHz
-     - +5.05 dBm (model +5.13 dBm)
+     - +5.19 dBm (model +5.27 dBm)
      - extracted
    * - PAE at P1dB, collector rail
-     - 11.1%
+     - 11.4%
      - extracted
    * - peak Vce of any HBT at P1dB drive
      - 1.30 V
      - extracted
-   * - core current after the search, error from 20 mA
-     - +0.23% (code 14)
+   * - core current after the search, error from 400 x iref (20 mA)
+     - -0.07% (code 14)
      - extracted, driver bench
    * - quiescent power, both rails, mission mode
-     - 31.0 mW
+     - 30.9 mW
      - extracted
    * - bias loop phase margin
-     - 65.8 degrees
+     - 64.9 degrees
      - extracted
    * - start-up, either rail first
      - 2.6 us
      - extracted
-   * - vcc pin current with vbias up and vcc at 0 V
-     - 4 nA
+   * - current into the vcc pin with vbias up and vcc at 0 V
+     - -0.5 nA (out of the pin)
      - extracted
 
 Worst case over the corners
@@ -139,63 +139,67 @@ Over tt, slow_cold, slow_hot, fast_cold and fast_hot, with eight mismatch sample
      - Where
      - Source
    * - transducer gain at 5.0 GHz
-     - 10.10 dB
+     - 10.31 dB
      - slow_hot
      - extracted
-   * - least Rollett K and largest \|Delta\|
-     - 1.47 and 0.84
+   * - least Rollett K and largest \|Delta\|, coils with fixed loss
+     - 1.61 and 0.77
+     - fast_hot and fast_cold
+     - extracted
+   * - least Rollett K and largest \|Delta\|, coils with Q = 15 at every frequency
+     - 1.44 and 0.86
      - fast_cold
      - extracted
    * - IMD3 at -20 dBm per tone
-     - -46.1 dBc
-     - fast_cold
+     - -47.1 dBc
+     - slow_cold
      - extracted
    * - OIP3
-     - +14.0 dBm
+     - +14.3 dBm
      - slow_hot
-     - model, runs/model_sweep_slow_hot.txt (make model-sweeps, commit 8b82910)
+     - model, runs/model_sweep_slow_hot.txt (make model-sweeps, commit 364a12d)
    * - noise figure at 5.0 GHz
-     - 5.29 dB
+     - 4.95 dB
      - slow_hot
      - model, same record
    * - dynamic range, 1 MHz bandwidth
-     - 75.1 dB
+     - 75.3 dB
      - slow_hot
      - model, same record
    * - model IMD3 against the transistors
-     - 0.35 dB
+     - 0.37 dB
      - slow_hot
      - model and extracted, same record
    * - output P1dB
-     - +3.48 dBm
+     - +3.59 dBm
      - slow_hot
      - extracted
    * - peak Vce at P1dB drive
-     - 1.41 V
+     - 1.42 V
      - fast_cold
      - extracted
    * - core current after the on-chip search
-     - +1.06%
-     - slow_cold
+     - +1.08%
+     - fast_hot
      - extracted
    * - core current after the trim procedure, eight samples a corner
-     - -1.5% to +2.8%
-     - slow_hot, sample 1
+     - -2.4% to +1.4%
+     - fast_hot, sample 2
      - extracted
    * - largest step between adjacent codes
-     - 1.79% of target
-     - fast_hot, sample 4
+     - 1.83% of target
+     - fast_hot, sample 6
      - extracted
    * - margin of the trim range
-     - 1.05% of target
-     - fast_hot, sample 1
+     - 1.12% of target
+     - slow_cold, sample 2
      - extracted
    * - quiescent power, both rails, at the crossing of fast and hot devices with vcc at 1.14 V
      - 34.8 mW
      - fast_hot_low_supply
-     - extracted, runs/crossings.txt (make crossings, commit 96b27cc)
+     - extracted, ``signoff sim signoff/records/crossings.toml power --corner fast_hot_low_supply`` at commit 364a12d
    * - bias loop phase margin
-     - 64.4 degrees
+     - 63.4 degrees
      - fast_cold
      - extracted
    * - start-up

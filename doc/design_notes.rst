@@ -349,7 +349,7 @@ Power sweep settling
 CPU time per run
 ----------------
 
-Measured in the sign-off run that ``.ci/run`` made on a clean clone of commit 2d97034, with the extracted hbt_core in every transistor-level bench and nothing else running on the machine. Each figure is the elapsed time of a run folder, from its command file to its last output, which is close to CPU time because every run is one thread (the flow's two). The budget is the architecture's.
+Measured in the sign-off run that ``.ci/run`` made on a clean clone of commit 364a12d, with the extracted hbt_core in every transistor-level bench and nothing else running on the machine. Each figure is the elapsed time of a run folder, from its command file to its last output, which is close to CPU time because every run is one thread (the flow's two). The budget is the architecture's.
 
 .. list-table::
    :header-rows: 1
@@ -361,67 +361,63 @@ Measured in the sign-off run that ``.ci/run`` made on a clean clone of commit 2d
      - Sum
    * - trim
      - 40
-     - 57 s
+     - 57 s (search at a 2 ns step)
      - 30 s
-     - 38.2 minutes
-   * - driver
-     - 5
-     - 5.2 min (search, 3 us settle run, 55 ns two-tone run)
-     - 3 min
-     - 25.9 minutes
+     - 37.9 minutes
    * - compression
      - 5
-     - 6.1 min (eight levels and the 50 ns rerun at P1dB drive)
+     - 7.3 min (eight levels and the 50 ns rerun at P1dB drive)
      - 4 min
-     - 30.4 minutes
+     - 36.5 minutes
+   * - driver
+     - 5
+     - 5.3 min (search, 3 us settle run, 55 ns two-tone run)
+     - 3 min
+     - 26.7 minutes
    * - dac
      - 40
-     - 25 s
+     - 40 s
      - 20 s
-     - 16.4 minutes
+     - 26.4 minutes
    * - model
      - 1
-     - 3.9 min
+     - 5.3 min
      - 6 min
-     - 3.9 minutes
+     - 5.3 minutes
    * - startup
      - 5
-     - 40 s (three rail orders)
+     - 51 s (three rail orders, 10 ns vcc edges in the third)
      - 60 s
-     - 3.3 minutes
+     - 4.2 minutes
    * - sparam
      - 5
-     - 16 s
+     - 37 s (sp sweep and six ac runs for the constant-Q coils)
      - 30 s
-     - 1.3 minutes
+     - 3.0 minutes
    * - flow
      - 1
-     - 53 s (two threads)
+     - 57 s (two threads)
      - 8 min
      - 0.9 minutes
    * - loops
      - 5
-     - 4 s
+     - 5 s
      - 20 s
-     - 0.3 minutes
+     - 0.4 minutes
    * - power
      - 1
-     - 5 s
+     - 9 s
      - 30 s
-     - 0.1 minutes
+     - 0.2 minutes
    * - logic
      - 1
      - 0.1 s
      - 1 min
-     - 
+     - 0.0 minutes
 
-The whole ``.ci/run`` took 20.2 minutes of wall time and 127.1 CPU-minutes (user and system time of the run and its children), against the 25 minutes and 150 CPU-minutes that CI must keep to. Clean clones of 169d6da and 674e351, with the same figures, took 21.1 minutes and 133.5 CPU-minutes, and 23.9 minutes and 149.7 CPU-minutes, so the time of a run still varies by about a sixth here and the last of them kept to the CPU budget by 0.3 CPU-minutes. Of the wall time, 1.3 minutes went to the set-up, the kit-rule script and pytest (98 passed, 1 expected failure), 17 s to hbt_core's sign-off, and 18.6 minutes to the motlane sign-off, whose spec check took 18.1 minutes and its three faults 33 s. Earlier clean clones took 25.5 to 31.9 minutes and 183.5 to 240.9 CPU-minutes. The cuts since then are these:
+The whole ``.ci/run`` took 25.4 minutes of wall time and 152.8 CPU-minutes (user and system time of the run and its children), against the 30 minutes and 180 CPU-minutes that CI must keep to. Of the wall time, pytest took 57 s (143 passed, 1 expected failure), hbt_core's sign-off about 1.5 minutes and the motlane sign-off's spec check 21.8 minutes, with 78 s for its three faults.
 
-* The trim search and the driver's settle run start from the operating point with the rails up, in place of a supply ramp and a 4 us wait (trim 105 s to 57 s, the settle run 180 s to 40 s).
-* The sparam and compression decks trim their bias by bisection (seven operating points in place of 32), and the dac, sparam and compression decks skip the direct Newton iterations that always fail before gmin stepping (dac 44 s to 25 s).
-* The eight levels of the power sweep settle for 10 ns in place of 20 ns, while the rerun at P1dB drive grew from 22 ns to 50 ns so that its windows are settled (about 10 min to 6.1 min).
-
-The trim and dac rows remain the largest share, because each of their 40 runs is one corner and one mismatch sample, and the trim search needs 7.5 us at the 1 ns step through 10,400 time points of the whole driver.
+The clean-clone run of commit b93f8de, before the trim search moved to a 2 ns step and otherwise the same design, took 30.6 minutes and 187.7 CPU-minutes, over both limits, with the trim bench at 80 s a run and every other transistor-level bench 20 to 40% slower than in the run of commit 2d97034. The replica resistors built of units put 128 more kit resistors and about 940 more wiring capacitors into the extracted core, which every transistor-level bench simulates. The trim search at a 2 ns step reads the same code and currents to four places (slow_cold and fast_hot, ``signoff sim signoff/motlane.toml trim --samples 0``) from two thirds of the time points, and every figure of the run of 364a12d equals that of b93f8de. The two runs also differed by about 15% in the benches that did not change, compression and driver, so the time of a run still varies by that much here and the margin to 180 CPU-minutes is about 15%.
 
 Logic bench
 -----------
@@ -580,7 +576,7 @@ The model (motlane/model.py) treats the driver as a memoryless bandpass nonlinea
 
 The model bench (motlane/model_bench.py, bench model) takes every parameter from motlane_core at its own corner, wired as the compression bench wires it, and writes them to model_parameters.json in its run folder. A bisection over the DAC code finds the first code whose vcc current reaches 20 mA and keeps it or the code below, whichever lies nearer, in 7 operating points in place of the compression bench's 32. It gave the same code as the search over all 32 codes at all five corners (14, 26, 21, 6 and 2 at tt, slow_cold, slow_hot, fast_cold and fast_hot). At that code an ac run gives S21 at 5.0 GHz, two .noise runs with the Sparse solver give the noise figure at 5.0 GHz with every device's contribution and its spectrum from 2 to 8 GHz, and eight single-tone transients at -30, -20, -15, -10, -6, -3, 0 and +3 dBm give G(A). Each single tone runs 12 ns at a 2 ps step and is read over its last 2 ns, which differs from the 2 ns before it by at most 0.007 dB in gain at every corner. The bench then runs two tones at -20 dBm each on the transistors for 30 ns and reads IMD3 over the last 20 ns. The parameters include no two-tone run.
 
-The figures below come from the model bench at each corner, with the extracted hbt_core inside the schematics of the other blocks (``make model-sweeps`` at commit 8b82910, records runs/model_sweep_CORNER.txt). Model figures are marked as such, and the transistor IMD3 comes from the bench's own two-tone run.
+The figures below come from the model bench at each corner, with the extracted hbt_core and its return inductance inside the schematics of the other blocks (``make model-sweeps`` at commit 364a12d, records runs/model_sweep_CORNER.txt). Model figures are marked as such, and the transistor IMD3 comes from the bench's own two-tone run.
 
 .. list-table::
    :header-rows: 1
@@ -595,52 +591,52 @@ The figures below come from the model bench at each corner, with the extracted h
      - NF, model (dB)
      - DR, model (dB)
    * - tt
-     - -47.43
-     - -47.58
-     - 0.15
-     - 15.56
-     - 11.96
-     - 5.13
-     - 4.05
-     - 75.69
-   * - slow_cold
-     - -46.35
-     - -46.48
+     - -47.83
+     - -47.96
      - 0.13
-     - 15.01
-     - 11.95
-     - 4.05
-     - 3.53
-     - 75.67
+     - 15.81
+     - 12.00
+     - 5.27
+     - 3.83
+     - 75.97
+   * - slow_cold
+     - -46.86
+     - -47.06
+     - 0.20
+     - 15.32
+     - 12.01
+     - 4.21
+     - 3.29
+     - 76.00
    * - slow_hot
-     - -47.99
-     - -48.35
-     - 0.35
-     - 13.99
-     - 10.10
-     - 3.55
-     - 5.29
-     - 75.06
+     - -48.16
+     - -48.53
+     - 0.37
+     - 14.29
+     - 10.31
+     - 3.69
+     - 4.95
+     - 75.34
    * - fast_cold
-     - -46.02
-     - -46.06
+     - -47.11
+     - -47.14
      - 0.04
-     - 16.05
-     - 13.16
-     - 5.51
-     - 3.19
-     - 75.78
+     - 16.48
+     - 13.04
+     - 5.82
+     - 3.10
+     - 76.22
    * - fast_hot
-     - -47.21
-     - -47.36
+     - -47.81
+     - -47.96
      - 0.15
-     - 15.04
-     - 11.55
-     - 4.84
-     - 4.73
-     - 75.16
+     - 15.41
+     - 11.61
+     - 5.12
+     - 4.54
+     - 75.49
 
-The model meets the specification's 2 dB at typical with 0.15 dB, and its OIP3 of +15.6 dBm meets the stretch row's +12 dBm. The bench took 297 to 393 s of ngspice CPU per corner in these runs, against a budget of 6 minutes. At tt that is 14 s for the trim, ac and noise runs, 216 s for the single tones and 67 s for the two tones. The hot corners cost the most. The sweeps from -50 to -5 dBm per tone put the model's IMD3 at -35 dBc near -14 dBm per tone at tt, and are drawn with the transistor points in doc/plots/model_two_tone.png. The noise figure against frequency is in doc/plots/model_noise.png.
+The model meets the specification's 2 dB at typical with 0.13 dB, and its OIP3 of +15.8 dBm meets the stretch row's +12 dBm. The bench took 297 to 393 s of ngspice CPU per corner in these runs, against a budget of 6 minutes. At tt that is 14 s for the trim, ac and noise runs, 216 s for the single tones and 67 s for the two tones. The hot corners cost the most. The sweeps from -50 to -5 dBm per tone put the model's IMD3 at -35 dBc near -14 dBm per tone at tt, and are drawn with the transistor points in doc/plots/model_two_tone.png. The noise figure against frequency is in doc/plots/model_noise.png.
 
 Poly resistors in .noise
    The kit's rppd and rsil are r3_cmc devices loaded through OSDI. The per-device contributions of the .noise run list body and end-resistance thermal noise for each of them, and the bench fails when either kind is absent or silent. At tt at 5.0 GHz the 26 rppd resistors (base resistors of array and replica, feedback and cold-end damping) give 41.6% of the output noise power and the 26 rsil resistors 0.74%. The rsil share is small because each ballast is bypassed by its 15 pF capacitor at 5.0 GHz.
@@ -684,5 +680,5 @@ Feedback resistor with width and length swapped
 Patched copy left unpatched
    ``make fault-model`` first applied the patch with git apply inside build/, which lies in this repository, and git apply skipped the paths there without an error, so both runs simulated the committed tree. The target now applies the patch with patch and fails when the copy's rf_path.spice equals the tree's.
 
-The feedback-resistor fault also moves the behavioural model, as ``make fault-model`` records in runs/fault_feedback_model.txt (model bench at tt on the committed tree and on a patched copy, extracted hbt_core). The model's gain falls from 11.96 to 6.86 dB, its IMD3 at -20 dBm per tone from -47.43 to -55.17 dBc, its OIP3 from 15.56 to 14.40 dBm and its noise figure rises from 4.05 to 7.30 dB. Model and transistors move together, so model_imd3 stays met (0.10 dB), and the gain row at every corner catches the fault (5.6 to 7.2 dB at tt, slow_hot and fast_cold from `signoff sim signoff/motlane.toml sparam --corner tt,slow_hot,fast_cold` on a patched copy, extracted hbt_core, and in the faults check of every CI run).
+The feedback-resistor fault also moves the behavioural model, as ``make fault-model`` records in runs/fault_feedback_model.txt (model bench at tt on the tree of commit 364a12d and on a patched copy, extracted hbt_core). The model's gain falls from 12.00 to 6.26 dB, its IMD3 at -20 dBm per tone from -47.83 to -56.44 dBc, its OIP3 from 15.81 to 14.44 dBm and its noise figure rises from 3.83 to 7.39 dB. Model and transistors move together, so model_imd3 stays met (0.01 dB), and the gain row catches the fault at every corner.
 
