@@ -113,7 +113,7 @@ The first cut of the whole driver was then run outside CI at the crossings, with
      - At code 31 the half-LSB cell, which could only sink from the sense node, left no comparison but a repeat of the fifth decision, so a good part whose right code is 31 was rejected, or a tester iref 30% high would have passed.
      - serious
      - trim_sar raises iref_side from a register at the fifth edge, a second switch steers the half-LSB sink onto the matched iref diode, and the comparator is sampled at the sixth edge.
-     - Transistor-level searches at tt (tests/test_trim.py): iref 62.0 uA ends at code 31 with out_of_range low, 63.5 and 65 uA end at code 31 with out_of_range high, and 70 uA and an open iref pin fail the part. At 62.5 uA out_of_range rises although the core is 0.2% from 400 x iref, because the replica reads 0.3% below a 16th of the array, so that check stays in as a strict expected failure and a listed miss (trim_code31_edge in signoff/pending). The dac bench prints the steered sink (steered_offset_pct). The logic bench runs good parts at codes 0 and 31 and parts just beyond each edge around a model of the analog (row logic_bench).
+     - Transistor-level searches at tt (tests/test_trim.py): iref 62.0 uA ends at code 31 with out_of_range low, 63.5 and 65 uA end at code 31 with out_of_range high, and 70 uA and an open iref pin fail the part. At 62.5 uA out_of_range rises although the core is 0.5% from 400 x iref, because the replica reads 0.3% below a 16th of the array, so that check stays in as a strict expected failure and a listed miss (trim_code31_edge in signoff/pending). The dac bench prints the steered sink (steered_offset_pct). The logic bench runs good parts at codes 0 and 31 and parts just beyond each edge around a model of the analog (row logic_bench).
    * - C2
      - Turning off the follower's tail and source did not stop it, because its gate sits on the 60 pF compensation and its drain on vbias, and the cascode gate's bias of about 12.5 uA flowed into a vcc pin at 0 V.
      - serious

@@ -241,7 +241,7 @@ def kit_setup(folder):
 # At typical without mismatch, code 31 gives a core of 24.96 mA and code 0 16.00 mA, so the
 # searches below end at either edge. Each entry holds iref in uA, then the code, out_of_range and verdict
 # that the search must end with. The missing search leaves the pin open while the procedure judges the
-# part against the 50 uA that it meant to drive. 62.0 uA has code 31 as its right answer. 62.5 uA puts the core 0.2% from
+# part against the 50 uA that it meant to drive. 62.0 uA has code 31 as its right answer. 62.5 uA puts the core 0.5% from
 # 400 x iref at code 31, inside half an LSB, and still raises out_of_range, because the replica reads 0.3%
 # below a 16th of the array at typical and the range check compares the replica.
 SEARCHES = {
@@ -256,7 +256,7 @@ SEARCHES = {
 }
 REPLICA_LOW = pytest.mark.xfail(
     strict=True, raises=AssertionError,
-    reason="listed miss: out_of_range rises at 62.5 uA for a core 0.2% from 400 x iref, because the untrimmed "
+    reason="listed miss: out_of_range rises at 62.5 uA for a core 0.5% from 400 x iref, because the untrimmed "
            "replica to array ratio reads 0.3% low at typical")
 
 

@@ -120,13 +120,13 @@ The trim procedure (motlane/trim.py) reads code, done, out_of_range and the vcc 
 
 | Search at typical, no mismatch | Code | out_of_range | Core against 400 x iref | Verdict |
 |---|---|---|---|---|
-| iref 62.0 uA | 31 | low | +0.6% | pass |
-| iref 62.5, 63.5 and 65 uA | 31 | high | -0.2%, -1.8% and -4.0% | pass |
-| iref 39 uA | 0 | high | +2.6% | pass |
-| iref 70 uA and 35 uA | 31 and 0 | high | -10.9% and +14.3% | fail |
-| iref pin open, judged against 50 uA | 0 | high | -20% | fail |
+| iref 62.0 uA | 31 | low | +0.3% | pass |
+| iref 62.5, 63.5 and 65 uA | 31 | high | -0.5%, -2.1% and -4.3% | pass |
+| iref 39 uA | 0 | high | +2.3% | pass |
+| iref 70 uA and 35 uA | 31 and 0 | high | -11.2% and +14.0% | fail |
+| iref pin open, judged against 50 uA | 0 | high | -20.2% | fail |
 
-These are transistor-level searches in tests/test_trim.py, with the schematics of every block. At 62.5 uA code 31 is the right answer, yet out_of_range rises, because the replica reads 0.3% below a 16th of the array (replica_ratio 0.9967 in the trim bench at tt) and the range check compares the replica. That expectation stays in as a strict expected failure and is listed in signoff/pending (trim_code31_edge). Code 31 is the right answer only for s at or below about 0.805, below the corners' spread, so the sampled trim rows never reach it. The logic bench runs the same edge cases around a model of the analog.
+These are the transistor-level searches of tests/test_trim.py, with the schematics of every block and the return inductance, run through motlane.trim.run_search at commit e5e5a78 to print their figures. At 62.5 uA code 31 is the right answer, yet out_of_range rises, because the replica reads 0.3% below a 16th of the array (replica_ratio 0.9967 in the trim bench at tt) and the range check compares the replica. That expectation stays in as a strict expected failure and is listed in signoff/pending (trim_code31_edge). Code 31 is the right answer only for s at or below about 0.805, below the corners' spread, so the sampled trim rows never reach it. The logic bench runs the same edge cases around a model of the analog.
 
 The trim bench also prints the replica current's distance from its target (25 x iref, 1.25 mA nominal) in LSBs, with the LSB taken from the s that the final code and current give, and rounding_margin_lsb, the margin left to half an LSB plus the comparator's budget of 0.5% of target. Row trim_rounding holds that margin at or above zero.
 
