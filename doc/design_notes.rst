@@ -337,6 +337,9 @@ Short window of the compression bench not settled to 0.1%
 Two-tone run starts 1.1% away from the searched current at slow_cold
    The driver bench compared i(vvcc) from 3.5 to 5 ns of the two-tone run with the searched current and read 20.44 mA against 20.21 mA at slow_cold (1.1% of target, over the bench's 1%). i(vvcc) at time zero of that run equals the settle run's to 0.01%. The logic's outputs are at code 0 in the operating point, because d_cosim evaluates nothing before the transient, and the kit output buffers then charge the 0.5 pF pin loads from zero over about 5 ns at slow_cold. That charge flows in the vcc pin and read as core current, while the choke's current, which is the array's collector current alone, stayed within 0.04% of its settled value. The bench now compares the choke current before the tones with the choke current at the end of the settle run, and the settle run's vcc current with the search. At slow_cold the driver bench then gives IMD3 -46.76 dBc, a trim error of +1.06% and a drift of 0.002% (`signoff sim signoff/motlane.toml driver --corner slow_cold -j 1`, extracted hbt_core, schematic bias cells).
 
+Array devices renumbered by the extraction
+   The start-up and trim benches first probed the 16 array HBTs by their schematic names, which the extracted core does not keep (x80 to x123 in place of xqa0 to xqa15), and a device current that is not saved again after reset reads as a single value. The driver now carries a 0 V ammeter (varray) between the RF path's col and the core's, and both benches read the array's collector current from it.
+
 Settle run too short
    A 4 us settle run from a supply ramp ended inside the bias network's start-up, so it ran 7 us. It now starts from the operating point with the rails up and runs 3 us, which gives the same current at slow_cold to 0.001% (20.212 mA against 20.212 mA after 7 us from the ramp) for 40 s of CPU in place of 180 s.
 
