@@ -33,23 +33,6 @@ def read_columns(path, columns):
     return np.array(rows)
 
 
-def read_values(path):
-    """Numbers written one a line."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path}: no such file")
-    values = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        try:
-            value = float(line)
-        except ValueError:
-            raise MeasurementError(f"{path}:{number}: not a number in {line.strip()!r}") from None
-        if not math.isfinite(value):
-            raise MeasurementError(f"{path}:{number}: {value} is not finite")
-        values.append(value)
-    return np.array(values)
-
-
 def read_sparameters(path):
     """Frequency and S11, S21, S12, S22 from the sparam bench's table.
 
@@ -120,7 +103,7 @@ def read_drive(path, vectors):
     return frequency, np.column_stack([table[:, 3 * index + 1] + 1j * table[:, 3 * index + 2] for index in range(vectors)])
 
 
-def compensated_sparameters(frequency, responses, losses, reference=5.0e9, port=50.0):
+def compensated_sparameters(frequency, responses, losses, reference=5.0e9):
     """S-parameters of a two-port whose coils take, in series, a loss that grows in proportion
     to frequency from its value at the reference frequency.
 

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from .measure import (MeasurementError, compensated_sparameters, output_p1db, overshoot, read_columns, read_drive,
-                      read_sparameters, read_values, supply_off_current, two_port_figures)
+                      read_sparameters, supply_off_current, two_port_figures)
 
 
 COILS = 4
@@ -17,7 +17,7 @@ def sparam(folder):
     figures = two_port_figures(*read_sparameters(folder / "sparam.txt"))
 
     # the same driver with every coil at q = 15 at each frequency
-    losses = read_values(folder / "coil_losses.txt")
+    losses = read_columns(folder / "coil_losses.txt", 1)[:, 0]
     if len(losses) != COILS:
         raise MeasurementError(f"coil_losses.txt holds {len(losses)} coils, not {COILS}")
     drives = [read_drive(folder / f"drive_{index}.txt", COILS + 2) for index in range(1, COILS + 3)]
