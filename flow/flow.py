@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import argparse
 import json
 import os
 import re
@@ -46,6 +47,12 @@ def figure(text, pattern, what):
         fail(f"{what}: expected one value, found {len(found)}")
     return found[0]
 
+
+argparse.ArgumentParser(
+    description="OpenROAD flow on trim_sar, then its route violations and its setup and hold slack at the slow "
+                "and fast corners.",
+    epilog="The flow is read from $FLOW_HOME (default /opt/orfs/flow), and the work folder is $FLOW_WORK "
+           "(default build/flow), which every run empties first.").parse_args()
 
 # every run starts from an empty work folder, so make reuses nothing
 shutil.rmtree(WORK, ignore_errors=True)

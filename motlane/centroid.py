@@ -5,6 +5,7 @@ import math
 import sys
 from dataclasses import dataclass
 
+from .command_line import operand
 from .kit_rules import LayoutError, read
 
 # EmWind, SG13G2 Layout Rules, section 2
@@ -69,7 +70,7 @@ def report(path, array_cell=ARRAY_CELL, replica_cell=REPLICA_CELL, array_count=A
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("gds")
+    parser.add_argument("gds", type=operand)
     parser.add_argument("--array-cell", default=ARRAY_CELL)
     parser.add_argument("--replica-cell", default=REPLICA_CELL)
     parser.add_argument("--array-count", type=int, default=ARRAY_EMITTERS)

@@ -1,5 +1,6 @@
 """Driver bench: the test-mode search, then two tones in mission mode with the code it found."""
 
+import argparse
 import math
 import os
 import sys
@@ -193,7 +194,12 @@ def run(folder):
     }
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        description=__doc__.splitlines()[0],
+        epilog="signoff runs the bench and sets $SIGNOFF_HEADER and $SIGNOFF_NETLIST. The run folder is "
+               "$SIGNOFF_DIR, or build/driver if it is not set.")
+    parser.parse_args(argv)
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/driver"))
     try:
         figures = run(folder)

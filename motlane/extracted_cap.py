@@ -5,6 +5,8 @@ import os
 import re
 import sys
 
+from .command_line import operand
+
 CELL = "hbt_core"
 # the core's ground port, which the substrate ties join, and the simulator's ground
 GROUNDS = ("vee", "0")
@@ -96,7 +98,7 @@ def to_ground(found, net, grounds=GROUNDS):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("netlist", nargs="?", default=os.environ.get("SIGNOFF_NETLIST"),
+    parser.add_argument("netlist", nargs="?", type=operand, default=os.environ.get("SIGNOFF_NETLIST"),
                         help="default $SIGNOFF_NETLIST")
     parser.add_argument("--cell", default=CELL)
     parser.add_argument("--ground", action="append", help=f"ground net, repeatable (default {' '.join(GROUNDS)})")

@@ -11,6 +11,8 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
+from .command_line import operand
+
 ACTIV = (1, 0)
 CONT = (6, 0)
 NSD_BLOCK = (7, 21)
@@ -138,7 +140,7 @@ def check(path):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("gds")
+    parser.add_argument("gds", type=operand)
     args = parser.parse_args(argv)
     try:
         results = check(args.gds)

@@ -3,8 +3,11 @@
 python3 -m motlane.loops_netlist [OUTPUT] rewrites spice/loops_open.spice.
 """
 
+import argparse
 import sys
 from pathlib import Path
+
+from .command_line import operand
 
 ROOT = Path(__file__).resolve().parent.parent
 DRIVER = ROOT / "spice" / "driver.spice"
@@ -88,10 +91,13 @@ def generate():
     return HEADER + "\n" + "\n".join(bias) + "\n\n" + "\n".join(core) + "\n"
 
 
-def main(argv):
-    output = Path(argv[1]) if len(argv) > 1 else OUTPUT
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("output", nargs="?", type=operand, default=str(OUTPUT),
+                        help="default spice/loops_open.spice")
+    args = parser.parse_args(argv)
     try:
-        output.write_text(generate())
+        Path(args.output).write_text(generate())
     except NetlistError as error:
         print(f"loops_netlist: {error}", file=sys.stderr)
         return 1
@@ -99,4 +105,4 @@ def main(argv):
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv))
+    sys.exit(main())

@@ -10,6 +10,7 @@ third-order products are its components at exp(-3j theta) and exp(+3j theta).
     python3 -m motlane.model sweep PARAMETERS [TRANSISTOR_POINTS]   two-tone sweep from -50 to -5 dBm per tone
 """
 
+import argparse
 import json
 import math
 import sys
@@ -18,6 +19,8 @@ from pathlib import Path
 import numpy as np
 from scipy.interpolate import CubicSpline
 from scipy.optimize import brentq
+
+from .command_line import operand
 
 LOAD_OHM = 50.0
 BOLTZMANN = 1.380649e-23
@@ -227,12 +230,16 @@ def sweep_record(parameters_path, points_path=None):
     return "\n".join(lines) + "\n"
 
 
-def main(argv):
-    if len(argv) not in (2, 3) or argv[0] != "sweep":
-        print(__doc__.strip().splitlines()[-1].strip(), file=sys.stderr)
-        return 2
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    commands = parser.add_subparsers(title="commands", dest="command", required=True)
+    sweep = commands.add_parser("sweep", help="two-tone sweep from -50 to -5 dBm per tone",
+                                description="Two-tone sweep of the model from -50 to -5 dBm per tone.")
+    sweep.add_argument("parameters", type=operand, help="model_parameters.json of a model bench run")
+    sweep.add_argument("points", nargs="?", type=operand, help="transistor_points.json of the same run")
+    args = parser.parse_args(argv)
     try:
-        sys.stdout.write(sweep_record(*argv[1:]))
+        sys.stdout.write(sweep_record(args.parameters, args.points))
     except (ModelError, OSError, ValueError, KeyError) as error:
         print(f"model sweep failed: {error}", file=sys.stderr)
         return 1
@@ -240,4 +247,4 @@ def main(argv):
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))
+    sys.exit(main())

@@ -1,6 +1,7 @@
 """Model bench: the behavioural model's parameters from block simulations of motlane_core at the bench's corner,
 then the model's IMD3 at -20 dBm per tone against a two-tone transistor run that the parameters do not use."""
 
+import argparse
 import json
 import math
 import os
@@ -362,7 +363,13 @@ def run(folder):
     return figures, counts
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        description=__doc__,
+        epilog="signoff runs the bench and sets $SIGNOFF_HEADER and $SIGNOFF_NETLIST. The run folder is "
+               "$SIGNOFF_DIR, or build/model if it is not set. The corner, the temperature and the number of "
+               "two-tone windows come from $SIGNOFF_CORNER, $SIGNOFF_TEMP and $SIGNOFF_WINDOWS.")
+    parser.parse_args(argv)
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/model"))
     try:
         figures, counts = run(folder)

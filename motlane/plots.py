@@ -4,6 +4,7 @@
     python3 -m motlane.plots model RECORD_FOLDER OUTPUT_FOLDER
 """
 
+import argparse
 import sys
 from pathlib import Path
 
@@ -12,6 +13,8 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
+
+from .command_line import operand  # noqa: E402
 
 from motlane import measure  # noqa: E402
 from motlane.driver import HIGH, LOW  # noqa: E402
@@ -138,16 +141,22 @@ def model_plots(records, output):
     noise_figure.savefig(output / "model_noise.png", dpi=80)
 
 
-def main(argv):
-    if len(argv) == 3 and argv[0] == "model":
-        output = Path(argv[2])
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        usage="%(prog)s RUN_FOLDER OUTPUT_FOLDER\n       %(prog)s model RECORD_FOLDER OUTPUT_FOLDER",
+        description=__doc__.splitlines()[0])
+    parser.add_argument("folders", nargs="+", type=operand, metavar="FOLDER",
+                        help="the spec folder of a sign-off run, or model and the folder of the sweep records, "
+                             "then the folder the plots are written to")
+    folders = parser.parse_args(argv).folders
+    if len(folders) == 3 and folders[0] == "model":
+        output = Path(folders[2])
         output.mkdir(parents=True, exist_ok=True)
-        model_plots(Path(argv[1]), output)
+        model_plots(Path(folders[1]), output)
         return 0
-    if len(argv) != 2:
-        print(__doc__, file=sys.stderr)
-        return 2
-    spec, output = Path(argv[0]), Path(argv[1])
+    if len(folders) != 2:
+        parser.error("expected RUN_FOLDER OUTPUT_FOLDER or model RECORD_FOLDER OUTPUT_FOLDER")
+    spec, output = Path(folders[0]), Path(folders[1])
     output.mkdir(parents=True, exist_ok=True)
     sparam_plot(spec, output)
     compression_plot(spec, output)
@@ -156,4 +165,4 @@ def main(argv):
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))
+    sys.exit(main())

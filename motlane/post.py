@@ -1,11 +1,13 @@
 """Figures from what a bench deck wrote into its run folder ($SIGNOFF_DIR)."""
 
+import argparse
 import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
+from .command_line import operand
 from .measure import (MeasurementError, compensated_sparameters, output_p1db, overshoot, read_columns, read_drive,
                       read_sparameters, supply_off_current, two_port_figures)
 
@@ -81,13 +83,14 @@ def startup(folder):
     return figures
 
 
-def main(argv):
-    if len(argv) != 1 or argv[0] not in ("sparam", "compression", "startup"):
-        print("usage: python3 -m motlane.post sparam|compression|startup", file=sys.stderr)
-        return 2
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0],
+                                     epilog="The run folder is $SIGNOFF_DIR, or the current folder if it is not set.")
+    parser.add_argument("bench", type=operand, choices=("sparam", "compression", "startup"))
+    args = parser.parse_args(argv)
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        figures = globals()[argv[0]](folder)
+        figures = globals()[args.bench](folder)
     except MeasurementError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -97,4 +100,4 @@ def main(argv):
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))
+    sys.exit(main())

@@ -6,6 +6,7 @@ filaments of any axial offset. The bars carry uniform current, so their partial 
 are the means over filament pairs.
 """
 
+import argparse
 import math
 import sys
 from dataclasses import dataclass
@@ -111,7 +112,8 @@ def core_bars():
     return bars, shares
 
 
-def main():
+def main(argv=None):
+    argparse.ArgumentParser(description=__doc__.splitlines()[0]).parse_args(argv)
     bars, shares = core_bars()
     for bar, share in zip(bars, shares):
         print(f"band y {bar.y1 / UM:g} to {bar.y2 / UM:g} um, x {bar.x1 / UM:g} to {bar.x2 / UM:g} um, "

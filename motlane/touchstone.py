@@ -1,10 +1,12 @@
 """Touchstone files of the driver from the sparam bench's run folders."""
 
+import argparse
 import sys
 from pathlib import Path
 
 import numpy as np
 
+from .command_line import operand
 from .measure import MeasurementError, read_sparameters
 
 
@@ -40,11 +42,13 @@ def comments(folder, corner):
             "port 1 rf_in, port 2 rf_out, 50 ohm"]
 
 
-def main(argv):
-    if len(argv) != 3:
-        print("usage: python3 -m motlane.touchstone RECORDS OUTPUT CORNER[,CORNER...]", file=sys.stderr)
-        return 2
-    records, output, corners = Path(argv[0]), Path(argv[1]), argv[2].split(",")
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("records", type=operand, help="--out folder of the sparam run")
+    parser.add_argument("output", type=operand, help="folder of the s2p files")
+    parser.add_argument("corners", type=operand, metavar="CORNER[,CORNER...]")
+    args = parser.parse_args(argv)
+    records, output, corners = Path(args.records), Path(args.output), args.corners.split(",")
     status = 0
     for corner in corners:
         target = output / f"motlane_{corner}.s2p"
@@ -61,4 +65,4 @@ def main(argv):
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))
+    sys.exit(main())

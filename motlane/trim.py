@@ -1,5 +1,6 @@
 """Trim procedure: the test-mode search of the whole driver at transistor level."""
 
+import argparse
 import math
 import os
 import sys
@@ -228,7 +229,12 @@ def run_search(folder, iref_ua=IREF_UA, pin_open=False):
     return evaluate(sim.parse(output), iref_ua)
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        description=__doc__.splitlines()[0],
+        epilog="signoff runs the bench and sets $SIGNOFF_HEADER and $SIGNOFF_NETLIST. The run folder is "
+               "$SIGNOFF_DIR, or build/trim if it is not set.")
+    parser.parse_args(argv)
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/trim"))
     try:
         result = run_search(folder)
