@@ -422,6 +422,46 @@ The whole ``.ci/run`` took 25.4 minutes of wall time and 152.8 CPU-minutes (user
 
 The clean-clone run of commit b93f8de, before the trim search moved to a 2 ns step and otherwise the same design, took 30.6 minutes and 187.7 CPU-minutes, over both limits, with the trim bench at 80 s a run and every other transistor-level bench 20 to 40% slower than in the run of commit 2d97034. The replica resistors built of units put 128 more kit resistors and about 940 more wiring capacitors into the extracted core, which every transistor-level bench simulates. The trim search at a 2 ns step reads the same code and currents to four places (slow_cold and fast_hot, ``signoff sim signoff/motlane.toml trim --samples 0``) from two thirds of the time points, and every figure of the run of 364a12d equals that of b93f8de. The two runs also differed by about 15% in the benches that did not change, compression and driver, so the time of a run still varies by that much here and the margin to 180 CPU-minutes is about 15%.
 
+Tolerances for changes made for speed
+   A change to a bench, a deck's options or the simulator's settings that is made for speed alone must leave every figure of both configurations, at every corner and mismatch sample, within the tolerance below of the same run before the change. The reference is the sign-off run of commit 87cf0be on this machine. These are the differences that a designer reading the datasheet would take as the same result; none is looser than the measurement's own resolution on the figure's row.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - Tolerance
+      * - Gains, S11, S22, IMD3, P1dB, OIP3, the model's IMD3 error, the noise figure and any other figure in dB, dBc or dBm
+        - 0.1 dB
+      * - Core currents (mA) and the reference and DAC currents (uA)
+        - 0.1% of the target (0.02 mA on the 20 mA core current)
+      * - Trim error, pre-trim spread, DAC step and range, the driver's trim error and the settled drifts, all in % of a current's target
+        - 0.1 percentage point
+      * - Trim codes, done and out-of-range flags, and any other count
+        - the same value
+      * - Rollett K and \|Delta\|
+        - 0.01
+      * - Voltages (peak Vce, bias and sense nodes)
+        - 3 mV
+      * - Phase margins
+        - 1 degree
+      * - Supply power
+        - 0.1% of the value
+      * - PAE
+        - 0.1 percentage point
+      * - Start-up time
+        - 1% of the value
+      * - Overshoot in %
+        - 0.1 percentage point
+      * - Currents at the off state in uA
+        - 0.1 uA
+      * - Frequency of the gain peak
+        - the same point of the bench's grid
+      * - Rounding margin of the trim in LSB
+        - 0.01 LSB
+      * - Logic, flow and layout figures
+        - the same value (no change for speed touches them)
+
+
 Logic bench
 -----------
 
