@@ -101,16 +101,17 @@ crossings: build/.deps all
 	    signoff sim signoff/records/crossings.toml $$bench --corner $(CROSSINGS) --samples 2 -j $(JOBS) --out build/records/crossings 2>&1 \
 	    | grep -E "^($$bench|row)" ; done; } > runs/crossings.txt
 
-# the sparam bench at tt and slow_hot without the core's shared return inductance, with the value
-# that the RF path places and with twice that
+# the sparam bench at tt, slow_hot and fast_cold without the core's shared return inductance, with
+# the value that the RF path places and with twice that
+RETURN_CORNERS := tt,slow_hot,fast_cold
 LRETURN := $(shell sed -n 's/^\.param lreturn=\([0-9.]*\)p$$/\1/p' spice/rf_path.spice)
 
 return-inductance: build/.deps all
 	@test -n "$(LRETURN)" || { echo "no .param lreturn in spice/rf_path.spice"; exit 1; }
 	@mkdir -p runs
-	{ echo "Made by make return-inductance at commit $$(git rev-parse --short HEAD): signoff sim signoff/motlane.toml sparam --corner tt,slow_hot --at lreturn=VALUE, for none (1e-18 H), $(LRETURN) pH and twice that"; \
+	{ echo "Made by make return-inductance at commit $$(git rev-parse --short HEAD): signoff sim signoff/motlane.toml sparam --corner $(RETURN_CORNERS) --at lreturn=VALUE, for none (1e-18 H), $(LRETURN) pH and twice that"; \
 	  for value in 1e-18 $(LRETURN)e-12 $$(python3 -c "print(2 * $(LRETURN))")e-12; do \
-	    signoff sim signoff/motlane.toml sparam --corner tt,slow_hot --at lreturn=$$value -j $(JOBS) \
+	    signoff sim signoff/motlane.toml sparam --corner $(RETURN_CORNERS) --at lreturn=$$value -j $(JOBS) \
 	    --out build/records/lreturn 2>&1 | grep -E '^sparam' ; done; } > runs/return_inductance.txt
 
 # s2p of the driver at every corner, with the extracted hbt_core. A missed row still leaves
