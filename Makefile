@@ -6,7 +6,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists rtl layout kit-rules driver test clean long-window mismatch-driver crossings logic-bench flow touchstone model-sweeps model-window model-plots fault-model return-inductance
+.PHONY: all netlists rtl layout kit-rules driver test clean long-window mismatch-driver crossings logic-bench flow touchstone model-sweeps model-window model-plots fault-model return-inductance ground-drop ft cap-sensitivity
 
 all: netlists rtl layout
 
@@ -113,6 +113,40 @@ return-inductance: build/.deps all
 	  for value in 1e-18 $(LRETURN)e-12 $$(python3 -c "print(2 * $(LRETURN))")e-12; do \
 	    signoff sim signoff/motlane.toml sparam --corner $(RETURN_CORNERS) --at lreturn=$$value -j $(JOBS) \
 	    --out build/records/lreturn 2>&1 | grep -E '^sparam' ; done; } > runs/return_inductance.txt
+
+# the dc ground difference between array and replica on the drawn Metal5, TopMetal1 and TopMetal2
+ground-drop: build/.deps all
+	@mkdir -p runs
+	{ echo "Made by make ground-drop at commit $$(git rev-parse --short HEAD): python3 -m motlane.ground_drop build/layout/hbt_core.gds"; \
+	  OMP_NUM_THREADS=1 $(PYTHON) -m motlane.ground_drop build/layout/hbt_core.gds 2>&1 ; } > runs/ground_drop.txt
+
+# fT of one npn13G2 with Nx = 8 against collector current, kit models at tt
+ft:
+	@mkdir -p runs build/records/ft
+	{ echo "Made by make ft at commit $$(git rev-parse --short HEAD): ngspice -b benches/ft_npn13g2.sp"; \
+	  cd build/records/ft && ngspice -b $(CURDIR)/benches/ft_npn13g2.sp >ft.log 2>&1; status=$$?; \
+	  grep -E '^[a-z_]+ = |[Ee]rror' ft.log; test $$status -eq 0 && ! grep -q '[Ee]rror' ft.log ; } > runs/ft_npn13g2.txt
+
+# the sparam bench at slow_hot on the schematic core, with a capacitor added from col and from base
+# to the core's ground, in a copy of the tree whose RF path carries them
+CAP_STEP := 0.5e-12
+
+cap-sensitivity: build/.deps all
+	rm -rf build/records/cap_copy && mkdir -p build/records/cap_copy runs
+	git archive HEAD | tar -x -C build/records/cap_copy
+	cd build/records/cap_copy && sed -i -e 's/^\.param lreturn=.*/&\n.param cadd_col=1e-18\n.param cadd_base=1e-18/' \
+	  -e 's/^\.ends rf_path$$/cadd_col col vee {cadd_col}\ncadd_base base vee {cadd_base}\n&/' spice/rf_path.spice \
+	  && test $$(grep -c '^cadd_\|^\.param cadd_' spice/rf_path.spice) -eq 4 && $(MAKE) -s all >/dev/null
+	{ echo "Made by make cap-sensitivity at commit $$(git rev-parse --short HEAD): signoff sim signoff/motlane.toml sparam --corner slow_hot --schematic --at cadd_col=VALUE (or cadd_base), on a copy of the tree whose RF path adds cadd_col from col and cadd_base from base to vee, none (1e-18 F) or $(CAP_STEP) F"; \
+	  cd build/records/cap_copy && for at in cadd_col=1e-18,$(CAP_STEP) cadd_base=$(CAP_STEP); do \
+	    signoff sim signoff/motlane.toml sparam --corner slow_hot --schematic --at $$at -j 1 \
+	    --out $(CURDIR)/build/records/cap 2>&1 | grep -E '^sparam' ; done; } > runs/cap_sensitivity.txt
+	awk -F'gain_db=' '/^sparam/ { split($$1, words, " "); split($$2, gain, ","); name = words[3]; sub(/:$$/, "", name); \
+	  if (name == "cadd_col=1e-18") base = gain[1]; else { found[name] = gain[1]; count++ } } \
+	  END { if (base == "" || count != 2) { print "gain_db missing from a run"; exit 1 } \
+	  for (name in found) { split(name, part, "="); printf "%s_db_per_pf = %.3f\n", part[1], (base - found[name]) / ($(CAP_STEP) * 1e12) } }' \
+	  runs/cap_sensitivity.txt > build/records/cap_sensitivity.tail; status=$$?; cat build/records/cap_sensitivity.tail >> runs/cap_sensitivity.txt; \
+	  cat build/records/cap_sensitivity.tail; test $$status -eq 0
 
 # s2p of the driver at every corner, with the extracted hbt_core. A missed row still leaves
 # whole tables, so the target fails only when a corner's table is missing or garbled.
