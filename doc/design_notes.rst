@@ -31,10 +31,10 @@ Gain margin with the shared return in place
    With the core's return inductance in the RF path (first placed at 20 pH) the sparam bench gave 9.67 dB at slow_hot on the first mirrored core, against the 10.0 dB that the design keeps over the specification's 9 dB. Three single changes each missed it, and are recorded in runs/attempts/: the feedback resistor alone (9.91 dB at 600 ohm, 10.01 dB at 800 ohm with nothing left over), the cold-end damping alone (9.85 dB at 8.3 ohm) and the input coil alone (9.57 dB at 2.2 nH, since centring the match cannot pass the maximum available gain, 10.27 dB at 5.0 GHz). A first refit together, feedback 795 ohm, cold-end damping 5.6 ohm and input coil 2.3 nH, gave 10.27 dB at slow_hot at 20 pH.
 
 Stability that rested on the return inductance
-   That first refit met every row with the return at 10 pH, but with coils of Q = 15 at every frequency K at fast_cold fell to 0.977 near 2.3 GHz at the estimated 6.1 pH and to 0.58 without the inductor, because the emitter inductance was doing the damping that the lighter feedback gave up. More resistance at the coil's cold end made it worse (0.78 at 16.7 ohm), and less made it better. The feedback is now about 340 ohm (rppd w = 4 um, l = 5 um) and the cold-end resistor 2.8 ohm (w = 72 um), which gives K with constant-Q coils of 1.44 at fast_cold at 6.1 pH, 1.06 without the inductor and 1.86 at 12.2 pH, with 10.31 dB at slow_hot (``signoff sim signoff/motlane.toml sparam`` at the five corners, commit c3789a6, extracted hbt_core). The loops bench keeps 63.4 degrees of phase margin at fast_cold with the smaller resistor.
+   That first refit met every row with the return at 10 pH, but with coils of Q = 15 at every frequency K at fast_cold fell to 0.977 near 2.3 GHz at the estimated 6.1 pH and to 0.58 without the inductor, because the emitter inductance was doing the damping that the lighter feedback gave up. More resistance at the coil's cold end made it worse (0.78 at 16.7 ohm), and less made it better. The feedback is now about 340 ohm (rppd w = 4 um, l = 5 um) and the cold-end resistor 2.8 ohm (w = 72 um), which gives K with constant-Q coils of 1.44 at fast_cold at 6.1 pH, 1.06 without the inductor and 1.86 at 12.2 pH, with 10.31 dB at slow_hot (``signoff sim signoff/motlane.toml sparam`` at the five corners, commit c3789a6, extracted hbt_core; the figures without the inductor and at 12.2 pH are rerun by ``make return-inductance`` into runs/return_inductance.txt). The loops bench keeps 63.4 degrees of phase margin at fast_cold with the smaller resistor.
 
 Levers for gain at a fixed core current
-   The core current is fixed at 20 mA by the trim and the power budget, so the cells run at 1.25 mA each, where fT is about 135 GHz at tt and Vce = 1.1 V, against a peak of 348 GHz at 20.3 mA (within 1% of it from 15.7 to 25.2 mA) and 127 GHz at 1.14 mA (|h21| at 10 GHz of one npn13G2 with Nx = 8, scratch deck, not committed). Fewer emitters per cell is the largest lever: with Nx = 6 cells the schematic core gains 1.9 dB at slow_hot (12.84 dB against 10.96 dB), while K at fast_cold falls from 1.76 to 1.52 and the trim codes move up (21 to 25 at slow_hot, 6 to 9 at fast_cold). The replica would then no longer run at the cells' current density, and the trim ratio rests on that, so the cells keep Nx = 8. The wiring to ground is the next lever. In the first refit the gain at slow_hot fell 0.40 dB per pF from col to ground and 1.48 dB per pF from base to ground (scratch copies of the RF path with a capacitor added at each node), so the base trunk was moved into the channel and away from the ground plane, which brought base to ground from 435 fF to 301 fF. The match and the feedback gave the rest.
+   The core current is fixed at 20 mA by the trim and the power budget, so the cells run at 1.25 mA each, where fT is about 135 GHz at tt and Vce = 1.1 V, against a peak of 348 GHz at 20.4 mA (within 1% of it from 16.3 to 24.9 mA) (|h21| at 10 GHz of one npn13G2 with Nx = 8, benches/ft_npn13g2.sp, ``make ft``, record runs/ft_npn13g2.txt of commit a42a573, kit models only). Fewer emitters per cell is the largest lever: with Nx = 6 cells the schematic core gains 1.9 dB at slow_hot (12.84 dB against 10.96 dB), while K at fast_cold falls from 1.76 to 1.52 and the trim codes move up (21 to 25 at slow_hot, 6 to 9 at fast_cold). The replica would then no longer run at the cells' current density, and the trim ratio rests on that, so the cells keep Nx = 8. The wiring to ground is the next lever. A capacitor from base to ground costs more gain at slow_hot than one from col (0.47 against 0.37 dB per pF on today's schematic core, ``make cap-sensitivity``, record runs/cap_sensitivity.txt of commit a42a573), so the base trunk was moved into the channel and away from the ground plane, which brought base to ground from 435 fF to 301 fF. The match and the feedback gave the rest.
 
 Coils of constant Q by compensation
    A coil whose loss is read through hertz in a B source makes ngspice solve the operating point again from its initial guess at every frequency of an ac or sp sweep. That took about 1.5 s a point at tt and fast_cold but more than 10 minutes for a sweep at slow_hot, slow_cold and fast_hot, with 25 or 50 points a decade, with the Sparse solver as well as KLU, and in series form it also biased each operating point with that frequency's loss. The sparam bench therefore drives each port and a 0 V probe in series with each coil alone in six ac runs at the bench's own operating point, and motlane.post adds in series with each coil the loss that it lacks away from 5.0 GHz (its fixed loss times f / 5.0 GHz - 1), solving for the probe voltages with the network's own response. That is exact for the small-signal network and gives coils of Q = 15 at every frequency on the same 25 MHz grid. On the first refit it agrees with the hertz form (50 points a decade) at tt (K 1.8049 against 1.8038) and at fast_cold (K 1.2594 against 1.2649, \|Delta\| 0.8636 against 0.8630), where the finer grid finds the lower K, and costs about 10 s a corner in place of minutes.
@@ -163,7 +163,7 @@ The sparam bench at the five corners, with the return inductor at 6.1 pH and bot
 The extraction is capacitance only. It sees neither the ground plane's resistance nor the inductance of the shared emitter return, so both are bounded by the calculations below, and the inductance is placed in the RF path.
 
 Ground difference between array and replica
-   Each array ballast returns into the Metal5 plane at its own cell, and each replica ballast through its finger into the bar at the array's current centroid. The plane is cut across every tile over the row straps, so it is whole in three horizontal bands (y = 27 to 158 um, 183 to 441 um and 466 to 597 um) that meet the rim and the side pins along their whole height, and the bands are joined vertically only by necks of 1 to 6 um. The DC drop was solved by finite differences on a 1 um grid of the drawn Metal5, TopMetal1 and TopMetal2 ground, with the pins' outer edges at 0 V, 1.25 mA into each cell's ballast landing and 0.156 mA into each replica finger, and vias taken as ideal. This solution ran as a scratch script outside the repository. The sheet resistances are those of the SG13G2 Process Specification, section 2.13 (Metal5 88 mohm per square typical and 103 mohm at most, 3500 ppm/K, TopMetal1 18 and 21 mohm, TopMetal2 11 and 14.5 mohm).
+   Each array ballast returns into the Metal5 plane at its own cell, and each replica ballast through its finger into the bar at the array's current centroid. The plane is cut across every tile over the row straps, so it is whole in three horizontal bands (y = 27 to 158 um, 183 to 441 um and 466 to 597 um) that meet the rim and the side pins along their whole height, and the bands are joined vertically only by necks of 1 to 6 um. The DC drop was solved by finite differences on a 1 um grid of the drawn Metal5, TopMetal1 and TopMetal2 ground, with the pins' outer edges at 0 V, 1.25 mA into each cell's ballast landing and 0.156 mA into each replica finger, and vias taken as ideal (motlane/ground_drop.py, ``make ground-drop``, record runs/ground_drop.txt of commit a42a573, on the drawn hbt_core; its tests solve strips of known resistance). The sheet resistances are those of the SG13G2 Process Specification, section 2.13 (Metal5 88 mohm per square typical and 103 mohm at most, 3500 ppm/K, TopMetal1 18 and 21 mohm, TopMetal2 11 and 14.5 mohm).
 
    .. list-table::
       :header-rows: 1
@@ -173,15 +173,15 @@ Ground difference between array and replica
         - Replica ground (mV)
         - Difference (mV)
       * - typical sheet resistance, 27 C
-        - 0.183 (0.128 to 0.253)
-        - 0.257
-        - +0.074
+        - 0.179 (0.125 to 0.248)
+        - 0.258
+        - +0.079
       * - greatest sheet resistance, 125 C
-        - 0.289 (0.202 to 0.398)
-        - 0.404
-        - +0.116
+        - 0.282 (0.196 to 0.390)
+        - 0.406
+        - +0.124
 
-   The worst case is 0.12 mV, inside the 0.2 mV of the trim budget, and moves the array current by about 0.07% against the replica. Of it, the replica's own current raises its ground by 0.105 mV (typical) to 0.166 mV (worst), and the array's current leaves the centroid 0.032 to 0.050 mV below the array's mean. Via resistance is left out.
+   The worst case is 0.12 mV, inside the 0.2 mV of the trim budget, and moves the array current by about 0.07% against the replica. Of it, the replica's own current raises its ground by 0.108 mV (typical) to 0.170 mV (worst), and the array's current leaves the centroid 0.030 to 0.047 mV below the array's mean. Via resistance is left out.
 
 Inductance of the shared emitter return
    The cells' bypass currents meet only in the Metal5 plane and leave the core through its ground pins, so the plane's path from the array to the pins is an emitter inductance common to every cell. Magic extracts no inductance, so it is estimated from the drawn plane by motlane/return_inductance.py (``python3 -m motlane.return_inductance``). By symmetry no return current crosses the channel, and the narrow necks between the bands carry little, so each band of each half is taken as a flat bar from that half's current centroid (x = 112 um and 416 um) to its side pin (x = -15 um and 543 um), carrying the share of the cells that return through it (2, 4 and 2 of the 8 cells). Each bar is split into 30 parallel filaments. A filament's own partial inductance is that of a thin tape, (mu0 l / 2 pi)(ln(2 l / w) + 0.5 + 0.2235 w / l), and two filaments couple by the closed form for parallel filaments of any axial offset, so the bars' partial self and mutual inductances include the coupling between bands and the opposing coupling between the halves, whose currents run in opposite senses. The bars' own inductances are 25.4 pH (middle band) and 36.9 pH (outer bands), and the energy of the cells' current shares gives a shared return of 6.1 pH. The path to the top and bottom pins through the necks, which would lower it, and the via arrays into the rim, which would raise it, are left out. The RF path places the estimate, 6.1 pH, between the core's vee and ground (lret in spice/rf_path.spice), so that sparam, compression, the driver and the model bench all see it. A larger value would flatter the stability rows, because the emitter inductance raises K, and a smaller one the gain. The datasheet asks the integrator to join every ground pin to a ground of low inductance, since any inductance outside the core adds to this one.
@@ -215,10 +215,10 @@ Return inductance doubled and removed
         - 1.916
         - 1.977
 
-   Each 6 pH costs about 0.15 dB at slow_hot, so the gain keeps 0.17 dB over the design's 10.0 dB with the return doubled. Without the inductor K with constant-Q coils falls to 1.06 at fast_cold (scratch run of the same network), and to 0.58 with the lighter feedback of the first refit below.
+   Each 6 pH costs about 0.15 dB at slow_hot, so the gain keeps 0.17 dB over the design's 10.0 dB with the return doubled. Without the inductor K with constant-Q coils falls to 1.06 at fast_cold (runs/return_inductance.txt, made by ``make return-inductance``, extracted hbt_core), and to 0.58 with the lighter feedback of the first refit below.
 
 Wiring capacitance to ground
-   signoff/hbt_core.toml bounds the extracted capacitance from col and from base to ground (vee, which the substrate ties join), which costs gain, beside the collector-base row, which sees under 1 fF of wiring. The wiring bench (motlane/extracted_cap.py) sums the capacitors of the extracted netlist between each port and ground. At slow_hot the driver's sparam bench loses 0.32 dB per pF from col and 0.94 dB per pF from base (schematic runs with a capacitor added at each node in a copy of the RF path), and the wiring is allowed 0.65 dB there, which 700 fF and 450 fF use up. The first drawn core had 645.8 fF and 435.2 fF, and the mirrored core with its trunks in the channel has 592.0 fF and 301.4 fF (``signoff run signoff/hbt_core.toml``).
+   signoff/hbt_core.toml bounds the extracted capacitance from col and from base to ground (vee, which the substrate ties join), which costs gain, beside the collector-base row, which sees under 1 fF of wiring. The wiring bench (motlane/extracted_cap.py) sums the capacitors of the extracted netlist between each port and ground. At slow_hot the driver's sparam bench loses 0.37 dB per pF from col and 0.47 dB per pF from base (schematic core, 0.5 pF added at each node in a copy of the RF path, ``make cap-sensitivity``, record runs/cap_sensitivity.txt of commit a42a573), and the wiring is allowed 0.65 dB there, of which 700 fF and 450 fF use about 0.47 dB. The first drawn core had 645.8 fF and 435.2 fF, and the mirrored core with its trunks in the channel has 592.0 fF and 301.4 fF (``signoff run signoff/hbt_core.toml``).
 
 Kit rules measured by the project
    motlane/kit_rules.py (``make kit-rules``) measures LU.b and the wide-line spacing rules on build/layout/hbt_core.gds, with the layer numbers of the SG13G2 Layout Rules, section 2. It counts a substrate tie only where P+ Activ outside a well holds a contact, which is stricter than the kit's deck, which also counts an uncontacted P+ ring. On the drawn core the greatest distance from N+ Activ to a contacted tie is 1.95 um, the least space beside a wide line is 0.300 um on Metal1, 0.290 um on Metal2 and 1.000 um on Metal5, and no pair lies within reach of the TopMetal2 or 10 um rules. There is no violation. The sign-off DRC run covers the same rules in the kit's own form, as its logs under build/signoff/hbt_core/drc show: LU.b in front.log, and M1.e, M1.f, M2.e to M5.f and TM2.bR in back.log.

@@ -123,7 +123,7 @@ The first cut of the whole driver was then run outside CI at the crossings, with
      - Capacitance-only extraction hides the ground and emitter wiring, so a one-sided ground strap could move the array against the replica by 0.46% and a long shared emitter return could cost 1.9 dB of gain unseen.
      - serious
      - The replica's ballasts return at the array's current centroid through two TopMetal2 straps over TopMetal1, and the ground plane is fed from the core's edges.
-     - The calculations in doc/design_notes.rst on the drawn core: 0.12 mV at most between array and replica (0.07 mV typical), solved on the drawn ground metals, and 6.1 pH of shared emitter return (motlane/return_inductance.py), which the RF path carries as 10 pH in every RF bench (D3). The extraction itself carries no resistance or inductance.
+     - The calculations in doc/design_notes.rst on the drawn core: 0.12 mV at most between array and replica (0.08 mV typical), solved on the drawn ground metals by ``make ground-drop`` (runs/ground_drop.txt), and 6.1 pH of shared emitter return (motlane/return_inductance.py), which the RF path carries as .param lreturn=6.1p in every RF bench (D3). The extraction itself carries no resistance or inductance.
    * - C4
      - A settled state cannot be shown inside CI at a 2 ps step, and self-heating and the bias loop might still move during the measuring windows.
      - serious
@@ -165,7 +165,7 @@ The signed-off driver was then run outside CI on checks that it had not seen, an
      - Stability rested on the coils' loss away from 5 GHz: with the loss set for Q = 15 at 2.3 GHz, fast_cold fell to K 0.80 and \|Delta\| 0.97. The first refit for gain margin fell to K 0.98 at 2.3 GHz at fast_cold with coils of Q = 15 at every frequency, held up only by the return inductance.
      - serious
      - Heavier feedback (about 340 ohm) and a 2.8 ohm cold-end resistor. The sparam bench also drives each port and a probe in series with each coil, and motlane.post puts the coils' loss at Q = 15 at every frequency by compensation.
-     - Project rows rollett_k_constant_q and rollett_delta_constant_q at every corner (sparam bench): K at least 1.44 and \|Delta\| at most 0.86 at fast_cold, and K 1.06 there without the return inductance (runs/attempts/stability_1_first_refit.txt).
+     - Project rows rollett_k_constant_q and rollett_delta_constant_q at every corner (sparam bench): K at least 1.44 and \|Delta\| at most 0.86 at fast_cold, and K 1.06 there without the return inductance (runs/return_inductance.txt).
    * - D5
      - The drawn core's only row, the collector-base capacitance, sees 0.8 fF of wiring, while the extraction adds 0.65 pF from col and 0.44 pF from base to ground, which cost gain.
      - moderate
