@@ -12,6 +12,7 @@ from scipy.sparse.csgraph import connected_components
 from scipy.sparse.linalg import splu
 
 from .kit_rules import LayoutError, read
+from .command_line import operand
 
 # SG13G2 Layout Rules, section 2
 METAL5 = (67, 0)
@@ -351,7 +352,7 @@ def ground_difference(core, sheets, name=""):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("gds")
+    parser.add_argument("gds", type=operand)
     parser.add_argument("--pitch", type=float, default=1.0, help="grid pitch, um")
     args = parser.parse_args(argv)
     try:

@@ -13,6 +13,7 @@ MODULES = {
     "centroid": ["core.gds"],
     "driver": [],
     "extracted_cap": ["cells.spice"],
+    "ground_drop": ["core.gds"],
     "kit_rules": ["core.gds"],
     "loops_netlist": ["loops_open.spice"],
     "model": ["sweep", "model_parameters.json", "transistor_points.json"],
