@@ -6,7 +6,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists rtl layout kit-rules driver test clean long-window mismatch-driver crossings logic-bench flow touchstone model-sweeps model-window model-plots fault-model return-inductance ground-drop ft cap-sensitivity
+.PHONY: all netlists rtl layout kit-rules driver test clean long-window mismatch-driver crossings logic-bench flow touchstone model-sweeps model-window model-plots fault-model return-inductance ground-drop ft cap-sensitivity speed-ratio
 
 all: netlists rtl layout
 
@@ -147,6 +147,30 @@ cap-sensitivity: build/.deps all
 	  for (name in found) { split(name, part, "="); printf "%s_db_per_pf = %.3f\n", part[1], (base - found[name]) / ($(CAP_STEP) * 1e12) } }' \
 	  runs/cap_sensitivity.txt > build/records/cap_sensitivity.tail; status=$$?; cat build/records/cap_sensitivity.tail >> runs/cap_sensitivity.txt; \
 	  cat build/records/cap_sensitivity.tail; test $$status -eq 0
+
+# CPU of the four heaviest benches at tt without mismatch, for a commit before the benches were made
+# faster and for this tree, one bench after the other on one core, and the ratio of the sums
+SPEED_BASE ?= 87cf0be
+SPEED_BENCHES := trim compression driver dac
+
+speed-ratio: build/.deps all
+	rm -rf build/records/speed && mkdir -p build/records/speed/base runs
+	git archive $(SPEED_BASE) | tar -x -C build/records/speed/base
+	$(MAKE) -s -C build/records/speed/base all >/dev/null
+	{ echo "Made by make speed-ratio at commit $$(git rev-parse --short HEAD): signoff sim signoff/motlane.toml BENCH --corner tt --samples 0 -j 1 for $(SPEED_BENCHES), in a tree of commit $(SPEED_BASE) and in this one, one after the other, user and system CPU of each"; \
+	  for bench in $(SPEED_BENCHES); do for tree in base this; do \
+	    folder=$$( [ $$tree = base ] && echo build/records/speed/base || echo . ); \
+	    ( cd $$folder && /usr/bin/time -f "cpu_s %U %S" -o $(CURDIR)/build/records/speed/$$tree.$$bench.time \
+	      signoff sim signoff/motlane.toml $$bench --corner tt --samples 0 -j 1 --out $(CURDIR)/build/records/speed/$$tree.$$bench \
+	      > $(CURDIR)/build/records/speed/$$tree.$$bench.log 2>&1 ) || { echo "$$tree $$bench failed"; exit 1; }; \
+	    grep -E "^$$bench tt:" build/records/speed/$$tree.$$bench.log | sed "s/^/$$tree /"; \
+	    awk -v tree=$$tree -v bench=$$bench '/^cpu_s/ { printf "%s %s cpu_s = %.1f\n", tree, bench, $$2 + $$3 }' build/records/speed/$$tree.$$bench.time; \
+	  done; done; } > build/records/speed/record.txt
+	awk '/ cpu_s = / { sum[$$1] += $$4 } END { if (!sum["base"] || !sum["this"]) exit 1; \
+	  printf "base cpu_s = %.1f\nthis cpu_s = %.1f\nratio = %.3f\n", sum["base"], sum["this"], sum["this"] / sum["base"] }' \
+	  build/records/speed/record.txt >> build/records/speed/record.txt
+	cp build/records/speed/record.txt runs/speed_ratio.txt
+	cat runs/speed_ratio.txt
 
 # s2p of the driver at every corner, with the extracted hbt_core. A missed row still leaves
 # whole tables, so the target fails only when a corner's table is missing or garbled.

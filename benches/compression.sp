@@ -87,7 +87,8 @@ end
 alterparam code=$&best
 echo "code = $&best"
 
-* power sweep, 10 ns to settle and a 2 ns window of ten periods
+* power sweep, 6 ns to settle and a 2 ns window of ten periods. 10 ns of settling
+* moved no gain or P1dB by more than 0.04 dB at tt (design notes, CPU time per run)
 * results live in the const plot, which every tran plot can read
 setplot const
 let levels=vector(8)
@@ -108,7 +109,7 @@ while j < 8
   alterparam pav=$&level
   reset
   save v(rf_out)
-  tran 2p 12n 10n 2p
+  tran 2p 8n 6n 2p
   linearize v(rf_out)
   let vc=mean(v(rf_out)*cos(twopi*5e9*time))
   let vs=mean(v(rf_out)*sin(twopi*5e9*time))

@@ -442,8 +442,10 @@ Tolerances for changes made for speed
         - 0.01
       * - Voltages (peak Vce, bias and sense nodes)
         - 3 mV
-      * - Phase margins
+      * - Phase margins and loop phases
         - 1 degree
+      * - Loop crossover frequencies
+        - 1% of the value
       * - Supply power
         - 0.1% of the value
       * - PAE

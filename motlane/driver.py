@@ -81,7 +81,8 @@ def settle_deck(folder, code):
         ".control\n",
         "set num_threads=1\n",
         "set filetype=ascii\n",
-        f"tran 1n {stop}u {stop - 0.02:.3f}u\n",
+        # without its own maximum step ngspice would take the saved span over 50, 0.4 ns, for all 3 us
+        f"tran 1n {stop}u {stop - 0.02:.3f}u 5n\n",
         "write settle.raw\n",
         "let timepoints = length(time)\n",
         "echo timepoints: $&timepoints\n",

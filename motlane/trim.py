@@ -121,8 +121,9 @@ def search_deck(folder, iref_ua=IREF_UA):
         ".control\n",
         "set num_threads=1\n",
         f"save v(vcc) i(vvcc) v(co0) v(co1) v(co2) v(co3) v(co4) v(done) v(oor) v(xdut.side) {REPLICA} {ARRAY}\n",
-        # a 2 ns step reads the same code and currents as 1 ns to four places, in two thirds of the points
-        f"tran 2n {stop + 0.05:.3f}u 0 2n\n",
+        # steps of at most 10 ns between the clock edges read the same code and currents as 2 ns to four
+        # places, in half the CPU time (design notes, CPU time per run)
+        f"tran 2n {stop + 0.05:.3f}u 0 10n\n",
         f"let replica = {REPLICA}\n",
         f"let array = {ARRAY}\n",
         search_measures(),

@@ -21,6 +21,7 @@ MODULES = {
     "plots": ["model", "runs", "plots"],
     "post": ["sparam"],
     "return_inductance": [],
+    "side_by_side": ["before", "after"],
     "touchstone": ["records", "touchstone", "tt,fast_hot"],
     "trim": [],
 }
