@@ -36,6 +36,9 @@ rload rf_out 0 50
 .csparam ramp={ramp}
 .csparam edge={edge}
 
+* KLU factors the matrix of each time point faster than Sparse, with the same figures
+.options klu
+
 .control
 set num_threads=1
 let normal = 0

@@ -119,6 +119,8 @@ def tone_deck(folder, code, conditions):
         sim.bench_head("* motlane two tones", folder),
         mission_netlist(code, tones=True),
         conditions,
+        # KLU factors the matrix of the 2 ps steps in about two thirds of Sparse's time, with the same figures
+        ".options klu\n",
         ".control\n",
         "set num_threads=1\n",
         "set filetype=ascii\n",

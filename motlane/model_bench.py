@@ -154,6 +154,8 @@ def single_tone_deck(folder, code):
     lines = [spice_head("* motlane model: single tones at 5.0 GHz", folder),
              ".param vsource=0.01\n",
              core_netlist(code, [f"vsrc src 0 dc 0 sin(0 {{vsource}} {CENTRE:g})"]),
+             # KLU for the transient decks; the noise deck keeps Sparse
+             ".options klu\n",
              ".control\nset num_threads=1\nset filetype=ascii\n"]
     stop = TONE_SETTLE_NS + TONE_WINDOW_NS
     for index, level in enumerate(TONE_LEVELS_DBM):
@@ -170,7 +172,8 @@ def two_tone_deck(folder, code, windows=1):
         spice_head("* motlane model: two tones on the transistors", folder),
         core_netlist(code, [f"vlow src_low 0 sin(0 {source:.9g} {LOW:g})",
                             f"vsrc src src_low sin(0 {source:.9g} {HIGH:g})"]),
-        f""".control
+        f""".options klu
+.control
 set num_threads=1
 set filetype=ascii
 save v(rf_out) i(vvcc)

@@ -24,8 +24,11 @@ CORE_TARGET_MA = 20.0
 IREF_TARGET_UA = 50.0
 
 # (pattern on the figure's name, kind, tolerance): the first match decides. Kinds: "abs" is a
-# difference in the figure's unit, "rel" a fraction of the figure, "same" equality.
+# difference in the figure's unit, "rel" a fraction of the figure, "same" equality, and "cost" a
+# figure of the run's own CPU time, listed and not compared.
 TOLERANCES = [
+    # what a run cost, which a change for speed is meant to move
+    (r"^cpu_s$", "cost", None),
     (r"^(code|done|out_of_range|timepoints|points|wrong)$", "same", 0.0),
     (r"(^|_)ghz$", "same", 0.0),
     (r"^(k_min|delta_max)", "abs", 0.01),
@@ -43,6 +46,9 @@ TOLERANCES = [
     (r"_mw$", "rel", 0.001),
     (r"_us$", "rel", 0.01),
 ]
+
+
+PASSING = ("within", "cost, not compared")
 
 
 class ReadError(Exception):
@@ -97,6 +103,8 @@ def compare(before, after):
         difference = new - old
         if kind is None:
             verdict = "no tolerance"
+        elif kind == "cost":
+            verdict = "cost, not compared"
         elif not (math.isfinite(old) and math.isfinite(new)):
             verdict = "within" if (kind == "same" and str(old) == str(new)) else "not finite"
         elif kind == "same":
@@ -124,6 +132,8 @@ def table(rows):
             limit = f"{100 * bound:g}%"
         elif kind == "abs":
             limit = f"{bound:g}"
+        elif kind == "cost":
+            limit = "not compared"
         else:
             limit = "none"
         lines.append(f"| {bench} | {where} | {name} | {number(old)} | {number(new)} | {number(difference)} | "
@@ -161,9 +171,9 @@ def main(argv=None):
         Path(args.table).write_text(table(rows))
     sys.stdout.write(summary(rows))
     for row in rows:
-        if row[-1] != "within":
+        if row[-1] not in PASSING:
             print(f"{row[-1]}: {row[0]} {row[1]} {row[2]} before {number(row[3])} after {number(row[4])}")
-    return 0 if all(row[-1] == "within" for row in rows) else 1
+    return 0 if all(row[-1] in PASSING for row in rows) else 1
 
 
 if __name__ == "__main__":

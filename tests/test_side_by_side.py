@@ -51,6 +51,7 @@ def test_figures_come_from_every_log_and_folder(tmp_path):
     ("phase_margin_deg", 63.4, 64.3, "within"),
     ("phase_margin_deg", 63.4, 64.5, "outside"),
     ("mystery", 1.0, 1.0, "no tolerance"),
+    ("cpu_s", 369.0, 315.0, "cost, not compared"),
 ])
 def test_tolerances(name, old, new, verdict):
     before = {("b", "tt", name): old}
