@@ -6,7 +6,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists rtl layout kit-rules driver test clean long-window mismatch-driver crossings logic-bench flow touchstone model-sweeps model-window model-plots fault-model return-inductance ground-drop ft cap-sensitivity speed-ratio
+.PHONY: all netlists rtl layout kit-rules driver test clean long-window mismatch-driver crossings logic-bench flow touchstone model-sweeps model-window model-plots fault-model return-inductance ground-drop ft cap-sensitivity speed-ratio profile
 
 all: netlists rtl layout
 
@@ -171,6 +171,28 @@ speed-ratio: build/.deps all
 	  build/records/speed/record.txt >> build/records/speed/record.txt
 	cp build/records/speed/record.txt runs/speed_ratio.txt
 	cat runs/speed_ratio.txt
+
+# ngspice's statistics of every transistor-level bench at tt without mismatch, in a tree of the
+# commit before the benches were made faster and in one of HEAD, each patched to print them
+PROFILE_BENCHES := power sparam loops startup dac trim compression driver model
+PROFILE_JOBS ?= 2
+
+profile: build/.deps
+	rm -rf build/records/profile && mkdir -p build/records/profile/base build/records/profile/this runs
+	git archive $(SPEED_BASE) | tar -x -C build/records/profile/base
+	git archive HEAD | tar -x -C build/records/profile/this
+	for tree in base this; do \
+	  $(MAKE) -s -C build/records/profile/$$tree all >/dev/null || exit 1; \
+	  commit=$$( [ $$tree = base ] && echo $(SPEED_BASE) || git rev-parse --short HEAD ); \
+	  { echo "Made by make profile at commit $$(git rev-parse --short HEAD): python3 -m motlane.profile on a tree of commit $$commit, benches $(PROFILE_BENCHES) of signoff/motlane.toml and ccb of signoff/hbt_core.toml, $(PROFILE_JOBS) at once"; \
+	    $(PYTHON) -m motlane.profile build/records/profile/$$tree build/records/profile/$$tree.runs $(PROFILE_BENCHES) --jobs $(PROFILE_JOBS) && \
+	    $(PYTHON) -m motlane.profile build/records/profile/$$tree build/records/profile/$$tree.ccb ccb --config signoff/hbt_core.toml \
+	      > build/records/profile/$$tree.ccb.txt && grep '^ccb' build/records/profile/$$tree.ccb.txt ; } \
+	    > build/records/profile/$$tree.txt || { cat build/records/profile/$$tree.txt; exit 1; }; \
+	done
+	cp build/records/profile/base.txt runs/profile_$(SPEED_BASE).txt
+	cp build/records/profile/this.txt runs/profile_head.txt
+	cat runs/profile_$(SPEED_BASE).txt runs/profile_head.txt
 
 # s2p of the driver at every corner, with the extracted hbt_core. A missed row still leaves
 # whole tables, so the target fails only when a corner's table is missing or garbled.

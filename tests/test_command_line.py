@@ -20,6 +20,7 @@ MODULES = {
     "model_bench": [],
     "plots": ["model", "runs", "plots"],
     "post": ["sparam"],
+    "profile": ["tree", "out", "trim"],
     "return_inductance": [],
     "side_by_side": ["before", "after"],
     "touchstone": ["records", "touchstone", "tt,fast_hot"],
