@@ -6,7 +6,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists rtl layout kit-rules driver test clean long-window mismatch-driver crossings logic-bench flow touchstone model-sweeps model-window model-plots fault-model return-inductance ground-drop ft cap-sensitivity speed-ratio profile
+.PHONY: all netlists rtl layout kit-rules driver test clean long-window mismatch-driver crossings logic-bench flow touchstone model-sweeps model-window model-plots fault-model return-inductance ground-drop ft cap-sensitivity speed-ratio profile op-alternatives
 
 all: netlists rtl layout
 
@@ -171,6 +171,14 @@ speed-ratio: build/.deps all
 	  build/records/speed/record.txt >> build/records/speed/record.txt
 	cp build/records/speed/record.txt runs/speed_ratio.txt
 	cat runs/speed_ratio.txt
+
+# one operating point of the driver by each way that ngspice offers, and the dac bench's code sweep
+# with whole, half and quarter steps, at every corner
+op-alternatives: build/.deps all
+	@mkdir -p runs build/records
+	{ echo "Made by make op-alternatives at commit $$(git rev-parse --short HEAD): python3 -m motlane.op_alternatives build/records/op_alternatives"; \
+	  $(PYTHON) -m motlane.op_alternatives build/records/op_alternatives 2>&1 ; } > build/records/op_alternatives.txt; \
+	  status=$$?; cp build/records/op_alternatives.txt runs/op_alternatives.txt; cat runs/op_alternatives.txt; test $$status -eq 0
 
 # ngspice's statistics of every transistor-level bench at tt without mismatch, in a tree of the
 # commit before the benches were made faster and in one of HEAD, each patched to print them

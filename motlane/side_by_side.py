@@ -122,8 +122,8 @@ def number(value):
     return "" if value is None else f"{value:.6g}"
 
 
-def table(rows):
-    lines = ["| Bench | Where | Figure | Before | After | Difference | Tolerance | Verdict |",
+def table(rows, header=""):
+    lines = ([header, ""] if header else []) + ["| Bench | Where | Figure | Before | After | Difference | Tolerance | Verdict |",
              "|---|---|---|---|---|---|---|---|"]
     for bench, where, name, old, new, difference, bound, kind, verdict in rows:
         if kind == "same":
@@ -161,6 +161,7 @@ def main(argv=None):
     parser.add_argument("before", type=operand, help="spec folder of the run before the change")
     parser.add_argument("after", type=operand, help="spec folder of the run after it")
     parser.add_argument("--table", type=operand, help="write the whole table, in Markdown, to this file")
+    parser.add_argument("--header", default="", help="a paragraph above the table, which names the runs")
     args = parser.parse_args(argv)
     try:
         rows = compare(read_figures(args.before), read_figures(args.after))
@@ -168,7 +169,7 @@ def main(argv=None):
         print(f"side_by_side: {error}", file=sys.stderr)
         return 2
     if args.table:
-        Path(args.table).write_text(table(rows))
+        Path(args.table).write_text(table(rows, args.header))
     sys.stdout.write(summary(rows))
     for row in rows:
         if row[-1] not in PASSING:

@@ -18,6 +18,7 @@ MODULES = {
     "loops_netlist": ["loops_open.spice"],
     "model": ["sweep", "model_parameters.json", "transistor_points.json"],
     "model_bench": [],
+    "op_alternatives": ["out"],
     "plots": ["model", "runs", "plots"],
     "post": ["sparam"],
     "profile": ["tree", "out", "trim"],
