@@ -99,7 +99,7 @@ def node_values(output):
 
 
 def run_corner(out, corner, nodesets):
-    folder = Path(out) / corner
+    folder = Path(out).resolve() / corner
     result = subprocess.run(["signoff", "sim", "signoff/motlane.toml", "dac", "--corner", corner, "--samples", "0",
                              "-j", "1", "--out", str(folder)], capture_output=True, text=True)
     runs = folder / "spec" / "dac" / corner
