@@ -112,7 +112,7 @@ def statistics(text):
 
 
 def profile_bench(tree, out, bench, config="signoff/motlane.toml"):
-    folder = Path(out) / bench
+    folder = Path(out).resolve() / bench
     command = ["signoff", "sim", config, bench, "--corner", "tt", "--samples", "0", "-j", "1",
                "--out", str(folder)]
     start = time.time()
