@@ -43,9 +43,6 @@ vsrc src 0 dc 0 sin(0 {vamp} 5e9)
 rsrc src rf_in 50
 rload rf_out 0 50
 
-* KLU factors the matrix of the 2 ps steps faster than Sparse, with the same figures
-.options klu
-
 .control
 set num_threads=1
 * every operating point of the core ends in gmin stepping, so skip the
