@@ -349,6 +349,9 @@ Operating points of the bias trim inside the decks
 Code sweep that stepped gmin at every code
    The dac bench's 32 codes and two test-mode points were 35 operating points of about 409 Newton iterations each, all through dynamic gmin stepping (14,302 iterations, 30 s of CPU at tt). A dc sweep whose step moves the code pins from one code to the next at once does no better, because Newton from the previous code's solution fails within its limit at every step and each point starts again as an operating point (16,638 iterations, 32 s; a copy of the deck with the pins on behavioural sources of the swept voltage). The cause is the size of the step, not a bad solution: with the code held, the next points of the same sweep converge directly from the one before. The deck now sweeps one source in quarter steps, and each pin ramps from its level at one code to its level at the next over the middle 80% of each interval, so that every point starts from a solution near its own; the readings are those at whole steps, where the deck also checks that every pin stands at its level and prints no figure if one does not. The sweep takes 2,376 iterations with gmin stepping at two points, and the bench 8.2 s of CPU in place of 30 s, with the currents at every code equal to those of separate operating points to 1e-9 relative (``signoff sim signoff/motlane.toml dac --corner tt --samples 0 -j 1``, commit 1d62f94, extracted hbt_core). Steps of half a code took 2,073 iterations; the quarter step is kept for its margin at the other corners and samples. Neither a node set nor an option gave direct Newton at every corner: the dummies marked off with node sets at the converged values of the comparator's inner nodes and of the reference and sense inputs converged in 35 iterations at tt and 60 at fast_cold but fell back to gmin stepping at the other three corners with the same values; true gmin stepping (gminsteps=10) failed and then source stepping failed too at tt; gminfactor 30, 100 and 1000 took 785, 691 and 786 iterations against 709; and KLU lost the operating point of the dac deck at tt, so the dac deck stays on Sparse.
 
+Operating points lost under KLU
+   KLU factors the matrix of a 2 ps time point in about two thirds of Sparse's time, and at tt it left every figure of the compression deck the same. In the sign-off run of commit 392d68a the compression deck under KLU lost its operating points at slow_hot and fast_hot ("DC solution failed"), so the bisection read currents of failed points, chose codes 20 and 3 in place of 22 and 2, and printed no P1dB. KLU also lost the dac deck's sweep at tt. The decks whose every analysis starts from an operating point of gmin stepping (compression, dac, sparam, loops, power, trim) keep Sparse. KLU stays in the driver's two-tone deck, whose operating point starts from the settle run's node voltages, in the model bench's single-tone and two-tone decks, which run at tt only, and in the start-up deck, each where the sign-off runs of every corner kept their figures.
+
 Power sweep settling
    The eight levels of the compression bench each ran 22 ns at a 2 ps step and measured the last 2 ns. With 10 ns of settling the gains at tt move by at most 0.008 dB and P1dB by 0.015 dB (output P1dB 5.050 dBm against 5.065 dBm, PAE 11.06% against 11.09%, peak Vce and the settled-window drift unchanged), for 5.5 min of CPU in place of about 10 min. A 4 ps step with 10 ns of settling took 4.0 min but moved the gains by up to 0.07 dB and P1dB by 0.17 dB, so the step stays at 2 ps. The rerun at P1dB drive keeps its 22 ns and its two windows. The figures come from `signoff sim` of copies of the deck at tt (extracted hbt_core), against the compression run at tt of the clean-clone CI run of a28c7dc.
 
