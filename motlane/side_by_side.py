@@ -30,6 +30,9 @@ TOLERANCES = [
     # what a run cost, which a change for speed is meant to move
     (r"^cpu_s$", "cost", None),
     (r"^(code|done|out_of_range|timepoints|points|wrong)$", "same", 0.0),
+    # logic, flow and layout figures, which no change for speed touches
+    (r"^(failures|unknown_outputs|route_violations)$", "same", 0.0),
+    (r"(_slack_ns|_ff|_um|_um2)$", "same", 0.0),
     (r"(^|_)ghz$", "same", 0.0),
     (r"^(k_min|delta_max)", "abs", 0.01),
     (r"(_db|_dbc|_dbm)(_|$)", "abs", 0.1),

@@ -51,6 +51,9 @@ def test_figures_come_from_every_log_and_folder(tmp_path):
     ("phase_margin_deg", 63.4, 64.3, "within"),
     ("phase_margin_deg", 63.4, 64.5, "outside"),
     ("mystery", 1.0, 1.0, "no tolerance"),
+    ("setup_slack_ns", 4.05, 4.05, "within"),
+    ("hold_slack_ns", 0.124, 0.125, "outside"),
+    ("col_cap_ff", 592.0, 592.0, "within"),
     ("cpu_s", 369.0, 315.0, "cost, not compared"),
 ])
 def test_tolerances(name, old, new, verdict):
