@@ -23,7 +23,9 @@ STEP_PS = 2.0
 
 # single tones for AM-AM and AM-PM, from small signal to past P1dB; the sweep's envelope peaks at +1 dBm
 TONE_LEVELS_DBM = (-30, -20, -15, -10, -6, -3, 0, 3)
-TONE_SETTLE_NS = 10.0
+# 6 ns of settling a level, as in the compression bench: against 10 ns the model's IMD3 error moved by 0.04 dB
+# and its P1dB by 0.025 dB at tt (design notes, CPU time per run)
+TONE_SETTLE_NS = 6.0
 TONE_WINDOW_NS = 2.0
 # two tones: settling, then one window of the common period
 TWO_TONE_SETTLE_NS = 10.0

@@ -22,6 +22,7 @@ MODULES = {
     "plots": ["model", "runs", "plots"],
     "post": ["sparam"],
     "profile": ["tree", "out", "trim"],
+    "run_times": ["spec"],
     "return_inductance": [],
     "side_by_side": ["before", "after"],
     "touchstone": ["records", "touchstone", "tt,fast_hot"],
