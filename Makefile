@@ -185,22 +185,24 @@ op-alternatives: build/.deps all
 PROFILE_BENCHES := power sparam loops startup dac trim compression driver model
 PROFILE_JOBS ?= 2
 
+PROFILE_TREES ?= base this
+
 profile: build/.deps
-	rm -rf build/records/profile && mkdir -p build/records/profile/base build/records/profile/this runs
-	git archive $(SPEED_BASE) | tar -x -C build/records/profile/base
-	git archive HEAD | tar -x -C build/records/profile/this
-	for tree in base this; do \
-	  $(MAKE) -s -C build/records/profile/$$tree all >/dev/null || exit 1; \
+	mkdir -p build/records/profile runs
+	for tree in $(PROFILE_TREES); do \
+	  rm -rf build/records/profile/$$tree build/records/profile/$$tree.runs build/records/profile/$$tree.ccb; \
+	  mkdir -p build/records/profile/$$tree; \
 	  commit=$$( [ $$tree = base ] && echo $(SPEED_BASE) || git rev-parse --short HEAD ); \
+	  git archive $$commit | tar -x -C build/records/profile/$$tree || exit 1; \
+	  $(MAKE) -s -C build/records/profile/$$tree all >/dev/null || exit 1; \
 	  { echo "Made by make profile at commit $$(git rev-parse --short HEAD): python3 -m motlane.profile on a tree of commit $$commit, benches $(PROFILE_BENCHES) of signoff/motlane.toml and ccb of signoff/hbt_core.toml, $(PROFILE_JOBS) at once"; \
 	    $(PYTHON) -m motlane.profile build/records/profile/$$tree build/records/profile/$$tree.runs $(PROFILE_BENCHES) --jobs $(PROFILE_JOBS) && \
 	    $(PYTHON) -m motlane.profile build/records/profile/$$tree build/records/profile/$$tree.ccb ccb --config signoff/hbt_core.toml \
 	      > build/records/profile/$$tree.ccb.txt && grep '^ccb' build/records/profile/$$tree.ccb.txt ; } \
 	    > build/records/profile/$$tree.txt || { cat build/records/profile/$$tree.txt; exit 1; }; \
+	  target=$$( [ $$tree = base ] && echo runs/profile_$(SPEED_BASE).txt || echo runs/profile_head.txt ); \
+	  cp build/records/profile/$$tree.txt $$target; cat $$target; \
 	done
-	cp build/records/profile/base.txt runs/profile_$(SPEED_BASE).txt
-	cp build/records/profile/this.txt runs/profile_head.txt
-	cat runs/profile_$(SPEED_BASE).txt runs/profile_head.txt
 
 # s2p of the driver at every corner, with the extracted hbt_core. A missed row still leaves
 # whole tables, so the target fails only when a corner's table is missing or garbled.

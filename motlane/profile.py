@@ -38,6 +38,7 @@ SIM_LINE = "    path.write_text(deck)\n"
 SIM_PATCH = ('    deck = __import__("re").sub(r"(?m)^(\\s*)reset\\s*$", r"\\1rusage all\\n\\1reset", deck)'
              '.replace(".endc", "rusage all\\nlisting e\\n.endc")\n')
 LISTING = re.compile(r"^\s*\d+\s*:\s*(\S+)\s+(.*)$")
+FIGURES = re.compile(r"^\w+ tt: \w+=[-+0-9.eE]+(, \w+=[-+0-9.eE]+)*$")
 RESISTOR_MODELS = re.compile(r"(res_|rmod_|rppd|rsil|rhigh)", re.IGNORECASE)
 
 
@@ -123,7 +124,7 @@ def profile_bench(tree, out, bench, config="signoff/motlane.toml"):
     if process.returncode != 0 or not runs.is_dir():
         raise ProfileError(f"{bench}: signoff sim exited with {process.returncode}\n{output[-2000:]}")
     figures = [line for line in output.splitlines() if line.startswith(f"{bench} tt:")]
-    if not figures or "error" in figures[0].lower():
+    if not figures or not FIGURES.match(figures[0]):
         raise ProfileError(f"{bench}: no figures\n{output[-2000:]}")
     logs = [path for path in sorted(runs.glob("*.log")) if path.name not in ("post.log", "command.log")]
     totals = {key: 0.0 for key in list(STATISTICS) + ["blocks", "gmin_ops"]}

@@ -81,3 +81,8 @@ def test_tree_without_the_deck_writer_is_refused(tmp_path):
     (tmp_path / "motlane" / "sim.py").write_text("def run(deck):\n    pass\n")
     with pytest.raises(profile.ProfileError, match="not there once"):
         profile.patch_tree(tmp_path)
+
+
+def test_figure_line_of_a_run():
+    assert profile.FIGURES.match("dac tt: lsb_pct=1.4403, pretrim_error_pct=-0.071844, steered_leak_pct=1.6736e-06")
+    assert not profile.FIGURES.match("dac tt: ngspice: Error: Transient op failed, timestep too small")
