@@ -70,9 +70,17 @@ build/.deps:
 driver: build/.deps all
 	signoff sim signoff/motlane.toml driver --corner tt
 
+# pytest runs on one core beside hbt_core's sign-off on the other seven, then motlane's sign-off takes all eight
+FIRST_CONFIG := signoff/hbt_core.toml
+
 test: build/.deps all kit-rules
-	$(PYTHON) -m pytest -q tests
-	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+	@echo "== pytest, beside signoff run $(FIRST_CONFIG)"
+	@$(PYTHON) -m pytest -q tests > build/pytest.log 2>&1 & tests=$$!; \
+	  echo "== signoff run $(FIRST_CONFIG)"; signoff run $(FIRST_CONFIG) -j 7; first=$$?; \
+	  wait $$tests; status=$$?; echo "== pytest"; cat build/pytest.log; \
+	  test $$status -eq 0 || { echo "pytest failed"; exit 1; }; \
+	  test $$first -eq 0 || { echo "signoff run $(FIRST_CONFIG) failed"; exit 1; }
+	@for config in $(filter-out $(FIRST_CONFIG),$(CONFIGS)); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 # records outside CI, failures too; JOBS bounds the cores of each run
 JOBS ?= 2

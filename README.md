@@ -79,7 +79,13 @@ The project needs the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), ngspi
 | `make model-window` | the model bench's two-tone window against a second window after it, recorded in runs/model_window_tt.txt |
 | `make model-plots` | the datasheet's IMD3, OIP3 and noise-figure plots from the sweep records |
 | `make fault-model` | the model bench at tt with and without the feedback-resistor fault, recorded in runs/fault_feedback_model.txt |
-| `make return-inductance` | the sparam bench at tt and slow_hot without the core's return inductance, at its estimate and at twice that, recorded in runs/return_inductance.txt |
+| `make return-inductance` | the sparam bench at tt, slow_hot and fast_cold without the core's return inductance, at its estimate and at twice that, recorded in runs/return_inductance.txt |
+| `make ground-drop` | the dc ground difference between array and replica on the drawn ground metals, solved by finite differences (motlane/ground_drop.py), recorded in runs/ground_drop.txt |
+| `make ft` | fT of one npn13G2 with Nx = 8 against collector current at tt (benches/ft_npn13g2.sp), recorded in runs/ft_npn13g2.txt |
+| `make cap-sensitivity` | the sparam bench at slow_hot with 0.5 pF added from col and from base to ground, in a copy of the tree, recorded in runs/cap_sensitivity.txt |
+| `make op-alternatives` | one operating point of the driver by each way that ngspice offers and the dac bench's code sweep in whole, half and quarter steps, at every corner, recorded in runs/op_alternatives.txt |
+| `make profile` | ngspice's statistics of every transistor-level bench at tt, for a tree of commit 87cf0be and one of HEAD, recorded in runs/profile_87cf0be.txt and runs/profile_head.txt |
+| `make speed-ratio` | the CPU of trim, compression, driver and dac at tt for a tree of commit 87cf0be and for this one, one after the other, and their ratio, recorded in runs/speed_ratio.txt |
 | `make touchstone` | the sparam bench at every corner, written as build/touchstone/motlane_CORNER.s2p |
 
 The record targets run outside CI, keep failures in their records, and take `JOBS=N` to bound their cores. The Python packages are numpy, scipy, scikit-rf, pytest and matplotlib from PyPI.
