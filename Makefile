@@ -6,7 +6,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists rtl layout kit-rules driver test clean long-window mismatch-driver crossings logic-bench flow touchstone model-sweeps model-window model-plots fault-model return-inductance ground-drop ft cap-sensitivity speed-ratio profile op-alternatives
+.PHONY: all netlists rtl layout kit-rules driver test clean long-window mismatch-driver crossings logic-bench flow touchstone model-sweeps model-window model-plots fault-model return-inductance ground-drop ft cap-sensitivity speed-ratio speed-ratio-summary profile op-alternatives
 
 all: netlists rtl layout
 
@@ -174,10 +174,14 @@ speed-ratio: build/.deps all
 	    grep -E "^$$bench tt:" build/records/speed/$$tree.$$bench.log | sed "s/^/$$tree /"; \
 	    awk -v tree=$$tree -v bench=$$bench '/^cpu_s/ { printf "%s %s cpu_s = %.1f\n", tree, bench, $$2 + $$3 }' build/records/speed/$$tree.$$bench.time; \
 	  done; done; } > build/records/speed/record.txt
-	awk '/ cpu_s = / { sum[$$1] += $$4 } END { if (!sum["base"] || !sum["this"]) exit 1; \
+	$(MAKE) -s speed-ratio-summary
+
+# the sums and their ratio, from the record of the runs
+speed-ratio-summary:
+	awk '/ cpu_s = / { sum[$$1] += $$5 } END { if (!sum["base"] || !sum["this"]) exit 1; \
 	  printf "base cpu_s = %.1f\nthis cpu_s = %.1f\nratio = %.3f\n", sum["base"], sum["this"], sum["this"] / sum["base"] }' \
-	  build/records/speed/record.txt >> build/records/speed/record.txt
-	cp build/records/speed/record.txt runs/speed_ratio.txt
+	  build/records/speed/record.txt > build/records/speed/sums.txt
+	cat build/records/speed/record.txt build/records/speed/sums.txt > runs/speed_ratio.txt
 	cat runs/speed_ratio.txt
 
 # one operating point of the driver by each way that ngspice offers, and the dac bench's code sweep
