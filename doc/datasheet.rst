@@ -3,7 +3,7 @@ Motlane datasheet
 
 Motlane is a single-stage 5 GHz transmit driver of 16 ballasted npn13G2 cells in common emitter, with a replica bias that is trimmed in test mode against a 50 uA reference from the tester. The array and its replica are drawn as one common-centroid core (hbt_core).
 
-Each figure names its source. Extracted figures come from transistor-level benches that simulate the extracted hbt_core (capacitance only) inside the schematics of the bias network, the comparator and the RF path. Model figures come from the behavioural model (motlane/model.py), whose parameters the model bench takes from block simulations of the same circuit at the same corner. Unless a row says otherwise, the figures are those of the sign-off run ``signoff run signoff/motlane.toml`` that ``.ci/run`` made on a clean clone of commit 364a12d on 2026-12-24, which ended in SIGNOFF PASS. The worst case of every row over the corners and mismatch samples is also in the results table of the README.
+Each figure names its source. Extracted figures come from transistor-level benches that simulate the extracted hbt_core (capacitance only) inside the schematics of the bias network, the comparator and the RF path. Model figures come from the behavioural model (motlane/model.py), whose parameters the model bench takes from block simulations of the same circuit at the same corner. Unless a row says otherwise, the figures are those of the sign-off run ``signoff run signoff/motlane.toml`` that ``.ci/run`` made on a clean clone of commit 89457b3 on 2026-12-25, which ended in SIGNOFF PASS. The worst case of every row over the corners and mismatch samples is also in the results table of the README.
 
 Operating conditions
 --------------------
@@ -93,7 +93,7 @@ At tt (1.2 V, 3.3 V, 27 C), after the on-chip search.
      - +15.8 dBm
      - model
    * - IMD3 at -20 dBm per tone, model against transistors
-     - -47.83 dBc against -47.96 dBc (0.13 dB)
+     - -47.79 dBc against -47.96 dBc (0.17 dB)
      - model and extracted, model bench
    * - noise figure at 5.0 GHz
      - 3.83 dB
@@ -102,10 +102,10 @@ At tt (1.2 V, 3.3 V, 27 C), after the on-chip search.
      - 76.0 dB
      - model
    * - output P1dB at 5.0 GHz
-     - +5.19 dBm (model +5.27 dBm)
+     - +5.16 dBm (model +5.24 dBm)
      - extracted
    * - PAE at P1dB, collector rail
-     - 11.4%
+     - 11.3%
      - extracted
    * - peak Vce of any HBT at P1dB drive
      - 1.30 V
@@ -171,7 +171,7 @@ Over tt, slow_cold, slow_hot, fast_cold and fast_hot, with eight mismatch sample
      - slow_hot
      - model and extracted, same record
    * - output P1dB
-     - +3.59 dBm
+     - +3.58 dBm
      - slow_hot
      - extracted
    * - peak Vce at P1dB drive

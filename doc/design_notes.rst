@@ -347,7 +347,7 @@ Operating points of the bias trim inside the decks
    Every operating point of the driver core needs dynamic gmin stepping (about 700 Newton iterations, 1 to 1.5 s), because direct Newton iteration sends the HBTs' temperature limiting to NaN from the default start. A dc sweep of the code does no better, since every point steps gmin again (20,155 iterations for 32 codes). The sparam and compression decks therefore find the code whose vcc current is nearest 20 mA by bisection over the monotonic DAC and one comparison with the next code, in seven operating points in place of 32. The codes and currents are unchanged at tt and slow_cold (codes 14 and 26, 20.045 and 19.969 mA), and the sparam bench takes 17 s of CPU per run in place of 47 s (`signoff sim signoff/motlane.toml sparam --corner tt,slow_cold -j 2`). The dac, sparam and compression decks also set noopiter, which skips the direct iterations that fail before gmin stepping. The dac bench then takes 24 s in place of 43 s at tt without mismatch, and sparam 14 s, with every printed figure unchanged (`signoff sim signoff/motlane.toml dac --corner tt --samples 0 -j 1`).
 
 Code sweep that stepped gmin at every code
-   The dac bench's 32 codes and two test-mode points were 35 operating points of about 409 Newton iterations each, all through dynamic gmin stepping (14,302 iterations, 30 s of CPU at tt). A dc sweep whose step moves the code pins from one code to the next at once does no better, because Newton from the previous code's solution fails within its limit at every step and each point starts again as an operating point (16,638 iterations, 32 s; a copy of the deck with the pins on behavioural sources of the swept voltage). The cause is the size of the step, not a bad solution: with the code held, the next points of the same sweep converge directly from the one before. The deck now sweeps one source in quarter steps, and each pin ramps from its level at one code to its level at the next over the middle 80% of each interval, so that every point starts from a solution near its own; the readings are those at whole steps, where the deck also checks that every pin stands at its level and prints no figure if one does not. The sweep takes 2,376 iterations with gmin stepping at two points, and the bench 8.2 s of CPU in place of 30 s, with the currents at every code equal to those of separate operating points to 1e-9 relative (``signoff sim signoff/motlane.toml dac --corner tt --samples 0 -j 1``, commit 1d62f94, extracted hbt_core). Steps of half a code took 2,073 iterations; the quarter step is kept for its margin at the other corners and samples. Neither a node set nor an option gave direct Newton at every corner: the dummies marked off with node sets at the converged values of the comparator's inner nodes and of the reference and sense inputs converged in 35 iterations at tt and 60 at fast_cold but fell back to gmin stepping at the other three corners with the same values; true gmin stepping (gminsteps=10) failed and then source stepping failed too at tt; gminfactor 30, 100 and 1000 took 785, 691 and 786 iterations against 709; and KLU lost the operating point of the dac deck at tt, so the dac deck stays on Sparse.
+   The dac bench's 32 codes and two test-mode points were 35 operating points of about 409 Newton iterations each, all through dynamic gmin stepping (14,302 iterations, 30 s of CPU at tt). A dc sweep whose step moves the code pins from one code to the next at once does no better, because Newton from the previous code's solution fails within its limit at every step and each point starts again as an operating point (16,638 iterations, 32 s; a copy of the deck with the pins on behavioural sources of the swept voltage). The cause is the size of the step, not a bad solution: with the code held, the next points of the same sweep converge directly from the one before. The deck now sweeps one source in quarter steps, and each pin ramps from its level at one code to its level at the next over the middle 80% of each interval, so that every point starts from a solution near its own; the readings are those at whole steps, where the deck also checks that every pin stands at its level and prints no figure if one does not. The sweep takes 2,376 iterations with gmin stepping at two points, and the bench 8.2 s of CPU in place of 30 s, with the currents at every code equal to those of separate operating points to 1e-9 relative (``signoff sim signoff/motlane.toml dac --corner tt --samples 0 -j 1``, commit 1d62f94, extracted hbt_core). Which step is cheapest changes from corner to corner (runs/op_alternatives.txt, ``make op-alternatives``): whole steps took 16,638 iterations at tt and 2,803 at slow_cold, quarter steps 2,376 and 14,935, half steps 2,073 and 13,654, and the quarter step stepped gmin at 1 to 22 of its 133 points over the five corners. The quarter step is kept, and the sign-off runs of the dac bench took 4 to 100 s each, 25 s on average against 41 s before (CPU time per run). Neither a node set nor an option gave direct Newton at every corner (same record): the dummies marked off with node sets at tt's converged values of the comparator's inner nodes and of the reference and sense inputs converged in 35 iterations at tt and 60 at fast_cold but fell back to gmin stepping at the other three corners; true gmin stepping (gminsteps=10) did not converge at any corner; gminfactor 100 took 508 to 696 iterations against 531 to 630 with the default; and KLU lost the dac sweep at tt, so the dac deck stays on Sparse.
 
 Operating points lost under KLU
    KLU factors the matrix of a 2 ps time point in about two thirds of Sparse's time, and at tt it left every figure of the compression deck the same. In the sign-off run of commit 392d68a the compression deck under KLU lost its operating points at slow_hot and fast_hot ("DC solution failed"), so the bisection read currents of failed points, chose codes 20 and 3 in place of 22 and 2, and printed no P1dB. KLU also lost the dac deck's sweep at tt. The decks whose every analysis starts from an operating point of gmin stepping (compression, dac, sparam, loops, power, trim) keep Sparse. KLU stays in the driver's two-tone deck, whose operating point starts from the settle run's node voltages, in the model bench's single-tone and two-tone decks, which run at tt only, and in the start-up deck, each where the sign-off runs of every corner kept their figures.
@@ -358,75 +358,173 @@ Power sweep settling
 CPU time per run
 ----------------
 
-Measured in the sign-off run that ``.ci/run`` made on a clean clone of commit 364a12d, with the extracted hbt_core in every transistor-level bench and nothing else running on the machine. Each figure is the elapsed time of a run folder, from its command file to its last output, which is close to CPU time because every run is one thread (the flow's two). The budget is the architecture's.
+The per-run figures below are the elapsed times of the run folders (``python3 -m motlane.run_times`` on a run's spec folder), which are close to CPU time because every run is one thread (the flow's two). "Now" is the sign-off run that ``.ci/run`` made on a clean clone of commit 89457b3 with 8 cores and nothing else running. "87cf0be" is ``signoff run signoff/motlane.toml -j 3`` in a clone of commit 87cf0be with ../shared beside it, made on this machine on 2026-12-24 beside two other single-thread runs, which ended in SIGNOFF PASS with its three faults caught; it is not a CI run. The budget is the architecture's.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Runs
-     - Per run
+     - Per run, 87cf0be
+     - Per run, now
      - Budget
-     - Sum
-   * - trim
-     - 40
-     - 57 s (search at a 2 ns step)
-     - 30 s
-     - 37.9 minutes
+     - Sum now
+     - Sum, 87cf0be
    * - compression
      - 5
-     - 7.3 min (eight levels and the 50 ns rerun at P1dB drive)
+     - 7.3 min
+     - 5.6 min
      - 4 min
-     - 36.5 minutes
+     - 28.0 minutes
+     - 36.4 minutes
+   * - trim
+     - 40
+     - 60 s
+     - 29 s
+     - 30 s
+     - 19.0 minutes
+     - 39.7 minutes
    * - driver
      - 5
-     - 5.3 min (search, 3 us settle run, 55 ns two-tone run)
+     - 5.7 min
+     - 3.4 min
      - 3 min
-     - 26.7 minutes
+     - 17.0 minutes
+     - 28.5 minutes
    * - dac
      - 40
-     - 40 s
+     - 41 s
+     - 25 s
      - 20 s
-     - 26.4 minutes
+     - 16.5 minutes
+     - 27.6 minutes
    * - model
      - 1
-     - 5.3 min
+     - 7.0 min
+     - 4.0 min
      - 6 min
-     - 5.3 minutes
+     - 4.0 minutes
+     - 7.0 minutes
    * - startup
      - 5
-     - 51 s (three rail orders, 10 ns vcc edges in the third)
+     - 51 s
+     - 40 s
      - 60 s
-     - 4.2 minutes
+     - 3.3 minutes
+     - 4.3 minutes
    * - sparam
      - 5
-     - 37 s (sp sweep and six ac runs for the constant-Q coils)
+     - 31 s
+     - 33 s
      - 30 s
-     - 3.0 minutes
+     - 2.7 minutes
+     - 2.6 minutes
    * - flow
      - 1
-     - 57 s (two threads)
+     - 68 s
+     - 61 s
      - 8 min
-     - 0.9 minutes
+     - 1.0 minutes
+     - 1.1 minutes
    * - loops
      - 5
-     - 5 s
+     - 6 s
+     - 6 s
      - 20 s
-     - 0.4 minutes
+     - 0.5 minutes
+     - 0.5 minutes
    * - power
      - 1
      - 9 s
+     - 10 s
      - 30 s
      - 0.2 minutes
+     - 0.1 minutes
    * - logic
      - 1
      - 0.1 s
+     - 0.1 s
      - 1 min
      - 0.0 minutes
+     - 0.0 minutes
+   * - all runs
+     - 109
+     -
+     -
+     -
+     - 92.3 minutes
+     - 147.8 minutes
 
-The whole ``.ci/run`` took 25.4 minutes of wall time and 152.8 CPU-minutes (user and system time of the run and its children), against the 30 minutes and 180 CPU-minutes that CI must keep to. Of the wall time, pytest took 57 s (143 passed, 1 expected failure), hbt_core's sign-off about 1.5 minutes and the motlane sign-off's spec check 21.8 minutes, with 78 s for its three faults.
+The whole ``.ci/run`` took 17.6 minutes of wall time and 104.4 CPU-minutes (user and system time of the run and its children), against 28.5 minutes and 165 CPU-minutes for the clean clone of 87cf0be, 0.63 of its CPU. The set-up, pytest (314 passed, 1 expected failure, 89.6 s, beside hbt_core's sign-off on the other seven cores) and hbt_core's sign-off took 1.6 minutes together, and the motlane sign-off 16.0 minutes: 874 s of spec check and 86 s for its three faults. The run folders of the motlane sign-off add up to 92.3 minutes against 147.8 minutes in the run of 87cf0be (0.62).
 
-The clean-clone run of commit b93f8de, before the trim search moved to a 2 ns step and otherwise the same design, took 30.6 minutes and 187.7 CPU-minutes, over both limits, with the trim bench at 80 s a run and every other transistor-level bench 20 to 40% slower than in the run of commit 2d97034. The replica resistors built of units put 128 more kit resistors and about 940 more wiring capacitors into the extracted core, which every transistor-level bench simulates. The trim search at a 2 ns step reads the same code and currents to four places (slow_cold and fast_hot, ``signoff sim signoff/motlane.toml trim --samples 0``) from two thirds of the time points, and every figure of the run of 364a12d equals that of b93f8de. The two runs also differed by about 15% in the benches that did not change, compression and driver, so the time of a run still varies by that much here and the margin to 180 CPU-minutes is about 15%.
+Profile at tt, before and after
+   ``make profile`` runs every transistor-level bench once at tt without mismatch, in a tree of commit 87cf0be and in one of HEAD, each patched to print ngspice's statistics (``rusage all``) before every reset and at the end of every deck, and sums them over the analyses (records runs/profile_87cf0be.txt and runs/profile_head.txt, three benches at once, so the times carry the load of two others). Every deck solves 3,082 to 3,370 equations; the netlist holds 116 HBTs (VBIC with self-heating, 44 in the extracted core of which 20 are dummies), 124 MOS through OSDI (196 with the logic's buffers in the trim and driver decks), 166 kit resistors through OSDI, about 445 other resistors and 1,513 capacitors (1,521 with the logic), and hbt_core's ccb bench 44 HBTs and 1,371 capacitors. Device load takes 63 to 75% of the analysis time in every bench, factoring 13 to 25% and solving 4 to 7%; a transient time point takes 2.6 to 3.0 Newton iterations, and 3.6 in the trim search, whose larger steps are rejected more often around the clock edges.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench
+        - Before: s, gmin-stepped operating points (iterations), time points (rejected)
+        - After: s, gmin-stepped operating points (iterations), time points (rejected)
+      * - trim
+        - 61.7, 1 (834), 8,453 (1,508)
+        - 34.4, 1 (834), 3,364 (829)
+      * - compression
+        - 398.1, 16 (12,347), 73,841 (507)
+        - 361.5, 16 (12,347), 57,629 (354)
+      * - driver
+        - 312.2, 3 (1,827), 48,036 (4,302)
+        - 226.4, 3 (1,827), 31,757 (917)
+      * - dac
+        - 37.8, 35 (14,302), none
+        - 8.3, 2 (2,376 over 133 sweep points), none
+      * - model
+        - 337.4, 20 (15,961), 63,781 (468)
+        - 241.6, 20 (11,811), 47,570 (315)
+      * - startup
+        - 49.3, 1 (423), 9,111 (898)
+        - 44.5, 1 (340), 9,095 (890)
+      * - sparam
+        - 36.5, 15 (11,534), none
+        - 29.1, 15 (11,534), none
+      * - power
+        - 10.4, 0, 1,150 (120)
+        - 10.3, 0, 1,150 (120)
+      * - loops
+        - 9.2, 4 (1,620), none
+        - 7.7, 4 (1,620), none
+      * - ccb (hbt_core)
+        - 10.4, 31 (4,781), none
+        - 13.0, 31 (4,781), none
+
+   sparam, power, loops and ccb did not change; their differences are the machine's load.
+
+Changes for speed
+   Each was measured at tt against the figures before it (record runs/attempts/speed_attempts.txt, which also holds the attempts not taken), and then at every corner and sample in the sign-off run.
+
+   - xtrtol = 7 in the project's spice init. The d_cosim instance of the trim, driver and model decks otherwise tightens trtol to 1 for the whole transient. The trim bench took 42.0 s in place of 60.7 s with the same figures.
+   - A 10 ns maximum step in the trim search (2 ns before): 30.0 s, the same figures to four places. 20 ns gave 29.1 s and was not taken.
+   - A 5 ns maximum step in the driver's 3 us settle run. Without its own maximum step ngspice took the saved span (the last 20 ns) over 50, 0.4 ns, for the whole run, 7,818 points; it now takes 782 and 6.7 s in place of 40 s. With the trim search and xtrtol the driver took 248 s in place of 332 s, with IMD3 0.03 dB and the tone power 0.001 dB from before.
+   - KLU in the driver's two-tone deck, the model bench's single-tone and two-tone decks and the start-up deck: 206 s for the driver, 319 s for the model bench against 373 s, 45 s for start-up against 54 s, the same figures at tt. KLU lost operating points in the compression and dac decks (Operating points lost under KLU).
+   - The dac codes as one continuation sweep (Code sweep that stepped gmin at every code): 8.2 s in place of 30 s at tt.
+   - 6 ns of settling a level in the compression sweep and in the model bench's single tones, in place of 10 ns: compression 330 s against 434 s with output P1dB 0.03 dB and PAE 0.06 point from before at tt; the model bench 231 s against 319 s with its IMD3 error 0.04 dB and its P1dB 0.025 dB from before.
+
+   Measured and not taken: a 3 ps step in the two-tone run moved IMD3 by 0.21 dB, and a 3 or 4 ps step in the compression bench moved P1dB by 0.11 or 0.20 dB; reltol 1e-3 in the two-tone run saved 7% and moved IMD3 by 0.14 dB; KLU in the project's spice options lost the dac sweep; gminsteps, gminfactor and node sets for the operating points (runs/op_alternatives.txt, ``make op-alternatives``). The trapezoidal method was not measured: the runs meant to measure it set it in the control section, which the first reset discards, so they integrated with gear at the larger step.
+
+Ratio against 87cf0be
+   ``make speed-ratio`` runs trim, compression, driver and dac at tt without mismatch in a tree of commit 87cf0be and in this one, one after the other on one core (record runs/speed_ratio.txt): @RATIO@
+
+Every figure against 87cf0be
+   ``python3 -m motlane.side_by_side`` sets every figure that a run folder printed beside the same figure of the other run, with the tolerance of Tolerances for changes made for speed below. The tables of both configurations, the clean-clone run of 89457b3 against the run of 87cf0be, are doc/side_by_side_motlane.md and doc/side_by_side_hbt_core.md, made by that command. All 692 figures of motlane.toml (six of each of the 40 trim and 40 dac runs, and every figure of sparam, driver, compression, model, start-up, loops, power, logic and flow) and all 12 of hbt_core.toml are within their tolerances, and none is missing on either side; the model bench's CPU figure is listed and not compared. The closest to their tolerances are compression's PAE (0.059 point at fast_cold, 0.59 of its tolerance), the model's IMD3 error (0.039 dB at tt, 0.39), compression's P1dB (0.034 dB at fast_cold, 0.34) and the driver's IMD3 (0.031 dB at tt, 0.31). Every trim and dac figure, and every code, is within 1% of its tolerance.
+
+Order of the runs
+   ``signoff run`` starts the runs in the order of the rows of the configuration, the locked rows first, and the configuration has no key that orders them. The sparam runs start first, then the driver and compression runs, which are the longest, so they do start early; the model bench, one run of about 4 minutes, starts after the trim, dac, power, loops and start-up runs and ends last.
+
+What holds the rest
+   Half the CPU of 87cf0be is not reached: the clean-clone run takes 0.63 of it, and the four heaviest benches at tt @RATIO_SHORT@. The whole ``.ci/run`` took 17.6 minutes, over the 16 minutes aimed at. What holds the rest is the RF transients. The compression, driver and model benches spend most of their time in time points of 2 ps (57,629, 31,757 and 47,570 at tt), at 2.9 Newton iterations a point, each with device load taking about two thirds of it. A 3 ps step moved IMD3 by 0.21 dB and P1dB by 0.11 dB, over their tolerances, and KLU, which factors these matrices faster, loses the compression deck's operating points. The compression rerun at P1dB drive runs 50 ns so that its two last windows agree to 0.1% (row compression_settled), which is 43% of the bench's time points. The dac sweep still falls back to gmin stepping at some points, corner by corner and sample by sample (1 to 22 of its 133 points in runs/op_alternatives.txt), so its runs took 4 to 100 s in the clean-clone run, 25 s on average against 41 s. Every operating point of the core still needs gmin stepping, about 600 Newton iterations. Direct Newton sends the HBTs' temperature limiting to NaN: the 20 shorted dummies are one source, and with them marked off it still fails; with them off and node sets on the comparator's inner nodes (d1, o1, o2, tail, nor_x and en_b, which its switched-off tail and mirror leave high-impedance in mission mode) and on the reference and sense inputs (current sources into diodes), direct Newton converged in 35 iterations at tt and 60 at fast_cold, with no NaN, while at slow_cold, slow_hot and fast_hot the values of tt were too far off and gmin stepping followed (runs/op_alternatives.txt). Node sets that follow the corner and the mismatch sample would need values that only a converged operating point gives. Of the wall time, the compression runs (5.6 minutes each with eight runs at once) and the model bench, which starts after the trim, dac and start-up runs in the order of the rows and ends last, hold the tail.
+
+Earlier runs
+   The sign-off run of the clean clone of commit 364a12d took 25.4 minutes of wall time and 152.8 CPU-minutes in ``.ci/run`` (trim 40 runs of 57 s, compression 5 of 7.3 min, driver 5 of 5.3 min, dac 40 of 40 s). The clean-clone run of commit b93f8de, before the trim search moved to a 2 ns step and otherwise the same design, took 30.6 minutes and 187.7 CPU-minutes, over both limits, with the trim bench at 80 s a run and every other transistor-level bench 20 to 40% slower than in the run of commit 2d97034. The replica resistors built of units put 128 more kit resistors and about 940 more wiring capacitors into the extracted core, which every transistor-level bench simulates. The trim search at a 2 ns step read the same code and currents to four places (slow_cold and fast_hot, ``signoff sim signoff/motlane.toml trim --samples 0``) from two thirds of the time points, and every figure of the run of 364a12d equals that of b93f8de. The two runs also differed by about 15% in the benches that did not change, compression and driver, so the time of a run varies by that much here.
 
 Tolerances for changes made for speed
    A change to a bench, a deck's options or the simulator's settings that is made for speed alone must leave every figure of both configurations, at every corner and mismatch sample, within the tolerance below of the same run before the change. The reference is the sign-off run of commit 87cf0be on this machine. These are the differences that a designer reading the datasheet would take as the same result; none is looser than the measurement's own resolution on the figure's row.
@@ -687,7 +785,7 @@ The figures below come from the model bench at each corner, with the extracted h
      - 4.54
      - 75.49
 
-The model meets the specification's 2 dB at typical with 0.13 dB, and its OIP3 of +15.8 dBm meets the stretch row's +12 dBm. The bench took 297 to 393 s of ngspice CPU per corner in these runs, against a budget of 6 minutes. At tt that is 14 s for the trim, ac and noise runs, 216 s for the single tones and 67 s for the two tones. The hot corners cost the most. The sweeps from -50 to -5 dBm per tone put the model's IMD3 at -35 dBc near -14 dBm per tone at tt, and are drawn with the transistor points in doc/plots/model_two_tone.png. The noise figure against frequency is in doc/plots/model_noise.png.
+The model meets the specification's 2 dB at typical with 0.13 dB, and its OIP3 of +15.8 dBm meets the stretch row's +12 dBm. Since the single tones settle 6 ns in place of 10 ns (CPU time per run), the sign-off run of the clean clone of 89457b3 reads 0.17 dB and +15.8 dBm at tt; the records above are not remade. The bench took 297 to 393 s of ngspice CPU per corner in these runs, against a budget of 6 minutes. At tt that is 14 s for the trim, ac and noise runs, 216 s for the single tones and 67 s for the two tones. The hot corners cost the most. The sweeps from -50 to -5 dBm per tone put the model's IMD3 at -35 dBc near -14 dBm per tone at tt, and are drawn with the transistor points in doc/plots/model_two_tone.png. The noise figure against frequency is in doc/plots/model_noise.png.
 
 Poly resistors in .noise
    The kit's rppd and rsil are r3_cmc devices loaded through OSDI. The per-device contributions of the .noise run list body and end-resistance thermal noise for each of them, and the bench fails when either kind is absent or silent. At tt at 5.0 GHz the 26 rppd resistors (base resistors of array and replica, feedback and cold-end damping) give 41.6% of the output noise power and the 26 rsil resistors 0.74%. The rsil share is small because each ballast is bypassed by its 15 pF capacitor at 5.0 GHz.

@@ -200,4 +200,4 @@ The signed-off driver was then run outside CI on checks that it had not seen, an
      - With the return inductance in the benches the gain margin at slow_hot fell to about 0.5 dB.
      - minor
      - The match and the feedback were refitted together, and the base trunk moved away from the ground plane.
-     - Project rows gain_margin (at least 10.0 dB, 10.31 dB at slow_hot), vce_peak_margin (at most 1.5 V, 1.419 V at fast_cold), p1db_margin (at least +3 dBm, +3.59 dBm at slow_hot), imd3_margin (at most -42 dBc, -47.1 dBc at slow_cold) and power_margin (at most 33 mW at tt, 30.9 mW). The three single changes that missed are in runs/attempts/.
+     - Project rows gain_margin (at least 10.0 dB, 10.31 dB at slow_hot), vce_peak_margin (at most 1.5 V, 1.419 V at fast_cold), p1db_margin (at least +3 dBm, +3.58 dBm at slow_hot), imd3_margin (at most -42 dBc, -47.1 dBc at slow_cold) and power_margin (at most 33 mW at tt, 30.9 mW), in the clean-clone CI run of 89457b3. The three single changes that missed are in runs/attempts/.

@@ -18,19 +18,19 @@ Motlane is a 5 GHz SiGe HBT transmit driver macro for a radar motion sensor, on 
 
 ## Results
 
-Figures of the sign-off run `signoff run signoff/motlane.toml` made by `.ci/run` on a clean clone of commit 364a12d on 2026-12-24, which ended in SIGNOFF PASS. The whole `.ci/run` took 25.4 minutes and 152.8 CPU-minutes on 8 cores. hbt_core is drawn, and every transistor-level bench simulates its extracted netlist (capacitance only) inside the schematics of the bias network, the comparator and the RF path, with the core's shared return inductance (6.1 pH, estimated from the drawn plane) between its ground and the driver's. Rows on those benches are marked extracted core. signoff itself words every such status as on the schematic, because the other blocks stay schematic. The model rows come from the behavioural model with its parameters from the model bench at tt, the logic rows from Icarus, and the flow rows from the routed logic. Each figure is the worst value over the corners and mismatch samples that the row names.
+Figures of the sign-off run `signoff run signoff/motlane.toml` made by `.ci/run` on a clean clone of commit 89457b3 on 2026-12-25, which ended in SIGNOFF PASS, as did signoff/hbt_core.toml. The whole `.ci/run` took 17.6 minutes and 104.4 CPU-minutes on 8 cores (doc/design_notes.rst, CPU time per run). hbt_core is drawn, and every transistor-level bench simulates its extracted netlist (capacitance only) inside the schematics of the bias network, the comparator and the RF path, with the core's shared return inductance (6.1 pH, estimated from the drawn plane) between its ground and the driver's. Rows on those benches are marked extracted core. signoff itself words every such status as on the schematic, because the other blocks stay schematic. The model rows come from the behavioural model with its parameters from the model bench at tt, the logic rows from Icarus, and the flow rows from the routed logic. Each figure is the worst value over the corners and mismatch samples that the row names.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Transducer gain at 5.0 GHz between 50 ohm ports | at least 9 | 10.31 | dB | slow_hot | 10.31 | 13.041 | met, extracted core |
 | Rollett K, least value from 0.5 to 20 GHz (above 1) | at least 1 | 1.6083 |  | fast_hot | 1.6083 | 2.0373 | met, extracted core |
 | Rollett \|Delta\|, greatest value from 0.5 to 20 GHz (below 1) | at most 1 | 0.7741 |  | fast_cold | 0.66753 | 0.7741 | met, extracted core |
-| IMD3, tones at 4.95 and 5.05 GHz, -20 dBm available each, typical | at most -35 | -47.992 | dBc | tt | -47.992 | -47.992 | met, extracted core |
-| IMD3, tones at 4.95 and 5.05 GHz, -20 dBm available each | at most -35 | -47.073 | dBc | slow_cold | -48.553 | -47.073 | met, extracted core |
+| IMD3, tones at 4.95 and 5.05 GHz, -20 dBm available each, typical | at most -35 | -47.961 | dBc | tt | -47.961 | -47.961 | met, extracted core |
+| IMD3, tones at 4.95 and 5.05 GHz, -20 dBm available each | at most -35 | -47.063 | dBc | slow_cold | -48.53 | -47.063 | met, extracted core |
 | Core quiescent collector current after the on-chip search, error from target | at least -5, at most 5 | 1.0818 | % | fast_hot | -0.1098 | 1.0818 | met, extracted core |
-| Output P1dB into 50 ohm at 5.0 GHz | at least 0 | 3.5909 | dBm | slow_hot | 3.5909 | 5.7571 | met, extracted core |
-| Peak collector-emitter voltage of any HBT at P1dB drive | at most 1.6 | 1.4193 | V | fast_cold | 1.105 | 1.4193 | met, extracted core |
-| PAE at P1dB on the collector rail, typical | at least 10 | 11.394 | % | tt | 11.394 | 11.394 | met, extracted core (stretch) |
+| Output P1dB into 50 ohm at 5.0 GHz | at least 0 | 3.5784 | dBm | slow_hot | 3.5784 | 5.7229 | met, extracted core |
+| Peak collector-emitter voltage of any HBT at P1dB drive | at most 1.6 | 1.4187 | V | fast_cold | 1.1047 | 1.4187 | met, extracted core |
+| PAE at P1dB on the collector rail, typical | at least 10 | 11.336 | % | tt | 11.336 | 11.336 | met, extracted core (stretch) |
 | Core quiescent collector current after the trim procedure, error from target, each corner and mismatch sample | at least -5, at most 5 | -2.4182 | % | fast_hot sample 2 | -2.4182 | 1.4093 | met, extracted core |
 | Core quiescent collector current before trim, error from target (printed) | no limit | -0.28393 | % | tt sample 1 | -18.647 | 20.966 | measured, extracted core (stretch) |
 | Largest step of core current between adjacent trim codes, share of target | at most 2 | 1.8301 | % | fast_hot sample 6 | 1.1725 | 1.8301 | met, extracted core |
@@ -38,8 +38,8 @@ Figures of the sign-off run `signoff run signoff/motlane.toml` made by `.ci/run`
 | Total quiescent supply power, both rails, typical | at most 36 | 30.936 | mW | tt | 30.936 | 30.936 | met, extracted core |
 | Least phase margin of any feedback loop in the bias network | at least 45 | 63.413 | deg | fast_cold | 63.413 | 67.289 | met, extracted core |
 | Time from both rails up to core current within 5% of its final value, either rail first | at most 10 | 3.549 | us | slow_hot | 1.9532 | 3.549 | met, extracted core |
-| Model IMD3 against the transistors at -20 dBm per tone, typical | at most 2 | 0.13008 | dB | tt | 0.13008 | 0.13008 | met, extracted core |
-| OIP3 from the model, typical | at least 12 | 15.809 | dBm | tt | 15.809 | 15.809 | met, extracted core (stretch) |
+| Model IMD3 against the transistors at -20 dBm per tone, typical | at most 2 | 0.16944 | dB | tt | 0.16944 | 0.16944 | met, extracted core |
+| OIP3 from the model, typical | at least 12 | 15.789 | dBm | tt | 15.789 | 15.789 | met, extracted core (stretch) |
 | Self-checking logic bench around the model, failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Reset test in Icarus, outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup slack of the routed logic, slow and fast corners, 5% derate | at least 0 | 4.05 | ns | tt | 4.05 | 4.05 | met |
@@ -47,17 +47,17 @@ Figures of the sign-off run `signoff run signoff/motlane.toml` made by `.ci/run`
 | Violations left after detailed routing of the logic | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Margin of the trimmed replica current to half an LSB plus the comparator's 0.5% of target, each corner and mismatch sample | at least 0 | 0.1846 | LSB | fast_hot sample 2 | 0.1846 | 0.8433 | met, extracted core |
 | Current into the vcc pin with vbias up and vcc at 0 V, settled, either way of reaching that state, signed | at least -10, at most 10 | -0.00054031 | uA | tt | -0.00054031 | -2.8701e-05 | met, extracted core |
-| Peak core current above its normal value while the rails come up, either rail first and after vcc returns | at most 5 | 1.0745e-06 | % | slow_cold | 0 | 1.0745e-06 | met, extracted core |
+| Peak core current above its normal value while the rails come up, either rail first and after vcc returns | at most 5 | 6.2679e-06 | % | fast_cold | 0 | 6.2679e-06 | met, extracted core |
 | Frequency of peak \|S21\|, typical | at least 4.8, at most 5.2 | 4.95 | GHz | tt | 4.95 | 4.95 | met, extracted core |
 | Rollett K, least value from 0.5 to 20 GHz with every coil at Q = 15 at each frequency (above 1) | at least 1 | 1.4447 |  | fast_cold | 1.4447 | 1.9705 | met, extracted core |
 | Rollett \|Delta\|, greatest value from 0.5 to 20 GHz with every coil at Q = 15 at each frequency (below 1) | at most 1 | 0.86081 |  | fast_cold | 0.7282 | 0.86081 | met, extracted core |
 | Transducer gain at 5.0 GHz, design target | at least 10 | 10.31 | dB | slow_hot | 10.31 | 13.041 | met, extracted core |
-| Peak collector-emitter voltage of any HBT at P1dB drive, design target | at most 1.5 | 1.4193 | V | fast_cold | 1.105 | 1.4193 | met, extracted core |
-| Output P1dB into 50 ohm at 5.0 GHz, design target | at least 3 | 3.5909 | dBm | slow_hot | 3.5909 | 5.7571 | met, extracted core |
-| IMD3, tones at 4.95 and 5.05 GHz, -20 dBm available each, design target | at most -42 | -47.073 | dBc | slow_cold | -48.553 | -47.073 | met, extracted core |
+| Peak collector-emitter voltage of any HBT at P1dB drive, design target | at most 1.5 | 1.4187 | V | fast_cold | 1.1047 | 1.4187 | met, extracted core |
+| Output P1dB into 50 ohm at 5.0 GHz, design target | at least 3 | 3.5784 | dBm | slow_hot | 3.5784 | 5.7229 | met, extracted core |
+| IMD3, tones at 4.95 and 5.05 GHz, -20 dBm available each, design target | at most -42 | -47.063 | dBc | slow_cold | -48.53 | -47.063 | met, extracted core |
 | Total quiescent supply power, both rails, typical, design target | at most 33 | 30.936 | mW | tt | 30.936 | 30.936 | met, extracted core |
-| Largest change of the core current and the slow bias nodes between the two last windows at P1dB drive | at most 0.1 | 0.03894 | % | fast_hot | 0.018881 | 0.03894 | met, extracted core |
-| Largest change of the core current and the slow bias nodes between the two 20 ns windows of the two-tone run | at most 0.1 | 0.020572 | % | fast_cold | 0.002037 | 0.020572 | met, extracted core |
+| Largest change of the core current and the slow bias nodes between the two last windows at P1dB drive | at most 0.1 | 0.03888 | % | fast_hot | 0.018876 | 0.03888 | met, extracted core |
+| Largest change of the core current and the slow bias nodes between the two 20 ns windows of the two-tone run | at most 0.1 | 0.020577 | % | fast_cold | 0.002014 | 0.020577 | met, extracted core |
 
 The rows after the flow's are the project's own: the trim's rounding margin, the vcc pin with vcc off, the overshoot when the rails come up, the peak of \|S21\| at tt, K and \|Delta\| with coils of Q = 15 at every frequency, the design targets over the specification (gain, peak Vce, P1dB, IMD3 and power), and the settling of the two large-signal benches. signoff/hbt_core.toml, the drawn core's own sign-off (DRC, LVS, extraction, the array's collector-base capacitance and the extracted capacitance from col and from base to ground), ended in SIGNOFF PASS in the same run. The four planted faults (the follower's tail width, the feedback resistor's length, a strap over a ballast in the layout, and the polarity of the range check in trim_sar) were each caught. signoff/pending, which CI prints, holds one listed miss, the flags of the search at iref 62.5 uA in tests/test_trim.py (see Trim).
 
