@@ -512,7 +512,7 @@ Changes for speed
    Measured and not taken: a 3 ps step in the two-tone run moved IMD3 by 0.21 dB, and a 3 or 4 ps step in the compression bench moved P1dB by 0.11 or 0.20 dB; reltol 1e-3 in the two-tone run saved 7% and moved IMD3 by 0.14 dB; KLU in the project's spice options lost the dac sweep; gminsteps, gminfactor and node sets for the operating points (runs/op_alternatives.txt, ``make op-alternatives``). The trapezoidal method was not measured: the runs meant to measure it set it in the control section, which the first reset discards, so they integrated with gear at the larger step.
 
 Ratio against 87cf0be
-   ``make speed-ratio`` runs trim, compression, driver and dac at tt without mismatch in a tree of commit 87cf0be and in this one, one after the other on one core (record runs/speed_ratio.txt): @RATIO@
+   ``make speed-ratio`` runs trim, compression, driver and dac at tt without mismatch in a tree of commit 87cf0be and in this one, one after the other on one core (record runs/speed_ratio.txt): trim 32.6 s against 70.2 s, compression 324.8 s against 409.0 s, driver 250.6 s against 336.8 s and dac 10.7 s against 30.9 s, 618.7 s against 846.9 s in all, a ratio of 0.731. The same target, run at commit 3b4ee88 while other runs shared the machine, gave 0.744. The four benches at tt gain less than the sign-off run as a whole (0.63) because compression and driver, which gain least (0.79 and 0.74), make nine tenths of their sum, while in the sign-off run the 40 trim runs, which gain most (0.48), weigh as much as the five compression runs.
 
 Every figure against 87cf0be
    ``python3 -m motlane.side_by_side`` sets every figure that a run folder printed beside the same figure of the other run, with the tolerance of Tolerances for changes made for speed below. The tables of both configurations, the clean-clone run of 89457b3 against the run of 87cf0be, are doc/side_by_side_motlane.md and doc/side_by_side_hbt_core.md, made by that command. All 692 figures of motlane.toml (six of each of the 40 trim and 40 dac runs, and every figure of sparam, driver, compression, model, start-up, loops, power, logic and flow) and all 12 of hbt_core.toml are within their tolerances, and none is missing on either side; the model bench's CPU figure is listed and not compared. The closest to their tolerances are compression's PAE (0.059 point at fast_cold, 0.59 of its tolerance), the model's IMD3 error (0.039 dB at tt, 0.39), compression's P1dB (0.034 dB at fast_cold, 0.34) and the driver's IMD3 (0.031 dB at tt, 0.31). Every trim and dac figure, and every code, is within 1% of its tolerance.
@@ -521,7 +521,7 @@ Order of the runs
    ``signoff run`` starts the runs in the order of the rows of the configuration, the locked rows first, and the configuration has no key that orders them. The sparam runs start first, then the driver and compression runs, which are the longest, so they do start early; the model bench, one run of about 4 minutes, starts after the trim, dac, power, loops and start-up runs and ends last.
 
 What holds the rest
-   Half the CPU of 87cf0be is not reached: the clean-clone run takes 0.63 of it, and the four heaviest benches at tt @RATIO_SHORT@. The whole ``.ci/run`` took 17.6 minutes, over the 16 minutes aimed at. What holds the rest is the RF transients. The compression, driver and model benches spend most of their time in time points of 2 ps (57,629, 31,757 and 47,570 at tt), at 2.9 Newton iterations a point, each with device load taking about two thirds of it. A 3 ps step moved IMD3 by 0.21 dB and P1dB by 0.11 dB, over their tolerances, and KLU, which factors these matrices faster, loses the compression deck's operating points. The compression rerun at P1dB drive runs 50 ns so that its two last windows agree to 0.1% (row compression_settled), which is 43% of the bench's time points. The dac sweep still falls back to gmin stepping at some points, corner by corner and sample by sample (1 to 22 of its 133 points in runs/op_alternatives.txt), so its runs took 4 to 100 s in the clean-clone run, 25 s on average against 41 s. Every operating point of the core still needs gmin stepping, about 600 Newton iterations. Direct Newton sends the HBTs' temperature limiting to NaN: the 20 shorted dummies are one source, and with them marked off it still fails; with them off and node sets on the comparator's inner nodes (d1, o1, o2, tail, nor_x and en_b, which its switched-off tail and mirror leave high-impedance in mission mode) and on the reference and sense inputs (current sources into diodes), direct Newton converged in 35 iterations at tt and 60 at fast_cold, with no NaN, while at slow_cold, slow_hot and fast_hot the values of tt were too far off and gmin stepping followed (runs/op_alternatives.txt). Node sets that follow the corner and the mismatch sample would need values that only a converged operating point gives. Of the wall time, the compression runs (5.6 minutes each with eight runs at once) and the model bench, which starts after the trim, dac and start-up runs in the order of the rows and ends last, hold the tail.
+   Half the CPU of 87cf0be is not reached: the clean-clone run takes 0.63 of it, and the four heaviest benches at tt take 0.731 of their CPU (runs/speed_ratio.txt). The whole ``.ci/run`` took 17.6 minutes, over the 16 minutes aimed at. What holds the rest is the RF transients. The compression, driver and model benches spend most of their time in time points of 2 ps (57,629, 31,757 and 47,570 at tt), at 2.9 Newton iterations a point, each with device load taking about two thirds of it. A 3 ps step moved IMD3 by 0.21 dB and P1dB by 0.11 dB, over their tolerances, and KLU, which factors these matrices faster, loses the compression deck's operating points. The compression rerun at P1dB drive runs 50 ns so that its two last windows agree to 0.1% (row compression_settled), which is 43% of the bench's time points. The dac sweep still falls back to gmin stepping at some points, corner by corner and sample by sample (1 to 22 of its 133 points in runs/op_alternatives.txt), so its runs took 4 to 100 s in the clean-clone run, 25 s on average against 41 s. Every operating point of the core still needs gmin stepping, about 600 Newton iterations. Direct Newton sends the HBTs' temperature limiting to NaN: the 20 shorted dummies are one source, and with them marked off it still fails; with them off and node sets on the comparator's inner nodes (d1, o1, o2, tail, nor_x and en_b, which its switched-off tail and mirror leave high-impedance in mission mode) and on the reference and sense inputs (current sources into diodes), direct Newton converged in 35 iterations at tt and 60 at fast_cold, with no NaN, while at slow_cold, slow_hot and fast_hot the values of tt were too far off and gmin stepping followed (runs/op_alternatives.txt). Node sets that follow the corner and the mismatch sample would need values that only a converged operating point gives. Of the wall time, the compression runs (5.6 minutes each with eight runs at once) and the model bench, which starts after the trim, dac and start-up runs in the order of the rows and ends last, hold the tail.
 
 Earlier runs
    The sign-off run of the clean clone of commit 364a12d took 25.4 minutes of wall time and 152.8 CPU-minutes in ``.ci/run`` (trim 40 runs of 57 s, compression 5 of 7.3 min, driver 5 of 5.3 min, dac 40 of 40 s). The clean-clone run of commit b93f8de, before the trim search moved to a 2 ns step and otherwise the same design, took 30.6 minutes and 187.7 CPU-minutes, over both limits, with the trim bench at 80 s a run and every other transistor-level bench 20 to 40% slower than in the run of commit 2d97034. The replica resistors built of units put 128 more kit resistors and about 940 more wiring capacitors into the extracted core, which every transistor-level bench simulates. The trim search at a 2 ns step read the same code and currents to four places (slow_cold and fast_hot, ``signoff sim signoff/motlane.toml trim --samples 0``) from two thirds of the time points, and every figure of the run of 364a12d equals that of b93f8de. The two runs also differed by about 15% in the benches that did not change, compression and driver, so the time of a run varies by that much here.
