@@ -18,6 +18,7 @@ import sys
 from pathlib import Path
 
 from .command_line import operand
+from .profile import statistics
 
 CORNERS = ("tt", "slow_cold", "slow_hot", "fast_cold", "fast_hot")
 HELD = ["xdut.xcmp.d1", "xdut.xcmp.o1", "xdut.xcmp.o2", "xdut.xcmp.tail", "xdut.xcmp.nor_x", "xdut.xcmp.en_b",
@@ -53,14 +54,21 @@ def ngspice(folder, name, text, timeout=600):
     return output
 
 
+def newton(output):
+    """Newton iterations and gmin-stepping runs of a log that holds one rusage block, else None."""
+    found = statistics(output)
+    if found["blocks"] != 1:
+        return None
+    return f"iterations={int(found['iterations'])}, gmin_stepping={found['gmin_ops']}"
+
+
 def summary(output):
-    iterations = re.findall(r"^Total iterations\s*=\s*(\d+)", output, re.MULTILINE)
-    if len(iterations) != 1:
+    counts = newton(output)
+    if counts is None:
         raise AlternativeError("no single count of Newton iterations in the log")
     core = re.findall(r"^core_ma\s*=\s*([-+0-9.eE]+)", output, re.MULTILINE)
-    gmin = output.count("Dynamic gmin stepping completed")
     failed = "could not be simulated" in output or "no convergence" in output.lower() or not core
-    words = [f"iterations={iterations[0]}", f"gmin_stepping={gmin}"]
+    words = [counts]
     words.append("failed" if failed else f"core_ma={float(core[0]):.5f}")
     if "received NaN" in output:
         words.append("NaN in temperature limiting")
@@ -128,14 +136,14 @@ def run_corner(out, corner, nodesets):
         if solver:
             deck = deck.replace(".control", f".options {solver}\n.control", 1)
         output = ngspice(runs, f"sweep_{step}{solver}", deck)
-        iterations = re.findall(r"^Total iterations\s*=\s*(\d+)", output, re.MULTILINE)
+        counts = newton(output)
         lsb = re.findall(r"^lsb_pct\s*=\s*([-+0-9.eE]+)", output, re.MULTILINE)
         pretrim = re.findall(r"^pretrim_error_pct\s*=\s*([-+0-9.eE]+)", output, re.MULTILINE)
         label = f"{corner} code sweep, step {step}" + (f", {solver.upper()}" if solver else "")
-        if len(iterations) != 1:
+        if counts is None:
             lines.append(f"{label}: failed, no count of Newton iterations")
             continue
-        words = [f"iterations={iterations[0]}", f"gmin_stepping={output.count('Dynamic gmin stepping completed')}"]
+        words = [counts]
         if step != "0.25":
             words.append("figures not read, since the deck reads every fourth point")
         elif lsb and pretrim:

@@ -115,7 +115,7 @@ def compare(before, after):
         elif kind == "rel":
             verdict = "within" if abs(difference) <= bound * abs(old) else "outside"
         else:
-            # a rounding margin of the printed digits is allowed on top of the bound
+            # 1e-9 of the bound absorbs the binary rounding of a difference that equals it in decimal
             verdict = "within" if abs(difference) <= bound * (1 + 1e-9) else "outside"
         rows.append((bench, where, name, old, new, difference, bound, kind, verdict))
     return rows
