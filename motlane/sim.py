@@ -65,29 +65,33 @@ def parse(output):
     return values
 
 
-def project_spice(folder):
+LOGIC = ("trim_sar.vvp", "trim_pair.vvp")
+
+
+def project_spice(folder, top="motlane.spice"):
     """Copies of spice/*.spice and of the compiled logic in folder, returning the path of the top level."""
     folder = Path(folder)
     target = folder / "spice"
     target.mkdir(parents=True, exist_ok=True)
     for source in sorted((ROOT / "spice").glob("*.spice")):
         (target / source.name).write_text(source.read_text())
-    logic = ROOT / "build" / "rtl" / "trim_sar.vvp"
-    if not logic.is_file():
-        raise SimulationError(f"{logic}: missing, run make rtl")
-    shutil.copyfile(logic, folder / logic.name)
-    top = target / "motlane.spice"
-    if not top.is_file():
-        raise SimulationError(f"{ROOT / 'spice' / 'motlane.spice'}: missing")
-    return top
+    for name in LOGIC:
+        logic = ROOT / "build" / "rtl" / name
+        if not logic.is_file():
+            raise SimulationError(f"{logic}: missing, run make rtl")
+        shutil.copyfile(logic, folder / logic.name)
+    path = target / top
+    if not path.is_file():
+        raise SimulationError(f"{ROOT / 'spice' / top}: missing")
+    return path
 
 
-def bench_head(title, folder):
-    """Title, the sign-off header and cells, then the driver, for a deck of a command bench."""
+def bench_head(title, folder, top="motlane.spice"):
+    """Title, the sign-off header and cells, then the top level, for a deck of a command bench."""
     missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST") if not os.environ.get(name)]
     if missing:
         raise SimulationError(f"{' and '.join(missing)} not set; run the bench through signoff")
-    driver = project_spice(folder)
+    driver = project_spice(folder, top)
     return "\n".join([
         title,
         f".include {os.environ['SIGNOFF_HEADER']}",

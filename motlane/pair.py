@@ -1,0 +1,231 @@
+"""Pair bench: both channels searched by trim_pair in test mode, then settled in mission mode with the stored codes."""
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+from motlane import sim, trim
+
+CLOCK_US = trim.CLOCK_US
+FIRST_EDGE_US = trim.FIRST_EDGE_US
+START_US = trim.START_US
+# A takes five decisions and perhaps an edge check, B starts two edges after A's done and takes as many
+SEARCH_CLOCKS = 16
+SETTLE_US = 3.0
+WINDOW_US = 0.02
+# the core current must not move more than this between the mission run's two last windows
+SETTLED_PCT = 0.1
+CHANNELS = ("a", "b")
+CORE = "i(v.xdut.xanalog.x{channel}.vsupply)"
+OP_SEARCH = sim.ROOT / "benches" / "pair_sparam.sp"
+
+
+class PairError(Exception):
+    pass
+
+
+def rails():
+    """Bond wires to both rails, and each channel ground on its own downbond, joined on chip by the grid."""
+    return [
+        "* rails through bond wires",
+        "vvcc vcc_pin 0 {vdd}",
+        "lvcc vcc_pin vcc_wire 1n",
+        "rvcc vcc_wire vcc 0.2",
+        "vvbias vbias_pin 0 {vbias}",
+        "lvbias vbias_pin vbias_wire 1n",
+        "rvbias vbias_wire vbias 0.2",
+        "",
+        "* channel grounds",
+        "lgnda gnd_a gnd_a_wire 20p",
+        "rgnda gnd_a_wire 0 10m",
+        "lgndb gnd_b gnd_b_wire 20p",
+        "rgndb gnd_b_wire 0 10m",
+        "rgrid gnd_a grid 0.1",
+        "lgrid grid gnd_b 0.3n",
+        "",
+    ]
+
+
+def dut_lines():
+    pins = [f"co{channel}{bit}" for channel in CHANNELS for bit in range(5)] + ["done", "oor_a", "oor_b"]
+    lines = [
+        "xdut rf_in_a rf_out_a rf_in_b rf_out_b vcc vbias gnd_a gnd_b 0 iref test_en clk rst_n load",
+        "+ cia0 cia1 cia2 cia3 cia4 cib0 cib1 cib2 cib3 cib4",
+        "+ coa0 coa1 coa2 coa3 coa4 cob0 cob1 cob2 cob3 cob4 done oor_a oor_b motlane_pair",
+    ]
+    return lines + [f"c{pin} {pin} 0 0.5p" for pin in pins]
+
+
+def ports():
+    return [f"r{name} {name} 0 50" for name in ("rf_in_a", "rf_out_a", "rf_in_b", "rf_out_b")]
+
+
+def search_stop_us():
+    return START_US + SEARCH_CLOCKS * CLOCK_US
+
+
+def search_deck(folder):
+    stop = search_stop_us()
+    edge = "2n"
+    lines = rails() + [
+        "* tester, the clock running through reset",
+        f"vclk clk_src 0 pulse(0 {{vdd}} {FIRST_EDGE_US:g}u {edge} {edge} {0.5 * CLOCK_US - 0.002:g}u {CLOCK_US:g}u)",
+        "rclk clk_src clk 50",
+        f"vrst rst_src 0 pwl(0 0 {FIRST_EDGE_US + 0.25:g}u 0 {FIRST_EDGE_US + 0.252:g}u {{vdd}})",
+        "rrst rst_src rst_n 50",
+        f"vtest test_src 0 pwl(0 0 {START_US - 0.55:g}u 0 {START_US - 0.548:g}u {{vdd}})",
+        "rtest test_src test_en 50",
+        "vload load_src 0 0",
+        "rload load_src load 50",
+    ]
+    lines += [f"rci{channel}{bit} ci{channel}{bit} 0 50" for channel in CHANNELS for bit in range(5)]
+    lines += ["iiref 0 iref 50u", "riref iref 0 1e9", "ciref iref 0 10p", ""] + ports() + [""] + dut_lines()
+    pins = [f"co{channel}{bit}" for channel in CHANNELS for bit in range(5)] + ["done", "oor_a", "oor_b"]
+    start, end = stop - 0.3, stop - 0.05
+    measures = [f"meas tran search_{pin} avg v({pin}) from={start:g}u to={end:g}u" for pin in pins]
+    measures.append(f"meas tran search_vcc avg v(vcc) from={start:g}u to={end:g}u")
+    return "".join([
+        sim.bench_head("* motlane pair search", folder, "motlane_pair.spice"),
+        "\n".join(lines) + "\n",
+        ".control\n",
+        "set num_threads=1\n",
+        f"save v(vcc) {' '.join(f'v({pin})' for pin in pins)}\n",
+        # the trim bench's 10 ns limit between clock edges, for two searches
+        f"tran 2n {stop:g}u 0 10n\n",
+        "\n".join(measures) + "\n",
+        "let timepoints = length(time)\n",
+        "echo timepoints: $&timepoints\n",
+        ".endc\n.end\n",
+    ])
+
+
+def mission_deck(folder, codes):
+    """load held high, so each code_in reaches its DAC at once and clk may stay stopped."""
+    lines = rails() + [
+        "* tester, clk stopped low",
+        "vclk clk_src 0 0",
+        "rclk clk_src clk 50",
+        "vrst rst_src 0 pwl(0 0 0.1n 0 0.2n {vdd})",
+        "rrst rst_src rst_n 50",
+        "vtest test_src 0 0",
+        "rtest test_src test_en 50",
+        "vload load_src 0 {vdd}",
+        "rload load_src load 50",
+    ]
+    for channel in CHANNELS:
+        for bit in range(5):
+            level = "{vdd}" if codes[channel] >> bit & 1 else "0"
+            lines += [f"vci{channel}{bit} ci{channel}{bit}_src 0 {level}", f"rci{channel}{bit} ci{channel}{bit}_src ci{channel}{bit} 50"]
+    lines += ["iiref 0 iref 50u", "riref iref 0 1e9", "ciref iref 0 10p", ""] + ports() + [""] + dut_lines()
+    stop = SETTLE_US
+    windows = {"early": (stop - 1.0 - WINDOW_US, stop - 1.0), "late": (stop - WINDOW_US, stop)}
+    measures = []
+    for window, (start, end) in windows.items():
+        for channel in CHANNELS:
+            measures.append(f"meas tran {window}_core_{channel} avg {CORE.format(channel=channel)} from={start:.3f}u to={end:.3f}u")
+    start, end = windows["late"]
+    measures += [
+        f"meas tran late_icc avg i(vvcc) from={start:.3f}u to={end:.3f}u",
+        f"meas tran late_ibias avg i(vvbias) from={start:.3f}u to={end:.3f}u",
+        f"meas tran late_vcc avg v(vcc_pin) from={start:.3f}u to={end:.3f}u",
+        f"meas tran late_vbias avg v(vbias_pin) from={start:.3f}u to={end:.3f}u",
+    ]
+    cores = " ".join(CORE.format(channel=channel) for channel in CHANNELS)
+    return "".join([
+        sim.bench_head("* motlane pair mission settle", folder, "motlane_pair.spice"),
+        "\n".join(lines) + "\n",
+        ".control\n",
+        "set num_threads=1\n",
+        f"save i(vvcc) i(vvbias) v(vcc_pin) v(vbias_pin) {cores}\n",
+        f"tran 1n {stop:g}u 0 5n\n",
+        "\n".join(measures) + "\n",
+        "let timepoints = length(time)\n",
+        "echo timepoints: $&timepoints\n",
+        ".endc\n.end\n",
+    ])
+
+
+def op_search_deck(folder):
+    """The tracking bench's deck with the sign-off header, which searches both channels as operating points."""
+    text = OP_SEARCH.read_text()
+    title, body = text.split("\n", 1)
+    if "../spice/pair_core.spice" not in body:
+        raise PairError(f"{OP_SEARCH} no longer includes ../spice/pair_core.spice")
+    body = body.replace(".include ../spice/pair_core.spice", "")
+    return sim.bench_head("* " + title, folder, "pair_core.spice") + body
+
+
+def reading(values, name):
+    if name not in values or not math.isfinite(values[name]):
+        raise PairError(f"no reading of {name}")
+    return values[name]
+
+
+def level(values, pin, vcc):
+    value = reading(values, f"search_{pin}") / vcc
+    if 0.1 < value < 0.9:
+        raise PairError(f"{pin} sits at {value * vcc:.3f} V, neither low nor high")
+    return int(value >= 0.9)
+
+
+def run(folder):
+    folder = Path(folder)
+    search = sim.parse(sim.run(search_deck(folder), folder, "search"))
+    vcc = reading(search, "search_vcc")
+    if not 0.9 < vcc < 1.5:
+        raise PairError(f"vcc reads {vcc:.4g} V")
+    codes = {channel: sum(level(search, f"co{channel}{bit}", vcc) << bit for bit in range(5)) for channel in CHANNELS}
+    figures = {
+        "code_a": codes["a"],
+        "code_b": codes["b"],
+        "done": level(search, "done", vcc),
+        "out_of_range_a": level(search, "oor_a", vcc),
+        "out_of_range_b": level(search, "oor_b", vcc),
+    }
+
+    mission = sim.parse(sim.run(mission_deck(folder, codes), folder, "mission"))
+    target_ma = trim.core_target_ma(trim.IREF_UA)
+    drift = 0.0
+    for channel in CHANNELS:
+        early = reading(mission, f"early_core_{channel}") * 1e3
+        late = reading(mission, f"late_core_{channel}") * 1e3
+        if not 0.25 * target_ma < late < 4 * target_ma:
+            raise PairError(f"channel {channel} core current reads {late:.4g} mA")
+        drift = max(drift, 100 * abs(late - early) / late)
+        figures[f"core_error_{channel}_pct"] = 100 * (late / target_ma - 1)
+    if drift > SETTLED_PCT:
+        raise PairError(f"core current still moved {drift:.3f}% over the last microsecond of the mission run")
+    figures["settle_drift_pct"] = drift
+    power = -(reading(mission, "late_icc") * reading(mission, "late_vcc")
+              + reading(mission, "late_ibias") * reading(mission, "late_vbias"))
+    figures["power_mw"] = power * 1e3
+
+    found = sim.parse(sim.run(op_search_deck(folder), folder, "op_search"))
+    op_codes = {channel: int(round(reading(found, f"code_{channel}"))) for channel in CHANNELS}
+    figures["op_code_a"] = op_codes["a"]
+    figures["op_code_b"] = op_codes["b"]
+    figures["codes_agree"] = int(op_codes == codes)
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        description=__doc__.splitlines()[0],
+        epilog="signoff runs the bench and sets $SIGNOFF_HEADER and $SIGNOFF_NETLIST. The run folder is "
+               "$SIGNOFF_DIR, or build/pair if it is not set.")
+    parser.parse_args(argv)
+    folder = Path(os.environ.get("SIGNOFF_DIR", "build/pair"))
+    try:
+        figures = run(folder)
+    except (PairError, trim.TrimError, sim.SimulationError) as error:
+        print(f"pair failed: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
