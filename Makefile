@@ -17,9 +17,13 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	cd xschem && xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory' -o $(CURDIR)/build/xschem -N $*.spice $*.sch >/dev/null
 	@test -s $@
 
-rtl: build/rtl/trim_sar.vvp
+rtl: build/rtl/trim_sar.vvp build/rtl/trim_pair.vvp
 
 build/rtl/trim_sar.vvp: rtl/trim_sar.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
+build/rtl/trim_pair.vvp: rtl/trim_pair.sv rtl/trim_sar.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
 
