@@ -6,7 +6,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists rtl layout kit-rules driver test clean long-window mismatch-driver crossings logic-bench flow touchstone model-sweeps model-window model-plots fault-model return-inductance ground-drop ft cap-sensitivity speed-ratio speed-ratio-summary profile op-alternatives
+.PHONY: all netlists rtl layout kit-rules driver test clean long-window mismatch-driver crossings logic-bench logic-bench-pair flow touchstone model-sweeps model-window model-plots fault-model return-inductance ground-drop ft cap-sensitivity speed-ratio speed-ratio-summary profile op-alternatives
 
 all: netlists rtl layout
 
@@ -37,12 +37,27 @@ build/logic/trim_sar_reset_tb.vvp: $(LOGIC)/trim_sar_reset_tb.sv rtl/trim_sar.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
 
+build/logic/trim_pair_tb.vvp: $(LOGIC)/trim_pair_tb.sv $(LOGIC)/trim_analog.sv rtl/trim_pair.sv rtl/trim_sar.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
+build/logic/trim_pair_reset_tb.vvp: $(LOGIC)/trim_pair_reset_tb.sv rtl/trim_pair.sv rtl/trim_sar.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
 # a bench that stops before its figure line fails, as does any vvp error
 logic-bench: build/logic/trim_sar_tb.vvp build/logic/trim_sar_reset_tb.vvp
 	vvp -n build/logic/trim_sar_tb.vvp >build/logic/trim_sar_tb.log; status=$$?; cat build/logic/trim_sar_tb.log; test $$status -eq 0
 	grep -q '^failures = [0-9][0-9]*$$' build/logic/trim_sar_tb.log
 	vvp -n build/logic/trim_sar_reset_tb.vvp >build/logic/trim_sar_reset_tb.log; status=$$?; cat build/logic/trim_sar_reset_tb.log; test $$status -eq 0
 	grep -q '^unknown_outputs = [0-9][0-9]*$$' build/logic/trim_sar_reset_tb.log
+
+logic-bench-pair: build/logic/trim_pair_tb.vvp build/logic/trim_pair_reset_tb.vvp
+	vvp -n build/logic/trim_pair_tb.vvp >build/logic/trim_pair_tb.log; status=$$?; cat build/logic/trim_pair_tb.log; test $$status -eq 0
+	grep -q '^failures = [0-9][0-9]*$$' build/logic/trim_pair_tb.log
+	grep -q '^checks = [0-9][0-9]*$$' build/logic/trim_pair_tb.log
+	vvp -n build/logic/trim_pair_reset_tb.vvp >build/logic/trim_pair_reset_tb.log; status=$$?; cat build/logic/trim_pair_reset_tb.log; test $$status -eq 0
+	grep -q '^unknown_outputs = [0-9][0-9]*$$' build/logic/trim_pair_reset_tb.log
 
 # OpenROAD flow on trim_sar, work in build/flow
 flow:
