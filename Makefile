@@ -59,9 +59,10 @@ logic-bench-pair: build/logic/trim_pair_tb.vvp build/logic/trim_pair_reset_tb.vv
 	vvp -n build/logic/trim_pair_reset_tb.vvp >build/logic/trim_pair_reset_tb.log; status=$$?; cat build/logic/trim_pair_reset_tb.log; test $$status -eq 0
 	grep -q '^unknown_outputs = [0-9][0-9]*$$' build/logic/trim_pair_reset_tb.log
 
-# OpenROAD flow on trim_sar, work in build/flow
+# OpenROAD flow on both logic tops, one after the other, each in its own folder under build/flow
 flow:
-	$(PYTHON) flow/flow.py
+	$(PYTHON) flow/flow.py --top trim_sar
+	$(PYTHON) flow/flow.py --top trim_pair
 
 KIT_KLAYOUT := $(PDK_ROOT)/$(PDK)/libs.tech/klayout
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc

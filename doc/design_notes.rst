@@ -612,7 +612,7 @@ Comparator model without delay
 Logic flow
 ----------
 
-trim_sar goes through the kit's stock OpenROAD flow (OpenROAD-flow-scripts, platform ihp-sg13g2) by flow/flow.py, which is the flow bench of signoff/motlane.toml and ``make flow``. The flow runs from synthesis through detailed routing in build/flow, which is emptied first so that make reuses nothing. The routed block is then timed in one OpenROAD session for each Liberty corner (flow/timing.tcl), with wiring extracted by OpenRCX from the routes and the SDC of flow/constraint.sdc read as committed. The script prints the worst setup and hold slack over both corners and the detailed router's final violation count, and exits non-zero when a step fails or a figure, report or parasitic annotation is missing.
+trim_sar goes through the kit's stock OpenROAD flow (OpenROAD-flow-scripts, platform ihp-sg13g2) by flow/flow.py, which is the flow bench of signoff/motlane.toml and ``make flow``. The flow runs from synthesis through detailed routing in build/flow/trim_sar, which is emptied first so that make reuses nothing. ``--top trim_pair`` routes the two-channel logic the same way in build/flow/trim_pair, with flow/config_pair.mk and flow/constraint_pair.sdc. The routed block is then timed in one OpenROAD session for each Liberty corner (flow/timing.tcl), with wiring extracted by OpenRCX from the routes and the SDC of flow/constraint.sdc read as committed. The script prints the worst setup and hold slack over both corners and the detailed router's final violation count, and exits non-zero when a step fails or a figure, report or parasitic annotation is missing.
 
 .. list-table::
    :header-rows: 1

@@ -12,12 +12,14 @@ ROOT = Path(__file__).resolve().parent.parent
 SOURCE = ROOT / "flow"
 FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
 PLATFORM = FLOW_HOME / "platforms" / "ihp-sg13g2"
-WORK = Path(os.environ.get("FLOW_WORK", ROOT / "build" / "flow"))
+WORK_BASE = Path(os.environ.get("FLOW_WORK", ROOT / "build" / "flow"))
 CORES = "2"
 
-RESULTS = WORK / "results" / "ihp-sg13g2" / "trim_sar" / "base"
-REPORTS = WORK / "reports" / "ihp-sg13g2" / "trim_sar" / "base"
-LOGS = WORK / "logs" / "ihp-sg13g2" / "trim_sar" / "base"
+# design configuration and constraints of each top
+TOPS = {
+    "trim_sar": ("config.mk", "constraint.sdc"),
+    "trim_pair": ("config_pair.mk", "constraint_pair.sdc"),
+}
 
 # The flow's extraction rules are nominal only. Wiring capacitance is scaled by the
 # spread of the kit's max and min rule sets, up at the slow corner and down at the fast.
@@ -48,17 +50,26 @@ def figure(text, pattern, what):
     return found[0]
 
 
-argparse.ArgumentParser(
-    description="OpenROAD flow on trim_sar, then its route violations and its setup and hold slack at the slow "
-                "and fast corners.",
-    epilog="The flow is read from $FLOW_HOME (default /opt/orfs/flow), and the work folder is $FLOW_WORK "
-           "(default build/flow), which every run empties first.").parse_args()
+parser = argparse.ArgumentParser(
+    description="OpenROAD flow on one logic top, then its route violations and its setup and hold slack at the "
+                "slow and fast corners.",
+    epilog="The flow is read from $FLOW_HOME (default /opt/orfs/flow). Each top works in its own folder under "
+           "$FLOW_WORK (default build/flow), for example build/flow/trim_pair, which every run of that top "
+           "empties first.")
+parser.add_argument("--top", choices=sorted(TOPS), default="trim_sar", help="design to route (default trim_sar)")
+top = parser.parse_args().top
+config, constraints = TOPS[top]
+
+WORK = WORK_BASE / top
+RESULTS = WORK / "results" / "ihp-sg13g2" / top / "base"
+REPORTS = WORK / "reports" / "ihp-sg13g2" / top / "base"
+LOGS = WORK / "logs" / "ihp-sg13g2" / top / "base"
 
 # every run starts from an empty work folder, so make reuses nothing
 shutil.rmtree(WORK, ignore_errors=True)
 WORK.mkdir(parents=True)
 
-run(["make", f"--file={FLOW_HOME}/Makefile", f"DESIGN_CONFIG={SOURCE}/config.mk",
+run(["make", f"--file={FLOW_HOME}/Makefile", f"DESIGN_CONFIG={SOURCE / config}",
      f"WORK_HOME={WORK}", f"NUM_CORES={CORES}", "route"], WORK / "make.log")
 
 # violations left by the detailed router
@@ -84,7 +95,7 @@ for corner, (library, scale) in CORNERS.items():
                TIMING_LIB=str(PLATFORM / "lib" / library),
                TIMING_CAP_SCALE=str(scale),
                TIMING_ODB=str(RESULTS / "5_route.odb"),
-               TIMING_SDC=str(SOURCE / "constraint.sdc"),
+               TIMING_SDC=str(SOURCE / constraints),
                TIMING_RCX_RULES=str(PLATFORM / "rcx_patterns.rules"),
                TIMING_OUT=str(WORK))
     text = run(["openroad", "-no_init", "-threads", CORES, "-exit", str(SOURCE / "timing.tcl")],

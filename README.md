@@ -75,7 +75,7 @@ The project needs the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), ngspi
 | `make crossings` | the shortest bench of every block at the crossings of the specification's ranges (signoff/records/crossings.toml), recorded in runs/crossings.txt |
 | `make logic-bench` | the self-checking Icarus testbench of trim_sar around a model of the analog, and the reset test (the logic bench) |
 | `make logic-bench-pair` | the same for trim_pair, the two-channel trim logic, with one model of the analog per channel |
-| `make flow` | the kit's stock OpenROAD flow on trim_sar through detailed routing in build/flow, timed at the slow and fast corners (the flow bench) |
+| `make flow` | the kit's stock OpenROAD flow through detailed routing on trim_sar (the flow bench) and then on trim_pair, each in its own folder under build/flow and timed at the slow and fast corners |
 | `make model-sweeps` | the model bench at each corner, then two-tone sweeps of the behavioural model from -50 to -5 dBm per tone, recorded in runs/model_sweep_CORNER.txt |
 | `make model-window` | the model bench's two-tone window against a second window after it, recorded in runs/model_window_tt.txt |
 | `make model-plots` | the datasheet's IMD3, OIP3 and noise-figure plots from the sweep records |
@@ -145,7 +145,7 @@ The trim bench also prints the replica current's distance from its target (25 x 
 | spice | the driver above the leaf cells, the RF path, the trim logic's co-simulation wrapper, and the loops bench's opened copy (generated) |
 | rtl | trim_sar, and trim_pair of the second channel |
 | benches | ngspice decks, one a bench, and the logic testbenches in benches/logic |
-| flow | OpenROAD configuration, constraints and script for trim_sar |
+| flow | OpenROAD configurations, constraints and script for trim_sar and trim_pair |
 | motlane | Python package: measurements, trim procedure, driver bench, behavioural model and its bench, kit-rule script, Touchstone writer, plots |
 | tests | pytest tests, with cases/, fixtures/ and faults/ (planted faults as patches) |
 | layout | the Magic script of hbt_core and the KLayout scripts that write its kit cells and its picture |
