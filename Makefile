@@ -6,7 +6,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists rtl layout kit-rules driver test clean long-window mismatch-driver crossings logic-bench logic-bench-pair flow touchstone model-sweeps model-window model-plots fault-model return-inductance ground-drop ft cap-sensitivity speed-ratio speed-ratio-summary profile op-alternatives
+.PHONY: all netlists rtl layout kit-rules driver test clean long-window mismatch-driver crossings logic-bench logic-bench-pair flow touchstone model-sweeps model-window model-plots fault-model return-inductance ground-drop ft cap-sensitivity speed-ratio speed-ratio-summary profile op-alternatives pair-corners
 
 all: netlists rtl layout
 
@@ -128,6 +128,16 @@ crossings: build/.deps all
 	  for bench in dac trim; do \
 	    signoff sim signoff/records/crossings.toml $$bench --corner $(CROSSINGS) --samples 2 -j $(JOBS) --out build/records/crossings 2>&1 \
 	    | grep -E "^($$bench|row)" ; done; } > runs/crossings.txt
+
+# the pair bench at all five corners, then two tones into both channels at once, failures too
+PAIR_CORNERS := tt,slow_cold,slow_hot,fast_cold,fast_hot
+
+pair-corners: build/.deps all
+	@mkdir -p runs
+	{ echo "Made by make pair-corners at commit $$(git rev-parse --short HEAD): signoff sim signoff/records/pair_corners.toml pair_tones --corner $(PAIR_CORNERS) -j $(JOBS)"; \
+	  signoff sim signoff/records/pair_corners.toml pair_tones --corner $(PAIR_CORNERS) -j $(JOBS) \
+	    --out build/records/pair_corners 2>&1 | grep -E '^(pair_tones|row)|failed|error' ; } > runs/pair_corners.txt; \
+	  cat runs/pair_corners.txt
 
 # the sparam bench at tt, slow_hot and fast_cold without the core's shared return inductance, with
 # the value that the RF path places and with twice that

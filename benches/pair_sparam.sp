@@ -63,7 +63,11 @@ vport4 rf_out_b 0 dc 0 ac 1 portnum 4 z0=50
 
 .control
 set num_threads=1
-option noopiter
+
+* Every operating point ends in gmin stepping, and reset drops the options of the
+* control section, so noopiter follows each reset: direct Newton first lost a point
+* at tt in one mismatch sample. A point that fails is tried once more with slower
+* gmin steps, and a second failure leaves the run without figures.
 
 * Each channel's search as trim_pair makes it, one operating point for both
 * channels per trial. The current through each channel's steering switch is its
@@ -87,15 +91,32 @@ let limit = 50u
 let corea = 0
 let coreb = 0
 let power = 0
+let good = 0
+let failed = 0
 while weight >= 1
   let trya = codea + weight
   let tryb = codeb + weight
   alterparam codea = $&trya
   alterparam codeb = $&tryb
   reset
+  option noopiter
   op
   let sensea = @n.xdut.xsel.xmsa.nsg13_hv_nmos[ids] + @n.xdut.xsel.xmpa.nsg13_hv_nmos[ids]
   let senseb = @n.xdut.xsel.xmsb.nsg13_hv_nmos[ids] + @n.xdut.xsel.xmpb.nsg13_hv_nmos[ids]
+  let good = (sensea > 0) & (senseb > 0)
+  if good = 0
+    destroy
+    reset
+    option noopiter
+    option gminfactor=3
+    op
+    let sensea = @n.xdut.xsel.xmsa.nsg13_hv_nmos[ids] + @n.xdut.xsel.xmpa.nsg13_hv_nmos[ids]
+    let senseb = @n.xdut.xsel.xmsb.nsg13_hv_nmos[ids] + @n.xdut.xsel.xmpb.nsg13_hv_nmos[ids]
+    let good = (sensea > 0) & (senseb > 0)
+    if good = 0
+      let failed = 1
+    end
+  end
   echo "trial $&trya $&tryb sense_ua $&sensea $&senseb"
   if weight = 16
     let scalea = i(v.xdut.xa.vsupply) / (20m * (0.80 + 0.0145 * 16))
@@ -133,9 +154,24 @@ if edgea | edgeb
     alterparam sideb = 1
   end
   reset
+  option noopiter
   op
   let sensea = @n.xdut.xsel.xmsa.nsg13_hv_nmos[ids] + @n.xdut.xsel.xmpa.nsg13_hv_nmos[ids]
   let senseb = @n.xdut.xsel.xmsb.nsg13_hv_nmos[ids] + @n.xdut.xsel.xmpb.nsg13_hv_nmos[ids]
+  let good = (sensea > 0) & (senseb > 0)
+  if good = 0
+    destroy
+    reset
+    option noopiter
+    option gminfactor=3
+    op
+    let sensea = @n.xdut.xsel.xmsa.nsg13_hv_nmos[ids] + @n.xdut.xsel.xmpa.nsg13_hv_nmos[ids]
+    let senseb = @n.xdut.xsel.xmsb.nsg13_hv_nmos[ids] + @n.xdut.xsel.xmpb.nsg13_hv_nmos[ids]
+    let good = (sensea > 0) & (senseb > 0)
+    if good = 0
+      let failed = 1
+    end
+  end
   let limit = @n.xdut.xcmp.xmdr.nsg13_hv_nmos[ids] + @n.xdut.xcmp.xmpr.nsg13_hv_nmos[ids]
   if codea = 0
     let oora = sensea > limit
@@ -161,9 +197,24 @@ alterparam test = 0
 alterparam ena = 0
 alterparam enb = 0
 reset
+option noopiter
 op
 let corea = i(v.xdut.xa.vsupply)
 let coreb = i(v.xdut.xb.vsupply)
+let good = (corea > 0) & (coreb > 0)
+if good = 0
+  destroy
+  reset
+  option noopiter
+  option gminfactor=3
+  op
+  let corea = i(v.xdut.xa.vsupply)
+  let coreb = i(v.xdut.xb.vsupply)
+end
+let good = (corea > 0) & (coreb > 0)
+if good = 0
+  let failed = 1
+end
 let power = -(i(vvcc) * v(vcc_pin) + i(vvbias) * v(vbias_pin))
 destroy
 sp lin 1 5e9 5e9
@@ -183,27 +234,31 @@ let errora = 100 * (corea / 20m - 1)
 let errorb = 100 * (coreb / 20m - 1)
 let spread = 100 * abs(scalea / scaleb - 1)
 let powermw = power * 1e3
-echo "code_a = $&codea"
-echo "code_b = $&codeb"
-echo "out_of_range_a = $&oora"
-echo "out_of_range_b = $&oorb"
-echo "scale_a = $&scalea"
-echo "scale_b = $&scaleb"
-echo "untrimmed_diff_pct = $&spread"
-echo "core_error_a_pct = $&errora"
-echo "core_error_b_pct = $&errorb"
-echo "power_mw = $&powermw"
-echo "gain_a_db = $&gaina"
-echo "gain_b_db = $&gainb"
-echo "phase_a_deg = $&phasea"
-echo "phase_b_deg = $&phaseb"
-echo "gain_diff_db = $&gaindiff"
-echo "phase_diff_deg = $&phasediff"
-echo "input_isolation_ab_db = $&inab"
-echo "input_isolation_ba_db = $&inba"
-echo "output_isolation_ab_db = $&outab"
-echo "output_isolation_ba_db = $&outba"
-echo "input_isolation_db = $&isoin"
-echo "output_isolation_db = $&isoout"
+if failed = 0
+  echo "code_a = $&codea"
+  echo "code_b = $&codeb"
+  echo "out_of_range_a = $&oora"
+  echo "out_of_range_b = $&oorb"
+  echo "scale_a = $&scalea"
+  echo "scale_b = $&scaleb"
+  echo "untrimmed_diff_pct = $&spread"
+  echo "core_error_a_pct = $&errora"
+  echo "core_error_b_pct = $&errorb"
+  echo "power_mw = $&powermw"
+  echo "gain_a_db = $&gaina"
+  echo "gain_b_db = $&gainb"
+  echo "phase_a_deg = $&phasea"
+  echo "phase_b_deg = $&phaseb"
+  echo "gain_diff_db = $&gaindiff"
+  echo "phase_diff_deg = $&phasediff"
+  echo "input_isolation_ab_db = $&inab"
+  echo "input_isolation_ba_db = $&inba"
+  echo "output_isolation_ab_db = $&outab"
+  echo "output_isolation_ba_db = $&outba"
+  echo "input_isolation_db = $&isoin"
+  echo "output_isolation_db = $&isoout"
+else
+  echo "an operating point failed twice, no figures"
+end
 .endc
 .end

@@ -92,7 +92,7 @@ def settle_deck(folder, code):
     ])
 
 
-def initial_conditions(raw):
+def initial_conditions(raw, held=HELD):
     """.ic lines for the inner nodes of the bias network, the core and the comparator at the end of the settle run.
 
     The slow states (compensation, reference, replica) are held this way. The base feed, the RF path, the
@@ -105,7 +105,7 @@ def initial_conditions(raw):
         node = name.lower()
         if node.startswith("v(") and node.endswith(")"):
             node = node[2:-1]
-        if not node.startswith(HELD) or "#" in node or node.endswith(".t"):
+        if not node.startswith(held) or "#" in node or node.endswith(".t"):
             continue
         lines.append(f".ic v({node})={values[-1]:.9g}")
     if not lines:

@@ -6,7 +6,8 @@ import os
 import sys
 from pathlib import Path
 
-from motlane import sim, trim
+from motlane import driver, measure, sim, trim
+from motlane.raw import read_raw
 
 CLOCK_US = trim.CLOCK_US
 FIRST_EDGE_US = trim.FIRST_EDGE_US
@@ -20,6 +21,9 @@ SETTLED_PCT = 0.1
 CHANNELS = ("a", "b")
 CORE = "i(v.xdut.xanalog.x{channel}.vsupply)"
 OP_SEARCH = sim.ROOT / "benches" / "pair_sparam.sp"
+# slow states held from the settle run into the two-tone run, as in the driver bench
+HELD = tuple(f"xdut.xanalog.{block}." for block in ("xa.xbias", "xa.xcore", "xa.xfeed", "xb.xbias", "xb.xcore",
+                                                    "xb.xfeed", "xref", "xcmp"))
 
 
 class PairError(Exception):
@@ -101,8 +105,11 @@ def search_deck(folder):
     ])
 
 
-def mission_deck(folder, codes):
-    """load held high, so each code_in reaches its DAC at once and clk may stay stopped."""
+def mission_deck(folder, codes, keep=False, tones=False, conditions=""):
+    """load held high, so each code_in reaches its DAC at once and clk may stay stopped.
+
+    keep writes every node of the run's last 20 ns for a two-tone run that starts from them, and tones
+    drives both channels' inputs with the driver bench's two tones."""
     lines = rails() + [
         "* tester, clk stopped low",
         "vclk clk_src 0 0",
@@ -118,7 +125,19 @@ def mission_deck(folder, codes):
         for bit in range(5):
             level = "{vdd}" if codes[channel] >> bit & 1 else "0"
             lines += [f"vci{channel}{bit} ci{channel}{bit}_src 0 {level}", f"rci{channel}{bit} ci{channel}{bit}_src ci{channel}{bit} 50"]
-    lines += ["iiref 0 iref 50u", "riref iref 0 1e9", "ciref iref 0 10p", ""] + ports() + [""] + dut_lines()
+    lines += ["iiref 0 iref 50u", "riref iref 0 1e9", "ciref iref 0 10p", ""]
+    if tones:
+        amplitude = driver.tone_volts(driver.TONE_DBM)
+        for channel in CHANNELS:
+            lines += [
+                f"vlow_{channel} low_{channel} 0 sin(0 {amplitude:.6g} {driver.LOW:g} {driver.TONE_START_NS:g}n)",
+                f"vhigh_{channel} high_{channel} low_{channel} sin(0 {amplitude:.6g} {driver.HIGH:g} {driver.TONE_START_NS:g}n)",
+                f"rsource_{channel} high_{channel} rf_in_{channel} 50",
+                f"rload_{channel} rf_out_{channel} 0 50",
+            ]
+        lines += [""] + dut_lines()
+        return tone_deck(folder, "\n".join(lines) + "\n" + conditions)
+    lines += ports() + [""] + dut_lines()
     stop = SETTLE_US
     windows = {"early": (stop - 1.0 - WINDOW_US, stop - 1.0), "late": (stop - WINDOW_US, stop)}
     measures = []
@@ -138,13 +157,53 @@ def mission_deck(folder, codes):
         "\n".join(lines) + "\n",
         ".control\n",
         "set num_threads=1\n",
-        f"save i(vvcc) i(vvbias) v(vcc_pin) v(vbias_pin) {cores}\n",
-        f"tran 1n {stop:g}u 0 5n\n",
-        "\n".join(measures) + "\n",
+        # direct Newton from the logic's outputs at code 0 diverged at tt, so start in gmin stepping
+        "option noopiter\n",
+        "" if keep else f"save i(vvcc) i(vvbias) v(vcc_pin) v(vbias_pin) {cores}\n",
+        f"tran 1n {stop:g}u {stop - WINDOW_US:.3f}u 5n\n" if keep else f"tran 1n {stop:g}u 0 5n\n",
+        "set filetype=ascii\nwrite settle.raw\n" if keep else "",
+        "\n".join(measures if not keep else measures[-6:]) + "\n",
         "let timepoints = length(time)\n",
         "echo timepoints: $&timepoints\n",
         ".endc\n.end\n",
     ])
+
+
+def tone_deck(folder, netlist):
+    stop = driver.TONE_START_NS + driver.TONE_SETTLE_NS + driver.WINDOWS * measure.TONE_PERIOD * 1e9
+    outputs = " ".join(f"v(rf_out_{channel})" for channel in CHANNELS)
+    return "".join([
+        sim.bench_head("* motlane pair two tones", folder, "motlane_pair.spice"),
+        netlist,
+        ".options klu\n",
+        ".control\n",
+        "set num_threads=1\n",
+        "set filetype=ascii\n",
+        f"save {outputs}\n",
+        f"tran {driver.STEP_PS}p {stop:g}n 0 {driver.STEP_PS}p\n",
+        "write tones.raw\n",
+        "let timepoints = length(time)\n",
+        "echo timepoints: $&timepoints\n",
+        ".endc\n.end\n",
+    ])
+
+
+def two_tones(folder, codes):
+    """Both channels settled at their codes, then two tones into both at once: IMD3 of each output."""
+    sim.run(mission_deck(folder, codes, keep=True), folder, "settle")
+    conditions = driver.initial_conditions(read_raw(folder / "settle.raw"), HELD)
+    sim.run(mission_deck(folder, codes, tones=True, conditions=conditions), folder, "tones")
+    raw = read_raw(folder / "tones.raw")
+    figures = {}
+    for channel in CHANNELS:
+        time, output = raw["time"], raw[f"v(rf_out_{channel})"]
+        worst = None
+        for window in range(driver.WINDOWS):
+            stop = time[-1] - window * measure.TONE_PERIOD
+            value = measure.imd3_dbc(time, output, driver.LOW, driver.HIGH, stop - measure.TONE_PERIOD, stop)
+            worst = value if worst is None else max(worst, value)
+        figures[f"imd3_{channel}_dbc"] = worst
+    return figures
 
 
 def op_search_deck(folder):
@@ -170,7 +229,7 @@ def level(values, pin, vcc):
     return int(value >= 0.9)
 
 
-def run(folder):
+def run(folder, tones=False):
     folder = Path(folder)
     search = sim.parse(sim.run(search_deck(folder), folder, "search"))
     vcc = reading(search, "search_vcc")
@@ -207,6 +266,8 @@ def run(folder):
     figures["op_code_a"] = op_codes["a"]
     figures["op_code_b"] = op_codes["b"]
     figures["codes_agree"] = int(op_codes == codes)
+    if tones:
+        figures.update(two_tones(folder, codes))
     return figures
 
 
@@ -215,11 +276,13 @@ def main(argv=None):
         description=__doc__.splitlines()[0],
         epilog="signoff runs the bench and sets $SIGNOFF_HEADER and $SIGNOFF_NETLIST. The run folder is "
                "$SIGNOFF_DIR, or build/pair if it is not set.")
-    parser.parse_args(argv)
+    parser.add_argument("--tones", action="store_true",
+                        help="add a two-tone run with both channels driven at once, after the mission run")
+    arguments = parser.parse_args(argv)
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/pair"))
     try:
-        figures = run(folder)
-    except (PairError, trim.TrimError, sim.SimulationError) as error:
+        figures = run(folder, arguments.tones)
+    except (PairError, trim.TrimError, sim.SimulationError, measure.MeasurementError, driver.DriverError) as error:
         print(f"pair failed: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

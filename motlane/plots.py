@@ -2,6 +2,7 @@
 
     python3 -m motlane.plots RUN_FOLDER OUTPUT_FOLDER
     python3 -m motlane.plots model RECORD_FOLDER OUTPUT_FOLDER
+    python3 -m motlane.plots pair RUN_FOLDER OUTPUT_FOLDER
 """
 
 import argparse
@@ -16,7 +17,7 @@ import numpy as np  # noqa: E402
 
 from .command_line import operand  # noqa: E402
 
-from motlane import measure  # noqa: E402
+from motlane import measure, sim  # noqa: E402
 from motlane.driver import HIGH, LOW  # noqa: E402
 from motlane.raw import read_raw  # noqa: E402
 
@@ -141,21 +142,73 @@ def model_plots(records, output):
     noise_figure.savefig(output / "model_noise.png", dpi=80)
 
 
+def run_figures(folder):
+    """The figures that a deck bench printed in its run.log, refusing a run that printed none."""
+    log = folder / "run.log"
+    if not log.is_file():
+        raise measure.MeasurementError(f"{log}: no such file")
+    values = sim.parse(log.read_text(errors="replace"))
+    if not values:
+        raise measure.MeasurementError(f"{log}: no figures")
+    return values
+
+
+def pair_plots(spec, output):
+    """Gain and phase difference of every tracking sample at each corner, and the isolation at each corner."""
+    figure, (gain_axis, phase_axis) = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
+    for index, corner in enumerate(CORNERS):
+        samples = sorted((spec / "tracking").glob(f"{corner}_sample_*"), key=lambda path: int(path.name.rsplit("_", 1)[1]))
+        if not samples:
+            raise measure.MeasurementError(f"{spec / 'tracking'}: no samples at {corner}")
+        values = [run_figures(folder) for folder in samples]
+        offsets = index + np.linspace(-0.25, 0.25, len(values))
+        gain_axis.plot(offsets, [value["gain_diff_db"] for value in values], "o", color=f"C{index}")
+        phase_axis.plot(offsets, [value["phase_diff_deg"] for value in values], "o", color=f"C{index}")
+    gain_axis.axhline(0.2, color="grey", linewidth=0.8, linestyle="--")
+    phase_axis.axhline(2, color="grey", linewidth=0.8, linestyle="--")
+    gain_axis.set_ylabel("gain difference (dB)")
+    phase_axis.set_ylabel("phase difference (deg)")
+    phase_axis.set_xticks(range(len(CORNERS)), CORNERS)
+    for axis in (gain_axis, phase_axis):
+        axis.set_ylim(bottom=0)
+        axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(output / "pair_tracking.png", dpi=90)
+
+    names = [("input_isolation_ab_db", "input, A to B"), ("input_isolation_ba_db", "input, B to A"),
+             ("output_isolation_ab_db", "output, A to B"), ("output_isolation_ba_db", "output, B to A")]
+    figure, axis = plt.subplots(figsize=(6, 3.2))
+    for index, corner in enumerate(CORNERS):
+        values = run_figures(spec / "isolation" / corner)
+        for offset, (name, label) in enumerate(names):
+            axis.bar(index + (offset - 1.5) * 0.2, values[name], width=0.18, color=f"C{offset}",
+                     label=label if index == 0 else None)
+    axis.axhline(30, color="grey", linewidth=0.8, linestyle="--")
+    axis.set_xticks(range(len(CORNERS)), CORNERS)
+    axis.set_ylabel("isolation (dB)")
+    axis.legend(fontsize=7, ncol=2, loc="lower right")
+    axis.grid(alpha=0.3, axis="y")
+    figure.tight_layout()
+    figure.savefig(output / "pair_isolation.png", dpi=90)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(
-        usage="%(prog)s RUN_FOLDER OUTPUT_FOLDER\n       %(prog)s model RECORD_FOLDER OUTPUT_FOLDER",
+        usage="%(prog)s RUN_FOLDER OUTPUT_FOLDER\n       %(prog)s model RECORD_FOLDER OUTPUT_FOLDER\n"
+              "       %(prog)s pair RUN_FOLDER OUTPUT_FOLDER",
         description=__doc__.splitlines()[0])
     parser.add_argument("folders", nargs="+", type=operand, metavar="FOLDER",
-                        help="the spec folder of a sign-off run, or model and the folder of the sweep records, "
-                             "then the folder the plots are written to")
+                        help="the spec folder of a sign-off run, model and the folder of the sweep records, or "
+                             "pair and the spec folder of the pair's sign-off run, then the folder the plots are "
+                             "written to")
     folders = parser.parse_args(argv).folders
-    if len(folders) == 3 and folders[0] == "model":
+    if len(folders) == 3 and folders[0] in ("model", "pair"):
         output = Path(folders[2])
         output.mkdir(parents=True, exist_ok=True)
-        model_plots(Path(folders[1]), output)
+        (model_plots if folders[0] == "model" else pair_plots)(Path(folders[1]), output)
         return 0
     if len(folders) != 2:
-        parser.error("expected RUN_FOLDER OUTPUT_FOLDER or model RECORD_FOLDER OUTPUT_FOLDER")
+        parser.error("expected RUN_FOLDER OUTPUT_FOLDER, model RECORD_FOLDER OUTPUT_FOLDER or pair RUN_FOLDER OUTPUT_FOLDER")
     spec, output = Path(folders[0]), Path(folders[1])
     output.mkdir(parents=True, exist_ok=True)
     sparam_plot(spec, output)
