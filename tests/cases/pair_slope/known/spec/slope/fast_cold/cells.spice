@@ -1,0 +1,3 @@
+* hbt_core, extracted by Magic
+.subckt hbt_core col base vee sub
+.ends hbt_core
