@@ -6,7 +6,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists rtl layout kit-rules driver test clean long-window mismatch-driver crossings logic-bench flow touchstone model-sweeps model-window model-plots fault-model return-inductance ground-drop ft cap-sensitivity speed-ratio speed-ratio-summary profile op-alternatives
+.PHONY: all netlists rtl layout kit-rules driver test clean long-window mismatch-driver crossings logic-bench flow touchstone model-sweeps model-window model-plots fault-model return-inductance ground-drop ft cap-sensitivity speed-ratio speed-ratio-summary profile op-alternatives pair-slope
 
 all: netlists rtl layout
 
@@ -155,6 +155,20 @@ cap-sensitivity: build/.deps all
 	  for (name in found) { split(name, part, "="); printf "%s_db_per_pf = %.3f\n", part[1], (base - found[name]) / ($(CAP_STEP) * 1e12) } }' \
 	  runs/cap_sensitivity.txt > build/records/cap_sensitivity.tail; status=$$?; cat build/records/cap_sensitivity.tail >> runs/cap_sensitivity.txt; \
 	  cat build/records/cap_sensitivity.tail; test $$status -eq 0
+
+# gain and phase of channel A at 5.0 GHz against its core current, both channels at codes 12 to 16,
+# on the pair without mismatch at every corner. A failed signoff run still leaves its record.
+PAIR_SLOPE_CORNERS := tt,slow_cold,slow_hot,fast_cold,fast_hot
+
+pair-slope: build/.deps all
+	@mkdir -p runs build/records
+	{ echo "Made by make pair-slope at commit $$(git rev-parse --short HEAD): signoff sim signoff/records/pair_slope.toml slope --corner $(PAIR_SLOPE_CORNERS), then python3 -m motlane.pair_slope build/records/pair_slope --corners $(PAIR_SLOPE_CORNERS) on its run logs"; \
+	  signoff sim signoff/records/pair_slope.toml slope --corner $(PAIR_SLOPE_CORNERS) -j $(JOBS) \
+	  --out build/records/pair_slope >build/records/pair_slope.sim 2>&1; sim=$$?; \
+	  grep -E '^(slope|row)' build/records/pair_slope.sim; test $$sim -eq 0 || echo "signoff sim exited with $$sim"; \
+	  echo; $(PYTHON) -m motlane.pair_slope build/records/pair_slope --corners $(PAIR_SLOPE_CORNERS) 2>&1; fit=$$?; \
+	  test $$sim -eq 0 && test $$fit -eq 0 ; } > build/records/pair_slope.txt; \
+	  status=$$?; cp build/records/pair_slope.txt runs/pair_slope.txt; cat runs/pair_slope.txt; test $$status -eq 0
 
 # CPU of the four heaviest benches at tt without mismatch, for a commit before the benches were made
 # faster and for this tree, one bench after the other on one core, and the ratio of the sums
