@@ -77,6 +77,9 @@ foreach code 12 13 14 15 16
   alterparam codea = $code
   alterparam codeb = $code
   reset
+  * reset reloads the deck's options, so the gmin-stepping iteration limit is raised
+  * after it. With the default of 50, gmin stepping fails at code 15 at slow_hot.
+  option itl2=100
   op
   let corea = 1e3 * i(v.xdut.xa.vsupply)
   let coreb = 1e3 * i(v.xdut.xb.vsupply)
