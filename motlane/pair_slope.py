@@ -13,6 +13,7 @@ CODES = [12, 13, 14, 15, 16]
 REFERENCE = 14
 FIELDS = ["core_a_ma", "core_b_ma", "gain_db", "phase_deg"]
 FIGURE = re.compile(r"^code(\d+)_([a-z_]+) = (.*)$")
+ERROR = re.compile(r"\bError\b")
 
 
 class SlopeError(Exception):
@@ -25,6 +26,9 @@ def read_figures(log):
         raise SlopeError(f"{log}: no such file")
     figures = {}
     for number, line in enumerate(log.read_text(errors="replace").splitlines(), 1):
+        # after a failed analysis ngspice goes on and echoes the previous code's figures again
+        if ERROR.search(line):
+            raise SlopeError(f"{log}:{number}: {line.strip()}")
         match = FIGURE.match(line.strip())
         if not match:
             continue
@@ -46,6 +50,10 @@ def read_figures(log):
         missing = [field for field in FIELDS if field not in figures.get(code, {})]
         if missing:
             raise SlopeError(f"{log}: code {code} lacks {', '.join(missing)}")
+
+    for lower, upper in zip(CODES, CODES[1:]):
+        if not figures[upper]["core_a_ma"] > figures[lower]["core_a_ma"]:
+            raise SlopeError(f"{log}: core current does not rise from code {lower} to code {upper}")
     return figures
 
 
@@ -112,6 +120,7 @@ def main(argv=None):
             print(f"{corner} phase_deg_per_pct = {phase:.4f}")
             results[corner] = gain, phase
     except SlopeError as error:
+        sys.stdout.flush()
         print(f"error: {error}", file=sys.stderr)
         return 1
 

@@ -77,3 +77,18 @@ def test_missing_log_fails(tmp_path):
     (folder / "run.log").unlink()
     with pytest.raises(pair_slope.SlopeError, match="no such file"):
         pair_slope.read_figures(folder / "run.log")
+
+
+def test_error_in_log_fails(tmp_path):
+    log = copy_case("known", tmp_path) / "spec" / "slope" / "tt" / "run.log"
+    log.write_text(log.read_text().replace("No. of Data Rows : 1\ncode15",
+                                           "Error: The operating point could not be simulated successfully.\ncode15"))
+    with pytest.raises(pair_slope.SlopeError, match="operating point could not be simulated"):
+        pair_slope.read_figures(log)
+
+
+def test_repeated_current_fails(tmp_path):
+    log = copy_case("known", tmp_path) / "spec" / "slope" / "tt" / "run.log"
+    log.write_text(log.read_text().replace("code15_core_a_ma = 20.5", "code15_core_a_ma = 20"))
+    with pytest.raises(pair_slope.SlopeError, match="does not rise from code 14 to code 15"):
+        pair_slope.read_figures(log)
