@@ -6,7 +6,7 @@ import os
 import sys
 from pathlib import Path
 
-from motlane import driver, measure, sim, trim
+from motlane import driver, measure, pair_search, sim, trim
 from motlane.raw import read_raw
 
 CLOCK_US = trim.CLOCK_US
@@ -20,7 +20,6 @@ WINDOW_US = 0.02
 SETTLED_PCT = 0.1
 CHANNELS = ("a", "b")
 CORE = "i(v.xdut.xanalog.x{channel}.vsupply)"
-OP_SEARCH = sim.ROOT / "benches" / "pair_sparam.sp"
 # slow states held from the settle run into the two-tone run, as in the driver bench
 HELD = tuple(f"xdut.xanalog.{block}." for block in ("xa.xbias", "xa.xcore", "xa.xfeed", "xb.xbias", "xb.xcore",
                                                     "xb.xfeed", "xref", "xcmp"))
@@ -206,16 +205,6 @@ def two_tones(folder, codes):
     return figures
 
 
-def op_search_deck(folder):
-    """The tracking bench's deck with the sign-off header, which searches both channels as operating points."""
-    text = OP_SEARCH.read_text()
-    title, body = text.split("\n", 1)
-    if "../spice/pair_core.spice" not in body:
-        raise PairError(f"{OP_SEARCH} no longer includes ../spice/pair_core.spice")
-    body = body.replace(".include ../spice/pair_core.spice", "")
-    return sim.bench_head("* " + title, folder, "pair_core.spice") + body
-
-
 def reading(values, name):
     if name not in values or not math.isfinite(values[name]):
         raise PairError(f"no reading of {name}")
@@ -261,7 +250,7 @@ def run(folder, tones=False):
               + reading(mission, "late_ibias") * reading(mission, "late_vbias"))
     figures["power_mw"] = power * 1e3
 
-    found = sim.parse(sim.run(op_search_deck(folder), folder, "op_search"))
+    _, found, _ = pair_search.run(folder)
     op_codes = {channel: int(round(reading(found, f"code_{channel}"))) for channel in CHANNELS}
     figures["op_code_a"] = op_codes["a"]
     figures["op_code_b"] = op_codes["b"]
@@ -282,7 +271,8 @@ def main(argv=None):
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/pair"))
     try:
         figures = run(folder, arguments.tones)
-    except (PairError, trim.TrimError, sim.SimulationError, measure.MeasurementError, driver.DriverError) as error:
+    except (PairError, pair_search.SearchError, trim.TrimError, sim.SimulationError, measure.MeasurementError,
+            driver.DriverError) as error:
         print(f"pair failed: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

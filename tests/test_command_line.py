@@ -19,6 +19,8 @@ MODULES = {
     "model": ["sweep", "model_parameters.json", "transistor_points.json"],
     "model_bench": [],
     "op_alternatives": ["out"],
+    "pair": [],
+    "pair_search": [],
     "plots": ["model", "runs", "plots"],
     "post": ["sparam"],
     "profile": ["tree", "out", "trim"],
