@@ -69,10 +69,9 @@ set num_threads=1
 * and ngspice's last resort, a transient of 100 ns steps over 10 us, then failed
 * too. So every operating point starts in gmin stepping, with 200 iterations and
 * a factor of 3 a step, and the last resort is a transient of 10 ns steps over
-* 20 us, which settles the bias network. The search's points run on KLU, which
-* took a third of Sparse's time at slow_hot, and the s-parameters on Sparse,
-* because KLU gives none. reset drops these settings, so they follow every
-* reset. motlane.pair_search runs the deck again with other settings when a
+* 20 us, which settles the bias network. Every point runs on KLU, which took a
+* third of Sparse's time at slow_hot. reset drops these settings, so they follow
+* every reset. motlane.pair_search runs the deck again with other settings when a
 * point still fails. Every point, the s-parameters' too, is
 * taken in test mode: with the comparator off its inner nodes are held by
 * nothing, and the operating point of the mission mode failed at tt and
@@ -98,6 +97,20 @@ let coreb = 0
 let power = 0
 let solved = 0
 let lost = 0
+let gaina = 0
+let gainb = 0
+let phasea = 0
+let phaseb = 0
+let s41 = 0
+let s23 = 0
+let s42 = 0
+let s24 = 0
+let gaindiff = 0
+let phasediff = 0
+let inab = 0
+let inba = 0
+let outab = 0
+let outba = 0
 while weight ge 1
   let trya = codea + weight
   let tryb = codeb + weight
@@ -179,6 +192,7 @@ end
 alterparam codea = $&codea
 alterparam codeb = $&codeb
 reset
+option klu
 optran 0 1 1 10n 20u 0
 option itl2=200
 option gminfactor=3
@@ -191,17 +205,43 @@ if solved = 0
 end
 let power = -(i(vvcc) * v(vcc_pin) + i(vvbias) * v(vbias_pin))
 destroy
-sp lin 1 5e9 5e9
-let gaina = db(s_2_1)
-let gainb = db(s_4_3)
-let phasea = 180 / pi * ph(s_2_1)
-let phaseb = 180 / pi * ph(s_4_3)
+
+* s-parameters at 5.0 GHz from four ac points, each port driven in turn by 1 V
+* behind its 50 ohm, so that S_jk = 2 v_j. The sp analysis gives nothing on KLU.
+alter @vport2[acmag] = 0
+alter @vport3[acmag] = 0
+alter @vport4[acmag] = 0
+ac lin 1 5e9 5e9
+let gaina = db(2 * v(rf_out_a))
+let phasea = 180 / pi * ph(2 * v(rf_out_a))
+let s41 = db(2 * v(rf_out_b))
+destroy
+alter @vport1[acmag] = 0
+alter @vport3[acmag] = 1
+ac lin 1 5e9 5e9
+let gainb = db(2 * v(rf_out_b))
+let phaseb = 180 / pi * ph(2 * v(rf_out_b))
+let s23 = db(2 * v(rf_out_a))
+destroy
+alter @vport3[acmag] = 0
+alter @vport2[acmag] = 1
+ac lin 1 5e9 5e9
+let s42 = db(2 * v(rf_out_b))
+destroy
+alter @vport2[acmag] = 0
+alter @vport4[acmag] = 1
+ac lin 1 5e9 5e9
+let s24 = db(2 * v(rf_out_a))
+destroy
 let gaindiff = abs(gaina - gainb)
-let phasediff = abs(180 / pi * ph(s_2_1 / s_4_3))
-let inab = db(s_2_1) - db(s_4_1)
-let inba = db(s_4_3) - db(s_2_3)
-let outab = -db(s_4_2)
-let outba = -db(s_2_4)
+let phasediff = abs(phasea - phaseb)
+if phasediff gt 180
+  let phasediff = 360 - phasediff
+end
+let inab = gaina - s41
+let inba = gainb - s23
+let outab = -s42
+let outba = -s24
 let isoin = min(inab, inba)
 let isoout = min(outab, outba)
 let errora = 100 * (corea / 20m - 1)

@@ -196,6 +196,26 @@ The signed-off driver was then run outside CI on checks that it had not seen, an
      - minor
      - The schematic's comment is corrected, the cells' current density is weighed for gain margin, and the table is rerun.
      - Reading. fT is 135 GHz at the cells' 1.25 mA against 348 GHz at 20 mA, and Nx = 6 cells would give 1.9 dB more but break the replica's density match (design notes, Levers for gain). The extracted and schematic gains at the five corners are in the design notes.
+   * - P1
+     - A ground common to both channels of the pair, 20 pH carrying both channels' port returns, leaves A's input only 28.2 dB (tt) and 27.5 dB (fast_cold) below A's own output at B's output.
+     - serious
+     - Each channel returns its core, RF path and RF ports on its own ground (gnd_a, gnd_b: 20 pH and 10 milliohm each, joined on chip through 0.1 ohm and 0.3 nH), and the benches reach the rails through 1 nH and 0.2 ohm with the macro's own decoupling.
+     - Rows isolation_input and isolation_output of signoff/pair.toml at every corner (isolation bench): at least {iso_in} dB from input to input ({iso_in_at}) and {iso_out} dB from output to output ({iso_out_at}), against 30 dB.
+   * - P2
+     - A pg line shared by both channels' 1600 um sources takes about 11 mV when one channel wakes and moves the running channel's current by 5 to 8% in mid-chirp.
+     - serious
+     - The reference hands each channel a current: a sink beside the reference feeds the channel's own pmos diode and a copy of the nmos diode (spice/gate_feed.spice), so no gate line is shared.
+     - The netlist (spice/pair_channel.spice, one gate_feed a channel), and the row channel_balance (untrimmed scales of A and B alike within 0.5% without mismatch, isolation bench at every corner), which the planted fault pair_code_bus_reversed.patch fails. The row on the running channel while the other wakes and sleeps needs power-down and is not built yet.
+   * - P3
+     - The tracking budget's linear sum was 0.19 dB against 0.2 dB, with the sense term under-counted and the gain slope measured at tt only.
+     - serious
+     - Slope measured at every corner and the budget restated from it, design target 0.15 dB.
+     - ``make pair-slope`` (runs/pair_slope.txt): 0.0255 dB and 0.0333 degree per percent at slow_hot, the worst corner, which restates the gain difference from the current as 0.15 dB and the linear sum as 0.20 dB (design notes, Pair). The tracking bench at every corner with eight samples misses: rows track_gain and track_gain_target stand in signoff/pending at {track} dB ({track_at}), because the array's area draws at equal current, which the budget put at 0.05 dB, give up to {track} dB. Three attempts are in runs/attempts/pair_tracking.txt. track_phase is met ({phase} degree at most, against 2).
+   * - P4
+     - Pair, tracking, isolation, power-down and four drawn blocks add 70 to 140 CPU-minutes to about 130, over the CI budget.
+     - serious
+     - The pair bench in CI at three corners without RF, the rest recorded by a make target, tracking at one ac point, a per-bench budget from measured costs, locked corners and samples never cut.
+     - The CPU table in the design notes and the clean-clone CI run of {commit}: {wall} minutes and {cpu} CPU-minutes for the whole .ci/run with signoff/pair.toml in it. ``make pair-corners`` records the pair bench at all five corners with two tones (runs/pair_corners.txt).
    * - P7
      - With the return inductance in the benches the gain margin at slow_hot fell to about 0.5 dB.
      - minor

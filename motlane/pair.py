@@ -250,7 +250,7 @@ def run(folder, tones=False):
               + reading(mission, "late_ibias") * reading(mission, "late_vbias"))
     figures["power_mw"] = power * 1e3
 
-    _, found, _ = pair_search.run(folder)
+    _, found, _ = pair_search.run(folder, "op_search")
     op_codes = {channel: int(round(reading(found, f"code_{channel}"))) for channel in CHANNELS}
     figures["op_code_a"] = op_codes["a"]
     figures["op_code_b"] = op_codes["b"]

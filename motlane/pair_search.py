@@ -11,8 +11,8 @@ DECK = sim.ROOT / "benches" / "pair_sparam.sp"
 # A cold operating point of the pair fails at one point under one way of solving and converges under
 # another, and ngspice then reports an error that voids the run or the deck prints no figure, so the deck
 # is run again with the settings that follow every reset in it replaced: direct Newton first on KLU, then
-# gmin stepping alone and direct Newton first on Sparse. KLU is left out after the last reset, because
-# the s-parameters need Sparse. The figures do not depend on the way (same operating point).
+# gmin stepping alone and direct Newton first on Sparse. The figures do not depend on the way (same
+# operating point).
 ALTERNATIVES = [
     ["option klu", "optran 1 1 1 10n 20u 0", "option itl2=100"],
     ["optran 0 1 1 10n 20u 0", "option itl2=200", "option gminfactor=3"],
@@ -34,7 +34,6 @@ def deck(folder, settings=None):
     if settings is not None:
         lines = body.split("\n")
         result = []
-        blocks = []
         index = 0
         changed = 0
         while index < len(lines):
@@ -48,25 +47,21 @@ def deck(folder, settings=None):
                 if index == start:
                     raise SearchError(f"{DECK}: no solver settings after a reset")
                 result += [indent + line for line in settings]
-                blocks.append(len(result) - len(settings))
                 changed += 1
                 continue
             index += 1
         if not changed:
             raise SearchError(f"{DECK}: no reset")
-        last = blocks[-1]
-        result = result[:last] + [line for line in result[last:last + len(settings)] if line.strip() != "option klu"] \
-            + result[last + len(settings):]
         body = "\n".join(result)
     return sim.bench_head("* " + title, folder, "pair_core.spice") + body
 
 
-def run(folder):
+def run(folder, prefix="search"):
     """The deck's printed figures, from the first way of solving that gives them."""
     folder = Path(folder)
     failures = []
     for attempt, settings in enumerate([None] + ALTERNATIVES):
-        name = "search" if attempt == 0 else f"search_{attempt}"
+        name = prefix if attempt == 0 else f"{prefix}_{attempt}"
         try:
             output = sim.run(deck(folder, settings), folder, name)
         except sim.SimulationError as error:

@@ -32,17 +32,12 @@ def settings_after_resets(text):
     return blocks
 
 
-def without_klu(block):
-    return [line for line in block if line != "option klu"]
-
-
 def test_deck_keeps_its_own_settings(signoff_files):
     text = pair_search.deck(signoff_files / "run")
     assert ".include ../spice/pair_core.spice" not in text
     assert re.search(r"^\.include .*pair_core\.spice$", text, re.MULTILINE)
     blocks = settings_after_resets(text)
-    assert len(blocks) >= 3 and blocks[0] and all(block == blocks[0] for block in blocks[:-1])
-    assert blocks[-1] == without_klu(blocks[0])
+    assert len(blocks) >= 3 and blocks[0] and all(block == blocks[0] for block in blocks)
 
 
 @pytest.mark.parametrize("settings", pair_search.ALTERNATIVES)
@@ -50,5 +45,4 @@ def test_alternatives_replace_every_reset_setting(signoff_files, settings):
     own = settings_after_resets(pair_search.deck(signoff_files / "run"))
     blocks = settings_after_resets(pair_search.deck(signoff_files / "run", settings))
     assert len(blocks) == len(own)
-    assert all(block == settings for block in blocks[:-1])
-    assert blocks[-1] == without_klu(settings)
+    assert all(block == settings for block in blocks)
