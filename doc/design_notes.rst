@@ -355,6 +355,57 @@ Operating points lost under KLU
 Power sweep settling
    The eight levels of the compression bench each ran 22 ns at a 2 ps step and measured the last 2 ns. With 10 ns of settling the gains at tt move by at most 0.008 dB and P1dB by 0.015 dB (output P1dB 5.050 dBm against 5.065 dBm, PAE 11.06% against 11.09%, peak Vce and the settled-window drift unchanged), for 5.5 min of CPU in place of about 10 min. A 4 ps step with 10 ns of settling took 4.0 min but moved the gains by up to 0.07 dB and P1dB by 0.17 dB, so the step stays at 2 ps. The rerun at P1dB drive keeps its 22 ns and its two windows. The figures come from `signoff sim` of copies of the deck at tt (extracted hbt_core), against the compression run at tt of the clean-clone CI run of a28c7dc.
 
+Pair
+----
+
+Motlane pair (spice/motlane_pair.spice) holds two channels, A and B, as separate instances of spice/pair_channel.spice, so that every device of one channel draws its own mismatch. Each channel has its hbt_core, RF path, bias block and DAC. The reference, the comparator and trim_pair are shared. The reference hands each channel a current, not a gate line: a 96 uA sink beside the reference (spice/gate_feed.spice) feeds the channel's own pmos diode, drawn at the reference's density of 50 uA per 80 um, and a copy of the reference's nmos diode for the follower tail and the DAC. The sense copies reach the comparator through spice/sense_select.spice, four matched sg13_hv switches of 4 um / 0.5 um driven from a cross-coupled level shifter on vbias, and the copy that is not read is parked on a diode drawn as the comparator's sense diode. At tt the parked copy sits within 0.1 mV of the comparator's input. Each channel returns its core, RF path and RF ports on its own ground port (rtn of rf_path, named gnd_a and gnd_b at the top), and the macro carries 203 pF of MIM decoupling on vcc and 51 pF on vbias (spice/rail_decap.spice, devices of the kit's largest area).
+
+With the reference's gate line no longer loaded by the 1600 um sources, its loop crosses over at 2.2 MHz with 83 degrees of margin at tt (2.3 MHz, 82 degrees at slow_cold), against 261 kHz and 89 degrees in one channel. This was measured with a copy of pair_core whose reference loop is opened as in the loops bench, outside the sign-off.
+
+The benches reach vcc and vbias through 1 nH and 0.2 ohm, and each channel ground reaches the bench ground through 20 pH and 10 milliohm, with the two joined through 0.1 ohm and 0.3 nH. No node of these is called gnd.
+
+Operating point of the pair's mission run
+   The pair bench's mission run, with load high and the codes on code_in, diverged at tt under direct Newton (every node NaN at the first time step). It starts in gmin stepping (``option noopiter``) and settles in the same run.
+
+Cold operating points of the pair
+   The tracking and isolation search makes five to seven cold operating points a run. With the settings of one channel they failed in some mismatch samples: direct Newton first lost points at tt (sample 8, code 12), gmin stepping alone lost others, and ngspice's last resort, a transient of 100 ns steps over 10 us, then failed too (timestep too small). Options given in the control section before a reset are dropped by it, so the first version of the deck did not skip direct Newton as its comment said (the sparam deck of one channel sets noopiter the same way and is left as it is). With the comparator off, its inner nodes are held by nothing and the mission-mode point failed at tt and fast_hot; a continuation sweep of both channels' codes (as in the dac bench) met the comparator's trip point with the comparator on, and fell back to transient operating points at slow_cold, slow_hot and fast_hot with it off. The deck now takes every point in test mode with the comparator on, starts each in gmin stepping with 200 iterations and a factor of 3 a step, ends with a transient of 10 ns steps over 20 us in place of ngspice's own, and runs on KLU, which took 20 to 28 s a sample at slow_hot against 36 to 348 s on Sparse. The s-parameters come from four ac points (each port driven by 1 V behind 50 ohm), because sp gives no result on KLU. motlane/pair_search.py runs the deck again under direct Newton on KLU, then under Sparse, when a point still fails, and prints which way it took (solver_attempt). Isolation at the five corners is the same to 0.005 dB as with sp on Sparse.
+
+Gain tracking limited by the array's area mismatch
+   The first tracking run (eight samples at tt, ``signoff sim signoff/pair.toml tracking --corner tt``) gave gain differences of 0.025 to 0.283 dB, three samples over 0.2 dB, while the trimmed core currents differed by at most 1.6%, which at 0.02 dB per percent accounts for 0.04 dB. With the HBT area mismatch of the extracted hbt_core switched off (mm_ok = 0 on its devices, three samples, outside the sign-off) the gain differences fell to 0.002 to 0.047 dB, so the area draws of the array at equal current hold the rest. The kit draws one area per instance with a 10% sigma whatever its Nx, and the 16 array cells are 16 draws, 2.5% sigma in the array's mean area. The collector-base capacitance follows the area and is larger than the feedback resistor's admittance at 5 GHz (about 5 mS against 2.9 mS). 4.5 fF added from col to base (2.5% of the array's 180 fF) cost 0.060 dB at tt, 10 fF from base to the core's ground 0.002 dB. The feedback resistor and the MIM capacitors are not the cause: rppd of 4 um x 5 um has 0.26% sigma and the output MIM 0.04% (30 instances each, kit mismatch models). Three attempts are recorded in runs/attempts/pair_tracking.txt. Lowering the feedback resistor by 20% moves the gain's sensitivity to the capacitance by 6% and costs 0.25 dB of gain, which slow_hot does not have. Splitting every array cell into two Nx = 4 devices, which halves the variance of the mean area, was run on the schematic core. A core of more area draws would have to be drawn again, with the replica's density and the single channel's sign-off redone, so the row track_gain stays in signoff/pending with its best figure.
+
+Tracking budget restated
+   ``make pair-slope`` (benches/pair_slope.sp, record runs/pair_slope.txt) steps both channels of the pair without mismatch over codes 12 to 16 and fits channel A's gain and S21 phase at 5.0 GHz against its core current. The slope is worst at slow_hot, 0.0255 dB and 0.0333 degree per percent, against 0.022 dB and 0.017 degree at tt in the plan, and least at fast_cold (0.0140 dB, 0.0103 degree). At slow_hot codes 12 to 16 give 17.3 to 18.3 mA, below the 20 mA that the trim sets there, and the gain step per code falls with the code, so the slope at the trimmed current is probably lower. This is read from the trend, not measured.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Difference between the channels after trim, 5.0 GHz
+        - Plan
+        - Restated
+      * - core current, quantisation added to the root sum of the random terms
+        - 5.9%
+        - 5.9%
+      * - gain per percent of core current
+        - 0.022 dB (tt)
+        - 0.0255 dB (slow_hot)
+      * - phase per percent of core current
+        - 0.017 degree (tt)
+        - 0.0333 degree (slow_hot)
+      * - gain difference from the current
+        - 0.13 dB
+        - 0.15 dB
+      * - gain difference at equal current (area, rppd, MIM, ballast)
+        - 0.05 dB, estimate
+        - 0.16 dB rms, 0.33 dB worst in 40 samples (tracking bench)
+      * - gain difference, linear sum, against 0.2 dB
+        - 0.18 dB
+        - over 0.2 dB
+      * - phase difference from the current
+        - 0.10 degree
+        - 0.20 degree
+
+   The current term alone reaches the 0.15 dB target at slow_hot, and the term at equal current is three times its estimate, so neither 0.15 dB nor 0.2 dB is held. The core currents of the two channels after trim differed by at most 2.7% (0.9% rms) in the 40 samples of the tracking bench, which the slope turns into at most 0.07 dB, well inside the current term's 5.9%. The phase is held with margin: at most 1.07 degree against 2.
+
 CPU time per run
 ----------------
 

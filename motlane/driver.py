@@ -39,12 +39,9 @@ def tone_volts(dbm, resistance=50.0):
     return math.sqrt(8 * resistance * 1e-3 * 10 ** (dbm / 10))
 
 
-def mission_netlist(code, tones):
-    """Mission mode with load held high, so code_in reaches the DAC at once and clk may stay stopped."""
-    lines = ["* supplies", "vvcc vcc 0 {vdd}", "vvbias vbias 0 {vbias}"]
-    lines += [
-        "",
-        "* tester, clk stopped low",
+def mission_tester():
+    """Mission mode with the clock stopped, reset released at once and load high."""
+    return [
         "vclk clk_src 0 0",
         "rclk clk_src clk 50",
         "vrst rst_src 0 pwl(0 0 0.1n 0 0.2n {vdd})",
@@ -54,6 +51,15 @@ def mission_netlist(code, tones):
         "vload load_src 0 {vdd}",
         "rload load_src load 50",
     ]
+
+
+def mission_netlist(code, tones):
+    """Mission mode with load held high, so code_in reaches the DAC at once and clk may stay stopped."""
+    lines = ["* supplies", "vvcc vcc 0 {vdd}", "vvbias vbias 0 {vbias}"]
+    lines += [
+        "",
+        "* tester, clk stopped low",
+    ] + mission_tester()
     for bit in range(5):
         level = "{vdd}" if code >> bit & 1 else "0"
         lines += [f"vci{bit} ci{bit}_src 0 {level}", f"rci{bit} ci{bit}_src ci{bit} 50"]

@@ -10,7 +10,6 @@ from motlane import driver, measure, pair_search, sim, trim
 from motlane.raw import read_raw
 
 CLOCK_US = trim.CLOCK_US
-FIRST_EDGE_US = trim.FIRST_EDGE_US
 START_US = trim.START_US
 # A takes five decisions and perhaps an edge check, B starts two edges after A's done and takes as many
 SEARCH_CLOCKS = 16
@@ -71,18 +70,7 @@ def search_stop_us():
 
 def search_deck(folder):
     stop = search_stop_us()
-    edge = "2n"
-    lines = rails() + [
-        "* tester, the clock running through reset",
-        f"vclk clk_src 0 pulse(0 {{vdd}} {FIRST_EDGE_US:g}u {edge} {edge} {0.5 * CLOCK_US - 0.002:g}u {CLOCK_US:g}u)",
-        "rclk clk_src clk 50",
-        f"vrst rst_src 0 pwl(0 0 {FIRST_EDGE_US + 0.25:g}u 0 {FIRST_EDGE_US + 0.252:g}u {{vdd}})",
-        "rrst rst_src rst_n 50",
-        f"vtest test_src 0 pwl(0 0 {START_US - 0.55:g}u 0 {START_US - 0.548:g}u {{vdd}})",
-        "rtest test_src test_en 50",
-        "vload load_src 0 0",
-        "rload load_src load 50",
-    ]
+    lines = rails() + ["* tester, the clock running through reset"] + trim.search_tester()
     lines += [f"rci{channel}{bit} ci{channel}{bit} 0 50" for channel in CHANNELS for bit in range(5)]
     lines += ["iiref 0 iref 50u", "riref iref 0 1e9", "ciref iref 0 10p", ""] + ports() + [""] + dut_lines()
     pins = [f"co{channel}{bit}" for channel in CHANNELS for bit in range(5)] + ["done", "oor_a", "oor_b"]
@@ -109,17 +97,7 @@ def mission_deck(folder, codes, keep=False, tones=False, conditions=""):
 
     keep writes every node of the run's last 20 ns for a two-tone run that starts from them, and tones
     drives both channels' inputs with the driver bench's two tones."""
-    lines = rails() + [
-        "* tester, clk stopped low",
-        "vclk clk_src 0 0",
-        "rclk clk_src clk 50",
-        "vrst rst_src 0 pwl(0 0 0.1n 0 0.2n {vdd})",
-        "rrst rst_src rst_n 50",
-        "vtest test_src 0 0",
-        "rtest test_src test_en 50",
-        "vload load_src 0 {vdd}",
-        "rload load_src load 50",
-    ]
+    lines = rails() + ["* tester, clk stopped low"] + driver.mission_tester()
     for channel in CHANNELS:
         for bit in range(5):
             level = "{vdd}" if codes[channel] >> bit & 1 else "0"

@@ -67,15 +67,10 @@ def search_timing():
     return current, flags
 
 
-def search_netlist(iref_ua=IREF_UA):
-    """Sources and the driver for the test-mode search, without analysis."""
+def search_tester():
+    """Clock through reset, reset released, then test_en rising one clock period later, load low."""
     edge = "2n"
-    lines = [
-        "* the clock runs during reset because Icarus sees no falling rst_n at time zero",
-        "vvcc vcc 0 {vdd}",
-        "vvbias vbias 0 {vbias}",
-        "",
-        "* tester",
+    return [
         f"vclk clk_src 0 pulse(0 {{vdd}} {FIRST_EDGE_US:g}u {edge} {edge} {0.5 * CLOCK_US - 0.002:g}u {CLOCK_US:g}u)",
         "rclk clk_src clk 50",
         f"vrst rst_src 0 pwl(0 0 {FIRST_EDGE_US + 0.25:g}u 0 {FIRST_EDGE_US + 0.252:g}u {{vdd}})",
@@ -85,6 +80,18 @@ def search_netlist(iref_ua=IREF_UA):
         "vload load_src 0 0",
         "rload load_src load 50",
     ]
+
+
+def search_netlist(iref_ua=IREF_UA):
+    """Sources and the driver for the test-mode search, without analysis."""
+    edge = "2n"
+    lines = [
+        "* the clock runs during reset because Icarus sees no falling rst_n at time zero",
+        "vvcc vcc 0 {vdd}",
+        "vvbias vbias 0 {vbias}",
+        "",
+        "* tester",
+    ] + search_tester()
     for bit in range(5):
         lines += [f"rci{bit} ci{bit} 0 50"]
     if iref_ua is None:

@@ -75,6 +75,8 @@ The project needs the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), ngspi
 | `make crossings` | the shortest bench of every block at the crossings of the specification's ranges (signoff/records/crossings.toml), recorded in runs/crossings.txt |
 | `make logic-bench` | the self-checking Icarus testbench of trim_sar around a model of the analog, and the reset test (the logic bench) |
 | `make logic-bench-pair` | the same for trim_pair, the two-channel trim logic, with one model of the analog per channel |
+| `make pair-corners` | the pair bench at all five corners with two tones into both channels at once, recorded in runs/pair_corners.txt |
+| `make pair-slope` | gain and phase of the pair at codes 12 to 16 at every corner, and their slope against core current, recorded in runs/pair_slope.txt |
 | `make flow` | the kit's stock OpenROAD flow through detailed routing on trim_sar (the flow bench) and then on trim_pair, each in its own folder under build/flow and timed at the slow and fast corners |
 | `make model-sweeps` | the model bench at each corner, then two-tone sweeps of the behavioural model from -50 to -5 dBm per tone, recorded in runs/model_sweep_CORNER.txt |
 | `make model-window` | the model bench's two-tone window against a second window after it, recorded in runs/model_window_tt.txt |
@@ -136,6 +138,39 @@ The trim procedure (motlane/trim.py) reads code, done, out_of_range and the vcc 
 These are the transistor-level searches of tests/test_trim.py, with the schematics of every block and the return inductance, run through motlane.trim.run_search at commit e5e5a78 to print their figures. At 62.5 uA code 31 is the right answer, yet out_of_range rises, because the replica reads 0.3% below a 16th of the array (replica_ratio 0.9967 in the trim bench at tt) and the range check compares the replica. That expectation stays in as a strict expected failure and is listed in signoff/pending (trim_code31_edge). Code 31 is the right answer only for s at or below about 0.805, below the corners' spread, so the sampled trim rows never reach it. The logic bench runs the same edge cases around a model of the analog.
 
 The trim bench also prints the replica current's distance from its target (25 x iref, 1.25 mA nominal) in LSBs, with the LSB taken from the s that the final code and current give, and rounding_margin_lsb, the margin left to half an LSB plus the comparator's budget of 0.5% of target. Row trim_rounding holds that margin at or above zero.
+
+## Motlane pair
+
+Motlane pair is the two-channel macro for a sensor that steers or separates its beams by the channels' relative gain and phase. Channels A and B are full drivers, each with its hbt_core, RF path, bias block and DAC, and share one reference, one comparator and the logic. The reference hands each channel a current, from which the channel makes its own gate lines, so nothing one channel does reaches the other's gates through a shared line. The comparator reads one channel's sense copy at a time through matched sg13_hv switches while the other copy is parked on a diode at the same voltage. Each channel returns its core, RF path and RF ports on its own ground. trim_pair searches A, then B, after one rising edge of test_en, each against the same iref, and raises done after both.
+
+```
+ vbias                                   vcc (203 pF on chip)         
+   |                                       |
+ reference --+-- gate_feed A -- bias A, dac A -- hbt_core A, RF path A -- rf_out_a     gnd_a
+   | (51 pF)  |                    | sense A                 ^ rf_in_a
+   |          +-- gate_feed B -- bias B, dac B -- hbt_core B, RF path B -- rf_out_b     gnd_b
+   |                               | sense B                 ^ rf_in_b
+ iref --> comparator <-- sense_select (A or B, the other parked)
+              |               ^ sel_b
+              +--> trim_pair: trim_sar A, trim_sar B, sequencer
+```
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| rf_in_a, rf_out_a, rf_in_b, rf_out_b | input, output | RF | 50 ohm, AC coupled |
+| vcc, vbias | supply | as for one channel | shared by both channels |
+| gnd_a, gnd_b | supply | 0 V | each channel's core, RF path and RF port returns, on its own pins and downbonds |
+| gnd | supply | 0 V | reference, comparator and logic ground, and substrate |
+| iref | input | analog | tester reference, shared |
+| test_en, clk, rst_n | input | vcc logic | one search of both channels, A then B |
+| code_in_a[4:0], code_in_b[4:0], load | input | vcc logic | stored codes, applied as for one channel |
+| code_a[4:0], code_b[4:0] | output | vcc logic | held codes |
+| done | output | vcc logic | both searches finished |
+| out_of_range_a, out_of_range_b | output | vcc logic | per channel, as out_of_range of one channel |
+
+The top level is spice/motlane_pair.spice, the analog part spice/pair_core.spice, and the rows are in signoff/pair.toml, the project's own configuration beside the channel's. Its benches reach vcc and vbias through 1 nH and 0.2 ohm, and each channel ground reaches the bench ground through 20 pH and 10 milliohm, with the two joined on chip through 0.1 ohm and 0.3 nH. The tracking and isolation benches make each channel's search as operating points and then take the s-parameters of the four RF ports at 5.0 GHz. The pair bench runs trim_pair in d_cosim through both searches and then settles both channels in mission mode with the stored codes.
+
+PAIR_RESULTS
 
 ## Repository
 
