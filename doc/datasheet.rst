@@ -210,12 +210,94 @@ Over tt, slow_cold, slow_hot, fast_cold and fast_hot, with eight mismatch sample
 Trim logic
 ----------
 
-trim_sar passes its self-checking Icarus testbench (2300 checks, no failure) and the reset test (no unknown output). Through the kit's stock OpenROAD flow it routes with no violation on a 104 um square, with 4.05 ns of setup slack and 0.124 ns of hold slack at the slow and fast corners with a 5% derate and a 10 ns clock, against the 1 us test clock.
+trim_sar passes its self-checking Icarus testbench (2300 checks, no failure) and the reset test (no unknown output). Through the kit's stock OpenROAD flow it routes with no violation on a 104 um square, with 4.05 ns of setup slack and 0.124 ns of hold slack at the slow and fast corners with a 5% derate and a 10 ns clock, against the 1 us test clock. trim_pair, the pair's two trim_sar instances and their sequencer, passes its own testbench (12130 checks, no failure) and reset test, and routes with no violation on about 134 um square, with 3.81 ns of setup and 0.12 ns of hold slack (clean-clone CI run of b41de47).
 
 Drawn core and integration
 --------------------------
 
 hbt_core, the array and its replica, is drawn and extracted (capacitance only). It measures about 580 um x 676 um (0.392 mm2, the area that its sign-off reports), with the collector pin at the bottom centre, the base pin at the top centre and ground pins of TopMetal2 along all four edges. The array's emitter centroid and the replica's coincide to within 0.001 um, as ``make layout`` reads them from the GDS. The shared emitter return of the core's ground plane is estimated at 6.1 pH from the drawn plane and is included in every RF figure here. Inductance between the core's ground pins and the package ground adds to it, and each 6 pH costs about 0.15 dB of gain at slow_hot (runs/return_inductance.txt), so all four edges must be joined to a ground of low inductance.
+
+Motlane pair
+------------
+
+Motlane pair holds two driver channels, A and B, on one reference, one comparator and one trim logic (trim_pair), with its own RF ports and ground for each channel. Both channels are searched against the same iref after one rising edge of test_en, A first, and done rises after both. Unless a row says otherwise, the figures come from the sign-off run ``signoff run signoff/pair.toml`` of the same clean-clone run (b41de47), with the extracted hbt_core in both channels and the other blocks schematic. The benches reach vcc and vbias through 1 nH and 0.2 ohm, and each channel ground reaches the board through 20 pH and 10 milliohm, with the two joined on chip through 0.1 ohm and 0.3 nH.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - rf_in_a, rf_out_a, rf_in_b, rf_out_b
+     - RF
+     - 50 ohm inputs and outputs of the two channels, AC coupled
+   * - vcc, vbias
+     - supply
+     - shared by both channels, 203 pF and 51 pF of MIM decoupling on chip
+   * - gnd_a, gnd_b
+     - supply
+     - each channel's core, RF path and RF port returns, on their own pins and downbonds
+   * - gnd
+     - supply
+     - reference, comparator and logic ground, and substrate
+   * - iref, test_en, clk, rst_n
+     - input
+     - as for one channel, one search of both channels, A then B
+   * - code_in_a[4:0], code_in_b[4:0], load
+     - input
+     - stored codes, applied while load is high
+   * - code_a[4:0], code_b[4:0], done, out_of_range_a, out_of_range_b
+     - output
+     - held codes, both searches finished, each channel's range flag
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Worst
+     - Where
+     - Source
+   * - gain difference between the channels, 5.0 GHz, after trim
+     - at most 0.2 dB (plan)
+     - 0.333 dB, missed
+     - slow_cold sample 7
+     - extracted, 8 samples a corner
+   * - S21 phase difference between the channels
+     - at most 2 degree
+     - 1.07 degree
+     - fast_hot sample 7
+     - extracted, 8 samples a corner
+   * - input isolation (other output below own output)
+     - at least 30 dB
+     - 53.3 dB
+     - fast_hot
+     - extracted
+   * - output isolation (output to output)
+     - at least 30 dB
+     - 56.8 dB
+     - slow_hot
+     - extracted
+   * - core current of each channel after the pair's search, against 400 x iref
+     - within 5%
+     - +1.11%
+     - fast_hot
+     - extracted, tt, slow_cold, fast_hot
+   * - quiescent power of the pair, both rails
+     - at most 72 mW
+     - 62.1 mW
+     - tt
+     - extracted
+   * - gain and phase slope against core current
+     - none
+     - 0.0255 dB and 0.0333 degree per percent
+     - slow_hot
+     - extracted, runs/pair_slope.txt
+
+The gain difference between the channels is set by the area draws of each channel's 16 array cells, which move the collector-base capacitance at equal current, and not by the trimmed currents, which differ by at most 2.7% between the channels. It misses the 0.2 dB of the plan in 14 of the 40 samples and stands in signoff/pending.
+
+Trim sequence of the pair
+   As for one channel, with both channels' codes read after done rises: drive iref, run clk at 1 MHz and raise test_en. A is searched first with its sense copy at the comparator, B after it. done rises one clock edge after B's last decision, 13 to 15 edges after test_en's, and a fall of test_en during either search leaves done low. Both channels pass when done is high, both out_of_range flags are logged, and each channel's vcc current lies within 5% of 400 x iref. Store both codes and apply them on code_in_a and code_in_b with load high.
 
 Views
 -----
@@ -225,7 +307,7 @@ Each leaf cell has an xschem symbol beside its schematic in xschem/. ``make touc
 Curves
 ------
 
-The plots of the sign-off run are made by ``python3 -m motlane.plots RUN/spec doc/plots`` from its run folders, the model's by ``make model-plots`` from the sweep records, and the layout by layout/plot.py from build/layout/hbt_core.gds.
+The plots of the sign-off run are made by ``python3 -m motlane.plots RUN/spec doc/plots`` from its run folders, the pair's by ``python3 -m motlane.plots pair RUN/spec doc/plots`` from the pair's, the model's by ``make model-plots`` from the sweep records, and the layout by layout/plot.py from build/layout/hbt_core.gds.
 
 .. figure:: plots/sparam.png
 
@@ -250,3 +332,11 @@ The plots of the sign-off run are made by ``python3 -m motlane.plots RUN/spec do
 .. figure:: plots/hbt_core.png
 
    The drawn hbt_core: 16 array cells in a 4 x 4 grid, split by the channel that holds the replica group and its ground return at the centroid.
+
+.. figure:: plots/pair_tracking.png
+
+   Gain and S21 phase difference between the channels at 5.0 GHz after each channel's own search, for each of the eight mismatch samples at the five corners (tracking bench, extracted core), with the 0.2 dB and 2 degree limits dashed.
+
+.. figure:: plots/pair_isolation.png
+
+   Isolation at 5.0 GHz at the five corners without mismatch: one channel's output over the other's when the first channel's input is driven (input), and the wave at one output over what reaches the other output (output), both ways, with the 30 dB limit dashed (isolation bench, extracted core).

@@ -371,7 +371,7 @@ Cold operating points of the pair
    The tracking and isolation search makes five to seven cold operating points a run. With the settings of one channel they failed in some mismatch samples: direct Newton first lost points at tt (sample 8, code 12), gmin stepping alone lost others, and ngspice's last resort, a transient of 100 ns steps over 10 us, then failed too (timestep too small). Options given in the control section before a reset are dropped by it, so the first version of the deck did not skip direct Newton as its comment said (the sparam deck of one channel sets noopiter the same way and is left as it is). With the comparator off, its inner nodes are held by nothing and the mission-mode point failed at tt and fast_hot; a continuation sweep of both channels' codes (as in the dac bench) met the comparator's trip point with the comparator on, and fell back to transient operating points at slow_cold, slow_hot and fast_hot with it off. The deck now takes every point in test mode with the comparator on, starts each in gmin stepping with 200 iterations and a factor of 3 a step, ends with a transient of 10 ns steps over 20 us in place of ngspice's own, and runs on KLU, which took 20 to 28 s a sample at slow_hot against 36 to 348 s on Sparse. The s-parameters come from four ac points (each port driven by 1 V behind 50 ohm), because sp gives no result on KLU. motlane/pair_search.py runs the deck again under direct Newton on KLU, then under Sparse, when a point still fails, and prints which way it took (solver_attempt). Isolation at the five corners is the same to 0.005 dB as with sp on Sparse.
 
 Gain tracking limited by the array's area mismatch
-   The first tracking run (eight samples at tt, ``signoff sim signoff/pair.toml tracking --corner tt``) gave gain differences of 0.025 to 0.283 dB, three samples over 0.2 dB, while the trimmed core currents differed by at most 1.6%, which at 0.02 dB per percent accounts for 0.04 dB. With the HBT area mismatch of the extracted hbt_core switched off (mm_ok = 0 on its devices, three samples, outside the sign-off) the gain differences fell to 0.002 to 0.047 dB, so the area draws of the array at equal current hold the rest. The kit draws one area per instance with a 10% sigma whatever its Nx, and the 16 array cells are 16 draws, 2.5% sigma in the array's mean area. The collector-base capacitance follows the area and is larger than the feedback resistor's admittance at 5 GHz (about 5 mS against 2.9 mS). 4.5 fF added from col to base (2.5% of the array's 180 fF) cost 0.060 dB at tt, 10 fF from base to the core's ground 0.002 dB. The feedback resistor and the MIM capacitors are not the cause: rppd of 4 um x 5 um has 0.26% sigma and the output MIM 0.04% (30 instances each, kit mismatch models). Three attempts are recorded in runs/attempts/pair_tracking.txt. Lowering the feedback resistor by 20% moves the gain's sensitivity to the capacitance by 6% and costs 0.25 dB of gain, which slow_hot does not have. Splitting every array cell into two Nx = 4 devices, which halves the variance of the mean area, was run on the schematic core. A core of more area draws would have to be drawn again, with the replica's density and the single channel's sign-off redone, so the row track_gain stays in signoff/pending with its best figure.
+   The first tracking run (eight samples at tt, ``signoff sim signoff/pair.toml tracking --corner tt``) gave gain differences of 0.025 to 0.283 dB, three samples over 0.2 dB, while the trimmed core currents differed by at most 1.6%, which at 0.02 dB per percent accounts for 0.04 dB. With the HBT area mismatch of the extracted hbt_core switched off (mm_ok = 0 on its devices, three samples, outside the sign-off) the gain differences fell to 0.002 to 0.047 dB, so the area draws of the array at equal current hold the rest. The kit draws one area per instance with a 10% sigma whatever its Nx, and the 16 array cells are 16 draws, 2.5% sigma in the array's mean area. The collector-base capacitance follows the area and is larger than the feedback resistor's admittance at 5 GHz (about 5 mS against 2.9 mS). 4.5 fF added from col to base (2.5% of the array's 180 fF) cost 0.060 dB at tt, 10 fF from base to the core's ground 0.002 dB. The feedback resistor and the MIM capacitors are not the cause: rppd of 4 um x 5 um has 0.26% sigma and the output MIM 0.04% (30 instances each, kit mismatch models). Three attempts are recorded in runs/attempts/pair_tracking.txt. Lowering the feedback resistor by 20% moved the gain's sensitivity to the capacitance by 6% (0.283 to 0.275 dB worst at tt) and cost 0.25 dB of gain, which slow_hot, 0.23 dB over the 10 dB design row, does not have. Splitting every array cell into two Nx = 4 devices, which halves the variance of the mean area, was run on the schematic core: the rms gain difference at tt fell from 0.29 to 0.15 dB, but 0.2 dB was still missed in two of eight samples (0.285 dB worst). A core of more area draws would have to be drawn again, with the replica's density and the single channel's sign-off redone, so the row track_gain stays in signoff/pending with its best figure.
 
 Tracking budget restated
    ``make pair-slope`` (benches/pair_slope.sp, record runs/pair_slope.txt) steps both channels of the pair without mismatch over codes 12 to 16 and fits channel A's gain and S21 phase at 5.0 GHz against its core current. The slope is worst at slow_hot, 0.0255 dB and 0.0333 degree per percent, against 0.022 dB and 0.017 degree at tt in the plan, and least at fast_cold (0.0140 dB, 0.0103 degree). At slow_hot codes 12 to 16 give 17.3 to 18.3 mA, below the 20 mA that the trim sets there, and the gain step per code falls with the code, so the slope at the trimmed current is probably lower. This is read from the trend, not measured.
@@ -396,7 +396,7 @@ Tracking budget restated
         - 0.15 dB
       * - gain difference at equal current (area, rppd, MIM, ballast)
         - 0.05 dB, estimate
-        - 0.16 dB rms, 0.33 dB worst in 40 samples (tracking bench)
+        - 0.16 dB rms, 0.33 dB worst in 40 samples (tracking bench, clean-clone CI run of b41de47)
       * - gain difference, linear sum, against 0.2 dB
         - 0.18 dB
         - over 0.2 dB
@@ -404,7 +404,7 @@ Tracking budget restated
         - 0.10 degree
         - 0.20 degree
 
-   The current term alone reaches the 0.15 dB target at slow_hot, and the term at equal current is three times its estimate, so neither 0.15 dB nor 0.2 dB is held. The core currents of the two channels after trim differed by at most 2.7% (0.9% rms) in the 40 samples of the tracking bench, which the slope turns into at most 0.07 dB, well inside the current term's 5.9%. The phase is held with margin: at most 1.07 degree against 2.
+   The current term alone reaches the 0.15 dB target at slow_hot, and the term at equal current is three times its estimate, so neither 0.15 dB nor 0.2 dB is held. The core currents of the two channels after trim differed by at most 2.7% (0.9% rms) in the 40 samples of the tracking bench (same run), which the slope turns into at most 0.07 dB, well inside the current term's 5.9%. The phase is held with margin: at most 1.07 degree against 2.
 
 CPU time per run
 ----------------
@@ -507,6 +507,50 @@ The per-run figures below are the elapsed times of the run folders (``python3 -m
      - 147.8 minutes
 
 The whole ``.ci/run`` took 17.6 minutes of wall time and 104.4 CPU-minutes (user and system time of the run and its children), against 28.5 minutes and 165 CPU-minutes for the clean clone of 87cf0be, 0.63 of its CPU. The set-up, pytest (314 passed, 1 expected failure, 89.6 s, beside hbt_core's sign-off on the other seven cores) and hbt_core's sign-off took 1.6 minutes together, and the motlane sign-off 16.0 minutes: 874 s of spec check and 86 s for its three faults. The run folders of the motlane sign-off add up to 92.3 minutes against 147.8 minutes in the run of 87cf0be (0.62).
+
+Pair in the CPU budget
+   The pair's configuration adds 50 runs to CI, measured in the clean-clone run of commit b41de47 (``python3 -m motlane.run_times`` on its spec folder). One operating point of the pair costs about 2 s on KLU (the tracking and isolation deck makes ten of them, five search trials, the currents and four ac points, in 22 s on average), and one time point of the pair's search transient 21 ms (5,930 points in 127 s at tt, against 5,306 points in a trim bench run of about 29 s for one channel).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench of signoff/pair.toml
+        - Runs
+        - Per run
+        - Longest
+        - Sum
+      * - tracking
+        - 40
+        - 22.5 s
+        - 60.4 s
+        - 15.0 minutes
+      * - pair
+        - 3
+        - 157 s
+        - 164 s
+        - 7.8 minutes
+      * - isolation
+        - 5
+        - 18.9 s
+        - 24.7 s
+        - 1.6 minutes
+      * - flow_pair
+        - 1
+        - 63.5 s
+        - 63.5 s
+        - 1.1 minutes
+      * - logic_pair
+        - 1
+        - 0.3 s
+        - 0.3 s
+        - 0.0 minutes
+      * - all runs
+        - 50
+        -
+        -
+        - 25.5 minutes
+
+   The pair's sign-off took 287 s for its rows and 34 s for its fault (the isolation bench at five corners with the planted fault), after the motlane sign-off, and the whole ``.ci/run`` took 21.7 minutes of wall time and 127.6 CPU-minutes, against 30 minutes and 180 CPU-minutes. One tracking sample of the 40 and no isolation run needed the deck's second way of solving (solver_attempt = 1). The pair bench runs in CI at tt, slow_cold and fast_hot only, because each run is one transient of about 2.5 minutes, and ``make pair-corners`` records all five corners with a two-tone window on both channels at once (runs/pair_corners.txt). The motlane runs of the table above come from the run of 89457b3. In the run of b41de47 they added up to 87.8 minutes, and the figures of its results table are the same.
 
 Profile at tt, before and after
    ``make profile`` runs every transistor-level bench once at tt without mismatch, in a tree of commit 87cf0be and in one of HEAD, each patched to print ngspice's statistics (``rusage all``) before every reset and at the end of every deck, and sums them over the analyses (records runs/profile_87cf0be.txt and runs/profile_head.txt, three benches at once, so the times carry the load of two others). Every deck solves 3,082 to 3,370 equations; the netlist holds 116 HBTs (VBIC with self-heating, 44 in the extracted core of which 20 are dummies), 124 MOS through OSDI (196 with the logic's buffers in the trim and driver decks), 166 kit resistors through OSDI, about 445 other resistors and 1,513 capacitors (1,521 with the logic), and hbt_core's ccb bench 44 HBTs and 1,371 capacitors. Device load takes 63 to 75% of the analysis time in every bench, factoring 13 to 25% and solving 4 to 7%; a transient time point takes 2.6 to 3.0 Newton iterations, and 3.6 in the trim search, whose larger steps are rejected more often around the clock edges.

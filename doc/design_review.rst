@@ -200,7 +200,7 @@ The signed-off driver was then run outside CI on checks that it had not seen, an
      - A ground common to both channels of the pair, 20 pH carrying both channels' port returns, leaves A's input only 28.2 dB (tt) and 27.5 dB (fast_cold) below A's own output at B's output.
      - serious
      - Each channel returns its core, RF path and RF ports on its own ground (gnd_a, gnd_b: 20 pH and 10 milliohm each, joined on chip through 0.1 ohm and 0.3 nH), and the benches reach the rails through 1 nH and 0.2 ohm with the macro's own decoupling.
-     - Rows isolation_input and isolation_output of signoff/pair.toml at every corner (isolation bench): at least {iso_in} dB from input to input ({iso_in_at}) and {iso_out} dB from output to output ({iso_out_at}), against 30 dB.
+     - Rows isolation_input and isolation_output of signoff/pair.toml at every corner (isolation bench): the other channel's output at least 53.26 dB below the driven channel's own (fast_hot), and 56.82 dB from output to output (slow_hot), against 30 dB, in the clean-clone CI run of b41de47.
    * - P2
      - A pg line shared by both channels' 1600 um sources takes about 11 mV when one channel wakes and moves the running channel's current by 5 to 8% in mid-chirp.
      - serious
@@ -210,12 +210,12 @@ The signed-off driver was then run outside CI on checks that it had not seen, an
      - The tracking budget's linear sum was 0.19 dB against 0.2 dB, with the sense term under-counted and the gain slope measured at tt only.
      - serious
      - Slope measured at every corner and the budget restated from it, design target 0.15 dB.
-     - ``make pair-slope`` (runs/pair_slope.txt): 0.0255 dB and 0.0333 degree per percent at slow_hot, the worst corner, which restates the gain difference from the current as 0.15 dB and the linear sum as 0.20 dB (design notes, Pair). The tracking bench at every corner with eight samples misses: rows track_gain and track_gain_target stand in signoff/pending at {track} dB ({track_at}), because the array's area draws at equal current, which the budget put at 0.05 dB, give up to {track} dB. Three attempts are in runs/attempts/pair_tracking.txt. track_phase is met ({phase} degree at most, against 2).
+     - ``make pair-slope`` (runs/pair_slope.txt): 0.0255 dB and 0.0333 degree per percent at slow_hot, the worst corner, which restates the gain difference from the current as 0.15 dB and the linear sum as 0.20 dB (design notes, Pair). The tracking bench at every corner with eight samples misses: rows track_gain and track_gain_target stand in signoff/pending at 0.333 dB (slow_cold sample 7, 14 of 40 samples over 0.2 dB, clean-clone CI run of b41de47), because the array's area draws at equal current, which the budget put at 0.05 dB, give 0.16 dB rms. Three attempts are in runs/attempts/pair_tracking.txt. track_phase is met (1.07 degree at most, against 2).
    * - P4
      - Pair, tracking, isolation, power-down and four drawn blocks add 70 to 140 CPU-minutes to about 130, over the CI budget.
      - serious
      - The pair bench in CI at three corners without RF, the rest recorded by a make target, tracking at one ac point, a per-bench budget from measured costs, locked corners and samples never cut.
-     - The CPU table in the design notes and the clean-clone CI run of {commit}: {wall} minutes and {cpu} CPU-minutes for the whole .ci/run with signoff/pair.toml in it. ``make pair-corners`` records the pair bench at all five corners with two tones (runs/pair_corners.txt).
+     - The CPU table in the design notes and the clean-clone CI run of b41de47: 21.7 minutes and 127.6 CPU-minutes for the whole .ci/run with signoff/pair.toml in it, against 30 minutes and 180 CPU-minutes. ``make pair-corners`` records the pair bench at all five corners with two tones (runs/pair_corners.txt).
    * - P7
      - With the return inductance in the benches the gain margin at slow_hot fell to about 0.5 dB.
      - minor

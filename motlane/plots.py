@@ -143,8 +143,8 @@ def model_plots(records, output):
 
 
 def run_figures(folder):
-    """The figures that a deck bench printed in its run.log, refusing a run that printed none."""
-    log = folder / "run.log"
+    """The figures that a command bench printed in its command.log, refusing a run that printed none."""
+    log = folder / "command.log"
     if not log.is_file():
         raise measure.MeasurementError(f"{log}: no such file")
     values = sim.parse(log.read_text(errors="replace"))

@@ -18,7 +18,7 @@ Motlane is a 5 GHz SiGe HBT transmit driver macro for a radar motion sensor, on 
 
 ## Results
 
-Figures of the sign-off run `signoff run signoff/motlane.toml` made by `.ci/run` on a clean clone of commit 89457b3 on 2026-12-25, which ended in SIGNOFF PASS, as did signoff/hbt_core.toml. The whole `.ci/run` took 17.6 minutes and 104.4 CPU-minutes on 8 cores (doc/design_notes.rst, CPU time per run). hbt_core is drawn, and every transistor-level bench simulates its extracted netlist (capacitance only) inside the schematics of the bias network, the comparator and the RF path, with the core's shared return inductance (6.1 pH, estimated from the drawn plane) between its ground and the driver's. Rows on those benches are marked extracted core. signoff itself words every such status as on the schematic, because the other blocks stay schematic. The model rows come from the behavioural model with its parameters from the model bench at tt, the logic rows from Icarus, and the flow rows from the routed logic. Each figure is the worst value over the corners and mismatch samples that the row names.
+Figures of the sign-off run `signoff run signoff/motlane.toml` made by `.ci/run` on a clean clone of commit b41de47 on 2026-12-25, which ended in SIGNOFF PASS, as did signoff/hbt_core.toml. Every figure of the table below is the same as in the earlier clean-clone run of 89457b3. The whole `.ci/run`, with signoff/pair.toml in it, took 21.7 minutes and 127.6 CPU-minutes on 8 cores (doc/design_notes.rst, CPU time per run). hbt_core is drawn, and every transistor-level bench simulates its extracted netlist (capacitance only) inside the schematics of the bias network, the comparator and the RF path, with the core's shared return inductance (6.1 pH, estimated from the drawn plane) between its ground and the driver's. Rows on those benches are marked extracted core. signoff itself words every such status as on the schematic, because the other blocks stay schematic. The model rows come from the behavioural model with its parameters from the model bench at tt, the logic rows from Icarus, and the flow rows from the routed logic. Each figure is the worst value over the corners and mismatch samples that the row names.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -69,7 +69,7 @@ The project needs the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), ngspi
 |---|---|
 | `make all` | netlists the schematics, compiles the logic and draws hbt_core into build/layout/hbt_core.gds, printing the emitter centroids of the array and the replica read back from it |
 | `make driver` | installs the Python packages, builds everything and runs the whole driver at typical (test-mode search, then two tones with the stored code), printing imd3_dbc and core_error_pct |
-| `make test` | the same set-up, then the kit-rule script on the drawn core, the pytest tests and `signoff run` on each configuration in signoff/ (motlane.toml and hbt_core.toml) |
+| `make test` | the same set-up, then the kit-rule script on the drawn core, the pytest tests and `signoff run` on each configuration in signoff/ (hbt_core.toml, motlane.toml and pair.toml) |
 | `make long-window` | one 300 ns run of the compression bench at P1dB drive at fast_cold, recorded in runs/long_window_fast_cold.txt |
 | `make mismatch-driver` | the whole driver with four fixed-seed mismatch samples at tt and at fast_hot, recorded in runs/mismatch_driver.txt |
 | `make crossings` | the shortest bench of every block at the crossings of the specification's ranges (signoff/records/crossings.toml), recorded in runs/crossings.txt |
@@ -144,7 +144,7 @@ The trim bench also prints the replica current's distance from its target (25 x 
 Motlane pair is the two-channel macro for a sensor that steers or separates its beams by the channels' relative gain and phase. Channels A and B are full drivers, each with its hbt_core, RF path, bias block and DAC, and share one reference, one comparator and the logic. The reference hands each channel a current, from which the channel makes its own gate lines, so nothing one channel does reaches the other's gates through a shared line. The comparator reads one channel's sense copy at a time through matched sg13_hv switches while the other copy is parked on a diode at the same voltage. Each channel returns its core, RF path and RF ports on its own ground. trim_pair searches A, then B, after one rising edge of test_en, each against the same iref, and raises done after both.
 
 ```
- vbias                                   vcc (203 pF on chip)         
+ vbias                                   vcc (203 pF on chip)
    |                                       |
  reference --+-- gate_feed A -- bias A, dac A -- hbt_core A, RF path A -- rf_out_a     gnd_a
    | (51 pF)  |                    | sense A                 ^ rf_in_a
@@ -170,20 +170,46 @@ Motlane pair is the two-channel macro for a sensor that steers or separates its 
 
 The top level is spice/motlane_pair.spice, the analog part spice/pair_core.spice, and the rows are in signoff/pair.toml, the project's own configuration beside the channel's. Its benches reach vcc and vbias through 1 nH and 0.2 ohm, and each channel ground reaches the bench ground through 20 pH and 10 milliohm, with the two joined on chip through 0.1 ohm and 0.3 nH. The tracking and isolation benches make each channel's search as operating points and then take the s-parameters of the four RF ports at 5.0 GHz. The pair bench runs trim_pair in d_cosim through both searches and then settles both channels in mission mode with the stored codes.
 
-PAIR_RESULTS
+### Results
+
+Figures of the sign-off run `signoff run signoff/pair.toml` in the same clean-clone run of commit b41de47, which ended in SIGNOFF OPEN: every row holds but the gain tracking and its design target, which stand in signoff/pending with three recorded attempts (runs/attempts/pair_tracking.txt). Both channels simulate the extracted hbt_core inside the schematics of the other blocks, as for one channel. The tracking rows hold eight mismatch samples at each corner, the isolation rows every corner without mismatch, and the pair rows tt, slow_cold and fast_hot, where the whole pair's transient fits the CI time (`make pair-corners` records all five corners with two tones). The logic rows come from Icarus and the flow rows from routed trim_pair.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Transducer gain difference between the channels at 5.0 GHz after each channel's own search, both on | at most 0.2 | 0.33315 | dB | slow_cold sample 7 | 0.021304 | 0.33315 | missed, extracted core (pending) |
+| S21 phase difference between the channels at 5.0 GHz after each channel's own search, both on | at most 2 | 1.0714 | deg | fast_hot sample 7 | 0.0073678 | 1.0714 | met, extracted core |
+| Gain difference between the channels, design target | at most 0.15 | 0.33315 | dB | slow_cold sample 7 | 0.021304 | 0.33315 | missed, extracted core (pending) |
+| Difference between the channels' untrimmed scales, which separate mismatch draws must give in every sample | at least 0.001 | 0.067248 | % | fast_cold sample 4 | 0.067248 | 1.8679 | met, extracted core |
+| One channel's output over the other channel's output, both driven from the first channel's input, either way | at least 30 | 53.26 | dB | fast_hot | 53.26 | 58.695 | met, extracted core |
+| Wave at one channel's output over what reaches the other channel's output, either way | at least 30 | 56.818 | dB | slow_hot | 56.818 | 66.204 | met, extracted core |
+| Difference between the channels' untrimmed scales without mismatch | at most 0.5 | 8.5446e-10 | % | tt | 5.7754e-11 | 8.5446e-10 | met, extracted core |
+| done after both searches | at least 1 | 1 |  | tt | 1 | 1 | met, extracted core |
+| Channel A's out_of_range after the search | at most 0 | 0 |  | tt | 0 | 0 | met, extracted core |
+| Channel B's out_of_range after the search | at most 0 | 0 |  | tt | 0 | 0 | met, extracted core |
+| Channel A's core current in mission mode with the stored code, error from 400 x iref | at least -5, at most 5 | 1.1124 | % | fast_hot | -0.24945 | 1.1124 | met, extracted core |
+| Channel B's core current in mission mode with the stored code, error from 400 x iref | at least -5, at most 5 | 1.1124 | % | fast_hot | -0.24945 | 1.1124 | met, extracted core |
+| Both codes of the logic's search equal those of the operating-point search at the same corner | at least 1 | 1 |  | tt | 1 | 1 | met, extracted core |
+| Quiescent power of the pair, both rails, mission mode after trim, typical | at most 72 | 62.139 | mW | tt | 62.139 | 62.139 | met, extracted core |
+| Self-checking logic bench of trim_pair around two models of the analog, failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Reset test of trim_pair in Icarus, outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Worst setup slack of routed trim_pair, slow and fast corners, 5% derate | at least 0 | 3.808 | ns | tt | 3.808 | 3.808 | met |
+| Worst hold slack of routed trim_pair, slow and fast corners, 5% derate | at least 0 | 0.12 | ns | tt | 0.12 | 0.12 | met |
+| Violations left after detailed routing of trim_pair | at most 0 | 0 |  | tt | 0 | 0 | met |
+
+The gain difference comes from the area draws of each channel's 16 array cells at equal current, not from the trimmed currents, which differ by at most 2.7% between the channels (design notes, Pair).
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | xschem | leaf schematics and symbols (hbt_core, bias, reference, dac, comparator) and the xschemrc that points at the kit |
-| spice | the driver above the leaf cells, the RF path, the trim logic's co-simulation wrapper, and the loops bench's opened copy (generated) |
+| spice | the driver above the leaf cells, the RF path, the trim logic's co-simulation wrapper, the loops bench's opened copy (generated), and the pair: its channel, gate feeds, sense steering, rail decoupling, logic wrapper and top level |
 | rtl | trim_sar, and trim_pair of the second channel |
 | benches | ngspice decks, one a bench, and the logic testbenches in benches/logic |
 | flow | OpenROAD configurations, constraints and script for trim_sar and trim_pair |
-| motlane | Python package: measurements, trim procedure, driver bench, behavioural model and its bench, kit-rule script, Touchstone writer, plots |
+| motlane | Python package: measurements, trim procedure, driver bench, behavioural model and its bench, the pair's benches and slope fit, kit-rule script, Touchstone writer, plots |
 | tests | pytest tests, with cases/, fixtures/ and faults/ (planted faults as patches) |
 | layout | the Magic script of hbt_core and the KLayout scripts that write its kit cells and its picture |
-| signoff | the sign-off configurations (motlane.toml, hbt_core.toml), the locked limits copied unchanged, the pending list, and records/ with the configurations of the runs outside CI |
+| signoff | the sign-off configurations (motlane.toml, hbt_core.toml, pair.toml), the locked limits copied unchanged, the pending list, and records/ with the configurations of the runs outside CI |
 | doc | datasheet, design review table, design notes and plots |
 | runs | recorded runs and the records of attempts |
