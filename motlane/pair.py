@@ -82,8 +82,6 @@ def search_deck(folder):
         "\n".join(lines) + "\n",
         ".control\n",
         "set num_threads=1\n",
-        # direct Newton at time zero diverged at slow_hot, as the mission run's did at tt
-        "option noopiter\n",
         f"save v(vcc) {' '.join(f'v({pin})' for pin in pins)}\n",
         # the trim bench's 10 ns limit between clock edges, for two searches
         f"tran 2n {stop:g}u 0 10n\n",
