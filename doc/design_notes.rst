@@ -364,8 +364,8 @@ With the reference's gate line no longer loaded by the 1600 um sources, its loop
 
 The benches reach vcc and vbias through 1 nH and 0.2 ohm, and each channel ground reaches the bench ground through 20 pH and 10 milliohm, with the two joined through 0.1 ohm and 0.3 nH. No node of these is called gnd.
 
-Operating point of the pair's mission run
-   The pair bench's mission run, with load high and the codes on code_in, diverged at tt under direct Newton (every node NaN at the first time step). It starts in gmin stepping (``option noopiter``) and settles in the same run.
+Operating points of the pair bench's transients
+   The pair bench's mission run, with load high and the codes on code_in, diverged at tt under direct Newton (every node NaN at the first time step). It starts in gmin stepping (``option noopiter``) and settles in the same run. The search transient converges at the three corners of CI (tt, slow_cold, fast_hot) but not at slow_hot, where its first time point fails with every node NaN (runs/pair_corners.txt). Starting it in gmin stepping as well did not mend slow_hot and lost fast_hot the same way, so it was taken back. This is open, and no row runs the pair bench at slow_hot.
 
 Cold operating points of the pair
    The tracking and isolation search makes five to seven cold operating points a run. With the settings of one channel they failed in some mismatch samples: direct Newton first lost points at tt (sample 8, code 12), gmin stepping alone lost others, and ngspice's last resort, a transient of 100 ns steps over 10 us, then failed too (timestep too small). Options given in the control section before a reset are dropped by it, so the first version of the deck did not skip direct Newton as its comment said (the sparam deck of one channel sets noopiter the same way and is left as it is). With the comparator off, its inner nodes are held by nothing and the mission-mode point failed at tt and fast_hot; a continuation sweep of both channels' codes (as in the dac bench) met the comparator's trip point with the comparator on, and fell back to transient operating points at slow_cold, slow_hot and fast_hot with it off. The deck now takes every point in test mode with the comparator on, starts each in gmin stepping with 200 iterations and a factor of 3 a step, ends with a transient of 10 ns steps over 20 us in place of ngspice's own, and runs on KLU, which took 20 to 28 s a sample at slow_hot against 36 to 348 s on Sparse. The s-parameters come from four ac points (each port driven by 1 V behind 50 ohm), because sp gives no result on KLU. motlane/pair_search.py runs the deck again under direct Newton on KLU, then under Sparse, when a point still fails, and prints which way it took (solver_attempt). Isolation at the five corners is the same to 0.005 dB as with sp on Sparse.
