@@ -288,6 +288,11 @@ Motlane pair holds two driver channels, A and B, on one reference, one comparato
      - 62.1 mW
      - tt
      - extracted
+   * - IMD3 of each channel with two tones into both at once, -20 dBm available each
+     - none
+     - -47.1 dBc
+     - slow_cold
+     - extracted, runs/pair_corners.txt, four corners (the bench fails at slow_hot)
    * - gain and phase slope against core current
      - none
      - 0.0255 dB and 0.0333 degree per percent

@@ -550,7 +550,7 @@ Pair in the CPU budget
         -
         - 25.5 minutes
 
-   The pair's sign-off took 287 s for its rows and 34 s for its fault (the isolation bench at five corners with the planted fault), after the motlane sign-off, and the whole ``.ci/run`` took 21.7 minutes of wall time and 127.6 CPU-minutes, against 30 minutes and 180 CPU-minutes. One tracking sample of the 40 and no isolation run needed the deck's second way of solving (solver_attempt = 1). The pair bench runs in CI at tt, slow_cold and fast_hot only, because each run is one transient of about 2.5 minutes, and ``make pair-corners`` records all five corners with a two-tone window on both channels at once (runs/pair_corners.txt). The motlane runs of the table above come from the run of 89457b3. In the run of b41de47 they added up to 87.8 minutes, and the figures of its results table are the same.
+   The pair's sign-off took 287 s for its rows and 34 s for its fault (the isolation bench at five corners with the planted fault), after the motlane sign-off, and the whole ``.ci/run`` took 21.7 minutes of wall time and 127.6 CPU-minutes, against 30 minutes and 180 CPU-minutes. A later clean-clone run of commit c64614b, whose code differs only in the plot script, took 22.3 minutes and 130.4 CPU-minutes with the same verdicts and the same results tables. One tracking sample of the 40 and no isolation run needed the deck's second way of solving (solver_attempt = 1). The pair bench runs in CI at tt, slow_cold and fast_hot only, because each run is one transient of about 2.5 minutes, and ``make pair-corners`` records all five corners with a two-tone window on both channels at once (runs/pair_corners.txt). The motlane runs of the table above come from the run of 89457b3. In the run of b41de47 they added up to 87.8 minutes, and the figures of its results table are the same.
 
 Profile at tt, before and after
    ``make profile`` runs every transistor-level bench once at tt without mismatch, in a tree of commit 87cf0be and in one of HEAD, each patched to print ngspice's statistics (``rusage all``) before every reset and at the end of every deck, and sums them over the analyses (records runs/profile_87cf0be.txt and runs/profile_head.txt, three benches at once, so the times carry the load of two others). Every deck solves 3,082 to 3,370 equations; the netlist holds 116 HBTs (VBIC with self-heating, 44 in the extracted core of which 20 are dummies), 124 MOS through OSDI (196 with the logic's buffers in the trim and driver decks), 166 kit resistors through OSDI, about 445 other resistors and 1,513 capacitors (1,521 with the logic), and hbt_core's ccb bench 44 HBTs and 1,371 capacitors. Device load takes 63 to 75% of the analysis time in every bench, factoring 13 to 25% and solving 4 to 7%; a transient time point takes 2.6 to 3.0 Newton iterations, and 3.6 in the trim search, whose larger steps are rejected more often around the clock edges.
