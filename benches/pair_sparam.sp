@@ -72,10 +72,10 @@ set num_threads=1
 * 20 us, which settles the bias network. Every point runs on KLU, which took a
 * third of Sparse's time at slow_hot. reset drops these settings, so they follow
 * every reset. motlane.pair_search runs the deck again with other settings when a
-* point still fails. Every point, the s-parameters' too, is
-* taken in test mode: with the comparator off its inner nodes are held by
-* nothing, and the operating point of the mission mode failed at tt and
-* fast_hot. The comparator and the half-LSB cells load only the sense copies.
+* point still fails. Every point, the ac points' too, is taken in test mode:
+* with the comparator off its inner nodes are held by nothing, and the operating
+* point of the mission mode failed at tt and fast_hot. The comparator and the
+* half-LSB cells load only the sense copies.
 
 * Each channel's search as trim_pair makes it, one operating point for both
 * channels per trial. The current through each channel's steering switch is its

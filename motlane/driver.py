@@ -140,13 +140,19 @@ def tone_deck(folder, code, conditions):
     ])
 
 
-def two_tone_imd3(raw):
-    time, output = raw["time"], raw["v(rf_out)"]
+def worst_imd3(time, output):
+    """The larger IMD3 of the last WINDOWS tone periods of one output."""
     worst = None
     for window in range(WINDOWS):
         stop = time[-1] - window * measure.TONE_PERIOD
         value = measure.imd3_dbc(time, output, LOW, HIGH, stop - measure.TONE_PERIOD, stop)
         worst = value if worst is None else max(worst, value)
+    return worst
+
+
+def two_tone_imd3(raw):
+    time, output = raw["time"], raw["v(rf_out)"]
+    worst = worst_imd3(time, output)
     start, stop = measure.window_span(time, WINDOWS)
     tones = [measure.power_dbm(measure.phasor(time, output, frequency, start, stop)) for frequency in (LOW, HIGH)]
     return worst, tones

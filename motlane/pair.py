@@ -19,6 +19,7 @@ WINDOW_US = 0.02
 SETTLED_PCT = 0.1
 CHANNELS = ("a", "b")
 CORE = "i(v.xdut.xanalog.x{channel}.vsupply)"
+PINS = [f"co{channel}{bit}" for channel in CHANNELS for bit in range(5)] + ["done", "oor_a", "oor_b"]
 # slow states held from the settle run into the two-tone run, as in the driver bench
 HELD = tuple(f"xdut.xanalog.{block}." for block in ("xa.xbias", "xa.xcore", "xa.xfeed", "xb.xbias", "xb.xcore",
                                                     "xb.xfeed", "xref", "xcmp"))
@@ -51,13 +52,12 @@ def rails():
 
 
 def dut_lines():
-    pins = [f"co{channel}{bit}" for channel in CHANNELS for bit in range(5)] + ["done", "oor_a", "oor_b"]
     lines = [
         "xdut rf_in_a rf_out_a rf_in_b rf_out_b vcc vbias gnd_a gnd_b 0 iref test_en clk rst_n load",
         "+ cia0 cia1 cia2 cia3 cia4 cib0 cib1 cib2 cib3 cib4",
         "+ coa0 coa1 coa2 coa3 coa4 cob0 cob1 cob2 cob3 cob4 done oor_a oor_b motlane_pair",
     ]
-    return lines + [f"c{pin} {pin} 0 0.5p" for pin in pins]
+    return lines + [f"c{pin} {pin} 0 0.5p" for pin in PINS]
 
 
 def ports():
@@ -73,16 +73,15 @@ def search_deck(folder):
     lines = rails() + ["* tester, the clock running through reset"] + trim.search_tester()
     lines += [f"rci{channel}{bit} ci{channel}{bit} 0 50" for channel in CHANNELS for bit in range(5)]
     lines += ["iiref 0 iref 50u", "riref iref 0 1e9", "ciref iref 0 10p", ""] + ports() + [""] + dut_lines()
-    pins = [f"co{channel}{bit}" for channel in CHANNELS for bit in range(5)] + ["done", "oor_a", "oor_b"]
     start, end = stop - 0.3, stop - 0.05
-    measures = [f"meas tran search_{pin} avg v({pin}) from={start:g}u to={end:g}u" for pin in pins]
+    measures = [f"meas tran search_{pin} avg v({pin}) from={start:g}u to={end:g}u" for pin in PINS]
     measures.append(f"meas tran search_vcc avg v(vcc) from={start:g}u to={end:g}u")
     return "".join([
         sim.bench_head("* motlane pair search", folder, "motlane_pair.spice"),
         "\n".join(lines) + "\n",
         ".control\n",
         "set num_threads=1\n",
-        f"save v(vcc) {' '.join(f'v({pin})' for pin in pins)}\n",
+        f"save v(vcc) {' '.join(f'v({pin})' for pin in PINS)}\n",
         # the trim bench's 10 ns limit between clock edges, for two searches
         f"tran 2n {stop:g}u 0 10n\n",
         "\n".join(measures) + "\n",
@@ -117,8 +116,11 @@ def mission_deck(folder, codes, keep=False, tones=False, conditions=""):
     lines += ports() + [""] + dut_lines()
     stop = SETTLE_US
     windows = {"early": (stop - 1.0 - WINDOW_US, stop - 1.0), "late": (stop - WINDOW_US, stop)}
+    # a kept run saves only its last 20 ns, so it measures the late window alone
     measures = []
     for window, (start, end) in windows.items():
+        if keep and window == "early":
+            continue
         for channel in CHANNELS:
             measures.append(f"meas tran {window}_core_{channel} avg {CORE.format(channel=channel)} from={start:.3f}u to={end:.3f}u")
     start, end = windows["late"]
@@ -139,7 +141,7 @@ def mission_deck(folder, codes, keep=False, tones=False, conditions=""):
         "" if keep else f"save i(vvcc) i(vvbias) v(vcc_pin) v(vbias_pin) {cores}\n",
         f"tran 1n {stop:g}u {stop - WINDOW_US:.3f}u 5n\n" if keep else f"tran 1n {stop:g}u 0 5n\n",
         "set filetype=ascii\nwrite settle.raw\n" if keep else "",
-        "\n".join(measures if not keep else measures[-6:]) + "\n",
+        "\n".join(measures) + "\n",
         "let timepoints = length(time)\n",
         "echo timepoints: $&timepoints\n",
         ".endc\n.end\n",
@@ -171,16 +173,7 @@ def two_tones(folder, codes):
     conditions = driver.initial_conditions(read_raw(folder / "settle.raw"), HELD)
     sim.run(mission_deck(folder, codes, tones=True, conditions=conditions), folder, "tones")
     raw = read_raw(folder / "tones.raw")
-    figures = {}
-    for channel in CHANNELS:
-        time, output = raw["time"], raw[f"v(rf_out_{channel})"]
-        worst = None
-        for window in range(driver.WINDOWS):
-            stop = time[-1] - window * measure.TONE_PERIOD
-            value = measure.imd3_dbc(time, output, driver.LOW, driver.HIGH, stop - measure.TONE_PERIOD, stop)
-            worst = value if worst is None else max(worst, value)
-        figures[f"imd3_{channel}_dbc"] = worst
-    return figures
+    return {f"imd3_{channel}_dbc": driver.worst_imd3(raw["time"], raw[f"v(rf_out_{channel})"]) for channel in CHANNELS}
 
 
 def reading(values, name):

@@ -84,7 +84,6 @@ def search_tester():
 
 def search_netlist(iref_ua=IREF_UA):
     """Sources and the driver for the test-mode search, without analysis."""
-    edge = "2n"
     lines = [
         "* the clock runs during reset because Icarus sees no falling rst_n at time zero",
         "vvcc vcc 0 {vdd}",
