@@ -358,9 +358,9 @@ Power sweep settling
 Pair
 ----
 
-Motlane pair (spice/motlane_pair.spice) holds two channels, A and B, as separate instances of spice/pair_channel.spice, so that every device of one channel draws its own mismatch. Each channel has its hbt_core, RF path, bias block and DAC. The reference, the comparator and trim_pair are shared. The reference hands each channel a current, not a gate line: a 96 uA sink beside the reference (spice/gate_feed.spice) feeds the channel's own pmos diode, drawn at the reference's density of 50 uA per 80 um, and a copy of the reference's nmos diode for the follower tail and the DAC. The sense copies reach the comparator through spice/sense_select.spice, four matched sg13_hv switches of 4 um / 0.5 um driven from a cross-coupled level shifter on vbias, and the copy that is not read is parked on a diode drawn as the comparator's sense diode. At tt the parked copy sits within 0.1 mV of the comparator's input. Each channel returns its core, RF path and RF ports on its own ground port (rtn of rf_path, named gnd_a and gnd_b at the top), and the macro carries 203 pF of MIM decoupling on vcc and 51 pF on vbias (spice/rail_decap.spice, devices of the kit's largest area).
+Motlane pair (spice/motlane_pair.spice) holds two channels, A and B, as separate instances of spice/pair_channel.spice, so that every device of one channel draws its own mismatch. Each channel has its hbt_core, RF path, bias block and DAC. The reference, the comparator and trim_pair are shared. The reference hands each channel a current, not a gate line: a 96 uA sink beside the reference (spice/gate_feed.spice) feeds the channel's own pmos diode, drawn at the reference's density of 50 uA per 80 um, and a copy of the reference's nmos diode for the follower tail and the DAC. The sense copies reach the comparator through spice/sense_select.spice, four matched sg13_hv switches of 4 um / 0.5 um driven from a cross-coupled level shifter on vbias, and the copy that is not read is parked on a diode drawn as the comparator's sense diode. At tt the parked copy sits within 0.1 mV of the comparator's input (an operating point of pair_core as committed in 589337f, extracted hbt_core, other blocks schematic, outside the sign-off). Each channel returns its core, RF path and RF ports on its own ground port (rtn of rf_path, named gnd_a and gnd_b at the top), and the macro carries 203 pF of MIM decoupling on vcc and 51 pF on vbias (spice/rail_decap.spice, devices of the kit's largest area).
 
-With the reference's gate line no longer loaded by the 1600 um sources, its loop crosses over at 2.2 MHz with 83 degrees of margin at tt (2.3 MHz, 82 degrees at slow_cold), against 261 kHz and 89 degrees in one channel. This was measured with a copy of pair_core whose reference loop is opened as in the loops bench, outside the sign-off.
+With the reference's gate line no longer loaded by the 1600 um sources, its loop crosses over at 2.2 MHz with 83 degrees of margin at tt (2.3 MHz, 82 degrees at slow_cold), against 261 kHz and 89 degrees in one channel. This was measured with a copy of pair_core of 589337f whose reference loop is opened as in the loops bench, extracted hbt_core and schematic bias blocks, outside the sign-off; the single channel's figures are its loops bench at tt.
 
 The benches reach vcc and vbias through 1 nH and 0.2 ohm, and each channel ground reaches the bench ground through 20 pH and 10 milliohm, with the two joined through 0.1 ohm and 0.3 nH. No node of these is called gnd.
 
@@ -370,8 +370,14 @@ Operating points of the pair bench's transients
 Cold operating points of the pair
    The tracking and isolation search makes five to seven cold operating points a run. With the settings of one channel they failed in some mismatch samples: direct Newton first lost points at tt (sample 8, code 12), gmin stepping alone lost others, and ngspice's last resort, a transient of 100 ns steps over 10 us, then failed too (timestep too small). Options given in the control section before a reset are dropped by it, so the first version of the deck did not skip direct Newton as its comment said (the sparam deck of one channel sets noopiter the same way and is left as it is). With the comparator off, its inner nodes are held by nothing and the mission-mode point failed at tt and fast_hot; a continuation sweep of both channels' codes (as in the dac bench) met the comparator's trip point with the comparator on, and fell back to transient operating points at slow_cold, slow_hot and fast_hot with it off. The deck now takes every point in test mode with the comparator on, starts each in gmin stepping with 200 iterations and a factor of 3 a step, ends with a transient of 10 ns steps over 20 us in place of ngspice's own, and runs on KLU, which took 20 to 28 s a sample at slow_hot against 36 to 348 s on Sparse. The s-parameters come from four ac points (each port driven by 1 V behind 50 ohm), because sp gives no result on KLU. motlane/pair_search.py runs the deck again under direct Newton on KLU, then under Sparse, when a point still fails, and prints which way it took (solver_attempt). Isolation at the five corners is the same to 0.005 dB as with sp on Sparse.
 
+Tracking rows at tt only
+   The tracking rows first had samples = 8 and no corners key, and signoff then ran their eight samples at tt alone, so the first clean-clone run (of b5bfb77) judged 8 samples, not 40. The rows now name all five corners, as the trim rows of the channel do.
+
+Comparisons read as redirections in the deck
+   ``let good = (sensea > 0) & (senseb > 0)`` in the control section stopped ngspice with "ambiguous output redirect", because the control language takes > as a redirection. The deck compares with gt, le and and.
+
 Gain tracking limited by the array's area mismatch
-   The first tracking run (eight samples at tt, ``signoff sim signoff/pair.toml tracking --corner tt``) gave gain differences of 0.025 to 0.283 dB, three samples over 0.2 dB, while the trimmed core currents differed by at most 1.6%, which at 0.02 dB per percent accounts for 0.04 dB. With the HBT area mismatch of the extracted hbt_core switched off (mm_ok = 0 on its devices, three samples, outside the sign-off) the gain differences fell to 0.002 to 0.047 dB, so the area draws of the array at equal current hold the rest. The kit draws one area per instance with a 10% sigma whatever its Nx, and the 16 array cells are 16 draws, 2.5% sigma in the array's mean area. The collector-base capacitance follows the area and is larger than the feedback resistor's admittance at 5 GHz (about 5 mS against 2.9 mS). 4.5 fF added from col to base (2.5% of the array's 180 fF) cost 0.060 dB at tt, 10 fF from base to the core's ground 0.002 dB. The feedback resistor and the MIM capacitors are not the cause: rppd of 4 um x 5 um has 0.26% sigma and the output MIM 0.04% (30 instances each, kit mismatch models). Three attempts are recorded in runs/attempts/pair_tracking.txt. Lowering the feedback resistor by 20% moved the gain's sensitivity to the capacitance by 6% (0.283 to 0.275 dB worst at tt) and cost 0.25 dB of gain, which slow_hot, 0.23 dB over the 10 dB design row, does not have. Splitting every array cell into two Nx = 4 devices, which halves the variance of the mean area, was run on the schematic core: the rms gain difference at tt fell from 0.29 to 0.15 dB, but 0.2 dB was still missed in two of eight samples (0.285 dB worst). A core of more area draws would have to be drawn again, with the replica's density and the single channel's sign-off redone, so the row track_gain stays in signoff/pending with its best figure.
+   The first tracking run (eight samples at tt, ``signoff sim signoff/pair.toml tracking --corner tt``) gave gain differences of 0.025 to 0.283 dB, three samples over 0.2 dB, while the trimmed core currents differed by at most 1.6%, which at 0.02 dB per percent accounts for 0.04 dB. With the HBT area mismatch of the extracted hbt_core switched off (mm_ok = 0 on its devices, three samples, outside the sign-off) the gain differences fell to 0.002 to 0.047 dB, so the area draws of the array at equal current hold the rest. The kit draws one area per instance with a 10% sigma whatever its Nx, and the 16 array cells are 16 draws, 2.5% sigma in the array's mean area. The collector-base capacitance follows the area and is larger than the feedback resistor's admittance at 5 GHz (about 5 mS against 2.9 mS). 4.5 fF added from col to base (2.5% of the array's 180 fF) cost 0.060 dB at tt, 10 fF from base to the core's ground 0.002 dB (copies of the isolation deck without mismatch with the capacitors added in channel A, extracted hbt_core, outside the sign-off). The feedback resistor and the MIM capacitors are not the cause: rppd of 4 um x 5 um has 0.26% sigma and the output MIM 0.04% (30 instances each, kit mismatch models). Three attempts are recorded in runs/attempts/pair_tracking.txt. Lowering the feedback resistor by 20% moved the gain's sensitivity to the capacitance by 6% (0.283 to 0.275 dB worst at tt) and cost 0.25 dB of gain, which slow_hot, 0.23 dB over the 10 dB design row, does not have. Splitting every array cell into two Nx = 4 devices, which halves the variance of the mean area, was run on the schematic core: the rms gain difference at tt fell from 0.29 to 0.15 dB, but 0.2 dB was still missed in two of eight samples (0.285 dB worst). A core of more area draws would have to be drawn again, with the replica's density and the single channel's sign-off redone, so the row track_gain stays in signoff/pending with its best figure.
 
 Tracking budget restated
    ``make pair-slope`` (benches/pair_slope.sp, record runs/pair_slope.txt) steps both channels of the pair without mismatch over codes 12 to 16 and fits channel A's gain and S21 phase at 5.0 GHz against its core current. The slope is worst at slow_hot, 0.0255 dB and 0.0333 degree per percent, against 0.022 dB and 0.017 degree at tt in the plan, and least at fast_cold (0.0140 dB, 0.0103 degree). At slow_hot codes 12 to 16 give 17.3 to 18.3 mA, below the 20 mA that the trim sets there, and the gain step per code falls with the code, so the slope at the trimmed current is probably lower. This is read from the trend, not measured.
@@ -550,7 +556,7 @@ Pair in the CPU budget
         -
         - 25.5 minutes
 
-   The pair's sign-off took 287 s for its rows and 34 s for its fault (the isolation bench at five corners with the planted fault), after the motlane sign-off, and the whole ``.ci/run`` took 21.7 minutes of wall time and 127.6 CPU-minutes, against 30 minutes and 180 CPU-minutes. A later clean-clone run of commit c64614b, whose code differs only in the plot script, took 22.3 minutes and 130.4 CPU-minutes with the same verdicts and the same results tables. One tracking sample of the 40 and no isolation run needed the deck's second way of solving (solver_attempt = 1). The pair bench runs in CI at tt, slow_cold and fast_hot only, because each run is one transient of about 2.5 minutes, and ``make pair-corners`` records all five corners with a two-tone window on both channels at once (runs/pair_corners.txt). The motlane runs of the table above come from the run of 89457b3. In the run of b41de47 they added up to 87.8 minutes, and the figures of its results table are the same.
+   The pair's sign-off took 287 s for its rows and 34 s for its fault (the isolation bench at five corners with the planted fault), after the motlane sign-off, and the whole ``.ci/run`` took 21.7 minutes of wall time and 127.6 CPU-minutes, against 30 minutes and 180 CPU-minutes. Later clean-clone runs of commit c64614b, whose code differs only in the plot script, and of 1fa1dd7, after a refactor of the pair bench whose decks are the same text, took 22.3 and 20.2 minutes and 130.4 and 119.8 CPU-minutes, with the same verdicts and the same results tables. One tracking sample of the 40 and no isolation run needed the deck's second way of solving (solver_attempt = 1). The pair bench runs in CI at tt, slow_cold and fast_hot only, because each run is one transient of about 2.5 minutes, and ``make pair-corners`` records all five corners with a two-tone window on both channels at once (runs/pair_corners.txt). The motlane runs of the table above come from the run of 89457b3. In the run of b41de47 they added up to 87.8 minutes, and the figures of its results table are the same.
 
 Profile at tt, before and after
    ``make profile`` runs every transistor-level bench once at tt without mismatch, in a tree of commit 87cf0be and in one of HEAD, each patched to print ngspice's statistics (``rusage all``) before every reset and at the end of every deck, and sums them over the analyses (records runs/profile_87cf0be.txt and runs/profile_head.txt, three benches at once, so the times carry the load of two others). Every deck solves 3,082 to 3,370 equations; the netlist holds 116 HBTs (VBIC with self-heating, 44 in the extracted core of which 20 are dummies), 124 MOS through OSDI (196 with the logic's buffers in the trim and driver decks), 166 kit resistors through OSDI, about 445 other resistors and 1,513 capacitors (1,521 with the logic), and hbt_core's ccb bench 44 HBTs and 1,371 capacitors. Device load takes 63 to 75% of the analysis time in every bench, factoring 13 to 25% and solving 4 to 7%; a transient time point takes 2.6 to 3.0 Newton iterations, and 3.6 in the trim search, whose larger steps are rejected more often around the clock edges.
