@@ -8,6 +8,8 @@ module trim_pair (
     input  logic       load,
     input  logic [4:0] code_in_a,
     input  logic [4:0] code_in_b,
+    input  logic       pd_a,
+    input  logic       pd_b,
     output logic [4:0] code_a,
     output logic [4:0] code_b,
     output logic       done,
@@ -17,7 +19,10 @@ module trim_pair (
     output logic       iref_side_b,
     output logic       sel_b,
     output logic       en_a,
-    output logic       en_b
+    output logic       en_b,
+    output logic       sleep_a,
+    output logic       sleep_b,
+    output logic       sleep_ref
 );
 
     typedef enum logic [1:0] {
@@ -50,10 +55,12 @@ module trim_pair (
         .cmp(cmp),
         .load(load),
         .code_in(code_in_a),
+        .pd(pd_a),
         .code(code_a),
         .done(done_a),
         .out_of_range(out_of_range_a),
-        .iref_side(iref_side_a)
+        .iref_side(iref_side_a),
+        .sleep(sleep_a)
     );
 
     trim_sar channel_b (
@@ -63,10 +70,12 @@ module trim_pair (
         .cmp(cmp),
         .load(load_b),
         .code_in(code_in_b),
+        .pd(1'b0),
         .code(code_b),
         .done(done_b),
         .out_of_range(out_of_range_b),
-        .iref_side(iref_side_b)
+        .iref_side(iref_side_b),
+        .sleep()
     );
 
     // sequencer
@@ -124,5 +133,12 @@ module trim_pair (
     // half-LSB cells, both off in reset and in mission mode
     assign en_a = test_en && select_a;
     assign en_b = test_en && sel_b;
+
+    // B's instance sees test_en only during its own search, so its sleep would
+    // rise while A is searched. sleep_b is made from the pair's test_en instead.
+    assign sleep_b = pd_b && !test_en;
+
+    // the reference is shared, so it may sleep only when both channels do
+    assign sleep_ref = sleep_a && sleep_b;
 
 endmodule

@@ -7,10 +7,12 @@ module trim_sar (
     input  logic       cmp,
     input  logic       load,
     input  logic [4:0] code_in,
+    input  logic       pd,
     output logic [4:0] code,
     output logic       done,
     output logic       out_of_range,
-    output logic       iref_side
+    output logic       iref_side,
+    output logic       sleep
 );
 
     localparam logic [4:0] RESET_CODE = 5'd14;
@@ -96,5 +98,9 @@ module trim_sar (
     // load passes code_in straight through, so the DAC sees the stored code
     // before the edge that stores it
     assign code = (!test_en && load) ? code_in : code_q;
+
+    // pd is ignored in test mode, because a search started on a bias that is
+    // still settling from power-down lands a code off
+    assign sleep = pd && !test_en;
 
 endmodule
