@@ -3,7 +3,7 @@
 module trim_pair_reset_tb;
 
     localparam realtime PERIOD = 1000ns;
-    localparam int OUTPUTS = 18;
+    localparam int OUTPUTS = 21;
     localparam int COPIES = 3;
 
     // copies with test_en low, test_en high and every input unknown
@@ -14,6 +14,8 @@ module trim_pair_reset_tb;
     logic       load [COPIES];
     logic [4:0] code_in_a [COPIES];
     logic [4:0] code_in_b [COPIES];
+    logic       pd_a [COPIES];
+    logic       pd_b [COPIES];
     logic [4:0] code_a [COPIES];
     logic [4:0] code_b [COPIES];
     logic       done [COPIES];
@@ -24,6 +26,9 @@ module trim_pair_reset_tb;
     logic       sel_b [COPIES];
     logic       en_a [COPIES];
     logic       en_b [COPIES];
+    logic       sleep_a [COPIES];
+    logic       sleep_b [COPIES];
+    logic       sleep_ref [COPIES];
 
     int unknown;
 
@@ -36,6 +41,8 @@ module trim_pair_reset_tb;
             .load(load[copy]),
             .code_in_a(code_in_a[copy]),
             .code_in_b(code_in_b[copy]),
+            .pd_a(pd_a[copy]),
+            .pd_b(pd_b[copy]),
             .code_a(code_a[copy]),
             .code_b(code_b[copy]),
             .done(done[copy]),
@@ -45,13 +52,17 @@ module trim_pair_reset_tb;
             .iref_side_b(iref_side_b[copy]),
             .sel_b(sel_b[copy]),
             .en_a(en_a[copy]),
-            .en_b(en_b[copy])
+            .en_b(en_b[copy]),
+            .sleep_a(sleep_a[copy]),
+            .sleep_b(sleep_b[copy]),
+            .sleep_ref(sleep_ref[copy])
         );
     end
 
     function automatic logic [OUTPUTS - 1:0] outputs(input int copy);
         return {code_a[copy], code_b[copy], done[copy], out_of_range_a[copy], out_of_range_b[copy],
-                iref_side_a[copy], iref_side_b[copy], sel_b[copy], en_a[copy], en_b[copy]};
+                iref_side_a[copy], iref_side_b[copy], sel_b[copy], en_a[copy], en_b[copy],
+                sleep_a[copy], sleep_b[copy], sleep_ref[copy]};
     endfunction
 
     function automatic int count_unknown(input int copy);
@@ -67,9 +78,11 @@ module trim_pair_reset_tb;
     endfunction
 
     function automatic string describe(input int copy);
-        return $sformatf("code_a %b code_b %b done %b out_of_range_a %b out_of_range_b %b iref_side_a %b iref_side_b %b sel_b %b en_a %b en_b %b",
+        return $sformatf({"code_a %b code_b %b done %b out_of_range_a %b out_of_range_b %b iref_side_a %b iref_side_b %b ",
+                          "sel_b %b en_a %b en_b %b sleep_a %b sleep_b %b sleep_ref %b"},
                          code_a[copy], code_b[copy], done[copy], out_of_range_a[copy], out_of_range_b[copy],
-                         iref_side_a[copy], iref_side_b[copy], sel_b[copy], en_a[copy], en_b[copy]);
+                         iref_side_a[copy], iref_side_b[copy], sel_b[copy], en_a[copy], en_b[copy],
+                         sleep_a[copy], sleep_b[copy], sleep_ref[copy]);
     endfunction
 
     function automatic string inputs(input int copy);
@@ -94,24 +107,31 @@ module trim_pair_reset_tb;
 
         // load stays defined in the unknown copy because code_in_a and code_in_b
         // pass straight to the codes while load is high, which no reset can or
-        // should mask
+        // should mask. pd_a and pd_b stay defined for the same reason, and low,
+        // since the sleep outputs then ignore test_en.
         for (int copy = 0; copy < 2; copy++) begin
             test_en[copy] = copy == 1;
             cmp[copy] = 1'b0;
             load[copy] = 1'b0;
             code_in_a[copy] = 5'd0;
             code_in_b[copy] = 5'd0;
+            pd_a[copy] = 1'b1;
+            pd_b[copy] = 1'b1;
         end
         test_en[2] = 1'bx;
         cmp[2] = 1'bx;
         load[2] = 1'b0;
         code_in_a[2] = 5'bx;
         code_in_b[2] = 5'bx;
+        pd_a[2] = 1'b0;
+        pd_b[2] = 1'b0;
 
         // the count must see the unreset power-up state, else it proves nothing.
-        // With test_en low, en_a and en_b are already low before any reset.
+        // With test_en low, en_a and en_b are already low before any reset, and
+        // the three sleep outputs are known in every copy, as they are made from
+        // inputs only.
         #(PERIOD / 10);
-        if (count_unknown(0) != OUTPUTS - 2 || count_unknown(1) != OUTPUTS || count_unknown(2) != OUTPUTS)
+        if (count_unknown(0) != OUTPUTS - 5 || count_unknown(1) != OUTPUTS - 3 || count_unknown(2) != OUTPUTS - 3)
             $fatal(1, "reset test: power-up outputs read as known (%0d, %0d and %0d of %0d unknown)",
                    count_unknown(0), count_unknown(1), count_unknown(2), OUTPUTS);
 

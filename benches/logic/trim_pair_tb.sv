@@ -33,6 +33,8 @@ module trim_pair_tb;
     logic       load;
     logic [4:0] code_in_a;
     logic [4:0] code_in_b;
+    logic       pd_a;
+    logic       pd_b;
     real        scale_a;
     real        scale_b;
     real        iref;
@@ -50,12 +52,19 @@ module trim_pair_tb;
     logic       sel_b;
     logic       en_a;
     logic       en_b;
+    logic       sleep_a;
+    logic       sleep_b;
+    logic       sleep_ref;
 
     wire clk = clk_free | clk_pulse;
 
     int    checks;
     int    failures;
     int    done_rises;
+    int    test_mode_sleeps;
+    int    output_changes;
+    int    sleep_a_changes;
+    int    sleep_b_changes;
     string misses[$];
 
     // stale done flags seen by the last session, read by the cases that need them
@@ -83,6 +92,8 @@ module trim_pair_tb;
         .load(load),
         .code_in_a(code_in_a),
         .code_in_b(code_in_b),
+        .pd_a(pd_a),
+        .pd_b(pd_b),
         .code_a(code_a),
         .code_b(code_b),
         .done(done),
@@ -92,7 +103,10 @@ module trim_pair_tb;
         .iref_side_b(iref_side_b),
         .sel_b(sel_b),
         .en_a(en_a),
-        .en_b(en_b)
+        .en_b(en_b),
+        .sleep_a(sleep_a),
+        .sleep_b(sleep_b),
+        .sleep_ref(sleep_ref)
     );
 
     trim_analog analog_a (
@@ -120,6 +134,20 @@ module trim_pair_tb;
     always #(PERIOD / 2) clk_free = clk_run && !clk_free;
 
     always @(posedge done) done_rises++;
+
+    // any sleep high in test mode, at a clk edge or as one changes. The sample
+    // is taken 1 ps later, because sleep_ref follows the others a delta later.
+    always @(posedge clk or sleep_a or sleep_b or sleep_ref) begin
+        #1ps;
+        if (test_en === 1'b1 && {sleep_a, sleep_b, sleep_ref} !== 3'b000)
+            test_mode_sleeps++;
+    end
+
+    always @(code_a or code_b or done or out_of_range_a or out_of_range_b) output_changes++;
+
+    always @(sleep_a) sleep_a_changes++;
+
+    always @(sleep_b) sleep_b_changes++;
 
     task automatic check(input string name, input bit ok, input string detail);
         checks++;
@@ -449,6 +477,164 @@ module trim_pair_tb;
         @(negedge clk) rst_n = 1'b1;
     endtask
 
+    // the same session with pd low and then with the given pd levels, which
+    // test mode ignores
+    task automatic session_in_power_down(input string name, input real scale_a_value, input real scale_b_value,
+                                         input real iref_value, input logic pd_a_level, input logic pd_b_level);
+        logic [4:0] pd_low_code_a;
+        logic [4:0] pd_low_code_b;
+        logic       pd_low_done;
+        logic       pd_low_range_a;
+        logic       pd_low_range_b;
+        int         misses;
+
+        pd_a = 1'b0;
+        pd_b = 1'b0;
+        session({name, ", pd low"}, scale_a_value, scale_b_value, iref_value);
+        pd_low_code_a = code_a;
+        pd_low_code_b = code_b;
+        pd_low_done = done;
+        pd_low_range_a = out_of_range_a;
+        pd_low_range_b = out_of_range_b;
+
+        pd_a = pd_a_level;
+        pd_b = pd_b_level;
+        misses = test_mode_sleeps;
+        session({name, ", pd high"}, scale_a_value, scale_b_value, iref_value);
+        check(name, test_mode_sleeps == misses && {sleep_a, sleep_b, sleep_ref} === 3'b000,
+              $sformatf("sleep_a %b sleep_b %b sleep_ref %b, a sleep high %0d times during the session",
+                        sleep_a, sleep_b, sleep_ref, test_mode_sleeps - misses));
+        check(name, code_a === pd_low_code_a && code_b === pd_low_code_b && done === pd_low_done,
+              $sformatf("code_a %0d code_b %0d done %b with pd high, expected %0d, %0d and %b as with pd low",
+                        code_a, code_b, done, pd_low_code_a, pd_low_code_b, pd_low_done));
+        check(name, out_of_range_a === pd_low_range_a && out_of_range_b === pd_low_range_b,
+              $sformatf("out_of_range_a %b out_of_range_b %b with pd high, expected %b and %b as with pd low",
+                        out_of_range_a, out_of_range_b, pd_low_range_a, pd_low_range_b));
+        pd_a = 1'b0;
+        pd_b = 1'b0;
+    endtask
+
+    function automatic bit sleeps_follow();
+        return sleep_a === pd_a && sleep_b === pd_b && sleep_ref === (pd_a && pd_b);
+    endfunction
+
+    // one channel's pd toggled every 3/8 of a period from a quarter period on,
+    // so that from a falling clk edge the toggles land on both clk edges. Its
+    // sleep must follow, and the other channel's sleep and every output must hold.
+    task automatic toggle_pd(input string name, input bit channel_b);
+        int changes;
+        int other_changes;
+        int missed;
+
+        // the counts are taken after the levels that the caller set have settled
+        #(PERIOD / 4);
+        changes = output_changes;
+        other_changes = channel_b ? sleep_a_changes : sleep_b_changes;
+        missed = 0;
+        for (int step = 0; step < 16; step++) begin
+            if (channel_b)
+                pd_b = !pd_b;
+            else
+                pd_a = !pd_a;
+            #1;
+            if (!sleeps_follow())
+                missed++;
+            #(3 * PERIOD / 8 - 1);
+        end
+        check(name, missed == 0, $sformatf("sleep_a, sleep_b or sleep_ref wrong at %0d of 16 toggles of pd_%s",
+                                           missed, channel_b ? "b" : "a"));
+        check(name, (channel_b ? sleep_a_changes : sleep_b_changes) == other_changes,
+              $sformatf("sleep_%s changed %0d times while only pd_%s toggled", channel_b ? "a" : "b",
+                        (channel_b ? sleep_a_changes : sleep_b_changes) - other_changes, channel_b ? "b" : "a"));
+        check(name, output_changes == changes,
+              $sformatf("a code, done or out_of_range changed %0d times while pd_%s toggled",
+                        output_changes - changes, channel_b ? "b" : "a"));
+    endtask
+
+    // power-down in mission mode after a session, then test_en raised with
+    // both channels asleep, which must start a session that lands the same codes
+    task automatic mission_power_down(input string name, input real scale_a_value, input real scale_b_value,
+                                      input real iref_value);
+        logic [4:0] held_code_a;
+        logic [4:0] held_code_b;
+        logic       held_done;
+        logic       held_range_a;
+        logic       held_range_b;
+        int         changes;
+        int         misses;
+        int         missed;
+
+        session(name, scale_a_value, scale_b_value, iref_value);
+        @(negedge clk);
+        test_en = 1'b0;
+        repeat (2) @(negedge clk);
+        held_code_a = code_a;
+        held_code_b = code_b;
+        held_done = done;
+        held_range_a = out_of_range_a;
+        held_range_b = out_of_range_b;
+        changes = output_changes;
+
+        // every pair of pd levels, each held over a clk edge
+        missed = 0;
+        #(PERIOD / 4);
+        for (int levels = 0; levels < 4; levels++) begin
+            pd_a = levels[0];
+            pd_b = levels[1];
+            #1;
+            if (!sleeps_follow())
+                missed++;
+            @(negedge clk);
+            if (!sleeps_follow())
+                missed++;
+            #(PERIOD / 4);
+        end
+        check(name, missed == 0, $sformatf("sleep_a, sleep_b or sleep_ref wrong at %0d of 8 samples in mission mode", missed));
+        check(name, code_a === held_code_a && code_b === held_code_b && done === held_done && output_changes == changes,
+              $sformatf("code_a %0d code_b %0d done %b in power-down, expected them held at %0d, %0d and %b",
+                        code_a, code_b, done, held_code_a, held_code_b, held_done));
+        check(name, out_of_range_a === held_range_a && out_of_range_b === held_range_b,
+              $sformatf("out_of_range_a %b out_of_range_b %b in power-down, expected them held at %b and %b",
+                        out_of_range_a, out_of_range_b, held_range_a, held_range_b));
+
+        // each channel's pd toggled with the other's at both levels
+        @(negedge clk);
+        pd_a = 1'b0;
+        pd_b = 1'b0;
+        toggle_pd({name, ", pd_a toggled with pd_b low"}, 1'b0);
+        @(negedge clk);
+        pd_b = 1'b1;
+        toggle_pd({name, ", pd_a toggled with pd_b high"}, 1'b0);
+        @(negedge clk);
+        pd_a = 1'b0;
+        pd_b = 1'b0;
+        toggle_pd({name, ", pd_b toggled with pd_a low"}, 1'b1);
+        @(negedge clk);
+        pd_a = 1'b1;
+        toggle_pd({name, ", pd_b toggled with pd_a high"}, 1'b1);
+
+        pd_a = 1'b1;
+        pd_b = 1'b1;
+        @(negedge clk);
+        misses = test_mode_sleeps;
+        #(PERIOD / 4) test_en = 1'b1;
+        #1;
+        check(name, {sleep_a, sleep_b, sleep_ref} === 3'b000,
+              $sformatf("sleep_a %b sleep_b %b sleep_ref %b just after test_en rose with pd high, expected 0",
+                        sleep_a, sleep_b, sleep_ref));
+        repeat (SAMPLES) @(negedge clk);
+        check(name, test_mode_sleeps == misses, $sformatf("a sleep high %0d times during the session with pd high",
+                                                      test_mode_sleeps - misses));
+        check(name, code_a === held_code_a && code_b === held_code_b && done === held_done,
+              $sformatf("code_a %0d code_b %0d done %b after a session with pd high, expected %0d, %0d and %b",
+                        code_a, code_b, done, held_code_a, held_code_b, held_done));
+        check(name, out_of_range_a === held_range_a && out_of_range_b === held_range_b,
+              $sformatf("out_of_range_a %b out_of_range_b %b after a session with pd high, expected %b and %b",
+                        out_of_range_a, out_of_range_b, held_range_a, held_range_b));
+        pd_a = 1'b0;
+        pd_b = 1'b0;
+    endtask
+
     // one rising clk edge with load high, clk stopped before and after
     task automatic load_once(input string name, input logic [4:0] value_a, input logic [4:0] value_b);
         code_in_a = value_a;
@@ -474,9 +660,15 @@ module trim_pair_tb;
     endtask
 
     initial begin
+        int changes;
+
         checks = 0;
         failures = 0;
         done_rises = 0;
+        test_mode_sleeps = 0;
+        output_changes = 0;
+        sleep_a_changes = 0;
+        sleep_b_changes = 0;
         clk_run = 1'b0;
         clk_free = 1'b0;
         clk_pulse = 1'b0;
@@ -485,6 +677,8 @@ module trim_pair_tb;
         load = 1'b0;
         code_in_a = 5'd0;
         code_in_b = 5'd0;
+        pd_a = 1'b0;
+        pd_b = 1'b0;
         scale_a = 1.0;
         scale_b = 1.0;
         iref = GOOD_IREF;
@@ -585,6 +779,20 @@ module trim_pair_tb;
               $sformatf("done %b code_a %0d code_b %0d, expected 1, 14 and 14", done, code_a, code_b));
         session("fresh session after a stop at the end", 1.08, 0.88, GOOD_IREF);
 
+        // pd high throughout a session, on either channel and on both
+        session_in_power_down("pd_a in test mode", 0.90, 1.10, GOOD_IREF, 1'b1, 1'b0);
+        session_in_power_down("pd_b in test mode", 0.90, 1.10, GOOD_IREF, 1'b0, 1'b1);
+        session_in_power_down("pd_a and pd_b in test mode", 1.10, 0.90, GOOD_IREF, 1'b1, 1'b1);
+        session_in_power_down("pd_a and pd_b in test mode, code 31 on A, code 0 on B", 0.8000, 1.2500, GOOD_IREF, 1'b1, 1'b1);
+        session_in_power_down("pd_a and pd_b in test mode, beyond code 0 on A, beyond code 31 on B", 1.2700, 0.7900, GOOD_IREF, 1'b1, 1'b1);
+        session_in_power_down("pd_a and pd_b in test mode, iref missing", 1.0000, 1.0000, MISSING_IREF, 1'b1, 1'b1);
+        session_in_power_down("pd_a and pd_b in test mode, iref 30% high", 0.9000, 1.0300, HIGH_IREF, 1'b1, 1'b1);
+
+        // pd in mission mode, with clk running
+        mission_power_down("pd in mission mode, s 0.9500 and 1.0500", 0.95, 1.05, GOOD_IREF);
+        mission_power_down("pd in mission mode, beyond code 31 on A, beyond code 0 on B", 0.7900, 1.2700, GOOD_IREF);
+        mission_power_down("pd in mission mode, beyond code 0 on A, beyond code 31 on B", 1.2700, 0.7900, GOOD_IREF);
+
         // load with clk stopped after one edge
         @(negedge clk) test_en = 1'b0;
         repeat (2) @(negedge clk);
@@ -602,6 +810,19 @@ module trim_pair_tb;
         #1;
         check("load without a clk edge", code_a === 5'd22 && code_b === 5'd9,
               $sformatf("codes %0d and %0d, expected the stored 22 and 9", code_a, code_b));
+        toggle_pd("pd_a toggled with clk stopped", 1'b0);
+        toggle_pd("pd_b toggled with clk stopped", 1'b1);
+        pd_a = 1'b1;
+        pd_b = 1'b1;
+        #1;
+        changes = sleep_a_changes + sleep_b_changes;
+        load_once("load 13 and 18 with pd_a and pd_b high", 5'd13, 5'd18);
+        check("load 13 and 18 with pd_a and pd_b high",
+              {sleep_a, sleep_b, sleep_ref} === 3'b111 && sleep_a_changes + sleep_b_changes == changes,
+              $sformatf("sleep_a %b sleep_b %b sleep_ref %b, changed during the load, expected 1 throughout",
+                        sleep_a, sleep_b, sleep_ref));
+        pd_a = 1'b0;
+        pd_b = 1'b0;
         clk_run = 1'b1;
 
         // stored codes survive a session's wait and are B's old code while A searches

@@ -19,6 +19,7 @@ module trim_sar_tb;
     logic       test_en;
     logic       load;
     logic [4:0] code_in;
+    logic       pd;
     real        scale;
     real        iref;
 
@@ -27,12 +28,16 @@ module trim_sar_tb;
     logic       done;
     logic       out_of_range;
     logic       iref_side;
+    logic       sleep;
 
     wire clk = clk_free | clk_pulse;
 
     int    checks;
     int    failures;
     int    done_rises;
+    int    test_mode_sleeps;
+    int    output_changes;
+    int    sleep_changes;
     string misses[$];
 
     trim_sar dut (
@@ -42,10 +47,12 @@ module trim_sar_tb;
         .cmp(cmp),
         .load(load),
         .code_in(code_in),
+        .pd(pd),
         .code(code),
         .done(done),
         .out_of_range(out_of_range),
-        .iref_side(iref_side)
+        .iref_side(iref_side),
+        .sleep(sleep)
     );
 
     trim_analog analog (
@@ -61,6 +68,15 @@ module trim_sar_tb;
     always #(PERIOD / 2) clk_free = clk_run && !clk_free;
 
     always @(posedge done) done_rises++;
+
+    // sleep high in test mode, at a clk edge or as it changes
+    always @(posedge clk or sleep)
+        if (test_en === 1'b1 && sleep !== 1'b0)
+            test_mode_sleeps++;
+
+    always @(code or done or out_of_range) output_changes++;
+
+    always @(sleep) sleep_changes++;
 
     task automatic check(input string name, input bit ok, input string detail);
         checks++;
@@ -177,6 +193,93 @@ module trim_sar_tb;
         check(name, iref_side === 1'b0, $sformatf("iref_side %b after test_en fell, expected 0", iref_side));
     endtask
 
+    // the same search with pd low and then with pd high, which test mode ignores
+    task automatic search_in_power_down(input string name, input real scale_value, input real iref_value);
+        logic [4:0] pd_low_code;
+        logic       pd_low_done;
+        logic       pd_low_range;
+        int         misses;
+
+        pd = 1'b0;
+        search({name, ", pd low"}, scale_value, iref_value);
+        pd_low_code = code;
+        pd_low_done = done;
+        pd_low_range = out_of_range;
+
+        pd = 1'b1;
+        misses = test_mode_sleeps;
+        search({name, ", pd high"}, scale_value, iref_value);
+        check(name, test_mode_sleeps == misses && sleep === 1'b0,
+              $sformatf("sleep %b, high %0d times during the search with pd high", sleep, test_mode_sleeps - misses));
+        check(name, code === pd_low_code && done === pd_low_done && out_of_range === pd_low_range,
+              $sformatf("code %0d done %b out_of_range %b with pd high, expected %0d, %b and %b as with pd low",
+                        code, done, out_of_range, pd_low_code, pd_low_done, pd_low_range));
+        pd = 1'b0;
+    endtask
+
+    // pd toggled every 3/8 of a period from a quarter period on, so that from a
+    // falling clk edge the toggles land on both clk edges. sleep must follow pd
+    // and the outputs must hold.
+    task automatic toggle_pd(input string name);
+        int changes;
+        int missed;
+
+        changes = output_changes;
+        missed = 0;
+        #(PERIOD / 4);
+        for (int step = 0; step < 16; step++) begin
+            pd = !pd;
+            #1;
+            if (sleep !== pd)
+                missed++;
+            #(3 * PERIOD / 8 - 1);
+        end
+        check(name, missed == 0, $sformatf("sleep missed pd at %0d of 16 toggles", missed));
+        check(name, output_changes == changes,
+              $sformatf("code, done or out_of_range changed %0d times while pd toggled", output_changes - changes));
+    endtask
+
+    // power-down in mission mode after a search, then test_en raised with pd
+    // still high, which must start a search that lands the same code
+    task automatic mission_power_down(input string name, input real scale_value, input real iref_value);
+        logic [4:0] held_code;
+        logic       held_done;
+        logic       held_range;
+        int         changes;
+        int         misses;
+
+        search(name, scale_value, iref_value);
+        @(negedge clk);
+        test_en = 1'b0;
+        repeat (2) @(negedge clk);
+        held_code = code;
+        held_done = done;
+        held_range = out_of_range;
+        changes = output_changes;
+
+        #(PERIOD / 4) pd = 1'b1;
+        #1;
+        check(name, sleep === 1'b1, $sformatf("sleep %b with pd high in mission mode, expected 1", sleep));
+        repeat (3) @(negedge clk);
+        check(name, code === held_code && done === held_done && out_of_range === held_range && output_changes == changes,
+              $sformatf("code %0d done %b out_of_range %b with pd high, expected them held at %0d, %b and %b",
+                        code, done, out_of_range, held_code, held_done, held_range));
+
+        toggle_pd(name);
+
+        @(negedge clk);
+        misses = test_mode_sleeps;
+        #(PERIOD / 4) test_en = 1'b1;
+        #1;
+        check(name, sleep === 1'b0, $sformatf("sleep %b just after test_en rose with pd high, expected 0", sleep));
+        repeat (10) @(negedge clk);
+        check(name, test_mode_sleeps == misses, $sformatf("sleep high %0d times during the search with pd high", test_mode_sleeps - misses));
+        check(name, code === held_code && done === held_done && out_of_range === held_range,
+              $sformatf("code %0d done %b out_of_range %b after a search with pd high, expected %0d, %b and %b",
+                        code, done, out_of_range, held_code, held_done, held_range));
+        pd = 1'b0;
+    endtask
+
     // one rising clk edge with load high, clk stopped before and after
     task automatic load_once(input string name, input logic [4:0] value);
         code_in = value;
@@ -196,9 +299,14 @@ module trim_sar_tb;
     endtask
 
     initial begin
+        int changes;
+
         checks = 0;
         failures = 0;
         done_rises = 0;
+        test_mode_sleeps = 0;
+        output_changes = 0;
+        sleep_changes = 0;
         clk_run = 1'b0;
         clk_free = 1'b0;
         clk_pulse = 1'b0;
@@ -206,6 +314,7 @@ module trim_sar_tb;
         test_en = 1'b0;
         load = 1'b0;
         code_in = 5'd0;
+        pd = 1'b0;
         scale = 1.0;
         iref = GOOD_IREF;
 
@@ -257,6 +366,20 @@ module trim_sar_tb;
         abort("test_en falls during the check at code 0", 1.00, MISSING_IREF, 5);
         search("fresh search after a stop at code 0", 0.95, GOOD_IREF);
 
+        // pd high throughout a search
+        search_in_power_down("pd in test mode, s 1.0000", 1.0000, GOOD_IREF);
+        search_in_power_down("pd in test mode, code 31 kept", 0.8000, GOOD_IREF);
+        search_in_power_down("pd in test mode, code 0 kept", 1.2500, GOOD_IREF);
+        search_in_power_down("pd in test mode, beyond code 31", 0.7900, GOOD_IREF);
+        search_in_power_down("pd in test mode, beyond code 0", 1.2700, GOOD_IREF);
+        search_in_power_down("pd in test mode, iref missing", 1.0000, MISSING_IREF);
+        search_in_power_down("pd in test mode, iref 30% high", 1.0000, HIGH_IREF);
+
+        // pd in mission mode, with clk running
+        mission_power_down("pd in mission mode, s 0.9000", 0.9000, GOOD_IREF);
+        mission_power_down("pd in mission mode, beyond code 31", 0.7900, GOOD_IREF);
+        mission_power_down("pd in mission mode, beyond code 0", 1.2700, GOOD_IREF);
+
         // load with clk stopped after one edge
         @(negedge clk) test_en = 1'b0;
         repeat (2) @(negedge clk);
@@ -272,6 +395,15 @@ module trim_sar_tb;
         load = 1'b0;
         #1;
         check("load without a clk edge", code === 5'd22, $sformatf("code %0d, expected the stored 22", code));
+        toggle_pd("pd toggled with clk stopped");
+        check("pd toggled with clk stopped", code === 5'd22, $sformatf("code %0d, expected the stored 22", code));
+        pd = 1'b1;
+        #1;
+        changes = sleep_changes;
+        load_once("load 13 with pd high", 5'd13);
+        check("load 13 with pd high", sleep === 1'b1 && sleep_changes == changes,
+              $sformatf("sleep %b, changed %0d times during the load, expected 1 throughout", sleep, sleep_changes - changes));
+        pd = 1'b0;
         clk_run = 1'b1;
 
         // asynchronous reset after a search and during the check at code 31
