@@ -14,6 +14,9 @@ set outputs [all_outputs]
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.01 $outputs
 
+# pd has no clock in mission mode, but its combinational path to sleep is
+# timed through these port delays all the same, as load to code is, so that
+# it keeps a bound without an exception.
 set_input_delay -clock clk -max 2.0 $inputs
 set_input_delay -clock clk -min 0.1 $inputs
 set_output_delay -clock clk -max 2.0 $outputs

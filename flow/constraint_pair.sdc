@@ -14,6 +14,9 @@ set outputs [all_outputs]
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.01 $outputs
 
+# pd_a and pd_b have no clock in mission mode, but their combinational paths
+# to the sleep outputs are timed through these port delays all the same, as
+# load to the codes is, so that they keep a bound without an exception.
 set_input_delay -clock clk -max 2.0 $inputs
 set_input_delay -clock clk -min 0.1 $inputs
 set_output_delay -clock clk -max 2.0 $outputs

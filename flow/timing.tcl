@@ -18,6 +18,8 @@ report_parasitic_annotation -report_unannotated
 check_setup -verbose
 report_checks -path_delay max -format full_clock_expanded -fields {slew cap fanout} -digits 3
 report_checks -path_delay min -format full_clock_expanded -fields {slew cap fanout} -digits 3
+report_checks -from [get_ports pd*] -to [get_ports sleep*] -path_delay min_max -group_path_count 3 \
+    -endpoint_path_count 1 -format full -fields {slew cap fanout} -digits 3
 report_check_types -max_slew -max_capacitance -max_fanout -violators
 
 puts "timing $corner setup_slack_ns [format %.4f [sta::time_sta_ui [sta::worst_slack_cmd max]]]"
