@@ -14,7 +14,7 @@ motlane single-tone compression at 5.0 GHz after bias trim
 .param bit3={floor(code/8)-2*floor(code/16)}
 .param bit4={floor(code/16)-2*floor(code/32)}
 
-xdut rf_in rf_out vcc vbias 0 iref en_in c0 c1 c2 c3 c4 cmp 0 motlane_core
+xdut rf_in rf_out vcc vbias 0 iref en_in c0 c1 c2 c3 c4 cmp 0 0 motlane_core
 
 * supplies
 vvcc vcc 0 {vdd}

@@ -38,7 +38,7 @@ rc4 c4s c4 1k
 ren ens en_in 1k
 rside sides side_in 1k
 
-xdut rf_in rf_out vcc vbias 0 iref en_in c0 c1 c2 c3 c4 cmp side_in motlane_core
+xdut rf_in rf_out vcc vbias 0 iref en_in c0 c1 c2 c3 c4 cmp side_in 0 motlane_core
 rsrc rf_in 0 50
 rload rf_out 0 50
 

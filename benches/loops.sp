@@ -26,7 +26,7 @@ rc3 c3s c3 1k
 rc4 c4s c4 1k
 ren ens en_in 1k
 
-xdut rf_in rf_out vcc vbias 0 iref en_in c0 c1 c2 c3 c4 cmp 0 rep_by rep_bx pd pg motlane_core_open
+xdut rf_in rf_out vcc vbias 0 iref en_in c0 c1 c2 c3 c4 cmp 0 0 rep_by rep_bx pd pg motlane_core_open
 rsrc rf_in 0 50
 rload rf_out 0 50
 

@@ -15,7 +15,7 @@ motlane pair: gain and phase of channel a at 5.0 GHz against core current, codes
 .param bb4={floor(codeb/16)-2*floor(codeb/32)}
 
 xdut rf_in_a rf_out_a rf_in_b rf_out_b vcc vbias gnd_a gnd_b iref test_in
-+ ca0 ca1 ca2 ca3 ca4 cb0 cb1 cb2 cb3 cb4 en_a_in en_b_in side_a_in side_b_in sel_in cmp pair_core
++ ca0 ca1 ca2 ca3 ca4 cb0 cb1 cb2 cb3 cb4 en_a_in en_b_in side_a_in side_b_in sel_in cmp 0 0 0 pair_core
 
 * rails through bond wires
 vvcc vcc_pin 0 {vdd}

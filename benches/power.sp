@@ -18,7 +18,7 @@ rc3 high c3 1k
 rc4 low c4 1k
 ren low en_in 1k
 
-xdut rf_in rf_out vcc vbias 0 iref en_in c0 c1 c2 c3 c4 cmp 0 motlane_core
+xdut rf_in rf_out vcc vbias 0 iref en_in c0 c1 c2 c3 c4 cmp 0 0 motlane_core
 rsrc rf_in 0 50
 rload rf_out 0 50
 

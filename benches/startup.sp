@@ -2,15 +2,18 @@ motlane start-up, either rail first, and vcc switched off under vbias
 .include ../spice/driver.spice
 
 * order 1 ramps vcc first, order 2 ramps vbias first and holds vcc at 0 V
-* for 7 us, order 3 is order 1 followed by 8 us of vcc off under vbias
+* for 7 us, order 3 is order 1 followed by 8 us of vcc off under vbias, and
+* order 4 is order 3 asleep until 2 us after vcc returns
 .param order=1
 .param ramp=1u
 * order 3 switches vcc off and back with the edges of a switched supply
 .param edge=10n
 .param tcc={order == 2 ? 8.5u : 0.5u}
 .param tbias={order == 2 ? 0.5u : 2.5u}
-.param tdrop={order == 3 ? 10.5u : 1}
-.param treturn={order == 3 ? 18.5u : 2}
+.param tdrop={order >= 3 ? 10.5u : 1}
+.param treturn={order >= 3 ? 18.5u : 2}
+.param asleep={order == 4 ? 1 : 0}
+.param tpdlow={order == 4 ? 20.5u : 3}
 
 vvcc vcc 0 dc {vdd} pwl(0 0 {tcc} 0 {tcc+ramp} {vdd} {tdrop} {vdd} {tdrop+edge} 0 {treturn} 0 {treturn+edge} {vdd})
 vvbias vbias 0 dc {vbias} pwl(0 0 {tbias} 0 {tbias+ramp} {vbias})
@@ -29,15 +32,18 @@ rc3 high c3 1k
 rc4 low c4 1k
 ren low en_in 1k
 
-xdut rf_in rf_out vcc vbias 0 iref en_in c0 c1 c2 c3 c4 cmp 0 motlane_core
+* sleep from the logic, which follows vcc
+vsleep sleep_in 0 pwl(0 0 {tcc} 0 {tcc+ramp} {asleep*vdd} {tdrop} {asleep*vdd} {tdrop+edge} 0 {treturn} 0
++ {treturn+edge} {asleep*vdd} {tpdlow} {asleep*vdd} {tpdlow+edge} 0)
+
+xdut rf_in rf_out vcc vbias 0 iref en_in c0 c1 c2 c3 c4 cmp 0 sleep_in motlane_core
 rsrc rf_in 0 50
 rload rf_out 0 50
 
 .csparam ramp={ramp}
 .csparam edge={edge}
 
-* KLU factors the matrix of each time point faster than Sparse, with the same figures
-.options klu
+* Sparse, because KLU loses the operating point at slow_hot once the power-down switches are in
 
 .control
 set num_threads=1
@@ -64,7 +70,7 @@ if ramp lt 100n
   let tstep = ramp/5
 end
 
-while run le 3
+while run le 4
   if run eq 1
     let tup = 2.5u + ramp
     let tstop = tup + 12.5u
@@ -79,6 +85,12 @@ while run le 3
     alterparam order = 3
     reset
     let tup = 18.5u + edge
+    let tstop = tup + 8u
+  end
+  if run eq 4
+    alterparam order = 4
+    reset
+    let tup = 20.5u + edge
     let tstop = tup + 8u
   end
   * reset forgets what was saved
@@ -96,6 +108,9 @@ while run le 3
   end
   if run eq 3
     wrdata startup_3.txt i(vvcc) v(vcc) v(vbias) core normal_vec
+  end
+  if run eq 4
+    wrdata startup_4.txt i(vvcc) v(vcc) v(vbias) core normal_vec
   end
 
   * settling is judged on the first rise of both rails

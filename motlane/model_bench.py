@@ -56,7 +56,7 @@ def core_netlist(code, source):
     """motlane_core in mission mode with the code on its pins, a 50 ohm source and a 50 ohm load."""
     lines = [
         f".param code={code}",
-        "xdut rf_in rf_out vcc vbias 0 iref en_in c0 c1 c2 c3 c4 cmp 0 motlane_core",
+        "xdut rf_in rf_out vcc vbias 0 iref en_in c0 c1 c2 c3 c4 cmp 0 0 motlane_core",
         "",
         "* supplies, tester reference, comparator off",
         "vvcc vcc 0 {vdd}",

@@ -55,7 +55,7 @@ def dut_lines():
     lines = [
         "xdut rf_in_a rf_out_a rf_in_b rf_out_b vcc vbias gnd_a gnd_b 0 iref test_en clk rst_n load",
         "+ cia0 cia1 cia2 cia3 cia4 cib0 cib1 cib2 cib3 cib4",
-        "+ coa0 coa1 coa2 coa3 coa4 cob0 cob1 cob2 cob3 cob4 done oor_a oor_b motlane_pair",
+        "+ coa0 coa1 coa2 coa3 coa4 cob0 cob1 cob2 cob3 cob4 done oor_a oor_b 0 0 motlane_pair",
     ]
     return lines + [f"c{pin} {pin} 0 0.5p" for pin in PINS]
 

@@ -38,7 +38,7 @@ def compression(folder):
     return {"op1db_dbm": op1db, "ip1db_dbm": ip1db}
 
 
-STARTUP_ORDERS = {1: "vcc_first", 2: "vbias_first", 3: "vcc_cycled"}
+STARTUP_ORDERS = {1: "vcc_first", 2: "vbias_first", 3: "vcc_cycled", 4: "vcc_cycled_asleep"}
 STARTUP_COLUMNS = ("vcc_branch", "vcc", "vbias", "core", "normal")
 
 

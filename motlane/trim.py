@@ -53,7 +53,7 @@ def dut_lines():
     """The driver with its logic between the bench's nets, and a load on each logic output."""
     lines = [
         "xdut rf_in rf_out vcc vbias 0 iref test_en clk rst_n ci0 ci1 ci2 ci3 ci4 load",
-        "+ co0 co1 co2 co3 co4 done oor motlane",
+        "+ co0 co1 co2 co3 co4 done oor 0 motlane",
     ]
     return lines + [f"c{pin} {pin} 0 0.5p" for pin in PINS]
 

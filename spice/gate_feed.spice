@@ -1,17 +1,35 @@
-* local gate lines of one pair channel, fed by a current from the shared reference
+* local gate lines of one channel, fed by a current from the shared reference
 
-.subckt gate_feed vbias gnd ng_ref pg ng
+.subckt gate_feed vbias gnd ng_ref pg ng sleep wake
 
 * sink placed beside the reference, 3.84 times its 10 um diode, 96 uA
-xmsink pg ng_ref gnd gnd sg13_hv_nmos w=38.4u l=2u ng=8 m=1 as=8.016p ad=8.016p ps=46.54u pd=46.54u
+xmsink sink ng_ref gnd gnd sg13_hv_nmos w=38.4u l=2u ng=8 m=1 as=8.016p ad=8.016p ps=46.54u pd=46.54u
+* series switch, opened in power-down so that the sink takes nothing from the lifted line
+xmss pg awake sink gnd sg13_hv_nmos w=20u l=0.5u ng=2 m=1 as=5.3p ad=5.3p ps=31.06u pd=31.06u
 * at the reference's density of 50 uA per 80 um, so the channel's sources keep their sizes
 xmpd pg pg vbias vbias sg13_hv_pmos w=160u l=4u ng=16 m=1 as=31.9p ad=31.9p ps=176.4u pd=176.4u
 * 25 uA into a copy of the reference's nmos diode for the follower tail and the dac
 xmpn ng pg vbias vbias sg13_hv_pmos w=40u l=4u ng=4 m=1 as=9.1p ad=9.1p ps=51.82u pd=51.82u
 xmnd ng ng gnd gnd sg13_hv_nmos w=10u l=2u ng=2 m=1 as=2.65p ad=2.65p ps=16.06u pd=16.06u
 
+* power-down level shifter, static
+xmls1 wake_hv sleep gnd gnd sg13_hv_nmos w=4u l=0.5u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmls2 sleep_hv wake gnd gnd sg13_hv_nmos w=4u l=0.5u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmls3 sleep_hv wake_hv vbias vbias sg13_hv_pmos w=1u l=4u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmls4 wake_hv sleep_hv vbias vbias sg13_hv_pmos w=1u l=4u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmap awake sleep_hv vbias vbias sg13_hv_pmos w=2u l=0.5u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xman awake sleep_hv gnd gnd sg13_hv_nmos w=1u l=0.5u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* power-down: both lines off
+xmpp pg awake vbias vbias sg13_hv_pmos w=10u l=0.5u ng=1 m=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xmng ng sleep_hv gnd gnd sg13_hv_nmos w=4u l=0.5u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
 * wiring
 xcw0 pg gnd cparasitic C=60f
 xcw1 ng gnd cparasitic C=40f
+xcw2 sink gnd cparasitic C=10f
+xcw3 sleep_hv gnd cparasitic C=10f
+xcw4 wake_hv gnd cparasitic C=10f
+xcw5 awake gnd cparasitic C=10f
 
 .ends gate_feed

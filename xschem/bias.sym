@@ -22,6 +22,8 @@ L 4 80 40 100 40 {}
 L 4 -100 40 -80 40 {}
 L 4 80 60 100 60 {}
 L 4 -100 60 -80 60 {}
+L 4 -100 80 -80 80 {}
+L 4 80 80 100 80 {}
 B 5 -22.5 -62.5 -17.5 -57.5 {name=vbias dir=inout}
 B 5 17.5 -62.5 22.5 -57.5 {name=vcc dir=inout}
 B 5 -2.5 117.5 2.5 122.5 {name=gnd dir=inout}
@@ -33,6 +35,8 @@ B 5 97.5 37.5 102.5 42.5 {name=feed dir=inout}
 B 5 -102.5 37.5 -97.5 42.5 {name=out dir=inout}
 B 5 97.5 57.5 102.5 62.5 {name=sense dir=inout}
 B 5 -102.5 57.5 -97.5 62.5 {name=copy dir=inout}
+B 5 -102.5 77.5 -97.5 82.5 {name=sleep dir=inout}
+B 5 97.5 77.5 102.5 82.5 {name=wake dir=inout}
 T {vbias} -20 -35 0 0 0.2 0.2 {hcenter=true}
 T {vcc} 20 -35 0 0 0.2 0.2 {hcenter=true}
 T {gnd} 0 85 0 0 0.2 0.2 {hcenter=true}
@@ -44,5 +48,7 @@ T {feed} 75 36 0 1 0.2 0.2 {}
 T {out} -75 36 0 0 0.2 0.2 {}
 T {sense} 75 56 0 1 0.2 0.2 {}
 T {copy} -75 56 0 0 0.2 0.2 {}
+T {sleep} -75 76 0 0 0.2 0.2 {}
+T {wake} 75 76 0 1 0.2 0.2 {}
 T {@symname} 0 30 0 0 0.3 0.3 {hcenter=true vcenter=true}
 T {@name} -80 -55 0 0 0.2 0.2 {}

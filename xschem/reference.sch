@@ -20,6 +20,8 @@ C {devices/iopin.sym} -400 -2000 0 0 {name=p3 lab=pd}
 C {devices/iopin.sym} -400 -1970 0 0 {name=p4 lab=pg}
 C {devices/iopin.sym} -400 -1940 0 0 {name=p5 lab=ng}
 C {devices/iopin.sym} -400 -1910 0 0 {name=p6 lab=cmp_bias}
+C {devices/iopin.sym} -400 -1880 0 0 {name=p7 lab=sleep}
+C {devices/iopin.sym} -400 -1850 0 0 {name=p8 lab=wake}
 C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=QA0 model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=vb}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=vb}
@@ -429,7 +431,7 @@ C {devices/lab_pin.sym} 4580 400 0 0 {name=l324 lab=ng}
 C {devices/lab_pin.sym} 4620 430 0 1 {name=l325 lab=gnd}
 C {devices/lab_pin.sym} 4620 400 0 1 {name=l326 lab=gnd}
 C {sg13g2_pr/rhigh.sym} 3800 1000 0 0 {name=RSU w=0.5e-6 l=46e-6 model=rhigh body=gnd spiceprefix=X b=7 m=1}
-C {devices/lab_pin.sym} 3800 970 0 1 {name=l327 lab=vbias}
+C {devices/lab_pin.sym} 3800 970 0 1 {name=l327 lab=sut}
 C {devices/lab_pin.sym} 3800 1030 0 1 {name=l328 lab=su}
 C {sg13g2_pr/sg13_hv_nmos.sym} 4000 1000 0 0 {name=MNS1 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" w=2u l=1u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 4020 970 0 1 {name=l329 lab=su}
@@ -471,3 +473,79 @@ C {devices/lab_pin.sym} 5960 30 0 1 {name=l354 lab=gnd}
 C {sg13g2_pr/cap_cpara.sym} 6080 0 0 0 {name=CW9 model=cparasitic C=30f spiceprefix=X}
 C {devices/lab_pin.sym} 6080 -30 0 1 {name=l355 lab=cmp_bias}
 C {devices/lab_pin.sym} 6080 30 0 1 {name=l356 lab=gnd}
+T {power-down: sources off, start-up opened, cascode and nmos gates held low} -400 1300 0 0 0.4 0.4 {}
+T {level shifter from vcc logic, static, holds its state while vcc is absent} 0 1400 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1600 0 0 {name=MLS1 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" w=4u l=0.5u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 1570 0 1 {name=l_MLS1_d lab=wake_hv}
+C {devices/lab_pin.sym} -20 1600 0 0 {name=l_MLS1_g lab=sleep}
+C {devices/lab_pin.sym} 20 1630 0 1 {name=l_MLS1_s lab=gnd}
+C {devices/lab_pin.sym} 20 1600 0 1 {name=l_MLS1_b lab=gnd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 1600 0 0 {name=MLS2 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" w=4u l=0.5u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 320 1570 0 1 {name=l_MLS2_d lab=sleep_hv}
+C {devices/lab_pin.sym} 280 1600 0 0 {name=l_MLS2_g lab=wake}
+C {devices/lab_pin.sym} 320 1630 0 1 {name=l_MLS2_s lab=gnd}
+C {devices/lab_pin.sym} 320 1600 0 1 {name=l_MLS2_b lab=gnd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1900 0 0 {name=MLS3 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" w=1u l=4u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 1930 0 1 {name=l_MLS3_d lab=sleep_hv}
+C {devices/lab_pin.sym} -20 1900 0 0 {name=l_MLS3_g lab=wake_hv}
+C {devices/lab_pin.sym} 20 1870 0 1 {name=l_MLS3_s lab=vbias}
+C {devices/lab_pin.sym} 20 1900 0 1 {name=l_MLS3_b lab=vbias}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 1900 0 0 {name=MLS4 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" w=1u l=4u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 320 1930 0 1 {name=l_MLS4_d lab=wake_hv}
+C {devices/lab_pin.sym} 280 1900 0 0 {name=l_MLS4_g lab=sleep_hv}
+C {devices/lab_pin.sym} 320 1870 0 1 {name=l_MLS4_s lab=vbias}
+C {devices/lab_pin.sym} 320 1900 0 1 {name=l_MLS4_b lab=vbias}
+T {weak cross-coupled loads, the 1.14 V gates win at slow_cold} 0 2000 0 0 0.25 0.25 {}
+T {lifts pg to vbias, every pmos source off} 840 1520 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 1600 0 0 {name=MPP format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" w=10u l=0.5u ng=1 m=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 920 1630 0 1 {name=l_MPP_d lab=pg}
+C {devices/lab_pin.sym} 880 1600 0 0 {name=l_MPP_g lab=awake}
+C {devices/lab_pin.sym} 920 1570 0 1 {name=l_MPP_s lab=vbias}
+C {devices/lab_pin.sym} 920 1600 0 1 {name=l_MPP_b lab=vbias}
+T {cascode gate low, start-up sense low} 1240 1520 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 1600 0 0 {name=MCG format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" w=1u l=0.5u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1320 1570 0 1 {name=l_MCG_d lab=cg}
+C {devices/lab_pin.sym} 1280 1600 0 0 {name=l_MCG_g lab=sleep_hv}
+C {devices/lab_pin.sym} 1320 1630 0 1 {name=l_MCG_s lab=gnd}
+C {devices/lab_pin.sym} 1320 1600 0 1 {name=l_MCG_b lab=gnd}
+T {nmos gate line low, dac and follower tail off} 1640 1520 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1700 1600 0 0 {name=MNG format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" w=4u l=0.5u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1720 1570 0 1 {name=l_MNG_d lab=ng}
+C {devices/lab_pin.sym} 1680 1600 0 0 {name=l_MNG_g lab=sleep_hv}
+C {devices/lab_pin.sym} 1720 1630 0 1 {name=l_MNG_s lab=gnd}
+C {devices/lab_pin.sym} 1720 1600 0 1 {name=l_MNG_b lab=gnd}
+T {opens the start-up resistor, 5.5 uA at 3.6 V} 2040 1520 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 1600 0 0 {name=MSW format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" w=2u l=0.5u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2120 1630 0 1 {name=l_MSW_d lab=sut}
+C {devices/lab_pin.sym} 2080 1600 0 0 {name=l_MSW_g lab=sleep_hv}
+C {devices/lab_pin.sym} 2120 1570 0 1 {name=l_MSW_s lab=vbias}
+C {devices/lab_pin.sym} 2120 1600 0 1 {name=l_MSW_b lab=vbias}
+T {keeps MNS2 off while pg sits at vbias} 2440 1520 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2500 1600 0 0 {name=MSL format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" w=1u l=1u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2520 1570 0 1 {name=l_MSL_d lab=su}
+C {devices/lab_pin.sym} 2480 1600 0 0 {name=l_MSL_g lab=sleep_hv}
+C {devices/lab_pin.sym} 2520 1630 0 1 {name=l_MSL_s lab=gnd}
+C {devices/lab_pin.sym} 2520 1600 0 1 {name=l_MSL_b lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} 5000 400 0 0 {name=CW10 model=cparasitic C=10f spiceprefix=X}
+C {devices/lab_pin.sym} 5000 370 0 1 {name=l_CW10_a lab=sleep_hv}
+C {devices/lab_pin.sym} 5000 430 0 1 {name=l_CW10_b lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} 5120 400 0 0 {name=CW11 model=cparasitic C=10f spiceprefix=X}
+C {devices/lab_pin.sym} 5120 370 0 1 {name=l_CW11_a lab=wake_hv}
+C {devices/lab_pin.sym} 5120 430 0 1 {name=l_CW11_b lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} 5240 400 0 0 {name=CW12 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 5240 370 0 1 {name=l_CW12_a lab=sut}
+C {devices/lab_pin.sym} 5240 430 0 1 {name=l_CW12_b lab=gnd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 1900 0 0 {name=MAP format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" w=2u l=0.5u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 720 1930 0 1 {name=l_MAP_d lab=awake}
+C {devices/lab_pin.sym} 680 1900 0 0 {name=l_MAP_g lab=sleep_hv}
+C {devices/lab_pin.sym} 720 1870 0 1 {name=l_MAP_s lab=vbias}
+C {devices/lab_pin.sym} 720 1900 0 1 {name=l_MAP_b lab=vbias}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 2100 0 0 {name=MAN format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" w=1u l=0.5u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 720 2070 0 1 {name=l_MAN_d lab=awake}
+C {devices/lab_pin.sym} 680 2100 0 0 {name=l_MAN_g lab=sleep_hv}
+C {devices/lab_pin.sym} 720 2130 0 1 {name=l_MAN_s lab=gnd}
+C {devices/lab_pin.sym} 720 2100 0 1 {name=l_MAN_b lab=gnd}
+T {inverter drives MPP, whose gate must not hang on the weak side of the shifter} 600 2200 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 5360 400 0 0 {name=CW13 model=cparasitic C=10f spiceprefix=X}
+C {devices/lab_pin.sym} 5360 370 0 1 {name=l_CW13_a lab=awake}
+C {devices/lab_pin.sym} 5360 430 0 1 {name=l_CW13_b lab=gnd}
