@@ -47,7 +47,6 @@ let normal = i(v.xdut.varray)
 echo normal core current $&normal A
 
 tran 10n $&tstop
-rusage all
 let core = i(v.xdut.varray)
 let icc = -i(vvcc)
 let ibias = -i(vvbias)
@@ -62,6 +61,10 @@ let ibias_pd_ua = ibias_pd*1e6
 let pd_current_ua = (abs(icc_pd) + abs(ibias_pd))*1e6
 meas tran core_pd avg core from=$&from to=$&twake
 let core_pd_ua = core_pd*1e6
+
+* peak as the channel goes to sleep
+let entry = (time gt tsleep) and (time lt twake)
+let sleep_peak_pct = 100*(vecmax(entry*core)/normal - 1)
 
 * wake against the normal current
 let after = time gt twake
@@ -84,6 +87,7 @@ echo pd_current_ua = $&pd_current_ua
 echo core_pd_ua = $&core_pd_ua
 echo wake_us = $&wake_us
 echo overshoot_pct = $&overshoot_pct
+echo sleep_peak_pct = $&sleep_peak_pct
 echo final_error_pct = $&final_error_pct
 .endc
 .end

@@ -3,6 +3,7 @@
     python3 -m motlane.plots RUN_FOLDER OUTPUT_FOLDER
     python3 -m motlane.plots model RECORD_FOLDER OUTPUT_FOLDER
     python3 -m motlane.plots pair RUN_FOLDER OUTPUT_FOLDER
+    python3 -m motlane.plots powerdown RUN_FOLDER OUTPUT_FOLDER
 """
 
 import argparse
@@ -142,9 +143,9 @@ def model_plots(records, output):
     noise_figure.savefig(output / "model_noise.png", dpi=80)
 
 
-def run_figures(folder):
-    """The figures that a command bench printed in its command.log, refusing a run that printed none."""
-    log = folder / "command.log"
+def run_figures(folder, name="command.log"):
+    """The figures that a bench printed in its log, refusing a run that printed none."""
+    log = folder / name
     if not log.is_file():
         raise measure.MeasurementError(f"{log}: no such file")
     values = sim.parse(log.read_text(errors="replace"))
@@ -192,20 +193,41 @@ def pair_plots(spec, output):
     figure.savefig(output / "pair_isolation.png", dpi=90)
 
 
+def powerdown_plot(spec, output):
+    """Core current through the sleep and wake of the power-down bench at the corner of the slowest wake."""
+    runs = {corner: run_figures(spec / "powerdown" / corner, "run.log") for corner in CORNERS}
+    corner = max(runs, key=lambda name: runs[name]["wake_us"])
+    table = measure.read_columns(spec / "powerdown" / corner / "powerdown.txt", 6)
+    time, core = 1e6 * table[:, 0], 1e3 * table[:, 1]
+    normal = core[0]
+    figure, axis = plt.subplots(figsize=(6, 3.2))
+    axis.plot(time, core, color="C0")
+    for bound in (0.99, 1.01):
+        axis.axhline(bound * normal, color="grey", linewidth=0.8, linestyle="--")
+    axis.set_xlabel("time (us)")
+    axis.set_ylabel("core current (mA)")
+    axis.set_title(f"{corner}: pd high from 1 to 7 us, within 1% {runs[corner]['wake_us']:.2f} us after pd falls",
+                   fontsize=9)
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(output / "powerdown_wake.png", dpi=90)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(
         usage="%(prog)s RUN_FOLDER OUTPUT_FOLDER\n       %(prog)s model RECORD_FOLDER OUTPUT_FOLDER\n"
-              "       %(prog)s pair RUN_FOLDER OUTPUT_FOLDER",
+              "       %(prog)s pair RUN_FOLDER OUTPUT_FOLDER\n       %(prog)s powerdown RUN_FOLDER OUTPUT_FOLDER",
         description=__doc__.splitlines()[0])
     parser.add_argument("folders", nargs="+", type=operand, metavar="FOLDER",
                         help="the spec folder of a sign-off run, model and the folder of the sweep records, or "
                              "pair and the spec folder of the pair's sign-off run, then the folder the plots are "
                              "written to")
     folders = parser.parse_args(argv).folders
-    if len(folders) == 3 and folders[0] in ("model", "pair"):
+    commands = {"model": model_plots, "pair": pair_plots, "powerdown": powerdown_plot}
+    if len(folders) == 3 and folders[0] in commands:
         output = Path(folders[2])
         output.mkdir(parents=True, exist_ok=True)
-        (model_plots if folders[0] == "model" else pair_plots)(Path(folders[1]), output)
+        commands[folders[0]](Path(folders[1]), output)
         return 0
     if len(folders) != 2:
         parser.error("expected RUN_FOLDER OUTPUT_FOLDER, model RECORD_FOLDER OUTPUT_FOLDER or pair RUN_FOLDER OUTPUT_FOLDER")

@@ -20,9 +20,9 @@ xmls4 wake_hv sleep_hv vbias vbias sg13_hv_pmos w=1u l=4u ng=1 m=1 as=0.34p ad=0
 xmap awake sleep_hv vbias vbias sg13_hv_pmos w=2u l=0.5u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xman awake sleep_hv gnd gnd sg13_hv_nmos w=1u l=0.5u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* power-down: both lines off
+* power-down: the pmos line is lifted, and the nmos line falls with it through its own diode, because a
+* direct pull-down stops the follower's tail before the base feed clamp acts and the core rises by 14%
 xmpp pg awake vbias vbias sg13_hv_pmos w=10u l=0.5u ng=1 m=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xmng ng sleep_hv gnd gnd sg13_hv_nmos w=4u l=0.5u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * wiring
 xcw0 pg gnd cparasitic C=60f
