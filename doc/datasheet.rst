@@ -51,11 +51,14 @@ Ports
    * - code[4:0], done, out_of_range
      - output
      - trim code, search finished, target outside the DAC's range
+   * - pd
+     - input
+     - power-down in mission mode, active high, code kept; ignored while test_en is high
 
 Trim sequence for production test
 ---------------------------------
 
-1. Raise both rails in either order and wait 5 us for the bias network to start.
+1. Raise both rails in either order with pd low, and wait 5 us for the bias network to start. pd must stay low from at least 5 us before test_en rises until the code is read, because a search that starts while the bias is still waking decides on an unsettled current (pd is ignored while test_en is high, so a pd that rises during the search has no effect).
 2. Drive iref with 50 uA and run clk at 1 MHz, then raise test_en. The search makes one decision per clock period, MSB first, and rounds to the nearest code.
 3. After five decisions (six where the search ends at code 0 or 31, which makes one more comparison there), read code[4:0], done and out_of_range, and measure the vcc current. The part passes when done is high and the vcc current lies within 5% of 400 x iref (20 mA at 50 uA). out_of_range is logged beside the verdict, because a part whose right code is 0 or 31 can raise it and still meet the 5%.
 4. Store the code. In mission mode, apply it on code_in with load high, and give one rising clk edge to store it, after which clk may stop.
@@ -211,6 +214,41 @@ Trim logic
 ----------
 
 trim_sar passes its self-checking Icarus testbench (2300 checks, no failure) and the reset test (no unknown output). Through the kit's stock OpenROAD flow it routes with no violation on a 104 um square, with 4.05 ns of setup slack and 0.124 ns of hold slack at the slow and fast corners with a 5% derate and a 10 ns clock, against the 1 us test clock. trim_pair, the pair's two trim_sar instances and their sequencer, passes its own testbench (12130 checks, no failure) and reset test, and routes with no violation on about 134 um square, with 3.81 ns of setup and 0.12 ns of hold slack (clean-clone CI run of b41de47).
+
+Power-down
+----------
+
+pd puts the channel to sleep in mission mode and keeps its code. The reference, the DAC, the replica source and the follower's tail are off, the clamps hold the follower's gate, the base feed and the cascode gate at ground, and the reference's start-up resistor is opened. On wake the reference restarts through its start-up, and the clamps are held until about 1 us after its gate line returns and then released through the soft clamp. A channel woken 5 us before it transmits is within 1% of its current, which is within about 0.05 dB of its settled gain.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Worst
+     - Where
+   * - both rails' current in sleep
+     - at most 10 uA
+     - SLEEPCUR
+     - SLEEPCUR_AT
+   * - pd falling to the core within 1% of its normal current
+     - at most 5 us
+     - WAKE
+     - WAKE_AT
+   * - core overshoot after pd falls
+     - at most 5%
+     - OVERSHOOT
+     - OVERSHOOT_AT
+   * - core rise for a few nanoseconds as pd rises
+     - none
+     - SLEEPPEAK
+     - SLEEPPEAK_AT
+
+FIGURESOURCE The pair's figures are in Motlane pair below.
+
+.. figure:: plots/powerdown_wake.png
+
+   Core current through a sleep from 1 to 7 us and the wake after it, at the corner of the slowest wake, with the band of 1% about the normal current (powerdown bench, extracted core, PLOTSOURCE).
 
 Drawn core and integration
 --------------------------

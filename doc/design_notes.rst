@@ -412,6 +412,36 @@ Tracking budget restated
 
    The current term alone reaches the 0.15 dB target at slow_hot, and the term at equal current is three times its estimate, so neither 0.15 dB nor 0.2 dB is held. The core currents of the two channels after trim differed by at most 2.7% (0.9% rms) in the 40 samples of the tracking bench (same run), which the slope turns into at most 0.07 dB, well inside the current term's 5.9%. The phase is held with margin: at most 1.07 degree against 2.
 
+Power-down
+----------
+
+pd reaches the analog through the logic, which makes sleep = pd and not test_en (rtl/trim_sar.sv, and sleep_a, sleep_b and sleep_ref = sleep_a and sleep_b in rtl/trim_pair.sv), so that a search always runs on a channel that is awake. The reference, each channel's gate lines (spice/gate_feed.spice) and the bias block take sleep and its complement through a kit buffer and inverter on vcc, and each has its own static level shifter on vbias (two sg13_hv nmos of 4 um / 0.5 um against cross-coupled pmos of 1 um / 4 um). The shifter keeps its state while vcc is absent, because both of its inputs are then low.
+
+In sleep the reference's pg is lifted to vbias (MPP), its cascode gate and nmos line are held low, its start-up resistor is opened by MSW and the start-up's gate is held low by MSL, so that MNS2 cannot pass current from the lifted line. Each gate_feed lifts its channel's pmos line, opens its sink from the reference by a series switch, and lets the channel's nmos line fall through its own diode. In the bias block sleep holds vcc_ok low, which is now a nor of the vcc detector, sleep and the wake timer, so that the clamps hold out, feed and cgate at ground as with vcc absent. On wake the timer (MRP, 1.25 uA from the channel's pg, into CR of 0.86 pF, emptied by MRN while asleep) keeps the clamps on until about 1 us after the pmos line returns. The soft clamp's diode charges from MSP1 in that time, so the release is the soft one. The logic keeps its code, and the comparator is off in mission mode anyway.
+
+In the power-down bench (benches/powerdown.sp) the channel starts from its operating point at code 14, sleeps from 1 to 7 us and is woken from the state that the transient reached. Both rails take 0.24 to 0.75 uA in sleep, the core is within 1% of its normal current 1.20 to 2.46 us after pd falls (slow_hot the slowest), it does not overshoot, and it rises by at most 1.8% for a few nanoseconds as it goes to sleep (``signoff sim signoff/motlane.toml powerdown`` at the five corners on the tree of commit ba3f6d4, extracted hbt_core, other blocks schematic). The figures of the sign-off run are in the README.
+
+The single channel on its own gate lines
+   With the switches in place and MF on the reference's pg as before, the wake took 4.0 us at tt and 5.3 us at slow_hot, over the 5 us row. The reference restarts within 0.3 us, but its loop, loaded by the 1600 um of MF, crosses over near 261 kHz, and its pg closed the last 50 mV with a time constant near 0.9 us, which the core followed. A shorter wake timer and a faster soft release brought slow_hot only to 4.9 us. The single channel now feeds MF, the DAC and the follower's tail from a gate_feed of its own, as each channel of the pair does. The reference's loop crosses over at 2.2 MHz (loops bench at tt, 64.9 degrees for the least margin of any loop), and the wake takes 1.2 to 2.5 us. The gate lines take 121 uA more from vbias, and the quiescent power at tt is 31.2 mW against 30.9 mW (power and powerdown benches at the five corners and tt, ``signoff sim``, extracted hbt_core, outside the sign-off).
+
+Operating point lost with the pg switch on the weak side of the shifter
+   The first version drove MPP's gate from the shifter's node that its 1 um / 4 um pmos holds high. Under gmin stepping that node sat low, so the reference was off until gmin was small, and the operating point of the power-down bench failed at tt with every stepping method. Node sets on the shifter's nodes or on the timer's nodes each mended it. MPP now takes its gate from an inverter of the other node, and the same operating point converges in 494 Newton iterations without node sets, against 996 with them.
+
+Start-up bench on Sparse
+   KLU lost the start-up bench's operating point at slow_hot once the switches were in (dynamic and true gmin stepping and source stepping all failed), while Sparse converged in 1349 iterations. The start-up bench now runs on Sparse, and its order 4 switches vcc off and back with the channel asleep and wakes it 2 us after vcc returns, so that rows startup_vcc_off and startup_overshoot cover pd high as well as low.
+
+Faster soft release overshot at cold
+   With the lighter gate line, a soft release twice as fast (MSR of 3.5 um for 7 um) gave 8.7% at slow_cold and 8.4% at fast_cold. MSR is back at 7 um, and the wake overshoots by at most 5e-8% with the 0.86 pF timer.
+
+Core rising as the channel goes to sleep
+   A direct pull-down on each channel's nmos line stopped the follower's tail some nanoseconds before the base feed clamp acted, and the follower lifted the bases. The core rose from 17.7 to 20.2 mA for about 3 ns at slow_hot. The nmos line now falls with the pmos line through its own diode, and the rise is at most 1.8% (powerdown bench, sleep_peak_pct).
+
+Cold operating points of the pair with the power-down switches
+   With the switches in, the pair bench's mission run at tt lost its first operating point under gmin stepping (every node NaN), and the isolation search lost its second trial until the nmos line's direct pull-down was taken out, while one channel converged at every corner. Node sets on the shifters of the reference and of both gate_feeds alone, or on both wake timers alone, mended the mission run (copies of its deck at tt, 20 s each, outside the sign-off). Every deck of the pair now gives both sets for the awake state (motlane.pair.wake_nodesets, and the same lines in the plain pair decks), as the dac bench gives node sets for the bias loop.
+
+Hard release without the timer
+   With the timer taken out of vcc_ok (copies of the bench's run folders with its input on sleep, outside the sign-off), the wake took 0.4 to 0.7 us and overshot by 4.1% at slow_cold. That is within 5%, but the release is then the hard one that P5 of the design review describes, with less than one point of margin, so the timer stays.
+
 CPU time per run
 ----------------
 
@@ -903,7 +933,7 @@ Bench bring-up
 Planted faults
 --------------
 
-Four [[fault]] entries apply a patch from tests/faults to a copy of the project, and the sign-off run must see each one fail its row.
+Five [[fault]] entries of signoff/motlane.toml and hbt_core.toml, and one of signoff/pair.toml, apply a patch from tests/faults to a copy of the project, and the sign-off run must see each one fail its row.
 
 .. list-table::
    :header-rows: 1
@@ -923,6 +953,15 @@ Four [[fault]] entries apply a patch from tests/faults to a copy of the project,
    * - range_check_polarity.patch
      - the check at code 31 taking the polarity of the check at code 0 in trim_sar
      - logic_bench
+   * - start_up_switch_polarity.patch
+     - the start-up resistor's switch in reference.sch gated from the wrong side of the power-down level shifter
+     - wake, at slow_cold
+   * - pair_code_bus_reversed.patch
+     - channel B's code bus in reverse order in the pair's analog
+     - channel_balance (signoff/pair.toml)
+
+Start-up switch on the wrong side of the shifter
+   With the switch's gate on the node that is high when awake, the start-up resistor is open while the channel runs and closed, with its 5.5 uA, while it sleeps. An operating point still finds the running reference, so only a wake from a sleep reached by a transient sees the slip. At slow_cold the PTAT cell then stays at zero current and the core is not back within the 10 us of the run (wake 10 us), while at tt and slow_hot the leakage of the lifted line restarts it without help (2.2 and 2.8 us), and the sleep current rises to 1.9 to 2.9 uA, under its row (``signoff sim signoff/motlane.toml powerdown --corner tt,slow_cold,slow_hot`` on a patched copy of commit da283fc, extracted hbt_core). The fault is caught by the wake row at slow_cold.
 
 Feedback resistor with width and length swapped
    The first slip tried for the second circuit fault, rfb drawn with w=5.65u l=4u, took only 0.8 dB of gain (11.17 dB at tt and 9.43 dB at slow_hot, from `signoff sim signoff/motlane.toml sparam --corner tt,slow_hot` on a patched copy, extracted hbt_core), so no binding row saw it. A slipped decimal point in the length is the planted fault. With the feedback at l = 5 um (l=0.5u for l=5u) it takes 5.1 to 6.6 dB at every corner, down to 5.06 dB at fast_hot (``signoff sim signoff/motlane.toml sparam`` at the five corners on a patched copy of commit c3789a6, extracted hbt_core).

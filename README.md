@@ -111,6 +111,7 @@ The record targets run outside CI, keep failures in their records, and take `JOB
 | code[4:0] | output | vcc logic | trim code, held after the search and outside test mode |
 | done | output | vcc logic | search finished |
 | out_of_range | output | vcc logic | the search ended at code 0 or 31 and one more comparison there puts the target outside the DAC's range |
+| pd | input | vcc logic | power-down in mission mode, active high: reference, DAC, bias and core off, code kept; ignored while test_en is high |
 
 ## Trim
 
@@ -138,6 +139,19 @@ The trim procedure (motlane/trim.py) reads code, done, out_of_range and the vcc 
 These are the transistor-level searches of tests/test_trim.py, with the schematics of every block and the return inductance, run through motlane.trim.run_search at commit e5e5a78 to print their figures. At 62.5 uA code 31 is the right answer, yet out_of_range rises, because the replica reads 0.3% below a 16th of the array (replica_ratio 0.9967 in the trim bench at tt) and the range check compares the replica. That expectation stays in as a strict expected failure and is listed in signoff/pending (trim_code31_edge). Code 31 is the right answer only for s at or below about 0.805, below the corners' spread, so the sampled trim rows never reach it. The logic bench runs the same edge cases around a model of the analog.
 
 The trim bench also prints the replica current's distance from its target (25 x iref, 1.25 mA nominal) in LSBs, with the LSB taken from the s that the final code and current give, and rounding_margin_lsb, the margin left to half an LSB plus the comparator's budget of 0.5% of target. Row trim_rounding holds that margin at or above zero.
+
+## Power-down
+
+pd stops the channel between bursts without taking vcc away. The logic passes it on as sleep only while test_en is low, so a search always runs on a channel that is awake. In sleep the reference, the channel's gate lines, the DAC, the replica source and the follower's tail are off, the clamps hold the follower's gate, the base feed and the cascode gate at ground, the reference's start-up resistor is opened, and the logic keeps its code. On wake the reference restarts through its start-up, and a timer holds the clamps for about 1 us after the gate line returns, so that the core comes up through the soft release.
+
+| Figure | Limit | Worst | Where |
+|---|---|---|---|
+| both rails' current in sleep | at most 10 uA | SLEEPCUR | SLEEPCUR_AT |
+| pd falling to the core within 1% of its normal current | at most 5 us | WAKE | WAKE_AT |
+| core overshoot after pd falls | at most 5% | OVERSHOOT | OVERSHOOT_AT |
+| core rise as pd rises, printed | none | SLEEPPEAK | SLEEPPEAK_AT |
+
+FIGURESOURCE Each wake starts from a sleep that the same transient reached, and is measured against the operating-point current of the same circuit and code (benches/powerdown.sp). doc/plots/powerdown_wake.png shows the core current through the sleep and the wake at the corner of the slowest wake. A test of the trim keeps pd low for at least 5 us before test_en rises (doc/datasheet.rst, Trim sequence for production test).
 
 ## Motlane pair
 
@@ -167,6 +181,7 @@ Motlane pair is the two-channel macro for a sensor that steers or separates its 
 | code_a[4:0], code_b[4:0] | output | vcc logic | held codes |
 | done | output | vcc logic | both searches finished |
 | out_of_range_a, out_of_range_b | output | vcc logic | per channel, as out_of_range of one channel |
+| pd_a, pd_b | input | vcc logic | power-down of each channel in mission mode, as pd of one channel; the shared reference sleeps only while both are high |
 
 The top level is spice/motlane_pair.spice, the analog part spice/pair_core.spice, and the rows are in signoff/pair.toml, the project's own configuration beside the channel's. Its benches reach vcc and vbias through 1 nH and 0.2 ohm, and each channel ground reaches the bench ground through 20 pH and 10 milliohm, with the two joined on chip through 0.1 ohm and 0.3 nH. The tracking and isolation benches make each channel's search as operating points and then take the s-parameters of the four RF ports at 5.0 GHz. The pair bench runs trim_pair in d_cosim through both searches and then settles both channels in mission mode with the stored codes.
 
