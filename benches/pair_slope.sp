@@ -17,13 +17,6 @@ motlane pair: gain and phase of channel a at 5.0 GHz against core current, codes
 xdut rf_in_a rf_out_a rf_in_b rf_out_b vcc vbias gnd_a gnd_b iref test_in
 + ca0 ca1 ca2 ca3 ca4 cb0 cb1 cb2 cb3 cb4 en_a_in en_b_in side_a_in side_b_in sel_in cmp 0 0 0 pair_core
 
-* awake state of the power-down shifters and wake timers, which cold operating points of the pair need
-.nodeset v(xdut.xref.sleep_hv)=0 v(xdut.xref.wake_hv)={vbias} v(xdut.xref.awake)={vbias}
-+ v(xdut.xa.xfeed.sleep_hv)=0 v(xdut.xa.xfeed.wake_hv)={vbias} v(xdut.xa.xfeed.awake)={vbias}
-+ v(xdut.xb.xfeed.sleep_hv)=0 v(xdut.xb.xfeed.wake_hv)={vbias} v(xdut.xb.xfeed.awake)={vbias}
-+ v(xdut.xa.xbias.ramp)={vbias} v(xdut.xa.xbias.late)=0
-+ v(xdut.xb.xbias.ramp)={vbias} v(xdut.xb.xbias.late)=0
-
 * rails through bond wires
 vvcc vcc_pin 0 {vdd}
 lvcc vcc_pin vcc_wire 1n

@@ -51,23 +51,13 @@ def rails():
     ]
 
 
-def wake_nodesets(core):
-    """Starting guesses for the awake state of the pair's power-down shifters and wake timers. Without them
-    the pair's cold operating points lose their way under gmin stepping, while one channel converges."""
-    shifters = [f"{core}.xref", f"{core}.xa.xfeed", f"{core}.xb.xfeed"]
-    timers = [f"{core}.xa.xbias", f"{core}.xb.xbias"]
-    values = [f"v({block}.sleep_hv)=0 v({block}.wake_hv)={{vbias}} v({block}.awake)={{vbias}}" for block in shifters]
-    values += [f"v({block}.ramp)={{vbias}} v({block}.late)=0" for block in timers]
-    return [".nodeset " + values[0]] + ["+ " + value for value in values[1:]]
-
-
 def dut_lines():
     lines = [
         "xdut rf_in_a rf_out_a rf_in_b rf_out_b vcc vbias gnd_a gnd_b 0 iref test_en clk rst_n load",
         "+ cia0 cia1 cia2 cia3 cia4 cib0 cib1 cib2 cib3 cib4",
         "+ coa0 coa1 coa2 coa3 coa4 cob0 cob1 cob2 cob3 cob4 done oor_a oor_b 0 0 motlane_pair",
     ]
-    return lines + wake_nodesets("xdut.xanalog") + [f"c{pin} {pin} 0 0.5p" for pin in PINS]
+    return lines + [f"c{pin} {pin} 0 0.5p" for pin in PINS]
 
 
 def ports():

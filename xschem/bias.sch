@@ -18,7 +18,7 @@ T {base filter, under 0.5 mV of base current drop} 1800 -200 0 0 0.25 0.25 {}
 T {supply sequencing: clamps held on from vbias until vcc is present} -400 700 0 0 0.4 0.4 {}
 T {1.25 uA pull-up, 1/800 of MF, all the clamps cost in mission mode} 0 800 0 0 0.25 0.25 {}
 T {vcc detector, beats the pull-up from vcc 0.6 to 0.8 V} 0 1000 0 0 0.25 0.25 {}
-T {vcc_ok from det, sleep_hv and late, det low gives hold low} 300 800 0 0 0.25 0.25 {}
+T {vcc_ok from det, sleep_hv and ramp, det low gives hold low} 300 800 0 0 0.25 0.25 {}
 T {hold drives 62 um of clamp gate in about 1 ns} 600 800 0 0 0.25 0.25 {}
 T {out clamp, under 0.1 V against MF and the dac at slow_hot, discharges CC from 2.2 V in about 40 ns} 900 800 0 0 0.25 0.25 {}
 T {feed clamp, holds the bases and drains the 20 pF cold-end decoupling} 900 1150 0 0 0.25 0.25 {}
@@ -199,7 +199,7 @@ C {devices/lab_pin.sym} 920 1650 0 1 {name=l_MKS_b lab=gnd}
 C {sg13g2_pr/cap_cmim.sym} 600 1650 0 0 {name=CS model=cap_cmim w=115e-6 l=115e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 1620 0 1 {name=l_CS_a lab=soft}
 C {devices/lab_pin.sym} 600 1680 0 1 {name=l_CS_b lab=gnd}
-T {power-down and wake: clamps held while asleep and until the reference has run about 1 us} -400 2100 0 0 0.4 0.4 {}
+T {power-down and wake: clamps held while asleep and until the wake timer has run} -400 2100 0 0 0.4 0.4 {}
 T {level shifter from vcc logic, static, holds its state while vcc is absent} 0 2200 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 2400 0 0 {name=MLS1 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" w=4u l=0.5u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 2370 0 1 {name=l_MLS1_d lab=wake_hv}
@@ -221,7 +221,7 @@ C {devices/lab_pin.sym} 320 2730 0 1 {name=l_MLS4_d lab=wake_hv}
 C {devices/lab_pin.sym} 280 2700 0 0 {name=l_MLS4_g lab=sleep_hv}
 C {devices/lab_pin.sym} 320 2670 0 1 {name=l_MLS4_s lab=vbias}
 C {devices/lab_pin.sym} 320 2700 0 1 {name=l_MLS4_b lab=vbias}
-T {vcc_ok is a nor of det, sleep_hv and late} 900 2200 0 0 0.25 0.25 {}
+T {vcc_ok is a nor of det, sleep_hv and ramp} 900 2200 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 2400 0 0 {name=MI1Q format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" w=2u l=0.5u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 2430 0 1 {name=l_MI1Q_d lab=n_sleep}
 C {devices/lab_pin.sym} 880 2400 0 0 {name=l_MI1Q_g lab=sleep_hv}
@@ -229,7 +229,7 @@ C {devices/lab_pin.sym} 920 2370 0 1 {name=l_MI1Q_s lab=n_det}
 C {devices/lab_pin.sym} 920 2400 0 1 {name=l_MI1Q_b lab=vbias}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 2600 0 0 {name=MI1R format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" w=2u l=0.5u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 2630 0 1 {name=l_MI1R_d lab=vcc_ok}
-C {devices/lab_pin.sym} 880 2600 0 0 {name=l_MI1R_g lab=late}
+C {devices/lab_pin.sym} 880 2600 0 0 {name=l_MI1R_g lab=ramp}
 C {devices/lab_pin.sym} 920 2570 0 1 {name=l_MI1R_s lab=n_sleep}
 C {devices/lab_pin.sym} 920 2600 0 1 {name=l_MI1R_b lab=vbias}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 2400 0 0 {name=MI1M format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" w=1u l=0.5u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_hv_nmos spiceprefix=X}
@@ -239,36 +239,26 @@ C {devices/lab_pin.sym} 1220 2430 0 1 {name=l_MI1M_s lab=gnd}
 C {devices/lab_pin.sym} 1220 2400 0 1 {name=l_MI1M_b lab=gnd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 2600 0 0 {name=MI1L format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" w=1u l=0.5u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 2570 0 1 {name=l_MI1L_d lab=vcc_ok}
-C {devices/lab_pin.sym} 1180 2600 0 0 {name=l_MI1L_g lab=late}
+C {devices/lab_pin.sym} 1180 2600 0 0 {name=l_MI1L_g lab=ramp}
 C {devices/lab_pin.sym} 1220 2630 0 1 {name=l_MI1L_s lab=gnd}
 C {devices/lab_pin.sym} 1220 2600 0 1 {name=l_MI1L_b lab=gnd}
-T {wake timer: soft charges while ramp rises, late falls about 1 us after pg returns} 1800 2200 0 0 0.25 0.25 {}
-T {1.25 uA, as MPU} 1740 2320 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1800 2400 0 0 {name=MRP format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" w=2u l=4u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u model=sg13_hv_pmos spiceprefix=X}
+T {wake timer: ramp falls from vbias once the nmos line returns, the soft clamp charges meanwhile} 1800 2200 0 0 0.25 0.25 {}
+T {lifts ramp to vbias while asleep} 1740 2320 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 2400 0 0 {name=MRP format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" w=1u l=0.5u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1820 2430 0 1 {name=l_MRP_d lab=ramp}
-C {devices/lab_pin.sym} 1780 2400 0 0 {name=l_MRP_g lab=pg}
+C {devices/lab_pin.sym} 1780 2400 0 0 {name=l_MRP_g lab=awake}
 C {devices/lab_pin.sym} 1820 2370 0 1 {name=l_MRP_s lab=vbias}
 C {devices/lab_pin.sym} 1820 2400 0 1 {name=l_MRP_b lab=vbias}
 T {0.86 pF} 2040 2350 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 2100 2430 0 0 {name=CR model=cap_cmim w=24e-6 l=24e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2100 2400 0 1 {name=l_CR_a lab=ramp}
 C {devices/lab_pin.sym} 2100 2460 0 1 {name=l_CR_b lab=gnd}
-T {empties CR while asleep} 2340 2320 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2400 2400 0 0 {name=MRN format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" w=1u l=0.5u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_hv_nmos spiceprefix=X}
+T {1.25 uA, a 20th of the nmos diode} 2340 2320 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 2400 0 0 {name=MRN format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" w=0.5u l=2u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2420 2370 0 1 {name=l_MRN_d lab=ramp}
-C {devices/lab_pin.sym} 2380 2400 0 0 {name=l_MRN_g lab=sleep_hv}
+C {devices/lab_pin.sym} 2380 2400 0 0 {name=l_MRN_g lab=ng}
 C {devices/lab_pin.sym} 2420 2430 0 1 {name=l_MRN_s lab=gnd}
 C {devices/lab_pin.sym} 2420 2400 0 1 {name=l_MRN_b lab=gnd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2800 2400 0 0 {name=MRIP format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" w=1u l=0.5u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2820 2430 0 1 {name=l_MRIP_d lab=late}
-C {devices/lab_pin.sym} 2780 2400 0 0 {name=l_MRIP_g lab=ramp}
-C {devices/lab_pin.sym} 2820 2370 0 1 {name=l_MRIP_s lab=vbias}
-C {devices/lab_pin.sym} 2820 2400 0 1 {name=l_MRIP_b lab=vbias}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2800 2600 0 0 {name=MRIN format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" w=1u l=0.5u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2820 2570 0 1 {name=l_MRIN_d lab=late}
-C {devices/lab_pin.sym} 2780 2600 0 0 {name=l_MRIN_g lab=ramp}
-C {devices/lab_pin.sym} 2820 2630 0 1 {name=l_MRIN_s lab=gnd}
-C {devices/lab_pin.sym} 2820 2600 0 1 {name=l_MRIN_b lab=gnd}
 C {sg13g2_pr/cap_cpara.sym} 2400 400 0 0 {name=CW11 model=cparasitic C=10f spiceprefix=X}
 C {devices/lab_pin.sym} 2400 370 0 1 {name=l_CW11_a lab=sleep_hv}
 C {devices/lab_pin.sym} 2400 430 0 1 {name=l_CW11_b lab=gnd}
@@ -279,5 +269,17 @@ C {sg13g2_pr/cap_cpara.sym} 2640 400 0 0 {name=CW13 model=cparasitic C=10f spice
 C {devices/lab_pin.sym} 2640 370 0 1 {name=l_CW13_a lab=ramp}
 C {devices/lab_pin.sym} 2640 430 0 1 {name=l_CW13_b lab=gnd}
 C {sg13g2_pr/cap_cpara.sym} 2760 400 0 0 {name=CW14 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 2760 370 0 1 {name=l_CW14_a lab=late}
+C {devices/lab_pin.sym} 2760 370 0 1 {name=l_CW14_a lab=awake}
 C {devices/lab_pin.sym} 2760 430 0 1 {name=l_CW14_b lab=gnd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2800 2400 0 0 {name=MAP format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" w=2u l=0.5u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2820 2430 0 1 {name=l_MAP_d lab=awake}
+C {devices/lab_pin.sym} 2780 2400 0 0 {name=l_MAP_g lab=sleep_hv}
+C {devices/lab_pin.sym} 2820 2370 0 1 {name=l_MAP_s lab=vbias}
+C {devices/lab_pin.sym} 2820 2400 0 1 {name=l_MAP_b lab=vbias}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2800 2600 0 0 {name=MAN format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" w=1u l=0.5u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2820 2570 0 1 {name=l_MAN_d lab=awake}
+C {devices/lab_pin.sym} 2780 2600 0 0 {name=l_MAN_g lab=sleep_hv}
+C {devices/lab_pin.sym} 2820 2630 0 1 {name=l_MAN_s lab=gnd}
+C {devices/lab_pin.sym} 2820 2600 0 1 {name=l_MAN_b lab=gnd}
+T {inverter, a gate that stays high under gmin stepping} 2740 2320 0 0 0.25 0.25 {}
+T {the ramp drives the nor directly, since an inverter's high output sits low under gmin stepping and held the clamps} 1800 2850 0 0 0.25 0.25 {}
