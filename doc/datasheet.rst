@@ -218,7 +218,7 @@ trim_sar passes its self-checking Icarus testbench (2300 checks, no failure) and
 Power-down
 ----------
 
-pd puts the channel to sleep in mission mode and keeps its code. The reference, the DAC, the replica source and the follower's tail are off, the clamps hold the follower's gate, the base feed and the cascode gate at ground, and the reference's start-up resistor is opened. On wake the reference restarts through its start-up, and the clamps are held until about 1 us after its gate line returns and then released through the soft clamp. A channel woken 5 us before it transmits is within 1% of its current, which is within about 0.05 dB of its settled gain.
+pd puts the channel to sleep in mission mode and keeps its code. The reference, the DAC, the replica source and the follower's tail are off, the clamps hold the follower's gate, the base feed and the cascode gate at ground, and the reference's start-up resistor is opened. On wake the reference restarts through its start-up, and the clamps are held by a timer that runs from the channel's returning gate line and are then released through the soft clamp. A channel woken 5 us before it transmits is within 1% of its current, which is within about 0.05 dB of its settled gain.
 
 .. list-table::
    :header-rows: 1

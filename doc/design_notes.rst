@@ -417,9 +417,9 @@ Power-down
 
 pd reaches the analog through the logic, which makes sleep = pd and not test_en (rtl/trim_sar.sv, and sleep_a, sleep_b and sleep_ref = sleep_a and sleep_b in rtl/trim_pair.sv), so that a search always runs on a channel that is awake. The reference, each channel's gate lines (spice/gate_feed.spice) and the bias block take sleep and its complement through a kit buffer and inverter on vcc, and each has its own static level shifter on vbias (two sg13_hv nmos of 4 um / 0.5 um against cross-coupled pmos of 1 um / 4 um). The shifter keeps its state while vcc is absent, because both of its inputs are then low.
 
-In sleep the reference's pg is lifted to vbias (MPP), its cascode gate and nmos line are held low, its start-up resistor is opened by MSW and the start-up's gate is held low by MSL, so that MNS2 cannot pass current from the lifted line. Each gate_feed lifts its channel's pmos line, opens its sink from the reference by a series switch, and lets the channel's nmos line fall through its own diode. In the bias block sleep holds vcc_ok low, which is now a nor of the vcc detector, sleep and the wake timer, so that the clamps hold out, feed and cgate at ground as with vcc absent. On wake the timer (MRP, 1.25 uA from the channel's pg, into CR of 0.86 pF, emptied by MRN while asleep) keeps the clamps on until about 1 us after the pmos line returns. The soft clamp's diode charges from MSP1 in that time, so the release is the soft one. The logic keeps its code, and the comparator is off in mission mode anyway.
+In sleep the reference's pg is lifted to vbias (MPP), its cascode gate and nmos line are held low, its start-up resistor is opened by MSW and the start-up's gate is held low by MSL, so that MNS2 cannot pass current from the lifted line. Each gate_feed lifts its channel's pmos line, opens its sink from the reference by a series switch, and lets the channel's nmos line fall through its own diode. In the bias block sleep holds vcc_ok low, which is now a nor of the vcc detector, sleep and the wake timer, so that the clamps hold out, feed and cgate at ground as with vcc absent. While asleep the wake timer's capacitor (CR, 0.86 pF) is held at vbias by MRP. On wake MRN discharges it with 1.25 uA from the channel's nmos line, and its node feeds the nor directly, so the clamps stay on until it falls through the nor's threshold, 1.2 to 2.9 us after pd falls. The soft clamp's diode charges from MSP1 in that time, so the release is the soft one. The logic keeps its code, and the comparator is off in mission mode anyway.
 
-In the power-down bench (benches/powerdown.sp) the channel starts from its operating point at code 14, sleeps from 1 to 7 us and is woken from the state that the transient reached. Both rails take 0.24 to 0.75 uA in sleep, the core is within 1% of its normal current 1.20 to 2.46 us after pd falls (slow_hot the slowest), it does not overshoot, and it rises by at most 1.8% for a few nanoseconds as it goes to sleep (``signoff sim signoff/motlane.toml powerdown`` at the five corners on the tree of commit ba3f6d4, extracted hbt_core, other blocks schematic). The figures of the sign-off run are in the README.
+In the power-down bench (benches/powerdown.sp) the channel starts from its operating point at code 14, sleeps from 1 to 7 us and is woken from the state that the transient reached. Both rails take 0.24 to 0.75 uA in sleep, the core is within 1% of its normal current 1.23 to 2.85 us after pd falls (slow_hot the slowest), it overshoots by at most 0.11%, and it rises by at most 1.6% for a few nanoseconds as it goes to sleep (``signoff sim signoff/motlane.toml powerdown`` at the five corners on the tree of commit c40e048, extracted hbt_core, other blocks schematic). The figures of the sign-off run are in the README.
 
 The single channel on its own gate lines
    With the switches in place and MF on the reference's pg as before, the wake took 4.0 us at tt and 5.3 us at slow_hot, over the 5 us row. The reference restarts within 0.3 us, but its loop, loaded by the 1600 um of MF, crosses over near 261 kHz, and its pg closed the last 50 mV with a time constant near 0.9 us, which the core followed. A shorter wake timer and a faster soft release brought slow_hot only to 4.9 us. The single channel now feeds MF, the DAC and the follower's tail from a gate_feed of its own, as each channel of the pair does. The reference's loop crosses over at 2.2 MHz (loops bench at tt, 64.9 degrees for the least margin of any loop), and the wake takes 1.2 to 2.5 us. The gate lines take 121 uA more from vbias, and the quiescent power at tt is 31.2 mW against 30.9 mW (power and powerdown benches at the five corners and tt, ``signoff sim``, extracted hbt_core, outside the sign-off).
@@ -436,8 +436,11 @@ Faster soft release overshot at cold
 Core rising as the channel goes to sleep
    A direct pull-down on each channel's nmos line stopped the follower's tail some nanoseconds before the base feed clamp acted, and the follower lifted the bases. The core rose from 17.7 to 20.2 mA for about 3 ns at slow_hot. The nmos line now falls with the pmos line through its own diode, and the rise is at most 1.8% (powerdown bench, sleep_peak_pct).
 
-Cold operating points of the pair with the power-down switches
-   With the switches in, the pair bench's mission run at tt lost its first operating point under gmin stepping (every node NaN), and the isolation search lost its second trial until the nmos line's direct pull-down was taken out, while one channel converged at every corner. Node sets on the shifters of the reference and of both gate_feeds alone, or on both wake timers alone, mended the mission run (copies of its deck at tt, 20 s each, outside the sign-off). Every deck of the pair now gives both sets for the awake state (motlane.pair.wake_nodesets, and the same lines in the plain pair decks), as the dac bench gives node sets for the bias loop.
+Cold operating points lost to the wake timer
+   The first timer charged its capacitor from the pmos line and drove the nor through an inverter, so that its output (late) was a node held high by a single pmos. With the switches in, the pair bench's mission run at tt lost its first operating point under gmin stepping (every node NaN), and the isolation search lost its first trials at slow_hot and fast_hot on every solver setting of the deck, while one channel converged at every corner. Node sets on the shifters and timers mended the mission run at tt but not the isolation search at fast_hot. With the timer's input to the nor tied off, that search converged at every trial (copies of its deck, outside the sign-off), so the timer was the cause. The timer is now held at vbias while asleep and discharged from the nmos line when awake, and its node drives the nor without an inverter, so its awake state is the node at ground, which gmin stepping keeps. The same search then converged at every trial without node sets. The wake takes 1.23 to 2.85 us with at most 0.11% of overshoot (powerdown bench at the five corners, commit c40e048, extracted hbt_core).
+
+Start-up with vcc first since the timer change
+   From a cold start the timer's capacitor starts at ground, which is its awake state, so with vcc first the clamps let go as soon as the reference is up, as before power-down was added, and the core overshoots by 1.2% at fast_cold (0 to 0.05% with the first timer). The start-up rows hold (startup bench at the five corners, commit c40e048, extracted hbt_core, outside the sign-off).
 
 Hard release without the timer
    With the timer taken out of vcc_ok (copies of the bench's run folders with its input on sleep, outside the sign-off), the wake took 0.4 to 0.7 us and overshot by 4.1% at slow_cold. That is within 5%, but the release is then the hard one that P5 of the design review describes, with less than one point of margin, so the timer stays.

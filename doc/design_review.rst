@@ -219,7 +219,7 @@ The signed-off driver was then run outside CI on checks that it had not seen, an
    * - P5
      - On wake the soft clamp had no current, since it is fed from the reference's pmos line, so the release was the hard one that overshot 4 to 11%. The start-up resistor alone took 5.5 uA in power-down at 3.6 V.
      - minor
-     - vcc_ok is a nor of the vcc detector, sleep and a wake timer (1.25 uA from the channel's pmos line into 0.86 pF), so the clamps are held until about 1 us after the line returns while the soft clamp's diode charges, and the release is the soft one. The start-up resistor is opened in power-down and its gate held low.
+     - vcc_ok is a nor of the vcc detector, sleep and a wake timer (0.86 pF held at vbias while asleep and discharged by 1.25 uA from the channel's nmos line), so the clamps are held for 1 to 3 us after pd falls while the soft clamp's diode charges, and the release is the soft one. The start-up resistor is opened in power-down and its gate held low.
      - Rows sleep_current, wake and wake_overshoot at every corner (powerdown bench, each wake from a sleep reached by the same transient, S6), and the pair's rows pair_sleep_current, pair_wake and pair_wake_overshoot: P5FIGURES Without the timer the wake overshot by 4.1% at slow_cold (design notes, Power-down).
    * - P6
      - A search started within the wake time decides on an unsettled bias (a core at 18 mA at the first decision ended 3.1% off).

@@ -142,7 +142,7 @@ The trim bench also prints the replica current's distance from its target (25 x 
 
 ## Power-down
 
-pd stops the channel between bursts without taking vcc away. The logic passes it on as sleep only while test_en is low, so a search always runs on a channel that is awake. In sleep the reference, the channel's gate lines, the DAC, the replica source and the follower's tail are off, the clamps hold the follower's gate, the base feed and the cascode gate at ground, the reference's start-up resistor is opened, and the logic keeps its code. On wake the reference restarts through its start-up, and a timer holds the clamps for about 1 us after the gate line returns, so that the core comes up through the soft release.
+pd stops the channel between bursts without taking vcc away. The logic passes it on as sleep only while test_en is low, so a search always runs on a channel that is awake. In sleep the reference, the channel's gate lines, the DAC, the replica source and the follower's tail are off, the clamps hold the follower's gate, the base feed and the cascode gate at ground, the reference's start-up resistor is opened, and the logic keeps its code. On wake the reference restarts through its start-up, and a timer, discharged from the channel's nmos line once it returns, holds the clamps while the soft clamp's diode charges, so that the core comes up through the soft release.
 
 | Figure | Limit | Worst | Where |
 |---|---|---|---|
