@@ -81,13 +81,21 @@ if overshoot_pct lt 0
 end
 let final_error_pct = 100*final
 
-echo icc_pd_ua = $&icc_pd_ua
-echo ibias_pd_ua = $&ibias_pd_ua
-echo pd_current_ua = $&pd_current_ua
-echo core_pd_ua = $&core_pd_ua
-echo wake_us = $&wake_us
-echo overshoot_pct = $&overshoot_pct
-echo sleep_peak_pct = $&sleep_peak_pct
-echo final_error_pct = $&final_error_pct
+* NaN fails every comparison, so each check asks for a value inside a range
+let ended = time[length(time) - 1]
+let good = (normal gt 1m) and (normal lt 0.1) and (abs(mean(core)) lt 0.1)
+let good = good and (abs(icc_pd) lt 0.1) and (abs(ibias_pd) lt 0.1) and (ended gt 0.999*tstop)
+if good
+  echo icc_pd_ua = $&icc_pd_ua
+  echo ibias_pd_ua = $&ibias_pd_ua
+  echo pd_current_ua = $&pd_current_ua
+  echo core_pd_ua = $&core_pd_ua
+  echo wake_us = $&wake_us
+  echo overshoot_pct = $&overshoot_pct
+  echo sleep_peak_pct = $&sleep_peak_pct
+  echo final_error_pct = $&final_error_pct
+else
+  echo the run ended early or read a current that is not finite, so no figure is printed
+end
 .endc
 .end

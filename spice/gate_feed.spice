@@ -2,10 +2,10 @@
 
 .subckt gate_feed vbias gnd ng_ref pg ng sleep wake
 
-* sink placed beside the reference, 3.84 times its 10 um diode, 96 uA
-xmsink sink ng_ref gnd gnd sg13_hv_nmos w=38.4u l=2u ng=8 m=1 as=8.016p ad=8.016p ps=46.54u pd=46.54u
-* series switch, opened in power-down so that the sink takes nothing from the lifted line
-xmss pg awake sink gnd sg13_hv_nmos w=20u l=0.5u ng=2 m=1 as=5.3p ad=5.3p ps=31.06u pd=31.06u
+* sink placed beside the reference, 3.84 times its 10 um diode, 96 uA. It stays on the line in power-down,
+* because a switch in series kicked the reference's nmos line by 57 mV and moved the other channel by 2%,
+* and it then takes its 96 uA from the lifted line while the other channel keeps the reference up
+xmsink pg ng_ref gnd gnd sg13_hv_nmos w=38.4u l=2u ng=8 m=1 as=8.016p ad=8.016p ps=46.54u pd=46.54u
 * at the reference's density of 50 uA per 80 um, so the channel's sources keep their sizes
 xmpd pg pg vbias vbias sg13_hv_pmos w=160u l=4u ng=16 m=1 as=31.9p ad=31.9p ps=176.4u pd=176.4u
 * 25 uA into a copy of the reference's nmos diode for the follower tail and the dac
@@ -27,7 +27,6 @@ xmpp pg awake vbias vbias sg13_hv_pmos w=10u l=0.5u ng=1 m=1 as=3.4p ad=3.4p ps=
 * wiring
 xcw0 pg gnd cparasitic C=60f
 xcw1 ng gnd cparasitic C=40f
-xcw2 sink gnd cparasitic C=10f
 xcw3 sleep_hv gnd cparasitic C=10f
 xcw4 wake_hv gnd cparasitic C=10f
 xcw5 awake gnd cparasitic C=10f

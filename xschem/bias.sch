@@ -19,7 +19,7 @@ T {supply sequencing: clamps held on from vbias until vcc is present} -400 700 0
 T {1.25 uA pull-up, 1/800 of MF, all the clamps cost in mission mode} 0 800 0 0 0.25 0.25 {}
 T {vcc detector, beats the pull-up from vcc 0.6 to 0.8 V} 0 1000 0 0 0.25 0.25 {}
 T {vcc_ok from det, sleep_hv and ramp, det low gives hold low} 300 800 0 0 0.25 0.25 {}
-T {hold drives 62 um of clamp gate in about 1 ns} 600 800 0 0 0.25 0.25 {}
+T {weak pull-up into CH: the core ramps down over tens of ns without ringing the supply, hold falls in a few ns} 600 800 0 0 0.25 0.25 {}
 T {out clamp, under 0.1 V against MF and the dac at slow_hot, discharges CC from 2.2 V in about 40 ns} 900 800 0 0 0.25 0.25 {}
 T {feed clamp, holds the bases and drains the 20 pF cold-end decoupling} 900 1150 0 0 0.25 0.25 {}
 T {cgate clamp, takes MG's 12.5 uA so that MGD never feeds a vcc pin at 0 V} 1200 800 0 0 0.25 0.25 {}
@@ -137,7 +137,7 @@ C {devices/lab_pin.sym} 320 1070 0 1 {name=l_MI1N_d lab=vcc_ok}
 C {devices/lab_pin.sym} 280 1100 0 0 {name=l_MI1N_g lab=det}
 C {devices/lab_pin.sym} 320 1130 0 1 {name=l_MI1N_s lab=gnd}
 C {devices/lab_pin.sym} 320 1100 0 1 {name=l_MI1N_b lab=gnd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 900 0 0 {name=MI2P format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" w=8u l=0.5u ng=2 m=1 as=2.12p ad=2.12p ps=13.06u pd=13.06u model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 900 0 0 {name=MI2P format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" w=1u l=8u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 870 0 1 {name=l_MI2P_s lab=vbias}
 C {devices/lab_pin.sym} 580 900 0 0 {name=l_MI2P_g lab=vcc_ok}
 C {devices/lab_pin.sym} 620 930 0 1 {name=l_MI2P_d lab=hold}
@@ -283,3 +283,7 @@ C {devices/lab_pin.sym} 2820 2630 0 1 {name=l_MAN_s lab=gnd}
 C {devices/lab_pin.sym} 2820 2600 0 1 {name=l_MAN_b lab=gnd}
 T {inverter, a gate that stays high under gmin stepping} 2740 2320 0 0 0.25 0.25 {}
 T {the ramp drives the nor directly, since an inverter's high output sits low under gmin stepping and held the clamps} 1800 2850 0 0 0.25 0.25 {}
+T {1 pF on hold, the weak pull-up turns the clamps on over about 50 ns} 540 1120 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 600 1200 0 0 {name=CH model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 600 1170 0 1 {name=l_CH_a lab=hold}
+C {devices/lab_pin.sym} 600 1230 0 1 {name=l_CH_b lab=gnd}
