@@ -417,7 +417,7 @@ Power-down
 
 pd reaches the analog through the logic, which makes sleep = pd and not test_en (rtl/trim_sar.sv, and sleep_a, sleep_b and sleep_ref = sleep_a and sleep_b in rtl/trim_pair.sv), so that a search always runs on a channel that is awake. The reference, each channel's gate lines (spice/gate_feed.spice) and the bias block take sleep and its complement through a kit buffer and inverter on vcc, and each has its own static level shifter on vbias (two sg13_hv nmos of 4 um / 0.5 um against cross-coupled pmos of 1 um / 4 um). The shifter keeps its state while vcc is absent, because both of its inputs are then low.
 
-In sleep the reference's pg is lifted to vbias (MPP), its cascode gate and nmos line are held low, its start-up resistor is opened by MSW and the start-up's gate is held low by MSL, so that MNS2 cannot pass current from the lifted line. Each gate_feed lifts its channel's pmos line, opens its sink from the reference by a series switch, and lets the channel's nmos line fall through its own diode. In the bias block sleep holds vcc_ok low, which is now a nor of the vcc detector, sleep and the wake timer, so that the clamps hold out, feed and cgate at ground as with vcc absent. While asleep the wake timer's capacitor (CR, 0.86 pF) is held at vbias by MRP. On wake MRN discharges it with 1.25 uA from the channel's nmos line, and its node feeds the nor directly, so the clamps stay on until it falls through the nor's threshold, 1.2 to 2.9 us after pd falls. The soft clamp's diode charges from MSP1 in that time, so the release is the soft one. The logic keeps its code, and the comparator is off in mission mode anyway.
+In sleep the reference's pg is lifted to vbias (MPP), its cascode gate and nmos line are held low, its start-up resistor is opened by MSW and the start-up's gate is held low by MSL, so that MNS2 cannot pass current from the lifted line. Each gate_feed lifts its channel's pmos line and lets the channel's nmos line fall through its own diode. Its sink stays on the reference's nmos line, so in the pair a sleeping channel takes its 96 uA from the lifted line while the other channel keeps the reference up (0.3 mW), and nothing when both sleep, because the reference is then off. In the bias block sleep holds vcc_ok low, which is now a nor of the vcc detector, sleep and the wake timer, so that the clamps hold out, feed and cgate at ground as with vcc absent. While asleep the wake timer's capacitor (CR, 0.86 pF) is held at vbias by MRP. On wake MRN discharges it with 1.25 uA from the channel's nmos line, and its node feeds the nor directly, so the clamps stay on until it falls through the nor's threshold, 1.2 to 2.9 us after pd falls. The soft clamp's diode charges from MSP1 in that time, so the release is the soft one. The logic keeps its code, and the comparator is off in mission mode anyway.
 
 In the power-down bench (benches/powerdown.sp) the channel starts from its operating point at code 14, sleeps from 1 to 7 us and is woken from the state that the transient reached. Both rails take 0.24 to 0.75 uA in sleep, the core is within 1% of its normal current 1.23 to 2.85 us after pd falls (slow_hot the slowest), it overshoots by at most 0.11%, and it rises by at most 1.6% for a few nanoseconds as it goes to sleep (``signoff sim signoff/motlane.toml powerdown`` at the five corners on the tree of commit c40e048, extracted hbt_core, other blocks schematic). The figures of the sign-off run are in the README.
 
@@ -441,6 +441,9 @@ Cold operating points lost to the wake timer
 
 Start-up with vcc first since the timer change
    From a cold start the timer's capacitor starts at ground, which is its awake state, so with vcc first the clamps let go as soon as the reference is up, as before power-down was added, and the core overshoots by 1.2% at fast_cold (0 to 0.05% with the first timer). The start-up rows hold (startup bench at the five corners, commit c40e048, extracted hbt_core, outside the sign-off).
+
+Running channel moved by the other channel's sleep and wake
+   In the first pair wake bench (benches/pair_wake.sp, channel B sleeping from 1 to 7 us and again from 10 us beside a running channel A) A's core current moved by 4.6% at slow_hot, 6.7% at tt and 8.4% at fast_cold, the case of P2 of the design review by another path. Two causes were measured at tt. The hard clamps stopped B's 20 mA within about 0.3 ns, which rang the 1 nH of the vcc bond wire against the 203 pF on chip at about 350 MHz (-29 to +46 mV), and A's collector current followed the ringing. A series switch that opened B's sink from the reference's nmos line in power-down kicked that shared line by -57 mV at sleep and +32 mV at wake, and A moved by up to 1.9% for about 50 ns. The switch is gone, so the sink stays on the line, and the pull-up of hold is now a weak 1 um / 8 um pmos into 1 pF (CH), so the clamps turn on over tens of nanoseconds and B's core ramps down over about 10 to 50 ns, while hold still falls in a few nanoseconds on wake. With the switch gone and the first weak pull-up alone (no CH), A moved by 0.29 to 1.10% (fast_cold the worst), and with CH by 0.23 to 0.39% at tt, fast_cold and fast_hot (``signoff sim signoff/pair.toml pair_wake`` at commit 5fe9276's circuit, extracted hbt_core). The single channel's rise as it goes to sleep fell to at most 1.1%.
 
 Hard release without the timer
    With the timer taken out of vcc_ok (copies of the bench's run folders with its input on sleep, outside the sign-off), the wake took 0.4 to 0.7 us and overshot by 4.1% at slow_cold. That is within 5%, but the release is then the hard one that P5 of the design review describes, with less than one point of margin, so the timer stays.
