@@ -287,6 +287,9 @@ Motlane pair holds two driver channels, A and B, on one reference, one comparato
    * - code_a[4:0], code_b[4:0], done, out_of_range_a, out_of_range_b
      - output
      - held codes, both searches finished, each channel's range flag
+   * - pd_a, pd_b
+     - input
+     - power-down of each channel in mission mode, as pd of one channel; the shared reference sleeps only while both are high
 
 .. list-table::
    :header-rows: 1
@@ -336,6 +339,21 @@ Motlane pair holds two driver channels, A and B, on one reference, one comparato
      - 0.0255 dB and 0.0333 degree per percent
      - slow_hot
      - extracted, runs/pair_slope.txt
+   * - running channel's core current while the other channel sleeps, wakes and sleeps again
+     - within 1%
+     - PAIRRUN
+     - PAIRRUN_AT
+     - extracted, every corner
+   * - both rails' current with both channels and the reference asleep
+     - at most 10 uA
+     - PAIRSLEEP
+     - PAIRSLEEP_AT
+     - extracted, every corner
+   * - pd falling to the core within 1% of its normal current, either channel alone or both
+     - at most 5 us
+     - PAIRWAKE
+     - PAIRWAKE_AT
+     - extracted, every corner
 
 The gain difference between the channels is set by the area draws of each channel's 16 array cells, which move the collector-base capacitance at equal current, and not by the trimmed currents, which differ by at most 2.7% between the channels. It misses the 0.2 dB of the plan in 14 of the 40 samples and stands in signoff/pending.
 

@@ -379,7 +379,7 @@ def write_startup(folder, order, time, branch, vcc, vbias, core, normal=0.02):
     (folder / f"startup_{order}.txt").write_text("\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows) + "\n")
 
 
-def startup_orders(folder, cycled_off=-1e-6, cycled_peak=0.0203):
+def startup_orders(folder, cycled_off=-1e-6, cycled_peak=0.0203, asleep_off=-2e-6, asleep_peak=0.0201):
     # the vcc pin carries 0.3 mA more than the core while vbias comes up, which overshoot must not see
     time = np.linspace(0, 12e-6, 2401)
     up = np.clip((time - 0.5e-6) / 1e-6, 0, 1)
@@ -390,6 +390,10 @@ def startup_orders(folder, cycled_off=-1e-6, cycled_peak=0.0203):
                   0.0203 * later)
     core = np.where(time < 10.5e-6, 0.02 * later, 0.02 + (cycled_peak - 0.02) * np.exp(-((time - 11e-6) / 0.2e-6) ** 2))
     write_startup(folder, 3, time, np.where(later == 0, -cycled_off, -core - bump), 1.2 * later, 3.3 * up, core)
+    # asleep until 10 us, then woken
+    woken = np.clip((time - 10e-6) / 1e-6, 0, 1)
+    core = 0.02 * woken + (asleep_peak - 0.02) * np.exp(-((time - 11.2e-6) / 0.2e-6) ** 2)
+    write_startup(folder, 4, time, np.where(later == 0, -asleep_off, -core), 1.2 * later, 3.3 * up, core)
 
 
 def test_startup_post_reads_every_order(tmp_path):
@@ -403,6 +407,8 @@ def test_startup_post_reads_every_order(tmp_path):
     assert figures["icc_off_vbias_first_ua"] == pytest.approx(-5.0, rel=1e-3)
     assert figures["icc_off_vcc_cycled_ua"] == pytest.approx(-1.0, rel=1e-3)
     assert figures["icc_off_ua"] == pytest.approx(-5.0, rel=1e-3)
+    assert figures["icc_off_vcc_cycled_asleep_ua"] == pytest.approx(-2.0, rel=1e-3)
+    assert figures["peak_vcc_cycled_asleep_ma"] == pytest.approx(20.1, rel=1e-3)
 
 
 def test_startup_post_takes_the_worst_order_either_way(tmp_path):
@@ -415,6 +421,10 @@ def test_startup_post_takes_the_worst_order_either_way(tmp_path):
     figures = post.startup(tmp_path)
     assert figures["icc_off_ua"] == pytest.approx(-5.0, rel=1e-3)
     assert figures["overshoot_pct"] == pytest.approx(5.0, rel=1e-3)
+    startup_orders(tmp_path, asleep_off=9e-6, asleep_peak=0.0226)
+    figures = post.startup(tmp_path)
+    assert figures["icc_off_ua"] == pytest.approx(9.0, rel=1e-3)
+    assert figures["overshoot_pct"] == pytest.approx(13.0, rel=1e-3)
 
 
 def test_startup_post_fails_on_a_missing_order_or_column(tmp_path):
