@@ -44,7 +44,7 @@ rload rf_out 0 50
 
 * starting guesses for the bias loop, without which an operating point
 * can fail to converge at slow_hot with some mismatch samples
-.nodeset v(xdut.feed)=0.9 v(xdut.xbias.rep)=2.0 v(xdut.xbias.pg)=2.1 v(xdut.rep_c)=1.1 v(xdut.rep_b)=0.9 v(xdut.base)=0.9
+.nodeset v(xdut.feed)=0.9 v(xdut.xbias.rep)=2.0 v(xdut.xbias.pg)=2.1 v(xdut.xbias.pg_ch)=2.1 v(xdut.rep_c)=1.1 v(xdut.rep_b)=0.9 v(xdut.base)=0.9
 
 .control
 set num_threads=1

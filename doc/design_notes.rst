@@ -424,6 +424,9 @@ In the power-down bench (benches/powerdown.sp) the channel starts from its opera
 The single channel on its own gate lines
    With the switches in place and MF on the reference's pg as before, the wake took 4.0 us at tt and 5.3 us at slow_hot, over the 5 us row. The reference restarts within 0.3 us, but its loop, loaded by the 1600 um of MF, crosses over near 261 kHz, and its pg closed the last 50 mV with a time constant near 0.9 us, which the core followed. A shorter wake timer and a faster soft release brought slow_hot only to 4.9 us. The single channel now feeds MF, the DAC and the follower's tail from a gate_feed of its own, as each channel of the pair does. The reference's loop crosses over at 2.2 MHz (loops bench at tt, 64.9 degrees for the least margin of any loop), and the wake takes 1.2 to 2.5 us. The gate lines take 121 uA more from vbias, and the quiescent power at tt is 31.2 mW against 30.9 mW (power and powerdown benches at the five corners and tt, ``signoff sim``, extracted hbt_core, outside the sign-off).
 
+Trim range lost to the gate feed's mirror
+   The clean-clone CI run of commit 8aabb96 missed dac_range at slow_cold sample 2 (-1.89%, against +1.12% for the same sample before the single channel had a gate feed). The feed adds a mirror between the reference's 10 um / 2 um nmos diode and MF, which adds that small diode's mismatch to MF's current, and its sink, 3.84 times the diode's width, set the local pmos line 1.4 mV above the reference's at slow_cold, about 1% of current. The reference's diode and the sink are now 8 um long, which brings the sigma of the untrimmed core current at slow_cold from 2.15% to 1.40% over the eight samples, and the sink is 3.99 times the diode's width, which sets the local line at the reference's density. dac_range then holds at every sample of every corner (1.12% at slow_cold sample 2, 3.17% at fast_hot sample 1), dac_lsb is 1.80% at most, and the trim rows hold (2.29% and 0.21 LSB at slow_cold sample 4), in ``signoff sim`` of the dac and trim benches at the five corners with eight samples (extracted hbt_core). One sample of the dac bench (slow_cold sample 6) then lost its operating point until the deck's node sets named the gate line of MF (pg_ch) as they name the reference's, since the node sets were written when MF sat on the reference's line.
+
 Operating point lost with the pg switch on the weak side of the shifter
    The first version drove MPP's gate from the shifter's node that its 1 um / 4 um pmos holds high. Under gmin stepping that node sat low, so the reference was off until gmin was small, and the operating point of the power-down bench failed at tt with every stepping method. Node sets on the shifter's nodes or on the timer's nodes each mended it. MPP now takes its gate from an inverter of the other node, and the same operating point converges in 494 Newton iterations without node sets, against 996 with them.
 

@@ -2,10 +2,11 @@
 
 .subckt gate_feed vbias gnd ng_ref pg ng sleep wake
 
-* sink placed beside the reference, 3.84 times its 10 um diode, 96 uA. It stays on the line in power-down,
-* because a switch in series kicked the reference's nmos line by 57 mV and moved the other channel by 2%,
-* and it then takes its 96 uA from the lifted line while the other channel keeps the reference up
-xmsink pg ng_ref gnd gnd sg13_hv_nmos w=38.4u l=2u ng=8 m=1 as=8.016p ad=8.016p ps=46.54u pd=46.54u
+* sink placed beside the reference, 8 um long as its 10 um diode for matching, 3.99 times its width so that
+* the local line sits at the reference's density at the higher drain voltage, about 100 uA. It stays on the
+* line in power-down, because a switch in series kicked the reference's nmos line by 57 mV and moved the
+* other channel by 2%, and it then takes its current from the lifted line while the other channel runs
+xmsink pg ng_ref gnd gnd sg13_hv_nmos w=39.9u l=8u ng=8 m=1 as=8.329p ad=8.329p ps=48.23u pd=48.23u
 * at the reference's density of 50 uA per 80 um, so the channel's sources keep their sizes
 xmpd pg pg vbias vbias sg13_hv_pmos w=160u l=4u ng=16 m=1 as=31.9p ad=31.9p ps=176.4u pd=176.4u
 * 25 uA into a copy of the reference's nmos diode for the follower tail and the dac

@@ -11,7 +11,7 @@ T {rsil sets 12.5 uA from vt ln 32, its tc keeps the current near flat} 3400 -16
 T {pmos sources l = 4u, 10u fingers at 6.25 uA each} 3700 -160 0 0 0.25 0.25 {}
 T {cascode holds the sparse collectors near 1 v} 3700 240 0 0 0.25 0.25 {}
 T {two diodes give the cascode gate} 4100 240 0 0 0.25 0.25 {}
-T {nmos mirror diode, 25 uA} 4500 240 0 0 0.25 0.25 {}
+T {nmos mirror diode, 25 uA, 8 um long so that the gate feeds match it} 4500 240 0 0 0.25 0.25 {}
 T {start-up, pulls pd down while cg is low} 3700 840 0 0 0.25 0.25 {}
 T {estimated wire loads} 5000 -160 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -400 -2060 0 0 {name=p1 lab=vbias}
@@ -425,7 +425,7 @@ C {devices/lab_pin.sym} 4220 570 0 1 {name=l319 lab=cm}
 C {devices/lab_pin.sym} 4180 600 0 0 {name=l320 lab=cm}
 C {devices/lab_pin.sym} 4220 630 0 1 {name=l321 lab=gnd}
 C {devices/lab_pin.sym} 4220 600 0 1 {name=l322 lab=gnd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4600 400 0 0 {name=MND format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" w=10u l=2u ng=2 m=1 as=2.65p ad=2.65p ps=16.06u pd=16.06u model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4600 400 0 0 {name=MND format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" w=10u l=8u ng=2 m=1 as=2.65p ad=2.65p ps=16.06u pd=16.06u model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 4620 370 0 1 {name=l323 lab=ng}
 C {devices/lab_pin.sym} 4580 400 0 0 {name=l324 lab=ng}
 C {devices/lab_pin.sym} 4620 430 0 1 {name=l325 lab=gnd}

@@ -218,7 +218,7 @@ The gain difference comes from the area draws of each channel's 16 array cells a
 | Folder | Contents |
 |---|---|
 | xschem | leaf schematics and symbols (hbt_core, bias, reference, dac, comparator) and the xschemrc that points at the kit |
-| spice | the driver above the leaf cells, the RF path, the trim logic's co-simulation wrapper, the loops bench's opened copy (generated), and the pair: its channel, gate feeds, sense steering, rail decoupling, logic wrapper and top level |
+| spice | the driver above the leaf cells, the gate feed that makes a channel's gate lines from the reference's current, the RF path, the trim logic's co-simulation wrapper, the loops bench's opened copy (generated), and the pair: its channel, gate feeds, sense steering, rail decoupling, logic wrapper and top level |
 | rtl | trim_sar, and trim_pair of the second channel |
 | benches | ngspice decks, one a bench, and the logic testbenches in benches/logic |
 | flow | OpenROAD configurations, constraints and script for trim_sar and trim_pair |
