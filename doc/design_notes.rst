@@ -320,7 +320,7 @@ Sense copy reads high, so the search nearly truncates
    At fast_hot every sample ends above its target, by 0.32 LSB on average (0.55% of the replica current). This offset does not come from the sense copy, whose error there is within 0.08%, and was partly hidden by the old error. It is still open.
 
 Range check at code 31 fails at 62.5 uA once the sense copy is accurate
-   After the sense fix, the transistor-level search of the trim procedure at tt with iref at 62.5 uA (tests/test_trim.py, schematic bias cells, no mismatch) ends at code 31 with out_of_range high. The replica current at code 31 is 1.5502 mA against 25 x 62.5 uA = 1.5625 mA, 0.68 LSB low, so the sense copy plus half an LSB does not reach iref and the check fails as the Trim section of the architecture defines it. The core current there is 24.96 mA, because the replica reads 0.6% below a 16th of the core at tt. The search passed before only because the sense copy read 0.57% high at code 31. The 65 uA and open-iref searches still fail as they must. The check is kept as the architecture defines it, because allowing the comparator's budget there would also pass a tester iref that is a few percent high. tests/test_trim.py keeps the 62.5 uA search as an expected failure, listed in signoff/pending, and adds a search at 62.0 uA, where code 31 is the right answer at tt, which ends at code 31 with out_of_range low. The replica-to-array ratio that sets this edge is not trimmed, and its 0.6% at tt lies inside the ratio's budget.
+   After the sense fix, the transistor-level search of the trim procedure at tt with iref at 62.5 uA (tests/test_trim.py, schematic bias cells, no mismatch) ends at code 31 with out_of_range high. The replica current at code 31 is 1.5502 mA against 25 x 62.5 uA = 1.5625 mA, 0.68 LSB low, so the sense copy plus half an LSB does not reach iref and the check fails as the Trim section of the architecture defines it. The core current there is 24.96 mA, because the replica reads 0.6% below a 16th of the core at tt. The search passed before only because the sense copy read 0.57% high at code 31. The 65 uA and open-iref searches still fail as they must. The check is kept as the architecture defines it, because allowing the comparator's budget there would also pass a tester iref that is a few percent high. tests/test_trim.py keeps the 62.5 uA search as an expected failure, listed in signoff/pending, and adds a search at 62.0 uA, where code 31 is the right answer at tt, which ends at code 31 with out_of_range low. The replica-to-array ratio that sets this edge is not trimmed, and its 0.6% at tt lies inside the ratio's budget. Since the single channel has its own gate lines (Power-down), its untrimmed scale at tt is about 0.4% higher, the same search ends 0.1% from 400 x iref with out_of_range low, and the expected failure and its pending row were removed (searches on the tree of commit 3cab5c1).
 
 Driver bench
 ------------

@@ -190,7 +190,7 @@ The signed-off driver was then run outside CI on checks that it had not seen, an
      - The listed miss at 62.5 uA was a loose expected failure naming no exception, so any other failure of that test would also have passed.
      - minor
      - Expected failures are strict and name their exception.
-     - tests/test_trim.py: the flags of the 62.5 uA search stay a strict expected failure (AssertionError) and a listed miss in signoff/pending, because out_of_range still rises there with the replica 0.3% low. The part itself passes.
+     - tests/test_trim.py: the flags of the 62.5 uA search were a strict expected failure (AssertionError) and a listed miss while out_of_range rose there with the replica 0.3% low. Since the single channel has its own gate lines the search ends there with out_of_range low and the test passes (README, Trim), so the mark and the pending row are gone.
    * - D10
      - The schematic said the cells run at the fT plateau, and the design notes' schematic gain table predated the removal of the wire loads.
      - minor

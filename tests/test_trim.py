@@ -238,12 +238,12 @@ def kit_setup(folder):
     return header, netlist
 
 
-# At typical without mismatch, code 31 gives a core of 24.96 mA and code 0 16.00 mA, so the
+# At typical without mismatch, code 31 gives a core of 25.0 mA and code 0 16.1 mA, so the
 # searches below end at either edge. Each entry holds iref in uA, then the code, out_of_range and verdict
 # that the search must end with. The missing search leaves the pin open while the procedure judges the
-# part against the 50 uA that it meant to drive. 62.0 uA has code 31 as its right answer. 62.5 uA puts the core 0.5% from
-# 400 x iref at code 31, inside half an LSB, and still raises out_of_range, because the replica reads 0.3%
-# below a 16th of the array at typical and the range check compares the replica.
+# part against the 50 uA that it meant to drive. 62.0 and 62.5 uA have code 31 as their right answer. 63.5 and
+# 65 uA still pass the part on its current while out_of_range rises, because the range check compares the
+# replica, which reads 0.3% below a 16th of the array at typical.
 SEARCHES = {
     "missing": (trim.IREF_UA, 0, True, False),
     "62.0": (62.0, 31, False, True),
@@ -254,10 +254,6 @@ SEARCHES = {
     "39.0": (39.0, 0, True, True),
     "35.0": (35.0, 0, True, False),
 }
-REPLICA_LOW = pytest.mark.xfail(
-    strict=True, raises=AssertionError,
-    reason="listed miss: out_of_range rises at 62.5 uA for a core 0.5% from 400 x iref, because the untrimmed "
-           "replica to array ratio reads 0.3% low at typical")
 
 
 @pytest.fixture(scope="module")
@@ -280,8 +276,7 @@ def searches(tmp_path_factory):
     return futures
 
 
-@pytest.mark.parametrize("search", [pytest.param(name, marks=REPLICA_LOW) if name == "62.5" else name
-                                    for name in SEARCHES])
+@pytest.mark.parametrize("search", list(SEARCHES))
 def test_search_ends_at_its_code_and_flags(searches, search):
     _, code, out_of_range, _ = SEARCHES[search]
     result = searches[search].result()

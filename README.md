@@ -130,13 +130,13 @@ The trim procedure (motlane/trim.py) reads code, done, out_of_range and the vcc 
 
 | Search at typical, no mismatch | Code | out_of_range | Core against 400 x iref | Verdict |
 |---|---|---|---|---|
-| iref 62.0 uA | 31 | low | +0.3% | pass |
-| iref 62.5, 63.5 and 65 uA | 31 | high | -0.5%, -2.1% and -4.3% | pass |
-| iref 39 uA | 0 | high | +2.3% | pass |
-| iref 70 uA and 35 uA | 31 and 0 | high | -11.2% and +14.0% | fail |
-| iref pin open, judged against 50 uA | 0 | high | -20.2% | fail |
+| iref 62.0 and 62.5 uA | 31 | low | +0.7% and -0.1% | pass |
+| iref 63.5 and 65 uA | 31 | high | -1.7% and -3.9% | pass |
+| iref 39 uA | 0 | high | +2.7% | pass |
+| iref 70 uA and 35 uA | 31 and 0 | high | -10.8% and +14.4% | fail |
+| iref pin open, judged against 50 uA | 0 | high | -19.9% | fail |
 
-These are the transistor-level searches of tests/test_trim.py, with the schematics of every block and the return inductance, run through motlane.trim.run_search at commit e5e5a78 to print their figures. At 62.5 uA code 31 is the right answer, yet out_of_range rises, because the replica reads 0.3% below a 16th of the array (replica_ratio 0.9967 in the trim bench at tt) and the range check compares the replica. That expectation stays in as a strict expected failure and is listed in signoff/pending (trim_code31_edge). Code 31 is the right answer only for s at or below about 0.805, below the corners' spread, so the sampled trim rows never reach it. The logic bench runs the same edge cases around a model of the analog.
+These are the transistor-level searches of tests/test_trim.py, with the schematics of every block and the return inductance, run through motlane.trim.run_search on the tree of commit 3cab5c1 to print their figures. At 63.5 and 65 uA the part passes on its current while out_of_range rises, because the replica reads 0.3% below a 16th of the array (replica_ratio 0.9966 in these searches) and the range check compares the replica. Until the single channel had its own gate lines, 62.5 uA (then 0.5% below 400 x iref at code 31) raised out_of_range as well and stood as a strict expected failure and a listed miss. With the local lines the untrimmed scale at tt rose by about 0.4%, the core at code 31 is 0.1% from 400 x iref, out_of_range stays low, and the test passes. Code 31 is the right answer only for s at or below about 0.805, below the corners' spread, so the sampled trim rows never reach it. The logic bench runs the same edge cases around a model of the analog.
 
 The trim bench also prints the replica current's distance from its target (25 x iref, 1.25 mA nominal) in LSBs, with the LSB taken from the s that the final code and current give, and rounding_margin_lsb, the margin left to half an LSB plus the comparator's budget of 0.5% of target. Row trim_rounding holds that margin at or above zero.
 
