@@ -3,7 +3,7 @@ Motlane datasheet
 
 Motlane is a single-stage 5 GHz transmit driver of 16 ballasted npn13G2 cells in common emitter, with a replica bias that is trimmed in test mode against a 50 uA reference from the tester. The array and its replica are drawn as one common-centroid core (hbt_core).
 
-Each figure names its source. Extracted figures come from transistor-level benches that simulate the extracted hbt_core (capacitance only) inside the schematics of the bias network, the comparator and the RF path. Model figures come from the behavioural model (motlane/model.py), whose parameters the model bench takes from block simulations of the same circuit at the same corner. Unless a row says otherwise, the figures are those of the sign-off run ``signoff run signoff/motlane.toml`` that ``.ci/run`` made on a clean clone of commit 89457b3 on 2026-12-25, which ended in SIGNOFF PASS. The worst case of every row over the corners and mismatch samples is also in the results table of the README.
+Each figure names its source. Extracted figures come from transistor-level benches that simulate the extracted hbt_core (capacitance only) inside the schematics of the bias network, the comparator and the RF path. Model figures come from the behavioural model (motlane/model.py), whose parameters the model bench takes from block simulations of the same circuit at the same corner. Unless a row says otherwise, the figures of Typical performance and Worst case over the corners are those of the sign-off run ``signoff run signoff/motlane.toml`` that ``.ci/run`` made on a clean clone of commit 89457b3 on 2026-12-25, which ended in SIGNOFF PASS, before power-down was added and the channel was given its own gate lines. The worst case of every row in the clean-clone CI run of commit 6a452c2, with power-down, is in the results table of the README. It moved the quiescent power at tt from 30.9 to 31.5 mW, and the other rows by little (gain at slow_hot 10.311 to 10.315 dB, IMD3 at slow_cold -47.06 to -47.11 dBc, P1dB at slow_hot 3.58 to 3.59 dBm).
 
 Operating conditions
 --------------------
@@ -213,7 +213,7 @@ Over tt, slow_cold, slow_hot, fast_cold and fast_hot, with eight mismatch sample
 Trim logic
 ----------
 
-trim_sar passes its self-checking Icarus testbench (2300 checks, no failure) and the reset test (no unknown output). Through the kit's stock OpenROAD flow it routes with no violation on a 104 um square, with 4.05 ns of setup slack and 0.124 ns of hold slack at the slow and fast corners with a 5% derate and a 10 ns clock, against the 1 us test clock. trim_pair, the pair's two trim_sar instances and their sequencer, passes its own testbench (12130 checks, no failure) and reset test, and routes with no violation on about 134 um square, with 3.81 ns of setup and 0.12 ns of hold slack (clean-clone CI run of b41de47).
+trim_sar passes its self-checking Icarus testbench (2495 checks, no failure) and the reset test (no unknown output). It makes the analog's power-down signal sleep from pd and test_en without a clock, low whenever test_en is high. Through the kit's stock OpenROAD flow it routes with no violation on a 104 um square, with 3.99 ns of setup slack and 0.133 ns of hold slack at the slow and fast corners with a 5% derate and a 10 ns clock, against the 1 us test clock. trim_pair, the pair's two trim_sar instances and their sequencer, passes its own testbench (12628 checks, no failure) and reset test, and routes with no violation on about 134 um square, with 3.69 ns of setup and 0.107 ns of hold slack (clean-clone CI run of 6a452c2).
 
 Power-down
 ----------
@@ -229,26 +229,26 @@ pd puts the channel to sleep in mission mode and keeps its code. The reference, 
      - Where
    * - both rails' current in sleep
      - at most 10 uA
-     - SLEEPCUR
-     - SLEEPCUR_AT
+     - 0.74 uA
+     - fast_hot
    * - pd falling to the core within 1% of its normal current
      - at most 5 us
-     - WAKE
-     - WAKE_AT
+     - 2.87 us
+     - slow_hot
    * - core overshoot after pd falls
      - at most 5%
-     - OVERSHOOT
-     - OVERSHOOT_AT
+     - 0.053%
+     - slow_cold
    * - core rise for a few nanoseconds as pd rises
      - none
-     - SLEEPPEAK
-     - SLEEPPEAK_AT
+     - 1.05%
+     - fast_cold
 
-FIGURESOURCE The pair's figures are in Motlane pair below.
+The figures are the worst over the five corners in the sign-off run of the clean-clone CI run of commit 6a452c2 (powerdown bench, extracted). The pair's figures are in Motlane pair below.
 
 .. figure:: plots/powerdown_wake.png
 
-   Core current through a sleep from 1 to 7 us and the wake after it, at the corner of the slowest wake, with the band of 1% about the normal current (powerdown bench, extracted core, PLOTSOURCE).
+   Core current through a sleep from 1 to 7 us and the wake after it, at the corner of the slowest wake, with the band of 1% about the normal current (powerdown bench, extracted core, the clean-clone CI run of commit 6a452c2).
 
 Drawn core and integration
 --------------------------
@@ -341,18 +341,18 @@ Motlane pair holds two driver channels, A and B, on one reference, one comparato
      - extracted, runs/pair_slope.txt
    * - running channel's core current while the other channel sleeps, wakes and sleeps again
      - within 1%
-     - PAIRRUN
-     - PAIRRUN_AT
+     - 0.38%
+     - slow_cold
      - extracted, every corner
    * - both rails' current with both channels and the reference asleep
      - at most 10 uA
-     - PAIRSLEEP
-     - PAIRSLEEP_AT
+     - 1.52 uA
+     - fast_hot
      - extracted, every corner
    * - pd falling to the core within 1% of its normal current, either channel alone or both
      - at most 5 us
-     - PAIRWAKE
-     - PAIRWAKE_AT
+     - 2.92 us
+     - slow_hot
      - extracted, every corner
 
 The gain difference between the channels is set by the area draws of each channel's 16 array cells, which move the collector-base capacitance at equal current, and not by the trimmed currents, which differ by at most 2.7% between the channels. It misses the 0.2 dB of the plan in 14 of the 40 samples and stands in signoff/pending.

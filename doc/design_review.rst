@@ -205,7 +205,7 @@ The signed-off driver was then run outside CI on checks that it had not seen, an
      - A pg line shared by both channels' 1600 um sources takes about 11 mV when one channel wakes and moves the running channel's current by 5 to 8% in mid-chirp.
      - serious
      - The reference hands each channel a current: a sink beside the reference feeds the channel's own pmos diode and a copy of the nmos diode (spice/gate_feed.spice), so no gate line is shared.
-     - The netlist (spice/pair_channel.spice, one gate_feed a channel), and the row channel_balance (untrimmed scales of A and B alike within 0.5% without mismatch, isolation bench at every corner), which the planted fault pair_code_bus_reversed.patch fails. Row pair_running_channel of signoff/pair.toml at every corner (pair_wake bench): channel A's core current while B sleeps, wakes and sleeps again stays within P2FIGURE of its normal value, against 1%.
+     - The netlist (spice/pair_channel.spice, one gate_feed a channel), and the row channel_balance (untrimmed scales of A and B alike within 0.5% without mismatch, isolation bench at every corner), which the planted fault pair_code_bus_reversed.patch fails. Row pair_running_channel of signoff/pair.toml at every corner (pair_wake bench): channel A's core current while B sleeps, wakes and sleeps again stays within 0.38% of its normal value (slow_cold), against 1%, in the clean-clone CI run of commit 6a452c2. Its first build moved A by up to 8.4% through the supply's ringing and a switch on the shared line, both mended (design notes, Power-down).
    * - P3
      - The tracking budget's linear sum was 0.19 dB against 0.2 dB, with the sense term under-counted and the gain slope measured at tt only.
      - serious
@@ -220,12 +220,12 @@ The signed-off driver was then run outside CI on checks that it had not seen, an
      - On wake the soft clamp had no current, since it is fed from the reference's pmos line, so the release was the hard one that overshot 4 to 11%. The start-up resistor alone took 5.5 uA in power-down at 3.6 V.
      - minor
      - vcc_ok is a nor of the vcc detector, sleep and a wake timer (0.86 pF held at vbias while asleep and discharged by 1.25 uA from the channel's nmos line), so the clamps are held for 1 to 3 us after pd falls while the soft clamp's diode charges, and the release is the soft one. The start-up resistor is opened in power-down and its gate held low.
-     - Rows sleep_current, wake and wake_overshoot at every corner (powerdown bench, each wake from a sleep reached by the same transient, S6), and the pair's rows pair_sleep_current, pair_wake and pair_wake_overshoot: P5FIGURES Without the timer the wake overshot by 4.1% at slow_cold (design notes, Power-down).
+     - Rows sleep_current, wake and wake_overshoot at every corner (powerdown bench, each wake from a sleep reached by the same transient, S6), and the pair's rows pair_sleep_current, pair_wake and pair_wake_overshoot: In the clean-clone CI run of commit 6a452c2 one channel takes at most 0.74 uA asleep (fast_hot), wakes within 1% in 2.87 us (slow_hot) and overshoots by 0.053% (slow_cold), and the pair takes 1.52 uA with both asleep (fast_hot), wakes in 2.92 us (slow_hot) and overshoots by 0.099% (slow_cold). Without the timer the wake overshot by 4.1% at slow_cold (design notes, Power-down).
    * - P6
      - A search started within the wake time decides on an unsettled bias (a core at 18 mA at the first decision ended 3.1% off).
      - minor
      - pd acts in mission mode only: the logic passes it on as sleep = pd and not test_en (sleep_a, sleep_b and sleep_ref in trim_pair), and the test sequence keeps pd low for at least 5 us before test_en rises.
-     - Cases of the logic benches (rows logic_bench and logic_pair): sleep stays low through a search with pd high, the search ends with the same code, done and out_of_range as with pd low, test_en rising with pd high lowers sleep at once, pd toggling in mission mode never changes the code, and sleep_ref rises only while both channels sleep. P6FIGURES The datasheet's trim sequence keeps pd low 5 us before test_en rises.
+     - Cases of the logic benches (rows logic_bench and logic_pair): sleep stays low through a search with pd high, the search ends with the same code, done and out_of_range as with pd low, test_en rising with pd high lowers sleep at once, pd toggling in mission mode never changes the code, and sleep_ref rises only while both channels sleep. The benches make 2495 and 12628 checks with no failure (rows logic_bench and logic_pair, same run). The datasheet's trim sequence keeps pd low 5 us before test_en rises.
    * - P7
      - With the return inductance in the benches the gain margin at slow_hot fell to about 0.5 dB.
      - minor

@@ -136,8 +136,9 @@ def mission_deck(folder, codes, keep=False, tones=False, conditions=""):
         "\n".join(lines) + "\n",
         ".control\n",
         "set num_threads=1\n",
-        # direct Newton from the logic's outputs at code 0 diverged at tt, so start in gmin stepping
-        "option noopiter\n",
+        # direct Newton from the logic's outputs at code 0 diverged at tt, and gmin stepping lost fast_hot once
+        # the power-down switches were in, so the operating point is a transient op of 10 ns steps over 10 us
+        "optran 0 0 0 10n 10u 0\n",
         "" if keep else f"save i(vvcc) i(vvbias) v(vcc_pin) v(vbias_pin) {cores}\n",
         f"tran 1n {stop:g}u {stop - WINDOW_US:.3f}u 5n\n" if keep else f"tran 1n {stop:g}u 0 5n\n",
         "set filetype=ascii\nwrite settle.raw\n" if keep else "",

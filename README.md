@@ -22,44 +22,44 @@ Figures of the sign-off run `signoff run signoff/motlane.toml` made by `.ci/run`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Transducer gain at 5.0 GHz between 50 ohm ports | at least 9 | 10.31 | dB | slow_hot | 10.31 | 13.041 | met, extracted core |
-| Rollett K, least value from 0.5 to 20 GHz (above 1) | at least 1 | 1.6083 |  | fast_hot | 1.6083 | 2.0373 | met, extracted core |
-| Rollett \|Delta\|, greatest value from 0.5 to 20 GHz (below 1) | at most 1 | 0.7741 |  | fast_cold | 0.66753 | 0.7741 | met, extracted core |
-| IMD3, tones at 4.95 and 5.05 GHz, -20 dBm available each, typical | at most -35 | -47.961 | dBc | tt | -47.961 | -47.961 | met, extracted core |
-| IMD3, tones at 4.95 and 5.05 GHz, -20 dBm available each | at most -35 | -47.063 | dBc | slow_cold | -48.53 | -47.063 | met, extracted core |
-| Core quiescent collector current after the on-chip search, error from target | at least -5, at most 5 | 1.0818 | % | fast_hot | -0.1098 | 1.0818 | met, extracted core |
-| Output P1dB into 50 ohm at 5.0 GHz | at least 0 | 3.5784 | dBm | slow_hot | 3.5784 | 5.7229 | met, extracted core |
-| Peak collector-emitter voltage of any HBT at P1dB drive | at most 1.6 | 1.4187 | V | fast_cold | 1.1047 | 1.4187 | met, extracted core |
-| PAE at P1dB on the collector rail, typical | at least 10 | 11.336 | % | tt | 11.336 | 11.336 | met, extracted core (stretch) |
-| Core quiescent collector current after the trim procedure, error from target, each corner and mismatch sample | at least -5, at most 5 | -2.4182 | % | fast_hot sample 2 | -2.4182 | 1.4093 | met, extracted core |
-| Core quiescent collector current before trim, error from target (printed) | no limit | -0.28393 | % | tt sample 1 | -18.647 | 20.966 | measured, extracted core (stretch) |
-| Largest step of core current between adjacent trim codes, share of target | at most 2 | 1.8301 | % | fast_hot sample 6 | 1.1725 | 1.8301 | met, extracted core |
-| Margin by which the trim range brackets the target current | at least 0 | 1.1195 | % | slow_cold sample 2 | 1.1195 | 21.878 | met, extracted core |
-| Total quiescent supply power, both rails, typical | at most 36 | 30.936 | mW | tt | 30.936 | 30.936 | met, extracted core |
-| Least phase margin of any feedback loop in the bias network | at least 45 | 63.413 | deg | fast_cold | 63.413 | 67.289 | met, extracted core |
-| Time from both rails up to core current within 5% of its final value, either rail first | at most 10 | 3.549 | us | slow_hot | 1.9532 | 3.549 | met, extracted core |
-| Model IMD3 against the transistors at -20 dBm per tone, typical | at most 2 | 0.16944 | dB | tt | 0.16944 | 0.16944 | met, extracted core |
-| OIP3 from the model, typical | at least 12 | 15.789 | dBm | tt | 15.789 | 15.789 | met, extracted core (stretch) |
+| Transducer gain at 5.0 GHz between 50 ohm ports | at least 9 | 10.3146 | dB | slow_hot | 10.315 | 13.051 | met, extracted core |
+| Rollett K, least value from 0.5 to 20 GHz (above 1) | at least 1 | 1.60966 |  | fast_hot | 1.6097 | 2.0335 | met, extracted core |
+| Rollett \|Delta\|, greatest value from 0.5 to 20 GHz (below 1) | at most 1 | 0.775531 |  | fast_cold | 0.66808 | 0.77553 | met, extracted core |
+| IMD3, tones at 4.95 and 5.05 GHz, -20 dBm available each, typical | at most -35 | -48.0206 | dBc | tt | -48.0206 | -48.0206 | met, extracted core |
+| IMD3, tones at 4.95 and 5.05 GHz, -20 dBm available each | at most -35 | -47.1059 | dBc | slow_cold | -48.551 | -47.106 | met, extracted core |
+| Core quiescent collector current after the on-chip search, error from target | at least -5, at most 5 | 0.65295 | % | slow_cold | -0.15605 | 0.65295 | met, extracted core |
+| Output P1dB into 50 ohm at 5.0 GHz | at least 0 | 3.59265 | dBm | slow_hot | 3.5926 | 5.7729 | met, extracted core |
+| Peak collector-emitter voltage of any HBT at P1dB drive | at most 1.6 | 1.41957 | V | fast_cold | 1.1046 | 1.4196 | met, extracted core |
+| Core quiescent collector current after the trim procedure, error from target, each corner and mismatch sample | at least -5, at most 5 | 2.2928 | % | slow_cold sample 4 | -2.1842 | 2.2928 | met, extracted core |
+| Largest step of core current between adjacent trim codes, share of target | at most 2 | 1.79755 | % | fast_hot sample 6 | 1.1899 | 1.7975 | met, extracted core |
+| Margin by which the trim range brackets the target current | at least 0 | 1.12115 | % | slow_cold sample 2 | 1.1212 | 21.329 | met, extracted core |
+| Total quiescent supply power, both rails, typical | at most 36 | 31.4897 | mW | tt | 31.4897 | 31.4897 | met, extracted core |
+| Least phase margin of any feedback loop in the bias network | at least 45 | 63.5065 | deg | fast_cold | 63.507 | 67.374 | met, extracted core |
+| Time from both rails up to core current within 5% of its final value, either rail first | at most 10 | 2.06039 | us | slow_hot | 0.69562 | 2.0604 | met, extracted core |
+| Model IMD3 against the transistors at -20 dBm per tone, typical | at most 2 | 0.16766 | dB | tt | 0.16766 | 0.16766 | met, extracted core |
 | Self-checking logic bench around the model, failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Reset test in Icarus, outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Worst setup slack of the routed logic, slow and fast corners, 5% derate | at least 0 | 4.05 | ns | tt | 4.05 | 4.05 | met |
-| Worst hold slack of the routed logic, slow and fast corners, 5% derate | at least 0 | 0.124 | ns | tt | 0.124 | 0.124 | met |
+| Worst setup slack of the routed logic, slow and fast corners, 5% derate | at least 0 | 3.993 | ns | tt | 3.993 | 3.993 | met |
+| Worst hold slack of the routed logic, slow and fast corners, 5% derate | at least 0 | 0.133 | ns | tt | 0.133 | 0.133 | met |
 | Violations left after detailed routing of the logic | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Margin of the trimmed replica current to half an LSB plus the comparator's 0.5% of target, each corner and mismatch sample | at least 0 | 0.1846 | LSB | fast_hot sample 2 | 0.1846 | 0.8433 | met, extracted core |
-| Current into the vcc pin with vbias up and vcc at 0 V, settled, either way of reaching that state, signed | at least -10, at most 10 | -0.00054031 | uA | tt | -0.00054031 | -2.8701e-05 | met, extracted core |
-| Peak core current above its normal value while the rails come up, either rail first and after vcc returns | at most 5 | 6.2679e-06 | % | fast_cold | 0 | 6.2679e-06 | met, extracted core |
+| Margin of the trimmed replica current to half an LSB plus the comparator's 0.5% of target, each corner and mismatch sample | at least 0 | 0.212 | LSB | slow_cold sample 4 | 0.212 | 0.908 | met, extracted core |
+| Current into the vcc pin with vbias up and vcc at 0 V, settled, either way of reaching that state, signed | at least -10, at most 10 | -0.000377653 | uA | tt | -0.00037765 | -4.2547e-05 | met, extracted core |
+| Peak core current above its normal value while the rails come up, either rail first and after vcc returns | at most 5 | 0.774812 | % | fast_cold | 0 | 0.77481 | met, extracted core |
+| Current from both rails in power-down, from a transient, sum of the vcc and vbias pins | at most 10 | 0.742973 | uA | fast_hot | 0.22881 | 0.74297 | met, extracted core |
+| Time from pd falling until the core current stays within 1% of its normal value, from a sleep reached by a transient | at most 5 | 2.87237 | us | slow_hot | 1.2656 | 2.8724 | met, extracted core |
+| Peak core current above its normal value after pd falls | at most 5 | 0.0529513 | % | slow_cold | 0 | 0.052951 | met, extracted core |
 | Frequency of peak \|S21\|, typical | at least 4.8, at most 5.2 | 4.95 | GHz | tt | 4.95 | 4.95 | met, extracted core |
-| Rollett K, least value from 0.5 to 20 GHz with every coil at Q = 15 at each frequency (above 1) | at least 1 | 1.4447 |  | fast_cold | 1.4447 | 1.9705 | met, extracted core |
-| Rollett \|Delta\|, greatest value from 0.5 to 20 GHz with every coil at Q = 15 at each frequency (below 1) | at most 1 | 0.86081 |  | fast_cold | 0.7282 | 0.86081 | met, extracted core |
-| Transducer gain at 5.0 GHz, design target | at least 10 | 10.31 | dB | slow_hot | 10.31 | 13.041 | met, extracted core |
-| Peak collector-emitter voltage of any HBT at P1dB drive, design target | at most 1.5 | 1.4187 | V | fast_cold | 1.1047 | 1.4187 | met, extracted core |
-| Output P1dB into 50 ohm at 5.0 GHz, design target | at least 3 | 3.5784 | dBm | slow_hot | 3.5784 | 5.7229 | met, extracted core |
-| IMD3, tones at 4.95 and 5.05 GHz, -20 dBm available each, design target | at most -42 | -47.063 | dBc | slow_cold | -48.53 | -47.063 | met, extracted core |
-| Total quiescent supply power, both rails, typical, design target | at most 33 | 30.936 | mW | tt | 30.936 | 30.936 | met, extracted core |
-| Largest change of the core current and the slow bias nodes between the two last windows at P1dB drive | at most 0.1 | 0.03888 | % | fast_hot | 0.018876 | 0.03888 | met, extracted core |
-| Largest change of the core current and the slow bias nodes between the two 20 ns windows of the two-tone run | at most 0.1 | 0.020577 | % | fast_cold | 0.002014 | 0.020577 | met, extracted core |
+| Rollett K, least value from 0.5 to 20 GHz with every coil at Q = 15 at each frequency (above 1) | at least 1 | 1.4384 |  | fast_cold | 1.4384 | 1.9662 | met, extracted core |
+| Rollett \|Delta\|, greatest value from 0.5 to 20 GHz with every coil at Q = 15 at each frequency (below 1) | at most 1 | 0.862497 |  | fast_cold | 0.7287 | 0.8625 | met, extracted core |
+| Transducer gain at 5.0 GHz, design target | at least 10 | 10.3146 | dB | slow_hot | 10.315 | 13.051 | met, extracted core |
+| Peak collector-emitter voltage of any HBT at P1dB drive, design target | at most 1.5 | 1.41957 | V | fast_cold | 1.1046 | 1.4196 | met, extracted core |
+| Output P1dB into 50 ohm at 5.0 GHz, design target | at least 3 | 3.59265 | dBm | slow_hot | 3.5926 | 5.7729 | met, extracted core |
+| IMD3, tones at 4.95 and 5.05 GHz, -20 dBm available each, design target | at most -42 | -47.1059 | dBc | slow_cold | -48.551 | -47.106 | met, extracted core |
+| Total quiescent supply power, both rails, typical, design target | at most 33 | 31.4897 | mW | tt | 31.4897 | 31.4897 | met, extracted core |
+| Largest change of the core current and the slow bias nodes between the two last windows at P1dB drive | at most 0.1 | 0.0388436 | % | fast_hot | 0.018843 | 0.038844 | met, extracted core |
+| Largest change of the core current and the slow bias nodes between the two 20 ns windows of the two-tone run | at most 0.1 | 0.0203236 | % | fast_cold | 0.0020143 | 0.020324 | met, extracted core |
 
-The rows after the flow's are the project's own: the trim's rounding margin, the vcc pin with vcc off, the overshoot when the rails come up, the peak of \|S21\| at tt, K and \|Delta\| with coils of Q = 15 at every frequency, the design targets over the specification (gain, peak Vce, P1dB, IMD3 and power), and the settling of the two large-signal benches. signoff/hbt_core.toml, the drawn core's own sign-off (DRC, LVS, extraction, the array's collector-base capacitance and the extracted capacitance from col and from base to ground), ended in SIGNOFF PASS in the same run. The four planted faults (the follower's tail width, the feedback resistor's length, a strap over a ballast in the layout, and the polarity of the range check in trim_sar) were each caught. signoff/pending, which CI prints, holds one listed miss, the flags of the search at iref 62.5 uA in tests/test_trim.py (see Trim).
+The rows after the flow's are the project's own: the trim's rounding margin, the vcc pin with vcc off and the overshoot when the rails come up (each with pd low and with the channel asleep through a vcc cycle), the current in sleep, the wake time and the overshoot after a wake, the peak of \|S21\| at tt, K and \|Delta\| with coils of Q = 15 at every frequency, the design targets over the specification (gain, peak Vce, P1dB, IMD3 and power), and the settling of the two large-signal benches. signoff/hbt_core.toml, the drawn core's own sign-off (DRC, LVS, extraction, the array's collector-base capacitance and the extracted capacitance from col and from base to ground), ended in SIGNOFF PASS in the same run. The five planted faults of the channel (the follower's tail width, the feedback resistor's length, a strap over a ballast in the layout, the polarity of the range check in trim_sar, and the start-up resistor's switch gated from the wrong side of the power-down level shifter) were each caught. signoff/pending, which CI prints, holds only rows of the pair (see Motlane pair).
 
 ## Setting up and running
 
@@ -146,12 +146,12 @@ pd stops the channel between bursts without taking vcc away. The logic passes it
 
 | Figure | Limit | Worst | Where |
 |---|---|---|---|
-| both rails' current in sleep | at most 10 uA | SLEEPCUR | SLEEPCUR_AT |
-| pd falling to the core within 1% of its normal current | at most 5 us | WAKE | WAKE_AT |
-| core overshoot after pd falls | at most 5% | OVERSHOOT | OVERSHOOT_AT |
-| core rise as pd rises, printed | none | SLEEPPEAK | SLEEPPEAK_AT |
+| both rails' current in sleep | at most 10 uA | 0.74 uA | fast_hot |
+| pd falling to the core within 1% of its normal current | at most 5 us | 2.87 us | slow_hot |
+| core overshoot after pd falls | at most 5% | 0.053% | slow_cold |
+| core rise for a few nanoseconds as pd rises, printed | none | 1.05% | fast_cold |
 
-FIGURESOURCE Each wake starts from a sleep that the same transient reached, and is measured against the operating-point current of the same circuit and code (benches/powerdown.sp). doc/plots/powerdown_wake.png shows the core current through the sleep and the wake at the corner of the slowest wake. A test of the trim keeps pd low for at least 5 us before test_en rises (doc/datasheet.rst, Trim sequence for production test).
+The figures are the worst over the five corners in the sign-off run of the clean-clone CI run of commit 6a452c2 (powerdown bench, extracted hbt_core, other blocks schematic). Each wake starts from a sleep that the same transient reached, and is measured against the operating-point current of the same circuit and code (benches/powerdown.sp). doc/plots/powerdown_wake.png shows the core current through the sleep and the wake at the corner of the slowest wake. A test of the trim keeps pd low for at least 5 us before test_en rises (doc/datasheet.rst, Trim sequence for production test).
 
 ## Motlane pair
 
