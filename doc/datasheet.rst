@@ -355,7 +355,7 @@ Motlane pair holds two driver channels, A and B, on one reference, one comparato
      - slow_hot
      - extracted, every corner
 
-The gain difference between the channels is set by the area draws of each channel's 16 array cells, which move the collector-base capacitance at equal current, and not by the trimmed currents, which differ by at most 2.7% between the channels. It misses the 0.2 dB of the plan in 14 of the 40 samples and stands in signoff/pending.
+The rows down to the slope come from the run of b41de47 and the three power-down rows from the clean-clone CI run of c039313, in which the power-down devices changed the mismatch draws and the gain difference was 0.255 dB at most (tt sample 1, 9 of 40 samples over 0.2 dB) and the phase difference 0.91 degree. The gain difference between the channels is set by the area draws of each channel's 16 array cells, which move the collector-base capacitance at equal current, and not by the trimmed currents, which differ by at most 2.7% between the channels. It misses the 0.2 dB of the plan in 14 of the 40 samples and stands in signoff/pending.
 
 Trim sequence of the pair
    As for one channel, with both channels' codes read after done rises: drive iref, run clk at 1 MHz and raise test_en. A is searched first with its sense copy at the comparator, B after it. done rises one clock edge after B's last decision, 13 to 15 edges after test_en's, and a fall of test_en during either search leaves done low. Both channels pass when done is high, both out_of_range flags are logged, and each channel's vcc current lies within 5% of 400 x iref. Store both codes and apply them on code_in_a and code_in_b with load high.

@@ -597,6 +597,134 @@ Pair in the CPU budget
 
    The pair's sign-off took 287 s for its rows and 34 s for its fault (the isolation bench at five corners with the planted fault), after the motlane sign-off, and the whole ``.ci/run`` took 21.7 minutes of wall time and 127.6 CPU-minutes, against 30 minutes and 180 CPU-minutes. Later clean-clone runs of commit c64614b, whose code differs only in the plot script, and of 1fa1dd7, after a refactor of the pair bench whose decks are the same text, took 22.3 and 20.2 minutes and 130.4 and 119.8 CPU-minutes, with the same verdicts and the same results tables. One tracking sample of the 40 and no isolation run needed the deck's second way of solving (solver_attempt = 1). The pair bench runs in CI at tt, slow_cold and fast_hot only, because each run is one transient of about 2.5 minutes, and ``make pair-corners`` records all five corners with a two-tone window on both channels at once (runs/pair_corners.txt). The motlane runs of the table above come from the run of 89457b3. In the run of b41de47 they added up to 87.8 minutes, and the figures of its results table are the same.
 
+Power-down in the CPU budget
+   The clean-clone run of commit c039313 took 35.1 minutes of wall time and 186.8 CPU-minutes (user and system time of the run and its children) for the whole ``.ci/run``, over the 30 minutes and 180 CPU-minutes of the plan, and stands in signoff/pending (ci_budget). The motlane sign-off took 1139 s for its rows and 110 s for its five faults, the pair's 642 s and 103 s, and pytest 104 s beside hbt_core's sign-off. Power-down added the powerdown bench (5 runs), the start-up bench's fourth order, the pair_wake bench (5 runs of two transients from a transient operating point, 3.2 minutes each) and one fault (the powerdown bench at five corners). The other benches ran 20 to 55% longer a run than in the clean-clone run of 1fa1dd7 (compression 8.6 against 5.5 minutes, trim 41 against 28 s, sparam 45 against 27 s). Part of that is the machine: the tree of 7f25461, run beside three other ngspice runs on 2026-12-25, took 29.9 s for sparam and 37.4 s for trim at tt, and the tree of 6a452c2 37.6 and 40.0 s in the same conditions, so the circuit itself costs about 7% in the trim bench and 25% in the operating points of the sparam bench. No change for speed has been made or recorded yet. The table below holds the run folders' elapsed times of that run (``python3 -m motlane.run_times``), which are close to CPU time because every run is one thread.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Configuration
+        - Bench
+        - Runs
+        - Per run
+        - Longest
+        - Sum
+      * - motlane
+        - compression
+        - 5
+        - 8.6 min
+        - 10.2 min
+        - 43.2 minutes
+      * - motlane
+        - trim
+        - 40
+        - 40.6 s
+        - 54.2 s
+        - 27.1 minutes
+      * - motlane
+        - driver
+        - 5
+        - 4.7 min
+        - 4.8 min
+        - 23.7 minutes
+      * - motlane
+        - dac
+        - 40
+        - 23.1 s
+        - 2.0 min
+        - 15.4 minutes
+      * - motlane
+        - startup
+        - 5
+        - 84.2 s
+        - 86.2 s
+        - 7.0 minutes
+      * - motlane
+        - model
+        - 1
+        - 4.6 min
+        - 4.6 min
+        - 4.6 minutes
+      * - motlane
+        - sparam
+        - 5
+        - 44.9 s
+        - 48.4 s
+        - 3.7 minutes
+      * - motlane
+        - powerdown
+        - 5
+        - 26.0 s
+        - 32.1 s
+        - 2.2 minutes
+      * - motlane
+        - flow
+        - 1
+        - 90.6 s
+        - 90.6 s
+        - 1.5 minutes
+      * - motlane
+        - loops
+        - 5
+        - 7.2 s
+        - 8.9 s
+        - 0.6 minutes
+      * - motlane
+        - power
+        - 1
+        - 10.6 s
+        - 10.6 s
+        - 0.2 minutes
+      * - motlane
+        - logic
+        - 1
+        - 0.2 s
+        - 0.2 s
+        - 0.0 minutes
+      * - pair
+        - tracking
+        - 40
+        - 33.7 s
+        - 81.2 s
+        - 22.4 minutes
+      * - pair
+        - pair
+        - 3
+        - 6.1 min
+        - 7.5 min
+        - 18.2 minutes
+      * - pair
+        - pair_wake
+        - 5
+        - 3.2 min
+        - 3.4 min
+        - 16.2 minutes
+      * - pair
+        - isolation
+        - 5
+        - 32.8 s
+        - 40.4 s
+        - 2.7 minutes
+      * - pair
+        - flow_pair
+        - 1
+        - 80.4 s
+        - 80.4 s
+        - 1.3 minutes
+      * - pair
+        - logic_pair
+        - 1
+        - 0.5 s
+        - 0.5 s
+        - 0.0 minutes
+      * - all runs
+        -
+        - 169
+        -
+        -
+        - 190.1 minutes
+
+
 Profile at tt, before and after
    ``make profile`` runs every transistor-level bench once at tt without mismatch, in a tree of commit 87cf0be and in one of HEAD, each patched to print ngspice's statistics (``rusage all``) before every reset and at the end of every deck, and sums them over the analyses (records runs/profile_87cf0be.txt and runs/profile_head.txt, three benches at once, so the times carry the load of two others). Every deck solves 3,082 to 3,370 equations; the netlist holds 116 HBTs (VBIC with self-heating, 44 in the extracted core of which 20 are dummies), 124 MOS through OSDI (196 with the logic's buffers in the trim and driver decks), 166 kit resistors through OSDI, about 445 other resistors and 1,513 capacitors (1,521 with the logic), and hbt_core's ccb bench 44 HBTs and 1,371 capacitors. Device load takes 63 to 75% of the analysis time in every bench, factoring 13 to 25% and solving 4 to 7%; a transient time point takes 2.6 to 3.0 Newton iterations, and 3.6 in the trim search, whose larger steps are rejected more often around the clock edges.
 

@@ -215,7 +215,7 @@ The signed-off driver was then run outside CI on checks that it had not seen, an
      - Pair, tracking, isolation, power-down and four drawn blocks add 70 to 140 CPU-minutes to about 130, over the CI budget.
      - serious
      - The pair bench in CI at three corners without RF, the rest recorded by a make target, tracking at one ac point, a per-bench budget from measured costs, locked corners and samples never cut.
-     - The CPU table in the design notes and the clean-clone CI run of b41de47: 21.7 minutes and 127.6 CPU-minutes for the whole .ci/run with signoff/pair.toml in it, against 30 minutes and 180 CPU-minutes. ``make pair-corners`` records the pair bench at all five corners with two tones (runs/pair_corners.txt).
+     - The CPU table in the design notes and the clean-clone CI run of b41de47: 21.7 minutes and 127.6 CPU-minutes for the whole .ci/run with signoff/pair.toml in it, against 30 minutes and 180 CPU-minutes. With power-down, the clean-clone run of c039313 took 35.1 minutes and 186.8 CPU-minutes, over both, and stands in signoff/pending (ci_budget). ``make pair-corners`` records the pair bench at all five corners with two tones (runs/pair_corners.txt).
    * - P5
      - On wake the soft clamp had no current, since it is fed from the reference's pmos line, so the release was the hard one that overshot 4 to 11%. The start-up resistor alone took 5.5 uA in power-down at 3.6 V.
      - minor

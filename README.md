@@ -18,7 +18,7 @@ Motlane is a 5 GHz SiGe HBT transmit driver macro for a radar motion sensor, on 
 
 ## Results
 
-Figures of the sign-off run `signoff run signoff/motlane.toml` made by `.ci/run` on a clean clone of commit b41de47 on 2026-12-25, which ended in SIGNOFF PASS, as did signoff/hbt_core.toml. Every figure of the table below is the same as in the earlier clean-clone run of 89457b3. The whole `.ci/run`, with signoff/pair.toml in it, took 21.7 minutes and 127.6 CPU-minutes on 8 cores (doc/design_notes.rst, CPU time per run). hbt_core is drawn, and every transistor-level bench simulates its extracted netlist (capacitance only) inside the schematics of the bias network, the comparator and the RF path, with the core's shared return inductance (6.1 pH, estimated from the drawn plane) between its ground and the driver's. Rows on those benches are marked extracted core. signoff itself words every such status as on the schematic, because the other blocks stay schematic. The model rows come from the behavioural model with its parameters from the model bench at tt, the logic rows from Icarus, and the flow rows from the routed logic. Each figure is the worst value over the corners and mismatch samples that the row names.
+Figures of the sign-off run `signoff run signoff/motlane.toml` made by `.ci/run` on a clean clone of commit c039313 on 2026-12-25, which ended in SIGNOFF PASS, as did signoff/hbt_core.toml. The clean-clone run of 6a452c2 gave the same table. The whole `.ci/run`, with signoff/pair.toml in it, took 35.1 minutes and 186.8 CPU-minutes on 8 cores, over the plan's 30 minutes and 180 CPU-minutes, which stands in signoff/pending (doc/design_notes.rst, Power-down in the CPU budget). hbt_core is drawn, and every transistor-level bench simulates its extracted netlist (capacitance only) inside the schematics of the bias network, the comparator and the RF path, with the core's shared return inductance (6.1 pH, estimated from the drawn plane) between its ground and the driver's. Rows on those benches are marked extracted core. signoff itself words every such status as on the schematic, because the other blocks stay schematic. The model rows come from the behavioural model with its parameters from the model bench at tt, the logic rows from Icarus, and the flow rows from the routed logic. Each figure is the worst value over the corners and mismatch samples that the row names.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -187,28 +187,32 @@ The top level is spice/motlane_pair.spice, the analog part spice/pair_core.spice
 
 ### Results
 
-Figures of the sign-off run `signoff run signoff/pair.toml` in the same clean-clone run of commit b41de47, which ended in SIGNOFF OPEN: every row holds but the gain tracking and its design target, which stand in signoff/pending with three recorded attempts (runs/attempts/pair_tracking.txt). Both channels simulate the extracted hbt_core inside the schematics of the other blocks, as for one channel. The tracking rows hold eight mismatch samples at each corner, the isolation rows every corner without mismatch, and the pair rows tt, slow_cold and fast_hot, where the whole pair's transient fits the CI time (`make pair-corners` records all five corners with two tones). The logic rows come from Icarus and the flow rows from routed trim_pair.
+Figures of the sign-off run `signoff run signoff/pair.toml` in the same clean-clone run of commit c039313, which ended in SIGNOFF OPEN: every row holds but the gain tracking and its design target, which stand in signoff/pending with three recorded attempts (runs/attempts/pair_tracking.txt). Both channels simulate the extracted hbt_core inside the schematics of the other blocks, as for one channel. The tracking rows hold eight mismatch samples at each corner, the isolation rows every corner without mismatch, the sleep and wake rows every corner without mismatch, and the pair rows tt, slow_cold and fast_hot, where the whole pair's transient fits the CI time (`make pair-corners` records all five corners with two tones). The logic rows come from Icarus and the flow rows from routed trim_pair.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Transducer gain difference between the channels at 5.0 GHz after each channel's own search, both on | at most 0.2 | 0.33315 | dB | slow_cold sample 7 | 0.021304 | 0.33315 | missed, extracted core (pending) |
-| S21 phase difference between the channels at 5.0 GHz after each channel's own search, both on | at most 2 | 1.0714 | deg | fast_hot sample 7 | 0.0073678 | 1.0714 | met, extracted core |
-| Gain difference between the channels, design target | at most 0.15 | 0.33315 | dB | slow_cold sample 7 | 0.021304 | 0.33315 | missed, extracted core (pending) |
-| Difference between the channels' untrimmed scales, which separate mismatch draws must give in every sample | at least 0.001 | 0.067248 | % | fast_cold sample 4 | 0.067248 | 1.8679 | met, extracted core |
-| One channel's output over the other channel's output, both driven from the first channel's input, either way | at least 30 | 53.26 | dB | fast_hot | 53.26 | 58.695 | met, extracted core |
-| Wave at one channel's output over what reaches the other channel's output, either way | at least 30 | 56.818 | dB | slow_hot | 56.818 | 66.204 | met, extracted core |
-| Difference between the channels' untrimmed scales without mismatch | at most 0.5 | 8.5446e-10 | % | tt | 5.7754e-11 | 8.5446e-10 | met, extracted core |
+| Transducer gain difference between the channels at 5.0 GHz after each channel's own search, both on | at most 0.2 | 0.254889 | dB | tt sample 1 | 0.019414 | 0.25489 | missed, extracted core (pending) |
+| S21 phase difference between the channels at 5.0 GHz after each channel's own search, both on | at most 2 | 0.90745 | deg | fast_hot sample 3 | 0.014049 | 0.90745 | met, extracted core |
+| Gain difference between the channels, design target | at most 0.15 | 0.254889 | dB | tt sample 1 | 0.019414 | 0.25489 | missed, extracted core (pending) |
+| Difference between the channels' untrimmed scales, which separate mismatch draws must give in every sample | at least 0.001 | 0.301917 | % | fast_cold sample 1 | 0.30192 | 1.599 | met, extracted core |
+| One channel's output over the other channel's output, both driven from the first channel's input, either way | at least 30 | 53.2252 | dB | fast_hot | 53.225 | 58.691 | met, extracted core |
+| Wave at one channel's output over what reaches the other channel's output, either way | at least 30 | 56.8301 | dB | slow_hot | 56.83 | 66.144 | met, extracted core |
+| Difference between the channels' untrimmed scales without mismatch | at most 0.5 | 4.71534e-10 | % | tt | 1.3365e-10 | 4.7153e-10 | met, extracted core |
 | done after both searches | at least 1 | 1 |  | tt | 1 | 1 | met, extracted core |
 | Channel A's out_of_range after the search | at most 0 | 0 |  | tt | 0 | 0 | met, extracted core |
 | Channel B's out_of_range after the search | at most 0 | 0 |  | tt | 0 | 0 | met, extracted core |
-| Channel A's core current in mission mode with the stored code, error from 400 x iref | at least -5, at most 5 | 1.1124 | % | fast_hot | -0.24945 | 1.1124 | met, extracted core |
-| Channel B's core current in mission mode with the stored code, error from 400 x iref | at least -5, at most 5 | 1.1124 | % | fast_hot | -0.24945 | 1.1124 | met, extracted core |
+| Channel A's core current in mission mode with the stored code, error from 400 x iref | at least -5, at most 5 | 0.6489 | % | slow_cold | -0.16155 | 0.6489 | met, extracted core |
+| Channel B's core current in mission mode with the stored code, error from 400 x iref | at least -5, at most 5 | 0.6489 | % | slow_cold | -0.16155 | 0.6489 | met, extracted core |
 | Both codes of the logic's search equal those of the operating-point search at the same corner | at least 1 | 1 |  | tt | 1 | 1 | met, extracted core |
-| Quiescent power of the pair, both rails, mission mode after trim, typical | at most 72 | 62.139 | mW | tt | 62.139 | 62.139 | met, extracted core |
+| Quiescent power of the pair, both rails, mission mode after trim, typical | at most 72 | 62.4959 | mW | tt | 62.4959 | 62.4959 | met, extracted core |
+| Current of the vcc and vbias rails added in magnitude over the last microsecond of 6 us with both channels and the reference asleep | at most 10 | 1.52302 | uA | fast_hot | 0.45665 | 1.523 | met, extracted core |
+| Time from the falling sleep edge until the core current stays within 1% of its operating point, slowest of B beside A (judged until B sleeps again 3 us later) and of either channel when both wake | at most 5 | 2.92035 | us | slow_hot | 1.2955 | 2.9204 | met, extracted core |
+| Peak core current above its operating point after a wake, largest of B beside A and of either channel when both wake | at most 5 | 0.0990972 | % | slow_cold | 0 | 0.099097 | met, extracted core |
+| Largest deviation of A's core current from its operating point while B sleeps, wakes and sleeps again | at most 1 | 0.375397 | % | slow_cold | 0.22589 | 0.3754 | met, extracted core |
 | Self-checking logic bench of trim_pair around two models of the analog, failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Reset test of trim_pair in Icarus, outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Worst setup slack of routed trim_pair, slow and fast corners, 5% derate | at least 0 | 3.808 | ns | tt | 3.808 | 3.808 | met |
-| Worst hold slack of routed trim_pair, slow and fast corners, 5% derate | at least 0 | 0.12 | ns | tt | 0.12 | 0.12 | met |
+| Worst setup slack of routed trim_pair, slow and fast corners, 5% derate | at least 0 | 3.688 | ns | tt | 3.688 | 3.688 | met |
+| Worst hold slack of routed trim_pair, slow and fast corners, 5% derate | at least 0 | 0.107 | ns | tt | 0.107 | 0.107 | met |
 | Violations left after detailed routing of trim_pair | at most 0 | 0 |  | tt | 0 | 0 | met |
 
 The gain difference comes from the area draws of each channel's 16 array cells at equal current, not from the trimmed currents, which differ by at most 2.7% between the channels (design notes, Pair).
