@@ -443,7 +443,7 @@ Cold operating points lost to the wake timer
    The first timer charged its capacitor from the pmos line and drove the nor through an inverter, so that its output (late) was a node held high by a single pmos. With the switches in, the pair bench's mission run at tt lost its first operating point under gmin stepping (every node NaN), and the isolation search lost its first trials at slow_hot and fast_hot on every solver setting of the deck, while one channel converged at every corner. Node sets on the shifters and timers mended the mission run at tt but not the isolation search at fast_hot. With the timer's input to the nor tied off, that search converged at every trial (copies of its deck, outside the sign-off), so the timer was the cause. The timer is now held at vbias while asleep and discharged from the nmos line when awake, and its node drives the nor without an inverter, so its awake state is the node at ground, which gmin stepping keeps. The same search then converged at every trial without node sets. The wake takes 1.23 to 2.85 us with at most 0.11% of overshoot (powerdown bench at the five corners, commit c40e048, extracted hbt_core).
 
 Start-up with vcc first since the timer change
-   From a cold start the timer's capacitor starts at ground, which is its awake state, so with vcc first the clamps let go as soon as the reference is up, as before power-down was added, and the core overshoots by 1.2% at fast_cold (0 to 0.05% with the first timer). The start-up rows hold (startup bench at the five corners, commit c40e048, extracted hbt_core, outside the sign-off).
+   From a cold start the timer's capacitor starts at ground, which is its awake state, so with vcc first the clamps let go as soon as the reference is up, as before power-down was added, and the core overshoots by 1.2% at fast_cold (0 to 0.05% with the first timer). The start-up rows hold (startup bench at the five corners, commit c40e048, extracted hbt_core, outside the sign-off). With the longer nmos diode and sink of the gate feed the overshoot is 0.77% at fast_cold and the start-up 2.06 us at slow_hot (clean-clone CI run of c039313).
 
 Running channel moved by the other channel's sleep and wake
    In the first pair wake bench (benches/pair_wake.sp, channel B sleeping from 1 to 7 us and again from 10 us beside a running channel A) A's core current moved by 4.6% at slow_hot, 6.7% at tt and 8.4% at fast_cold, the case of P2 of the design review by another path. Two causes were measured at tt. The hard clamps stopped B's 20 mA within about 0.3 ns, which rang the 1 nH of the vcc bond wire against the 203 pF on chip at about 350 MHz (-29 to +46 mV), and A's collector current followed the ringing. A series switch that opened B's sink from the reference's nmos line in power-down kicked that shared line by -57 mV at sleep and +32 mV at wake, and A moved by up to 1.9% for about 50 ns. The switch is gone, so the sink stays on the line, and the pull-up of hold is now a weak 1 um / 8 um pmos into 1 pF (CH), so the clamps turn on over tens of nanoseconds and B's core ramps down over about 10 to 50 ns, while hold still falls in a few nanoseconds on wake. With the switch gone and the first weak pull-up alone (no CH), A moved by 0.29 to 1.10% (fast_cold the worst), and with CH by 0.23 to 0.39% at tt, fast_cold and fast_hot (``signoff sim signoff/pair.toml pair_wake`` at commit 5fe9276's circuit, extracted hbt_core). The single channel's rise as it goes to sleep fell to at most 1.1%.
