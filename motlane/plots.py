@@ -220,8 +220,8 @@ def main(argv=None):
         description=__doc__.splitlines()[0])
     parser.add_argument("folders", nargs="+", type=operand, metavar="FOLDER",
                         help="the spec folder of a sign-off run, model and the folder of the sweep records, or "
-                             "pair and the spec folder of the pair's sign-off run, then the folder the plots are "
-                             "written to")
+                             "pair and the spec folder of the pair's sign-off run, or powerdown and the spec folder of "
+                             "a sign-off run, then the folder the plots are written to")
     folders = parser.parse_args(argv).folders
     commands = {"model": model_plots, "pair": pair_plots, "powerdown": powerdown_plot}
     if len(folders) == 3 and folders[0] in commands:
@@ -230,7 +230,8 @@ def main(argv=None):
         commands[folders[0]](Path(folders[1]), output)
         return 0
     if len(folders) != 2:
-        parser.error("expected RUN_FOLDER OUTPUT_FOLDER, model RECORD_FOLDER OUTPUT_FOLDER or pair RUN_FOLDER OUTPUT_FOLDER")
+        parser.error("expected RUN_FOLDER OUTPUT_FOLDER, model RECORD_FOLDER OUTPUT_FOLDER, pair RUN_FOLDER OUTPUT_FOLDER "
+                     "or powerdown RUN_FOLDER OUTPUT_FOLDER")
     spec, output = Path(folders[0]), Path(folders[1])
     output.mkdir(parents=True, exist_ok=True)
     sparam_plot(spec, output)
