@@ -14,7 +14,7 @@ Operating conditions
    * - Quantity
      - Range
    * - collector and logic supply (vcc)
-     - 1.14 to 1.26 V
+     - 1.14 to 1.26 V, decoupled to gnd at the macro's pin: one channel carries no decoupling of its own on vcc. The output choke returns to this pin, and every figure of one channel is taken with an ideal supply there. A bond wire to the pin with no decoupling at it becomes part of the output match and can take Rollett K below 1.
    * - bias rail (vbias)
      - 3.0 to 3.6 V, either rail first, and vcc may be switched off while vbias stays up
    * - temperature
@@ -113,9 +113,6 @@ At tt (1.2 V, 3.3 V, 27 C), after the on-chip search.
    * - peak Vce of any HBT at P1dB drive
      - 1.30 V
      - extracted
-   * - core current after the search, error from 400 x iref (20 mA)
-     - -0.07% (code 14)
-     - extracted, driver bench
    * - quiescent power, both rails, mission mode
      - 30.9 mW
      - extracted
@@ -358,7 +355,7 @@ Motlane pair holds two driver channels, A and B, on one reference, one comparato
 The rows down to the slope come from the run of b41de47 and the three power-down rows from the clean-clone CI run of c039313, in which the power-down devices changed the mismatch draws and the gain difference was 0.255 dB at most (tt sample 1, 9 of 40 samples over 0.2 dB) and the phase difference 0.91 degree. The gain difference between the channels is set by the area draws of each channel's 16 array cells, which move the collector-base capacitance at equal current, and not by the trimmed currents, which differ by at most 2.7% between the channels. It misses the 0.2 dB of the plan in 14 of the 40 samples and stands in signoff/pending.
 
 Trim sequence of the pair
-   As for one channel, with both channels' codes read after done rises: drive iref, run clk at 1 MHz and raise test_en. A is searched first with its sense copy at the comparator, B after it. done rises one clock edge after B's last decision, 13 to 15 edges after test_en's, and a fall of test_en during either search leaves done low. Both channels pass when done is high, both out_of_range flags are logged, and each channel's vcc current lies within 5% of 400 x iref. Store both codes and apply them on code_in_a and code_in_b with load high.
+   As for one channel, with both channels' codes read after done rises: drive iref, run clk at 1 MHz and raise test_en. A is searched first with its sense copy at the comparator, B after it. done rises at the 14th rising clk edge after test_en rises, counting the edge that starts the search, and one edge later for each channel that makes the extra comparison at code 0 or 31 (at most the 16th). A fall of test_en during either search leaves done low. Both channels pass when done is high, both out_of_range flags are logged, and each channel's vcc current lies within 5% of 400 x iref. Store both codes and apply them on code_in_a and code_in_b with load high.
 
 Views
 -----

@@ -99,7 +99,7 @@ The record targets run outside CI, keep failures in their records, and take `JOB
 |---|---|---|---|
 | rf_in | input | RF | 50 ohm input, AC coupled |
 | rf_out | output | RF | 50 ohm output, AC coupled |
-| vcc | supply | 1.14 to 1.26 V | collector supply and logic supply |
+| vcc | supply | 1.14 to 1.26 V | collector supply and logic supply, decoupled to gnd at the macro's pin: one channel carries no decoupling of its own on vcc. The output choke returns to this pin, and every figure of one channel is taken with an ideal supply there. A bond wire to the pin with no decoupling at it becomes part of the output match and can take Rollett K below 1. |
 | vbias | supply | 3.0 to 3.6 V | bias rail |
 | gnd | supply | 0 V | ground and substrate |
 | iref | input | analog | 50 uA reference current from the tester, sunk by the pin, used in test mode |
