@@ -113,6 +113,9 @@ At tt (1.2 V, 3.3 V, 27 C), after the on-chip search.
    * - peak Vce of any HBT at P1dB drive
      - 1.30 V
      - extracted
+   * - core current after the search, error from 400 x iref (20 mA)
+     - +0.33% (code 14)
+     - extracted, driver bench, clean-clone CI run of commit a3193b4
    * - quiescent power, both rails, mission mode
      - 30.9 mW
      - extracted
